@@ -1,0 +1,41 @@
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+VENV := .venv
+VENV_HDL21 := .venv-hdl21
+SIGNOFF_CONFIG := signoff/phase_frontend.toml
+
+# The committed netlist comes from the Hdl21 generator where its venv exists,
+# and from the plain writer otherwise (a fault copy without venvs, say).
+NETLIST_PYTHON := $(firstword $(wildcard $(VENV_HDL21)/bin/python) $(PYTHON))
+
+.PHONY: all venvs netlists layout test signoff clean
+
+all: venvs netlists layout signoff
+
+$(VENV)/.done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -e '.[test]'
+	touch $@
+
+$(VENV_HDL21)/.done: pyproject.toml
+	$(PYTHON) -m venv $(VENV_HDL21)
+	$(VENV_HDL21)/bin/pip install -q -e '.[hdl21,test]'
+	touch $@
+
+venvs: $(VENV)/.done $(VENV_HDL21)/.done
+
+netlists:
+	$(NETLIST_PYTHON) -m sizing.netlist
+
+layout:
+	$(PYTHON) layout/sizes_tcl.py
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/comparator.tcl
+
+test: venvs netlists
+	$(VENV)/bin/python -m pytest -q
+
+signoff:
+	signoff run $(SIGNOFF_CONFIG)
+
+clean:
+	rm -rf build

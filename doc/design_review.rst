@@ -1,0 +1,115 @@
+Design review findings
+======================
+
+Each finding of the plan's design review and of the second reading of the plan
+is listed with how the project answers it. "Not yet" means that no part of the
+project covers the case yet; the part that will is named in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Test or run that covers it
+   * - 1
+     - In cycles 4 and 5, units that are not selected keep the smaller value S.
+       The charge is then k (L - S), which never goes negative, so B4 and B5
+       are stuck. At 30 degrees the code reads 00000 for 00010.
+     - high
+     - Every unselected unit goes to VCM in the compare part, so the charge
+       is k L - 20 S.
+     - Not yet (behavioural loop and cdac select table).
+   * - 2
+     - The sign of I for cycle 3 was taken from B2, and only B4 and B5 were
+       complemented in the second and fourth quadrants. Codes come out wrong
+       at 100 and 200 degrees.
+     - high
+     - B1 = q, B2 = q xor i, B3 = r3 xor B2, B4 B5 = F xor (r3 xor B2). The
+       sign of I is B1 xor B2 and the cycle-5 level follows r4.
+     - Not yet (behavioural loop, one phase per octant).
+   * - 3
+     - Latch outputs that are precharged high and fed straight to the AND
+       gates make S = R = 1 just after CLK falls. Both SR outputs drop, the
+       held bit is lost, and a decision bench would time that glitch.
+     - high
+     - The latch has a PMOS input pair and its outputs are discharged while
+       CLK is high, so both decision signals are low during reset and only
+       the winner rises. The AND gates also take CLK inverted.
+     - ``decision`` bench: opposite full-scale decision in the cycle before,
+       time to the rising edge of the output that must rise, and a failed
+       run when it does not rise, falls back, or the other output rises.
+   * - 4
+     - An open-items row ``phase_frontend:*`` would hide a met row that
+       slips later, a DRC error in a landed cell, or an uncaught fault.
+     - high
+     - ``signoff/pending`` names each open row and fault. DRC, LVS and
+       extraction of the comparator are never pending.
+     - ``signoff run`` rejects a pending row under which nothing fails, so a
+       row must go once it is met.
+   * - 5
+     - Levels measured as the ratio of full-scale top-plate steps drive the
+       preamplifier into limiting, and its gate-drain charge reads as a level
+       error of several percent that the conversion never sees.
+     - high
+     - Levels are to be measured with EN low and top-plate steps of 20 mV
+       or less, and checked at one point against the input ratio at which
+       the comparator flips.
+     - Not yet (conversion bench).
+   * - 6
+     - The CI budget did not close: about 370 sign-off runs at about 10 s of
+       CPU each, and 5 to 6 s of each only loads the models.
+     - high
+     - CPU per bench is measured at each landing; the whole of ``.ci/run``
+       runs under a one-hour time-out that fails.
+     - ``doc/budget.md``; the CI log's total time.
+   * - 7
+     - Benches that apply the input at 0 ns give the preamplifier 83 ns to
+       settle, while the bit cycle gives it 23.3 ns after a full-scale
+       decision the other way.
+     - medium
+     - The offset, decision and wake-up benches drive the comparator through
+       185 fF, reset the top plates until 55 ns, step the far plates at
+       60 ns and let CLK fall at 83.3 ns, with the opposite full-scale step
+       in the cycle before. The preamplifier time constant is held to 8 ns.
+     - ``offset``, ``decision`` and ``wakeup`` benches. The time constant
+       was measured by AC analysis (``doc/comparator.md``); a tool test of
+       the constraint is not yet written (sizing tool).
+   * - 8
+     - One A_VT from 20 pairs under-predicts the mismatch of short devices,
+       since the kit scales mismatch with 1/W, 1/L and 1/WL terms.
+     - medium
+     - Sizes aim at 4.1 mV one sigma at ss, 85 C, and the latch input pair
+       is 4 um2. The offset row itself is judged on 30 mismatch samples of
+       the extracted netlist at every corner.
+     - ``offset`` bench at 30 samples a corner. The mismatch grid and the
+       prediction check are not yet built (device tables).
+   * - 9
+     - No bench decodes an output code of the real front end, so a select
+       wired to the wrong sign, or a DAC step that settles too late, passes
+       every row. With I = +0.4 V and Q = -0.5 V a wrong QNEG select in
+       group 3 gives r3 = 0 and a wrong octant.
+     - high
+     - Full conversions of the extracted front end in the bit-cycle timing,
+       at least one phase per octant, decoded with the bit equations, must
+       fail on any wrong code.
+     - Not yet (front end); listed as ``unbuilt:octant_codes``.
+   * - 10
+     - EN had no place in the timing. Raised at the start of a conversion, a
+       mirror whose gate was discharged takes tens of nanoseconds to come
+       back, and the first decision can be wrong while every row that runs
+       with EN high passes.
+     - high
+     - EN gates the tail only. The bias diode keeps conducting IBIAS, and
+       the tail gate is switched between the diode's gate and VSS, so it
+       recovers by charge sharing. EN must rise no later than the start of
+       the first comparison cycle, 83.3 ns before CLK falls.
+     - ``wakeup`` bench at tt, ss and ff: EN low for a whole cycle, raised
+       with CLK at the start of the test cycle, 1 mV overdrive about the
+       trip point, the decision must be right and within 40 ns.
+
+A reviewer's reading that a 2 x 2 um MIM unit fails the level row was not
+taken. The 2.8 % / sqrt(W L) term is the global spread of the capacitance,
+which cancels in a ratio, not mismatch.

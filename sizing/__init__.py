@@ -1,0 +1,1 @@
+"""Sizing tool and netlist writers of the phase ADC front end."""

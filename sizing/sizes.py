@@ -1,0 +1,108 @@
+import math
+import os
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+KITS = {"sky130A": {"nfet_01v8": "sky130_fd_pr__nfet_01v8", "pfet_01v8": "sky130_fd_pr__pfet_01v8"}}
+MIN_W = 0.42
+MIN_L = 0.15
+COMPARATOR_DEVICES = (
+    "bias_diode", "tail", "en_pass", "en_clamp", "input_pair", "load",
+    "latch_input", "latch_tail", "latch_ncross", "latch_pcross", "latch_reset",
+    "logic_n", "logic_p",
+)
+
+
+class SizesError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    type: str
+    w: float
+    l: float
+    fingers: int
+
+    @property
+    def model(self):
+        return KITS["sky130A"][self.type]
+
+    @property
+    def finger_w(self):
+        return self.w / self.fingers
+
+
+def _number(table, key, where):
+    value = table.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SizesError(f"{where}: '{key}' must be a finite number, got {value!r}")
+    return float(value)
+
+
+def _device(name, table, where):
+    if not isinstance(table, dict):
+        raise SizesError(f"{where}: expected a table")
+    unknown = set(table) - {"type", "w", "l", "fingers"}
+    if unknown:
+        raise SizesError(f"{where}: unknown keys {sorted(unknown)}")
+    kind = table.get("type")
+    if kind not in KITS["sky130A"]:
+        raise SizesError(f"{where}: type must be one of {sorted(KITS['sky130A'])}, got {kind!r}")
+    w = _number(table, "w", where)
+    l = _number(table, "l", where)
+    fingers = table.get("fingers", 1)
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        raise SizesError(f"{where}: fingers must be a positive integer, got {fingers!r}")
+    if w <= 0 or l <= 0:
+        raise SizesError(f"{where}: w and l must be positive, got w={w} l={l}")
+    if w / fingers < MIN_W - 1e-9:
+        raise SizesError(f"{where}: finger width {w / fingers:g} um is below the kit minimum of {MIN_W} um")
+    if l < MIN_L - 1e-9:
+        raise SizesError(f"{where}: length {l:g} um is below the kit minimum of {MIN_L} um")
+    # The kit's generator centres a device on the 5 nm grid, so a finger width
+    # or length of an odd number of 5 nm steps is drawn 5 nm larger.
+    for label, value in (("finger width", w / fingers), ("length", l)):
+        if abs(value * 100 - round(value * 100)) > 1e-6:
+            raise SizesError(f"{where}: {label} {value:g} um is off the 10 nm grid")
+    return Device(name, kind, w, l, fingers)
+
+
+def check_kit(kit):
+    if kit not in KITS:
+        raise SizesError(f"unknown kit {kit!r}; this tool knows {sorted(KITS)}")
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    models = Path(root) / kit / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not models.is_file():
+        raise SizesError(f"kit {kit!r} has no models at {models}")
+
+
+def load(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SizesError(f"{path}: cannot read ({error.strerror})") from None
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise SizesError(f"{path}: not valid TOML ({error})") from None
+    kit = data.get("kit")
+    check_kit(kit)
+    comparator = data.get("comparator")
+    if not isinstance(comparator, dict):
+        raise SizesError(f"{path}: no [comparator] table")
+    ibias = _number(comparator, "ibias_ua", f"{path}: [comparator]")
+    if ibias <= 0:
+        raise SizesError(f"{path}: [comparator] ibias_ua must be positive")
+    devices = {}
+    for name in COMPARATOR_DEVICES:
+        if name not in comparator:
+            raise SizesError(f"{path}: [comparator.{name}] is missing")
+        devices[name] = _device(name, comparator[name], f"{path}: [comparator.{name}]")
+    unknown = set(comparator) - set(COMPARATOR_DEVICES) - {"ibias_ua"}
+    if unknown:
+        raise SizesError(f"{path}: unknown comparator entries {sorted(unknown)}")
+    return {"kit": kit, "ibias_ua": ibias, "devices": devices}

@@ -1,0 +1,3 @@
+kit = "sky130A"
+[comparator
+ibias_ua = 1.0

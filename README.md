@@ -1,0 +1,49 @@
+# Phase ADC front end and comparator sizing
+
+This project holds the front end of a single-comparator, IQ-assisted binary-search phase ADC on SKY130 (`sky130A`), and the Python sizing tool `sizing` that sizes its comparator and DAC from tables measured on the kit's `nfet_01v8` and `pfet_01v8` models. Every cell is drawn in Magic, checked in DRC and LVS, and signed off on its extracted netlist over the tt, ss and ff corners and over mismatch.
+
+The comparator is built: a static preamplifier with a PMOS-input StrongARM latch, AND gates and a NOR SR latch. The DAC, the assembled front end and the sizing tool's tables and models are not built yet; `signoff/pending` lists each of them.
+
+## Set-up and use
+
+On a fresh machine, from the project's root:
+
+    make         # venvs, netlists, layout and a whole sign-off run
+    make test    # venvs, netlists and the unit tests
+
+`make` ends with `signoff run signoff/phase_frontend.toml`. The sign-off's last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. CI runs `.ci/run`, which installs what it needs, builds every view from source, runs `make test` and the sign-off, and prints `signoff/pending`.
+
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make venvs` | `.venv` (the tool and pytest) and `.venv-hdl21` (Hdl21 and its SKY130 PDK package) |
+| `make netlists` | `cells/comparator.spice` from `design/sizes.toml` |
+| `make layout` | `build/layout/comparator.gds` from `design/sizes.toml` |
+| `make signoff` | the sign-off run alone |
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `design/sizes.toml` | every device size, the one source for netlists and layouts |
+| `sizing/` | the Python package: sizes reader, Hdl21 generator, plain netlist writer |
+| `cells/` | generated schematic netlists (committed, never edited) |
+| `layout/` | Magic Tcl scripts that draw each cell |
+| `benches/` | ngspice testbenches that sign-off runs |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `tests/` | unit tests, test cases and planted faults |
+| `doc/` | design notes, the design review table and the CI budget |
+
+## Tools and packages
+
+| Tool or package | Version used | Role |
+|---|---|---|
+| `signoff` | 1.6c | DRC, LVS, extraction and the specification over corners and mismatch |
+| ngspice | 45 | simulation |
+| Magic, Netgen, KLayout | 8.3, 1.5, 0.30 | layout, extraction, LVS and DRC (through `signoff`) |
+| SKY130 PDK (`sky130A`) | under `$PDK_ROOT` | models and device generators |
+| `hdl21`, `sky130-hdl21` | 7.0.0, 7.0.0 | schematic generator, in `.venv-hdl21` |
+| numpy, pytest | from PyPI | the tool and its tests, in `.venv` |
+
+Both Hdl21 packages are served at the versions named in the plan. Without `.venv-hdl21` the plain writer in `sizing/schematic.py` writes the same netlist, and a test holds the two writers to the same text.
