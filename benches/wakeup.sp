@@ -48,6 +48,8 @@ let overdrive = 0
 let delay = 0
 let worst = 0
 let sense = 1
+let t_win = -1
+let t_lose = -1
 let t_win_after = 0
 let t_lose_after = 0
 repeat 10
@@ -110,6 +112,8 @@ repeat 2
   meas tran top_n find v(inn) at=416.7n
   let overdrive = 1000 * (top_p - top_n) - trip
   echo overdrive_mv = $&overdrive
+  let t_win = -1
+  let t_lose = -1
   meas tran t_clk when v(clk)=0.9 fall=3
   if sense > 0
     meas tran before_win find v(outp) at=416.7n
@@ -122,6 +126,18 @@ repeat 2
     meas tran t_win when v(outn)=0.9 rise=1 td=416.7n
     meas tran t_lose when v(outp)=0.9 fall=1 td=416.7n
   end
+  if before_win > 0.9 or before_lose < 0.9
+    echo error: the previous decision is not the opposite one
+    quit 1
+  end
+  if t_win < 0
+    echo error: the output that must rise did not rise
+    quit 1
+  end
+  if t_lose < 0
+    echo error: the other output did not fall
+    quit 1
+  end
   let t_win_after = t_win + 0.1n
   let t_lose_after = t_lose + 0.1n
   if sense > 0
@@ -130,10 +146,6 @@ repeat 2
   else
     meas tran win_min min v(outn) from=$&t_win_after to=500n
     meas tran lose_max max v(outp) from=$&t_lose_after to=500n
-  end
-  if before_win > 0.9 or before_lose < 0.9
-    echo error: the held decision is not the opposite one
-    quit 1
   end
   if win_min < 0.9
     echo error: the output that rose fell back

@@ -74,9 +74,10 @@ project covers the case yet; the part that will is named in ``signoff/pending``.
        185 fF, reset the top plates until 55 ns, step the far plates at
        60 ns and let CLK fall at 83.3 ns, with the opposite full-scale step
        in the cycle before. The preamplifier time constant is held to 8 ns.
-     - ``offset``, ``decision`` and ``wakeup`` benches. The time constant
-       was measured by AC analysis (``doc/comparator.md``); a tool test of
-       the constraint is not yet written (sizing tool).
+     - ``offset``, ``decision`` and ``wakeup`` benches; the ``preamp``
+       bench and the project's row ``preamp_tau`` (8 ns or less at every
+       corner, after extraction). The sizing tool's own test of the
+       constraint is not yet written.
    * - 8
      - One A_VT from 20 pairs under-predicts the mismatch of short devices,
        since the kit scales mismatch with 1/W, 1/L and 1/WL terms.
@@ -102,10 +103,12 @@ project covers the case yet; the part that will is named in ``signoff/pending``.
        back, and the first decision can be wrong while every row that runs
        with EN high passes.
      - high
-     - EN gates the tail only. The bias diode keeps conducting IBIAS, and
-       the tail gate is switched between the diode's gate and VSS, so it
-       recovers by charge sharing. EN must rise no later than the start of
-       the first comparison cycle, 83.3 ns before CLK falls.
+     - EN drives a switch in series with the tail's source. The tail gate
+       stays on the bias diode, which keeps conducting IBIAS, so nothing has
+       to be recharged when EN rises. EN must rise no later than the start
+       of the first comparison cycle, 83.3 ns before CLK falls. A first
+       version that pulled the tail gate to VSS decided wrongly after
+       extraction at tt and ss.
      - ``wakeup`` bench at tt, ss and ff: EN low for a whole cycle, raised
        with CLK at the start of the test cycle, 1 mV overdrive about the
        trip point, the decision must be right and within 40 ns.

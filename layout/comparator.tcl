@@ -5,15 +5,12 @@ set build [file join [pwd] build layout]
 # name size {drain gate source}
 set devices {
     mb              bias_diode   {IBIAS IBIAS VSS}
-    men             en_pass      {tg EN IBIAS}
-    moff            en_clamp     {tg enb VSS}
-    enb_inv.mn      logic_n      {enb EN VSS}
-    enb_inv.mp      logic_p      {enb EN VDD}
     pre.m1          input_pair   {pan INP pre.tail}
     pre.m2          input_pair   {pap INN pre.tail}
     pre.ml1         load         {pan pan VDD}
     pre.ml2         load         {pap pap VDD}
-    pre.mt          tail         {pre.tail tg VSS}
+    pre.mt          tail         {pre.tail IBIAS pre.sink}
+    pre.ms          en_switch    {pre.sink EN VSS}
     clk_inv.mn      logic_n      {clkb CLK VSS}
     clk_inv.mp      logic_p      {clkb CLK VDD}
     lat.mt          latch_tail   {lat.tail CLK VDD}
@@ -49,22 +46,36 @@ set devices {
     norn.mpb        logic_p      {OUTN OUTP norn.mid}
 }
 
-# Left to right. {centroid OUTER A B} interleaves A and B as ABBA and puts
-# half of OUTER's fingers on each side.
-set nrow_order {
-    mb men moff enb_inv.mn
-    {centroid pre.mt pre.m1 pre.m2}
-    lat.mr3 lat.mr1 {centroid {} lat.mn1 lat.mn2} lat.mr2 lat.mr4
-    clk_inv.mn setb_nand.mnb setb_nand.mna set_inv.mn
-    norn.mna norn.mnb norp.mnb norp.mna
-    reset_inv.mn resetb_nand.mna resetb_nand.mnb
+# Pairs of nets that trade places in the mirror image. Every device either
+# maps onto another device through this table or onto itself.
+set net_pairs {
+    INP             INN
+    pan             pap
+    lat.xn          lat.xp
+    latn            latp
+    resetb          setb
+    reset           set_
+    OUTP            OUTN
+    resetb_nand.mid setb_nand.mid
+    norp.mid        norn.mid
 }
-set prow_order {
-    enb_inv.mp {centroid {} pre.ml1 pre.ml2}
-    {centroid lat.mt lat.mi1 lat.mi2} lat.mp1 lat.mp2
-    clk_inv.mp setb_nand.mpb setb_nand.mpa set_inv.mp
-    norn.mpa norn.mpb norp.mpb norp.mpa
-    reset_inv.mp resetb_nand.mpa resetb_nand.mpb
+
+# Each row is {left core right}. The core is drawn from its left end to the
+# center line and mirrored into its right half with every device replaced by
+# its pair. A device that is its own pair puts half of its fingers in each
+# half. {interleave A B} shares the fingers of A and B between the halves as
+# ABBA BAAB, common centroid for an even count.
+set nrow_plan {
+    {mb}
+    {norp.mna norp.mnb reset_inv.mn resetb_nand.mna resetb_nand.mnb
+        lat.mr1 lat.mr3 lat.mn1 pre.ms pre.mt {interleave pre.m1 pre.m2}}
+    {clk_inv.mn}
+}
+set prow_plan {
+    {}
+    {norp.mpa norp.mpb reset_inv.mp resetb_nand.mpa resetb_nand.mpb
+        lat.mp1 pre.ml1 lat.mt {interleave lat.mi1 lat.mi2}}
+    {clk_inv.mp}
 }
 
 set device_table {}
@@ -75,6 +86,13 @@ foreach {name size nets} $devices {
 set input_ports {INP INN CLK EN IBIAS}
 set output_ports {OUTP OUTN}
 set rails {VDD VSS}
+
+# Track rows from the nfet row up, by the first net of each pair. The static
+# nets separate the clocks from the input, preamplifier and output pairs.
+set track_order {
+    pre.sink pre.tail INP IBIAS pan EN CLK clkb OUTP latn lat.xn lat.tail
+    resetb_nand.mid reset resetb norp.mid
+}
 
 # GEOMETRY
 
@@ -95,6 +113,14 @@ set rail_height 106
 set tap_gap 80          ;# tap diffusion to device diffusion
 set edge 60
 set track0 60
+set side_gap 200        ;# mirrored core to the unpaired devices at its ends
+set twist_offset 80     ;# center line to the jogs of a track crossover
+
+# The center gaps are wider than the crossovers need. The two paths of a
+# crossover are on different layers, and stubs close to them would couple
+# unequally into the two nets of a pair.
+set ngap 300            ;# center line to the nearest nfet block
+set pgap 300            ;# center line to the nearest pfet block
 
 # HELPERS
 
@@ -149,9 +175,33 @@ proc device {name} {
         wu [um_to_units [dict get $size finger_w]] lu [um_to_units [dict get $size l]]]
 }
 
+proc partner_net {net} {
+    global net_partner
+    if {[dict exists $net_partner $net]} {
+        return [dict get $net_partner $net]
+    }
+    return $net
+}
+
+# The device whose nets are the mirror image of this one's, itself first.
+proc partner_device {name} {
+    global device_table
+    lassign [dict get $device_table $name] key nets
+    set image [lmap net $nets {partner_net $net}]
+    if {$image eq $nets} {
+        return $name
+    }
+    dict for {other info} $device_table {
+        if {[lindex $info 0] eq $key && [lindex $info 1] eq $image} {
+            return $other
+        }
+    }
+    error "device $name has no mirror partner"
+}
+
 # A flipped finger has its drain on the left.
 proc finger {dev index flip} {
-    set f [dict merge $dev [dict create index $index]]
+    set f [dict merge $dev [dict create index $index flip $flip]]
     if {$flip} {
         dict set f left [dict get $dev drain]
         dict set f right [dict get $dev source]
@@ -162,59 +212,66 @@ proc finger {dev index flip} {
     return $f
 }
 
-proc expand_row {order} {
+proc mirror_finger {f} {
+    set dev [device [partner_device [dict get $f name]]]
+    set index [expr {[dict get $dev fingers] - 1 - [dict get $f index]}]
+    return [finger $dev $index [expr {![dict get $f flip]}]]
+}
+
+proc expand_plain {order} {
     set row {}
-    foreach item $order {
-        if {[llength $item] == 1} {
-            set dev [device $item]
-            for {set i 0} {$i < [dict get $dev fingers]} {incr i} {
-                lappend row [finger $dev $i [expr {$i % 2}]]
-            }
-            continue
+    foreach name $order {
+        set dev [device $name]
+        for {set i 0} {$i < [dict get $dev fingers]} {incr i} {
+            lappend row [finger $dev $i [expr {$i % 2}]]
         }
-        lassign $item kind outer a b
-        set deva [device $a]
-        set devb [device $b]
-        set count [expr {max([dict get $deva fingers], [dict get $devb fingers])}]
-        set core {}
-        set ia 0
-        set ib 0
-        for {set i 0} {$i < $count} {incr i} {
-            set pair [expr {$i % 2 ? [list $devb $deva] : [list $deva $devb]}]
-            foreach dev $pair {
-                if {$dev eq $deva && $ia < [dict get $deva fingers]} {
-                    lappend core [list $deva $ia]
+    }
+    return $row
+}
+
+# Left half of a mirrored core, and the odd fingers of self-paired devices
+# that cannot be split between the halves.
+proc expand_half {order} {
+    set half {}
+    set spare {}
+    foreach item $order {
+        if {[lindex $item 0] eq "interleave"} {
+            lassign $item kind a b
+            if {[partner_device $a] ne $b} {
+                error "$a and $b are not a mirror pair"
+            }
+            set deva [device $a]
+            set devb [device $b]
+            set ia 0
+            set ib 0
+            for {set k 0} {$k < [dict get $deva fingers]} {incr k} {
+                if {$k % 4 == 0 || $k % 4 == 3} {
+                    lappend half [finger $deva $ia [expr {$k % 2}]]
                     incr ia
-                } elseif {$dev eq $devb && $ib < [dict get $devb fingers]} {
-                    lappend core [list $devb $ib]
+                } else {
+                    lappend half [finger $devb $ib [expr {$k % 2}]]
                     incr ib
                 }
             }
+            continue
         }
-        set left {}
-        set right {}
-        if {$outer ne ""} {
-            set devo [device $outer]
-            set no [dict get $devo fingers]
-            set half [expr {$no / 2}]
-            for {set i 0} {$i < $no} {incr i} {
-                if {$i < $half} {
-                    lappend left [finger $devo $i [expr {$i % 2}]]
-                } else {
-                    lappend right [finger $devo $i [expr {($no - 1 - $i) % 2 == 0}]]
-                }
+        set dev [device $item]
+        set count [dict get $dev fingers]
+        if {[partner_device $item] ne $item} {
+            for {set i 0} {$i < $count} {incr i} {
+                lappend half [finger $dev $i [expr {$i % 2}]]
             }
+            continue
         }
-        set k 0
-        set middle {}
-        foreach entry $core {
-            lassign $entry dev index
-            lappend middle [finger $dev $index [expr {$k % 2}]]
-            incr k
+        set own [expr {$count / 2}]
+        for {set i 0} {$i < $own} {incr i} {
+            lappend half [finger $dev $i [expr {$i % 2}]]
         }
-        set row [concat $row $left $middle $right]
+        if {$count % 2} {
+            lappend spare [finger $dev $own 0]
+        }
     }
-    return $row
+    return [list $half $spare]
 }
 
 # Every device must appear exactly once across both rows.
@@ -234,15 +291,22 @@ proc check_rows {rows} {
 
 # PLACEMENT
 
-# Columns where a finger's terminals leave the row, relative to its gate center.
+# Columns where a finger's terminals leave the row, relative to its gate
+# center. The plan is made for the unflipped finger and mirrored for a flipped
+# one, so a finger and its mirror image always leave the row at mirrored
+# columns.
 proc plan_finger {f pitch} {
     global sd_offset diff_overhang block_margin
     set lu [dict get $f lu]
     set xl [expr {-($lu / 2 + $sd_offset)}]
     set xr [expr {$lu / 2 + $sd_offset}]
-    set needl [is_signal [dict get $f left]]
-    set needr [is_signal [dict get $f right]]
+    if {![is_signal [dict get $f gate]]} {
+        error "gate of [dict get $f name] is on a rail"
+    }
+    set needl [is_signal [dict get $f source]]
+    set needr [is_signal [dict get $f drain]]
     set cols {}
+    set coll $xl
     set colr $xr
     if {$needl} {
         lappend cols $xl
@@ -252,9 +316,6 @@ proc plan_finger {f pitch} {
             set colr [expr {$xl + $pitch}]
         }
         lappend cols $colr
-    }
-    if {![is_signal [dict get $f gate]]} {
-        error "gate of [dict get $f name] is on a rail"
     }
 
     set candidates [list 0]
@@ -279,21 +340,78 @@ proc plan_finger {f pitch} {
     set half [expr {$lu / 2 + $diff_overhang}]
     set extent_left [expr {min(-$half - $block_margin, [tcl::mathfunc::min {*}$all] - $pitch / 2)}]
     set extent_right [expr {max($half + $block_margin, [tcl::mathfunc::max {*}$all] + $pitch / 2)}]
-    return [dict merge $f [dict create xl $xl xr $xr colr $colr colg $colg \
+    if {[dict get $f flip]} {
+        lassign [list [expr {-$colr}] [expr {-$coll}] [expr {-$colg}] \
+            [expr {-$extent_right}] [expr {-$extent_left}]] \
+            coll colr colg extent_left extent_right
+    }
+    return [dict merge $f [dict create xl $xl xr $xr coll $coll colr $colr colg $colg \
         extent_left $extent_left extent_right $extent_right]]
 }
 
-proc place_row {row pitch} {
-    global edge
-    set cursor $edge
+proc span_width {planned} {
+    set total 0
+    foreach f $planned {
+        incr total [expr {[dict get $f extent_right] - [dict get $f extent_left]}]
+    }
+    return $total
+}
+
+proc plan_row {plan pitch} {
+    lassign $plan left core right
+    lassign [expand_half $core] half spare
+    set half [lmap f $half {plan_finger $f $pitch}]
+    set mirrored [lmap f [lreverse $half] {plan_finger [mirror_finger $f] $pitch}]
+    set left [lmap f [expand_plain $left] {plan_finger $f $pitch}]
+    set right [lmap f [concat $spare [expand_plain $right]] {plan_finger $f $pitch}]
+    return [dict create left $left half $half mirrored $mirrored right $right]
+}
+
+# Half the cell width a planned row needs on its wider side.
+proc row_reach {row gap} {
+    global side_gap
+    set core [expr {$gap + [span_width [dict get $row half]] + $side_gap}]
+    return [expr {$core + max([span_width [dict get $row left]], [span_width [dict get $row right]])}]
+}
+
+proc pack_left {fingers cursor} {
     set placed {}
-    foreach f $row {
-        set f [plan_finger $f $pitch]
+    foreach f [lreverse $fingers] {
+        set x [expr {$cursor - [dict get $f extent_right]}]
+        set cursor [expr {$x + [dict get $f extent_left]}]
+        set placed [linsert $placed 0 [dict merge $f [dict create x $x]]]
+    }
+    return $placed
+}
+
+proc pack_right {fingers cursor} {
+    set placed {}
+    foreach f $fingers {
         set x [expr {$cursor - [dict get $f extent_left]}]
         set cursor [expr {$x + [dict get $f extent_right]}]
         lappend placed [dict merge $f [dict create x $x]]
     }
-    return [list $placed $cursor]
+    return $placed
+}
+
+proc shield_offset {row gap} {
+    global side_gap
+    return [expr {$gap + [span_width [dict get $row half]] + $side_gap / 2}]
+}
+
+# Fingers are packed outwards from the center line, the right half at the
+# mirror image of the left.
+proc place_row {row center gap} {
+    global side_gap
+    set half [pack_left [dict get $row half] [expr {$center - $gap}]]
+    set mirrored {}
+    foreach f [dict get $row mirrored] left [lreverse $half] {
+        lappend mirrored [dict merge $f [dict create x [expr {2 * $center - [dict get $left x]}]]]
+    }
+    set reach [expr {$gap + [span_width [dict get $row half]] + $side_gap}]
+    set left [pack_left [dict get $row left] [expr {$center - $reach}]]
+    set right [pack_right [dict get $row right] [expr {$center + $reach}]]
+    return [concat $left $half $mirrored $right]
 }
 
 # Absolute columns of one finger as {x net}, for track assignment.
@@ -301,7 +419,7 @@ proc finger_columns {f} {
     set x [dict get $f x]
     set cols [list [list [expr {$x + [dict get $f colg]}] [dict get $f gate]]]
     if {[is_signal [dict get $f left]]} {
-        lappend cols [list [expr {$x + [dict get $f xl]}] [dict get $f left]]
+        lappend cols [list [expr {$x + [dict get $f coll]}] [dict get $f left]]
     }
     if {[is_signal [dict get $f right]]} {
         lappend cols [list [expr {$x + [dict get $f colr]}] [dict get $f right]]
@@ -311,44 +429,131 @@ proc finger_columns {f} {
 
 # TRACKS
 
-# Left-edge channel assignment. Stubs reach the tracks on metal2 from the
-# nfets and on metal4 from the pfets, so no column constrains another.
-proc assign_tracks {columns width} {
-    global input_ports output_ports
-    set spans {}
+# Every track is either its own mirror image, centered on the center line, or
+# shares its row with the mirror image of its pair. A pair with columns on
+# both sides of the center line takes two rows and swaps them at the center
+# line, so each net of the pair sees the same neighbours over the same length.
+# Rows: a list of {net lo hi} per row.
+proc track_units {columns center} {
+    global input_ports output_ports twist_offset net_pairs
+    set ports [concat $input_ports $output_ports]
+    set xs {}
     foreach col $columns {
         lassign $col x net
-        if {[dict exists $spans $net]} {
-            lassign [dict get $spans $net] lo hi
-            dict set spans $net [list [expr {min($lo, $x - 40)}] [expr {max($hi, $x + 40)}]]
+        dict lappend xs $net $x
+    }
+    set units {}
+    set done {}
+    dict for {net positions} $xs {
+        if {$net in $done} continue
+        set partner [partner_net $net]
+        lappend done $net $partner
+        if {$partner eq $net} {
+            set reach 0
+            foreach x $positions {
+                set reach [expr {max($reach, abs($x - $center) + 40)}]
+            }
+            if {$net in $ports} {
+                set reach $center
+            }
+            lappend units [list $net [list [list [list $net [expr {$center - $reach}] [expr {$center + $reach}]]]] 0]
+            continue
+        }
+        set a [expr {[lsearch $net_pairs $net] % 2 ? $partner : $net}]
+        set b [partner_net $a]
+        set left_a {}
+        set right_a {}
+        set left_b {}
+        set right_b {}
+        foreach name {a b} {
+            foreach x [dict get $xs [set $name]] {
+                if {$x < $center} {
+                    lappend left_$name $x
+                } else {
+                    lappend right_$name $x
+                }
+            }
+        }
+        set mirror_right_a [lmap x $right_a {expr {2 * $center - $x}}]
+        set mirror_right_b [lmap x $right_b {expr {2 * $center - $x}}]
+        if {$a in $ports || ([llength $left_a] && [llength $right_a])} {
+            foreach x [concat $left_a $left_b $mirror_right_a $mirror_right_b] {
+                if {$x > $center - $twist_offset} {
+                    error "column of $a or $b at $x is too close to the center line"
+                }
+            }
+            set far1 [expr {[tcl::mathfunc::min {*}$left_a {*}$mirror_right_b $center] - 40}]
+            set far2 [expr {[tcl::mathfunc::min {*}$left_b {*}$mirror_right_a $center] - 40}]
+            if {$a in $ports} {
+                set far1 0
+                set far2 0
+            }
+            set inner [expr {$center - $twist_offset + 40}]
+            set row1 [list [list $a $far1 $inner] [list $b [expr {2 * $center - $inner}] [expr {2 * $center - $far1}]]]
+            set row2 [list [list $b $far2 $inner] [list $a [expr {2 * $center - $inner}] [expr {2 * $center - $far2}]]]
+            lappend units [list $a [list $row1 $row2] 1]
+            continue
+        }
+        if {[llength $left_a]} {
+            set near $a
+            set far $b
+            set positions [concat $left_a $mirror_right_b]
         } else {
-            dict set spans $net [list [expr {$x - 40}] [expr {$x + 40}]]
+            set near $b
+            set far $a
+            set positions [concat $left_b $mirror_right_a]
         }
-    }
-    foreach net $input_ports {
-        dict set spans $net [lreplace [dict get $spans $net] 0 0 0]
-    }
-    foreach net $output_ports {
-        dict set spans $net [lreplace [dict get $spans $net] 1 1 $width]
-    }
-    set order [lsort -integer -index 1 [lmap {net span} $spans {list $net [lindex $span 0]}]]
-    set ends {}
-    set tracks {}
-    foreach entry $order {
-        set net [lindex $entry 0]
-        lassign [dict get $spans $net] lo hi
-        set k 0
-        while {$k < [llength $ends] && [lindex $ends $k] + 60 > $lo} {
-            incr k
+        set lo [expr {[tcl::mathfunc::min {*}$positions] - 40}]
+        set hi [expr {[tcl::mathfunc::max {*}$positions] + 40}]
+        if {$hi > $center - 30} {
+            error "track of $near reaches the center line"
         }
-        if {$k == [llength $ends]} {
-            lappend ends $hi
-        } else {
-            lset ends $k $hi
-        }
-        dict set tracks $net [list $k $lo $hi]
+        set row [list [list $near $lo $hi] [list $far [expr {2 * $center - $hi}] [expr {2 * $center - $lo}]]]
+        lappend units [list $a [list $row] 0]
     }
-    return [list $tracks [llength $ends]]
+    return $units
+}
+
+# First fit in order of rank, low ranks nearest the nfet row.
+proc pack_tracks {units rank} {
+    set ordered [lsort -real -index 0 [lmap unit $units {
+        list [dict get $rank [lindex $unit 0]] $unit
+    }]]
+    set occupied {}
+    set placed {}
+    set count 0
+    foreach entry $ordered {
+        lassign [lindex $entry 1] net rows twisted
+        for {set k 0} {1} {incr k} {
+            set clear 1
+            set i 0
+            foreach row $rows {
+                set busy {}
+                if {[dict exists $occupied [expr {$k + $i}]]} {
+                    set busy [dict get $occupied [expr {$k + $i}]]
+                }
+                incr i
+                foreach segment $row {
+                    lassign $segment name lo hi
+                    foreach other $busy {
+                        lassign $other olo ohi
+                        if {$lo < $ohi + 60 && $olo < $hi + 60} {set clear 0}
+                    }
+                }
+            }
+            if {$clear} break
+        }
+        set i 0
+        foreach row $rows {
+            foreach segment $row {
+                dict lappend occupied [expr {$k + $i}] [lrange $segment 1 2]
+            }
+            incr i
+        }
+        lappend placed [list $k $rows $twisted]
+        set count [expr {max($count, $k + [llength $rows])}]
+    }
+    return [list $placed $count]
 }
 
 # DRAWING
@@ -386,16 +591,21 @@ proc draw_nfet {f nbottom rail_top} {
     set yc [expr {$nbottom + $wu / 2}]
     set top [expr {$nbottom + $wu}]
     set cols {}
-    foreach side {left right} offset [list [dict get $f xl] [dict get $f xr]] {
+    foreach side {left right} offset [list [dict get $f xl] [dict get $f xr]] \
+        column [list [dict get $f coll] [dict get $f colr]] {
         set net [dict get $f $side]
         set xs [expr {$x + $offset}]
+        set xc [expr {$x + $column}]
         if {$net eq "VSS"} {
             rect metal1 [expr {$xs - 23}] [expr {$rail_top - 20}] [expr {$xs + 23}] [expr {$nbottom + 10}]
         } elseif {$net eq "VDD"} {
             error "nfet [dict get $f name] has a terminal on VDD"
         } else {
             metal1_via $xs $yc
-            lappend cols [list $xs $yc $net]
+            if {$xc != $xs} {
+                rect metal2 [expr {min($xs, $xc) - 28}] [expr {$yc - 37}] [expr {max($xs, $xc) + 28}] [expr {$yc + 37}]
+            }
+            lappend cols [list $xc $yc $net]
         }
     }
     set xg [expr {$x + [dict get $f colg]}]
@@ -419,7 +629,7 @@ proc draw_pfet {f ptop rail_bottom} {
     set bottom [expr {$ptop - $wu}]
     set cols {}
     foreach side {left right} offset [list [dict get $f xl] [dict get $f xr]] \
-        column [list [dict get $f xl] [dict get $f colr]] {
+        column [list [dict get $f coll] [dict get $f colr]] {
         set net [dict get $f $side]
         set xs [expr {$x + $offset}]
         if {$net eq "VDD"} {
@@ -433,7 +643,7 @@ proc draw_pfet {f ptop rail_bottom} {
             # Strips closer than the metal4 pitch: jog on metal2 to the column.
             set xc [expr {$x + $column}]
             metal1_via $xs $yc
-            rect metal2 [expr {$xs - 28}] [expr {$yc - 37}] [expr {$xc + 28}] [expr {$yc + 37}]
+            rect metal2 [expr {min($xs, $xc) - 28}] [expr {$yc - 37}] [expr {max($xs, $xc) + 28}] [expr {$yc + 37}]
             via_stack $xc $yc 0
             lappend cols [list $xc $yc $net]
         }
@@ -446,6 +656,16 @@ proc draw_pfet {f ptop rail_bottom} {
     return $cols
 }
 
+# Via stack from a metal1 rail to metal4, with the metal3 pad laid along the
+# rail so that it stays inside the cell.
+proc rail_stack {x y} {
+    centered via1 $x $y 52 52
+    centered metal2 $x $y 56 74
+    centered via2 $x $y 56 56
+    centered metal3 $x $y 144 68
+    centered via3 $x $y 64 64
+}
+
 proc tap_strip {type contact x1 x2 y} {
     global rail_height
     rect $type [expr {$x1 + 40}] $y [expr {$x2 - 40}] [expr {$y + $rail_height}]
@@ -453,6 +673,16 @@ proc tap_strip {type contact x1 x2 y} {
     rect metal1 $x1 $y $x2 [expr {$y + $rail_height}]
     rect $contact [expr {$x1 + 80}] [expr {$y + 36}] [expr {$x2 - 80}] [expr {$y + 70}]
     rect viali [expr {$x1 + 80}] [expr {$y + 36}] [expr {$x2 - 80}] [expr {$y + 70}]
+}
+
+proc track_at {segments net x} {
+    foreach segment [dict get $segments $net] {
+        lassign $segment lo hi yt
+        if {$x >= $lo && $x <= $hi} {
+            return $yt
+        }
+    }
+    error "no track of $net at $x"
 }
 
 proc port_label {name layer class use x1 y1 x2 y2} {
@@ -466,22 +696,37 @@ proc port_label {name layer class use x1 y1 x2 y2} {
 # BUILD
 
 proc build {} {
-    global build nrow_order prow_order npitch ppitch edge track0 track_pitch
+    global build nrow_plan prow_plan npitch ppitch edge track0 track_pitch
     global rail_height tap_gap input_ports output_ports device_sizes
+    global net_pairs net_partner ngap pgap twist_offset track_order
 
     source [file join $build comparator_sizes.tcl]
-    set nrow [expand_row $nrow_order]
-    set prow [expand_row $prow_order]
+    set net_partner {}
+    foreach {a b} $net_pairs {
+        dict set net_partner $a $b
+        dict set net_partner $b $a
+    }
+
+    set nplan [plan_row $nrow_plan $npitch]
+    set pplan [plan_row $prow_plan $ppitch]
+    set center [expr {$edge + max([row_reach $nplan $ngap], [row_reach $pplan $pgap])}]
+    set width [expr {2 * $center}]
+    set nrow [place_row $nplan $center $ngap]
+    set prow [place_row $pplan $center $pgap]
     check_rows [concat $nrow $prow]
-    lassign [place_row $nrow $npitch] nrow nend
-    lassign [place_row $prow $ppitch] prow pend
-    set width [expr {max($nend, $pend) + $edge}]
 
     set columns {}
     foreach f [concat $nrow $prow] {
         set columns [concat $columns [finger_columns $f]]
     }
-    lassign [assign_tracks $columns $width] tracks ntracks
+    set units [track_units $columns $center]
+    set rank {}
+    foreach unit $units {
+        set net [lindex $unit 0]
+        set position [lsearch $track_order $net]
+        dict set rank $net [expr {$position < 0 ? [llength $track_order] : $position}]
+    }
+    lassign [pack_tracks $units $rank] tracks ntracks
 
     set wn 0
     foreach f $nrow {set wn [expr {max($wn, [dict get $f wu])}]}
@@ -518,16 +763,54 @@ proc build {} {
         set pcols [concat $pcols [draw_pfet $f $ptop $ptap]]
     }
 
+    # Shields at both ends of the mirrored core. The unpaired devices beyond
+    # them differ from end to end, so their stubs are screened from the core:
+    # VSS on metal2 in the nfet row and VDD on metal4 in the pfet row.
+    set bottom_track [expr {$track0 - 37}]
+    set top_edge [expr {$top_track + 37}]
+    foreach side {-1 1} {
+        set xn [expr {$center + $side * [shield_offset $nplan $ngap]}]
+        centered via1 $xn [expr {$rail_height / 2}] 52 52
+        rect metal2 [expr {$xn - 28}] [expr {$rail_height / 2 - 37}] [expr {$xn + 28}] $top_edge
+        set xp [expr {$center + $side * [shield_offset $pplan $pgap]}]
+        set yp [expr {$ptap + $rail_height / 2}]
+        rail_stack $xp $yp
+        rect metal4 [expr {$xp - 34}] $bottom_track [expr {$xp + 34}] [expr {$yp + 36}]
+    }
+
     # Tracks and stubs
-    dict for {net info} $tracks {
-        lassign $info k lo hi
-        set yt [expr {$track0 + $k * $track_pitch}]
-        dict set track_y $net $yt
-        rect metal3 $lo [expr {$yt - 34}] $hi [expr {$yt + 34}]
+    set segments {}
+    foreach entry $tracks {
+        lassign $entry k rows twisted
+        set y1 [expr {$track0 + $k * $track_pitch}]
+        foreach row $rows {
+            set yt [expr {$track0 + $k * $track_pitch}]
+            foreach segment $row {
+                lassign $segment net lo hi
+                rect metal3 $lo [expr {$yt - 34}] $hi [expr {$yt + 34}]
+                dict lappend segments $net [list $lo $hi $yt]
+            }
+            incr k
+        }
+        if {!$twisted} continue
+
+        # Crossover at the center line. The two nets take mirrored paths, one
+        # on metal2 under the tracks and the other on metal4 over them.
+        set y2 [expr {$y1 + $track_pitch}]
+        set xa [expr {$center - $twist_offset}]
+        set xb [expr {$center + $twist_offset}]
+        rect metal2 [expr {$xa - 28}] [expr {$y1 - 37}] [expr {$xa + 28}] [expr {$y2 + 37}]
+        rect metal2 [expr {$xa - 28}] [expr {$y2 - 37}] [expr {$xb + 28}] [expr {$y2 + 37}]
+        centered via2 $xa $y1 56 56
+        centered via2 $xb $y2 56 56
+        rect metal4 [expr {$xb - 34}] [expr {$y1 - 36}] [expr {$xb + 34}] [expr {$y2 + 36}]
+        rect metal4 [expr {$xa - 34}] [expr {$y2 - 36}] [expr {$xb + 34}] [expr {$y2 + 36}]
+        centered via3 $xb $y1 64 64
+        centered via3 $xa $y2 64 64
     }
     foreach col $ncols {
         lassign $col x y net
-        set yt [dict get $track_y $net]
+        set yt [track_at $segments $net $x]
         if {$yt >= $y} {
             rect metal2 [expr {$x - 28}] [expr {$y - 32}] [expr {$x + 28}] [expr {$yt + 37}]
         } else {
@@ -537,18 +820,18 @@ proc build {} {
     }
     foreach col $pcols {
         lassign $col x y net
-        set yt [dict get $track_y $net]
+        set yt [track_at $segments $net $x]
         rect metal4 [expr {$x - 34}] [expr {$yt - 36}] [expr {$x + 34}] [expr {$y + 36}]
         centered via3 $x $yt 64 64
     }
 
     # Ports
     foreach net $input_ports {
-        set yt [dict get $track_y $net]
+        set yt [track_at $segments $net 0]
         port_label $net metal3 input signal 0 [expr {$yt - 34}] 68 [expr {$yt + 34}]
     }
     foreach net $output_ports {
-        set yt [dict get $track_y $net]
+        set yt [track_at $segments $net $width]
         port_label $net metal3 output signal [expr {$width - 68}] [expr {$yt - 34}] $width [expr {$yt + 34}]
     }
     port_label VDD metal1 inout power 0 $ptap 68 [expr {$ptap + $rail_height}]

@@ -46,13 +46,14 @@ def comparator(sizes):
 
     @h.module
     class preamp:
-        inp, inn, outp, outn, tg, vdd, vss = h.Ports(7)
-        tail = h.Signal()
+        inp, inn, outp, outn, bias, en, vdd, vss = h.Ports(8)
+        tail, sink = h.Signals(2)
         m1 = _mos(d["input_pair"])(d=outn, g=inp, s=tail, b=vss)
         m2 = _mos(d["input_pair"])(d=outp, g=inn, s=tail, b=vss)
         ml1 = _mos(d["load"])(d=outn, g=outn, s=vdd, b=vdd)
         ml2 = _mos(d["load"])(d=outp, g=outp, s=vdd, b=vdd)
-        mt = _mos(d["tail"])(d=tail, g=tg, s=vss, b=vss)
+        mt = _mos(d["tail"])(d=tail, g=bias, s=sink, b=vss)
+        ms = _mos(d["en_switch"])(d=sink, g=en, s=vss, b=vss)
 
     @h.module
     class latch:
@@ -73,14 +74,10 @@ def comparator(sizes):
     @h.module
     class comparator:
         INP, INN, CLK, EN, IBIAS, OUTP, OUTN, VDD, VSS = h.Ports(9)
-        enb, tg, clkb, pap, pan, latp, latn, setb, resetb, set_, reset = h.Signals(11)
+        clkb, pap, pan, latp, latn, setb, resetb, set_, reset = h.Signals(9)
 
         mb = _mos(d["bias_diode"])(d=IBIAS, g=IBIAS, s=VSS, b=VSS)
-        men = _mos(d["en_pass"])(d=tg, g=EN, s=IBIAS, b=VSS)
-        moff = _mos(d["en_clamp"])(d=tg, g=enb, s=VSS, b=VSS)
-        enb_inv = inv(a=EN, y=enb, vdd=VDD, vss=VSS)
-
-        pre = preamp(inp=INP, inn=INN, outp=pap, outn=pan, tg=tg, vdd=VDD, vss=VSS)
+        pre = preamp(inp=INP, inn=INN, outp=pap, outn=pan, bias=IBIAS, en=EN, vdd=VDD, vss=VSS)
 
         clk_inv = inv(a=CLK, y=clkb, vdd=VDD, vss=VSS)
         lat = latch(inp=pap, inn=pan, clk=CLK, outp=latp, outn=latn, vdd=VDD, vss=VSS)

@@ -22,12 +22,13 @@ GATES = [
 ]
 
 COMPARATOR = GATES + [
-    ("preamp", "inp inn outp outn tg vdd vss", [
+    ("preamp", "inp inn outp outn bias en vdd vss", [
         ("m1", "input_pair", "outn inp tail vss"),
         ("m2", "input_pair", "outp inn tail vss"),
         ("ml1", "load", "outn outn vdd vdd"),
         ("ml2", "load", "outp outp vdd vdd"),
-        ("mt", "tail", "tail tg vss vss"),
+        ("mt", "tail", "tail bias sink vss"),
+        ("ms", "en_switch", "sink en vss vss"),
     ]),
     ("latch", "inp inn clk outp outn vdd vss", [
         ("mt", "latch_tail", "tail clk vdd vdd"),
@@ -44,10 +45,7 @@ COMPARATOR = GATES + [
     ]),
     ("comparator", "INP INN CLK EN IBIAS OUTP OUTN VDD VSS", [
         ("mb", "bias_diode", "IBIAS IBIAS VSS VSS"),
-        ("men", "en_pass", "tg EN IBIAS VSS"),
-        ("moff", "en_clamp", "tg enb VSS VSS"),
-        ("enb_inv", "inv", "EN enb VDD VSS"),
-        ("pre", "preamp", "INP INN pap pan tg VDD VSS"),
+        ("pre", "preamp", "INP INN pap pan IBIAS EN VDD VSS"),
         ("clk_inv", "inv", "CLK clkb VDD VSS"),
         ("lat", "latch", "pap pan CLK latp latn VDD VSS"),
         ("setb_nand", "nand2", "latp clkb setb VDD VSS"),

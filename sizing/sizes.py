@@ -8,7 +8,7 @@ KITS = {"sky130A": {"nfet_01v8": "sky130_fd_pr__nfet_01v8", "pfet_01v8": "sky130
 MIN_W = 0.42
 MIN_L = 0.15
 COMPARATOR_DEVICES = (
-    "bias_diode", "tail", "en_pass", "en_clamp", "input_pair", "load",
+    "bias_diode", "tail", "en_switch", "input_pair", "load",
     "latch_input", "latch_tail", "latch_ncross", "latch_pcross", "latch_reset",
     "logic_n", "logic_p",
 )

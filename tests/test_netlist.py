@@ -34,7 +34,7 @@ def test_hdl21_and_plain_writers_agree(tmp_path):
     result = run_writer(sys.executable, "plain", ROOT / "design/sizes.toml", plain_out)
     assert result.returncode == 0, result.stderr
     hdl21_devices, plain_devices = devices_of(hdl21_out), devices_of(plain_out)
-    assert len(hdl21_devices) == 43
+    assert len(hdl21_devices) == 40
     assert hdl21_devices == plain_devices
     assert hdl21_out.read_text() == plain_out.read_text()
 
@@ -157,4 +157,4 @@ def test_writer_output_parses_back():
     buffer = io.StringIO()
     schematic.netlist(sizes.load(ROOT / "design/sizes.toml"), buffer)
     subckts = spice.parse(buffer.getvalue())
-    assert list(subckts) == ["inv", "preamp", "latch", "nand2", "nor2", "comparator"]
+    assert list(subckts) == ["preamp", "inv", "latch", "nand2", "nor2", "comparator"]

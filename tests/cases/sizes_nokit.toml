@@ -14,21 +14,15 @@ fingers = 1
 
 [comparator.tail]
 type = "nfet_01v8"
-w = 2.0
+w = 4.0
 l = 2.0
+fingers = 4
+
+[comparator.en_switch]
+type = "nfet_01v8"
+w = 2.0
+l = 0.15
 fingers = 2
-
-[comparator.en_pass]
-type = "nfet_01v8"
-w = 0.42
-l = 0.15
-fingers = 1
-
-[comparator.en_clamp]
-type = "nfet_01v8"
-w = 0.42
-l = 0.15
-fingers = 1
 
 [comparator.input_pair]
 type = "nfet_01v8"
@@ -38,9 +32,9 @@ fingers = 4
 
 [comparator.load]
 type = "pfet_01v8"
-w = 1.0
+w = 2.0
 l = 4.0
-fingers = 1
+fingers = 2
 
 [comparator.latch_input]
 type = "pfet_01v8"
