@@ -7,7 +7,7 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vcm vcm 0 {vcm}
 Ven en 0 {vdd}
-Ibias vdd ibias 1u
+Ibias vdd ibias 0.5u
 Vclk clk 0 pulse({vdd} 0 83.283n 0.1n 0.1n 83.233n {tbit})
 Vrst rst 0 pulse(0 {vdd} -0.05n 0.1n 0.1n 54.9n {tbit})
 

@@ -7,7 +7,7 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vcm vcm 0 {vcm}
 Ven en 0 {vdd}
-Ibias vdd ibias 1u
+Ibias vdd ibias 0.5u
 Vclk clk 0 pulse({vdd} 0 83.283n 0.1n 0.1n 83.233n {tbit})
 Vrst rst 0 pulse(0 {vdd} -0.05n 0.1n 0.1n 54.9n {tbit})
 
@@ -29,11 +29,12 @@ Xdut inp inn clk en ibias outp outn vdd vss comparator
 set num_threads=1
 
 * SEARCH
-* The far-plate step is searched over +-128 mV in 10 halvings. The offset is the
-* top-plate difference just before CLK falls, averaged over the last pair of
-* steps that decided high and low, so the DAC attenuation is measured, not assumed.
-let lo = -0.128
-let hi = 0.128
+* The far-plate step is searched over +-512 mV in 10 halvings, wide enough for a
+* minimum-size input pair. The offset is the top-plate difference just before
+* CLK falls, averaged over the last steps that decided high and low, so the
+* attenuation of the input capacitors is measured, not assumed.
+let lo = -0.512
+let hi = 0.512
 let top_lo = 0
 let top_hi = 0
 let seen_lo = 0
@@ -69,13 +70,11 @@ repeat 10
   end
 end
 
-* A search pinned at one end reports the last top-plate difference on the other
-* side, which is within 0.25 mV of the end of the range.
-if seen_lo = 0
-  let top_lo = top_hi
-end
-if seen_hi = 0
-  let top_hi = top_lo
+* A search pinned at one end has no reading on that side, which is an offset
+* out of range or a comparator stuck at one output.
+if seen_lo = 0 or seen_hi = 0
+  echo error: the search is pinned at one end of the range
+  quit 1
 end
 let offset = 1000 * (top_lo + top_hi) / 2
 echo offset_mv = $&offset

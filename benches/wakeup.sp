@@ -8,7 +8,7 @@ Vss vss 0 0
 Vcm vcm 0 {vcm}
 * EN is low for the whole cycle before the test when enable=0
 Ven en 0 pwl(0 {vdd} {tbit} {vdd} {tbit+0.1n} {vdd*enable} {2*tbit} {vdd*enable} {2*tbit+0.1n} {vdd})
-Ibias vdd ibias 1u
+Ibias vdd ibias 0.5u
 Vclk clk 0 pulse({vdd} 0 83.283n 0.1n 0.1n 83.233n {tbit})
 Vrst rst 0 pulse(0 {vdd} -0.05n 0.1n 0.1n 54.9n {tbit})
 
@@ -62,8 +62,8 @@ repeat 10
   alterparam vprev = $&prev
   reset
   tran 0.25n 500n
-  meas tran top_p find v(inp) at=416.7n
-  meas tran top_n find v(inn) at=416.7n
+  meas tran top_p find v(inp) at=416.6n
+  meas tran top_n find v(inn) at=416.6n
   meas tran high find v(outp) at=496n
   meas tran low find v(outn) at=496n
   if step = 0
@@ -108,23 +108,23 @@ repeat 2
   alterparam vprev = $&prev
   reset
   tran 0.1n 500n
-  meas tran top_p find v(inp) at=416.7n
-  meas tran top_n find v(inn) at=416.7n
+  meas tran top_p find v(inp) at=416.6n
+  meas tran top_n find v(inn) at=416.6n
   let overdrive = 1000 * (top_p - top_n) - trip
   echo overdrive_mv = $&overdrive
   let t_win = -1
   let t_lose = -1
   meas tran t_clk when v(clk)=0.9 fall=3
   if sense > 0
-    meas tran before_win find v(outp) at=416.7n
-    meas tran before_lose find v(outn) at=416.7n
-    meas tran t_win when v(outp)=0.9 rise=1 td=416.7n
-    meas tran t_lose when v(outn)=0.9 fall=1 td=416.7n
+    meas tran before_win find v(outp) at=416.6n
+    meas tran before_lose find v(outn) at=416.6n
+    meas tran t_win when v(outp)=0.9 rise=1 td=416.6n
+    meas tran t_lose when v(outn)=0.9 fall=1 td=416.6n
   else
-    meas tran before_win find v(outn) at=416.7n
-    meas tran before_lose find v(outp) at=416.7n
-    meas tran t_win when v(outn)=0.9 rise=1 td=416.7n
-    meas tran t_lose when v(outp)=0.9 fall=1 td=416.7n
+    meas tran before_win find v(outn) at=416.6n
+    meas tran before_lose find v(outp) at=416.6n
+    meas tran t_win when v(outn)=0.9 rise=1 td=416.6n
+    meas tran t_lose when v(outp)=0.9 fall=1 td=416.6n
   end
   if before_win > 0.9 or before_lose < 0.9
     echo error: the previous decision is not the opposite one

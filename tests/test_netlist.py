@@ -140,6 +140,19 @@ def test_multiplier_check_sees_one(tmp_path):
     assert flagged == ["xinv2"]
 
 
+# BENCHES
+
+def test_benches_bias_the_comparator_as_sized():
+    ibias = sizes.load(ROOT / "design/sizes.toml")["ibias_ua"]
+    decks = sorted((ROOT / "benches").glob("*.sp"))
+    assert decks
+    for deck in decks:
+        sources = [line.split() for line in deck.read_text().splitlines() if line.lower().startswith("ibias ")]
+        assert len(sources) == 1, deck.name
+        assert sources[0][1:3] == ["vdd", "ibias"], deck.name
+        assert sources[0][3] == f"{ibias:g}u", deck.name
+
+
 # READER
 
 @pytest.mark.parametrize("text, message", [

@@ -4,11 +4,11 @@
 kit = "sky130A"
 
 [comparator]
-ibias_ua = 1.0
+ibias_ua = 0.5
 
 [comparator.bias_diode]
 type = "nfet_01v8"
-w = 1.0
+w = 0.66
 l = 2.0
 fingers = 1
 
@@ -38,7 +38,7 @@ fingers = 2
 
 [comparator.latch_input]
 type = "pfet_01v8"
-w = 4.0
+w = 2.0
 l = 1.0
 fingers = 2
 

@@ -1,0 +1,212 @@
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+CASES = ROOT / "tests" / "cases"
+STAND_IN = CASES / "fake_comparator.sp"
+
+FIGURE = re.compile(r"(?m)^(\w+) = (\S+)[ \t]*$")
+ERROR = re.compile(r"(?mi)^\s*error\b.*$")
+
+# Searches at the far plates: the offset bench's, and that of decision and wakeup
+OFFSET_END_MV = 512
+OFFSET_STEP_MV = 2 * OFFSET_END_MV / 2 ** 10
+SEARCH_END_MV = 128
+SEARCH_STEP_MV = 2 * SEARCH_END_MV / 2 ** 10
+DAC_GAIN = 185 / (185 + 20)  # top-plate capacitance against the stand-in's 20 fF input load
+
+# The stand-in's 0.1 ns output edge is part of every delay read back.
+DELAY_TOLERANCE_NS = 0.15
+
+
+@dataclass
+class Run:
+    returncode: int
+    log: str
+
+    @property
+    def figures(self):
+        found = {}
+        for name, text in FIGURE.findall(self.log):
+            try:
+                found[name] = float(text)
+            except ValueError:
+                pass
+        return found
+
+    @property
+    def errors(self):
+        return ERROR.findall(self.log)
+
+    @property
+    def voided(self):
+        return self.returncode != 0 or bool(self.errors)
+
+
+def run_bench(folder, bench, comparator=STAND_IN, **params):
+    assert shutil.which("ngspice"), "ngspice is not on the PATH"
+    body = (BENCHES / f"{bench}.sp").read_text().splitlines()[1:]
+    deck = [f"* {bench} bench, {Path(comparator).stem}", ".param vdd=1.8", f'.include "{comparator}"']
+    # ngspice keeps the last .param of a name, so these override the stand-in's defaults.
+    if params:
+        deck.append(".param " + " ".join(f"cmp_{name}={value}" for name, value in params.items()))
+    (folder / "run.sp").write_text("\n".join(deck + body) + "\n")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    return Run(done.returncode, done.stdout + done.stderr)
+
+
+def assert_clean(run, *names):
+    assert not run.voided, run.errors or run.log[-2000:]
+    missing = [name for name in names if name not in run.figures]
+    assert not missing, f"no {missing} in the log"
+
+
+def assert_voided(run, message, *names):
+    assert run.voided, f"the run passed: {run.figures}"
+    assert any(message in line for line in run.errors), run.errors
+    printed = [name for name in names if name in run.figures]
+    assert not printed, f"{printed} printed by a voided run"
+
+
+# OFFSET
+
+@pytest.mark.parametrize("offset_mv", [3, -7, 460])
+def test_offset_reads_back(tmp_path, offset_mv):
+    run = run_bench(tmp_path, "offset", offset=f"{offset_mv}m")
+    assert_clean(run, "offset_mv")
+    assert run.figures["offset_mv"] == pytest.approx(offset_mv, abs=OFFSET_STEP_MV / 2)
+
+
+# The range ends at 512 mV at the far plates, 462 mV at the stand-in's top plates.
+@pytest.mark.parametrize("offset_mv", [463, -600])
+def test_offset_fails_when_search_is_pinned(tmp_path, offset_mv):
+    run = run_bench(tmp_path, "offset", offset=f"{offset_mv}m")
+    assert_voided(run, "pinned at one end", "offset_mv")
+
+
+def test_offset_fails_without_decision(tmp_path):
+    run = run_bench(tmp_path, "offset", dead=1)
+    assert_voided(run, "no decision at step", "offset_mv")
+
+
+def test_offset_fails_with_stuck_outputs(tmp_path):
+    run = run_bench(tmp_path, "offset", dead=1, start_p=1)
+    assert_voided(run, "pinned at one end", "offset_mv")
+
+
+def test_offset_fails_on_cut_netlist(tmp_path):
+    run = run_bench(tmp_path, "offset", comparator=CASES / "comparator_cut_short.sp")
+    assert_voided(run, "Mismatch of .subckt", "offset_mv")
+
+
+# DECISION
+
+@pytest.mark.parametrize("delay_high_ns, delay_low_ns, offset_mv", [(12, 7, 3), (7, 12, -7)])
+def test_decision_takes_slower_side(tmp_path, delay_high_ns, delay_low_ns, offset_mv):
+    run = run_bench(tmp_path, "decision", delay_high=f"{delay_high_ns}n", delay_low=f"{delay_low_ns}n",
+                    offset=f"{offset_mv}m")
+    assert_clean(run, "decision_ns", "decision_high_ns", "decision_low_ns", "trip_mv", "dac_gain")
+    figures = run.figures
+    assert figures["decision_high_ns"] == pytest.approx(delay_high_ns, abs=DELAY_TOLERANCE_NS)
+    assert figures["decision_low_ns"] == pytest.approx(delay_low_ns, abs=DELAY_TOLERANCE_NS)
+    assert figures["decision_ns"] == max(figures["decision_high_ns"], figures["decision_low_ns"])
+    assert figures["trip_mv"] == pytest.approx(offset_mv, abs=SEARCH_STEP_MV / 2)
+    assert figures["dac_gain"] == pytest.approx(DAC_GAIN, rel=1e-3)
+
+
+@pytest.mark.parametrize("fault, message", [
+    ({"falls_back_to": 0.48}, "the output that rose fell back"),
+    ({"loser_rises_to": 0.52}, "the other output rose"),
+    ({"deadband": "1.5m"}, "the output that must rise did not rise"),
+    ({"quiet_until": "100n"}, "the previous decision is not the opposite one"),
+], ids=["winner_falls_back", "loser_rises", "none_rises", "no_previous_decision"])
+def test_decision_fails_on_bad_outputs(tmp_path, fault, message):
+    run = run_bench(tmp_path, "decision", **fault)
+    assert_voided(run, message, "decision_ns")
+
+
+# The glitches of the fault cases, kept on the right side of the 0.9 V threshold
+@pytest.mark.parametrize("fault", [{"falls_back_to": 0.52}, {"loser_rises_to": 0.48}],
+                         ids=["winner_dips", "loser_bumps"])
+def test_decision_passes_glitch_inside_threshold(tmp_path, fault):
+    assert_clean(run_bench(tmp_path, "decision", **fault), "decision_ns")
+
+
+def test_decision_fails_when_search_is_pinned(tmp_path):
+    run = run_bench(tmp_path, "decision", offset="116m")
+    assert_voided(run, "trip point outside the search range", "trip_mv", "decision_ns")
+
+
+# WAKEUP
+
+@pytest.mark.parametrize("delay_high_ns, delay_low_ns", [(12, 7), (7, 12)])
+def test_wakeup_takes_slower_side(tmp_path, delay_high_ns, delay_low_ns):
+    run = run_bench(tmp_path, "wakeup", delay_high=f"{delay_high_ns}n", delay_low=f"{delay_low_ns}n")
+    assert_clean(run, "wakeup_ns", "wakeup_high_ns", "wakeup_low_ns")
+    figures = run.figures
+    assert figures["wakeup_high_ns"] == pytest.approx(delay_high_ns, abs=DELAY_TOLERANCE_NS)
+    assert figures["wakeup_low_ns"] == pytest.approx(delay_low_ns, abs=DELAY_TOLERANCE_NS)
+    assert figures["wakeup_ns"] == max(figures["wakeup_high_ns"], figures["wakeup_low_ns"])
+
+
+# EN rises 83.28 ns before the third CLK fall (both at 0.9 V). The stand-in
+# decides only if EN was already high en_setup before CLK falls, so the pair
+# brackets the edge, and the second case proves EN was low before it.
+@pytest.mark.parametrize("en_setup_ns, decides", [(83.2, True), (83.4, False)])
+def test_wakeup_en_rises_83ns_before_clk_falls(tmp_path, en_setup_ns, decides):
+    run = run_bench(tmp_path, "wakeup", en_setup=f"{en_setup_ns}n")
+    if decides:
+        assert_clean(run, "wakeup_ns")
+    else:
+        assert_voided(run, "the output that must rise did not rise", "wakeup_ns")
+
+
+@pytest.mark.xfail(strict=True, reason="the wakeup bench clocks the comparator while EN is low and needs that "
+                   "cycle to leave the latch as it was, so a comparator that decides while disabled fails with "
+                   "'the previous decision is not the opposite one' though its first decision after EN is right")
+def test_wakeup_passes_comparator_deciding_while_disabled(tmp_path):
+    assert_clean(run_bench(tmp_path, "wakeup", disabled_decides=1), "wakeup_ns")
+
+
+# PREAMP
+
+@pytest.mark.parametrize("gain, tau_ns", [(3.4, 6), (10, 2.5)])
+def test_preamp_reads_back_gain_and_tau(tmp_path, gain, tau_ns):
+    run = run_bench(tmp_path, "preamp", gain=gain, tau=f"{tau_ns}n")
+    assert_clean(run, "gain", "tau_ns")
+    assert run.figures["gain"] == pytest.approx(gain, rel=0.02)
+    assert run.figures["tau_ns"] == pytest.approx(tau_ns, rel=0.02)
+
+
+def test_preamp_fails_without_preamp_nodes(tmp_path):
+    run = run_bench(tmp_path, "preamp", comparator=CASES / "comparator_without_preamp.sp")
+    assert_voided(run, "xdut.pap", "gain", "tau_ns")
+
+
+# CURRENT
+
+@pytest.mark.parametrize("supply_ua", [0, 3])
+def test_current_reads_static_current_and_bias(tmp_path, supply_ua):
+    # The bias source is drawn from VDD, so it adds its 0.5 uA.
+    run = run_bench(tmp_path, "current", supply=f"{supply_ua}u")
+    assert_clean(run, "supply_ua")
+    assert run.figures["supply_ua"] == pytest.approx(supply_ua + 0.5, rel=0.01, abs=0.005)
+
+
+# MISSING COMPARATOR
+
+@pytest.mark.parametrize("bench", ["offset", "decision", "wakeup", "preamp", "current"])
+def test_bench_fails_without_comparator(tmp_path, bench):
+    empty = tmp_path / "empty.sp"
+    empty.write_text("* no comparator\n")
+    run = run_bench(tmp_path, bench, comparator=empty)
+    assert run.returncode != 0
+    assert any("unknown subckt" in line for line in run.errors), run.errors
+    assert not run.figures

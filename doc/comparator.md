@@ -52,3 +52,24 @@ Every comparator bench drives the inputs through 185 fF, the top-plate capacitan
 | `preamp` | AC analysis with the latch in reset | `gain`, `tau_ns` |
 
 Besides the specification's rows, the project's configuration holds three rows of its own: `wakeup_decision` (40 ns or less), `preamp_tau` (8 ns or less) and `trip_point` (within 1 mV, the systematic offset of the layout).
+
+## Results
+
+From `signoff run signoff/phase_frontend.toml` at commit 38f2444, on the extracted netlist (Magic, capacitance only, 256 fF of wiring), at 1.8 V. The offset is the sigma of 30 mismatch samples a corner; the other figures are from one run without mismatch.
+
+| Figure | tt, 27 C | ss, 85 C | ff, -40 C | Limit |
+|---|---|---|---|---|
+| Offset, one sigma (mV) | 2.28 | 2.41 | 2.20 | 5 |
+| Offset, mean of the 30 samples (mV) | -0.16 | -0.19 | -0.13 | |
+| Trip point without mismatch (mV) | 0.10 | 0.10 | 0.10 | +-1 (own row) |
+| Decision time at 1 mV (ns) | 8.42 | 8.88 | 8.46 | 40 |
+| First decision after EN rises (ns) | 8.35 | 8.82 | 8.32 | 40 (own row) |
+| Preamplifier time constant (ns) | 6.20 | 7.00 | 5.34 | 8 (own row) |
+| Preamplifier gain | 3.41 | 3.34 | 3.45 | |
+| Attenuation, far plate to top plate | 0.590 | 0.598 | 0.580 | |
+
+The attenuation says that the comparator loads each 185 fF top plate with about 128 fF, mostly the gate of the 16 um2 input pair and 21 fF of wiring. It scales the signal and the offset budget of the DAC alike, and the sizing tool must take it into account.
+
+The layout is 1003 um2. It is mirrored about its vertical center line, with the fingers of every differential pair and the gates they drive placed symmetrically and their tracks swapped at the center line. A first layout that packed tracks without regard to the pairs put 3.3 fF between CLK and INN against 0.5 fF to INP, and its trip point after extraction was 22 mV at tt.
+
+The planted fault `input_pair_minimum` (input pair at 0.42/0.15 um) gives an offset of 63 mV one sigma at ss in the same run, which the offset row catches. The search range of the offset bench is 128 mV at the far plates, so offsets beyond about 75 mV at the top plates are clipped and that sigma is a lower bound.
