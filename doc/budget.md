@@ -4,19 +4,18 @@ CI runs on two cores at least, and `.ci/run` stops with a failure after one hour
 
 ## CPU of one run
 
-Each figure is the user CPU of one `ngspice -b run.sp` on the deck that `signoff run` left in `build/signoff/phase_frontend/spec/BENCH/tt` (extracted netlist, commit 38f2444), timed with `/usr/bin/time` on this machine (8 cores, four runs at once). Loading the kit's models takes well under a second of it: the `preamp` run, which is one AC analysis, takes 0.7 s in all.
+Each figure is the user CPU of one `ngspice -b run.sp` on a deck that `signoff run` left under `build/signoff/phase_frontend/` (extracted netlist, commit afbc483, corner tt, sample 1 where there are samples), timed with `/usr/bin/time` on this machine with five runs at once. Loading the kit's models takes well under a second of it: the `preamp` run, one AC analysis, takes 0.3 s in all.
 
-| Bench | Transients | CPU of one run (s) | Runs | CPU in all (s) |
+| Bench | Analyses | CPU of one run (s) | Runs | CPU in all (s) |
 |---|---|---|---|---|
-| `offset` | 10 of 333 ns | 8.4 | 90 | 756 |
-| `decision` | 12 of 333 ns | 10.3 | 3 | 31 |
-| `wakeup` | 12 of 500 ns | 13.6 | 3 | 41 |
-| `preamp` | AC only | 0.7 | 3 | 2 |
-| fault `input_pair_minimum` (offset row) | 10 of 333 ns | about 8 | 90 | about 750 |
-| Sum | | | 279 | about 1580 |
+| `offset` | 10 transients of 333 ns | 5.9 | 90 | 531 |
+| `decision` | 12 transients of 333 ns | 7.9 | 3 | 24 |
+| `wakeup` | 12 transients of 500 ns | 11.3 | 3 | 34 |
+| `preamp` | one AC analysis | 0.3 | 3 | 1 |
+| `current` | one transient of 1 us | 1.5 | 3 | 5 |
+| fault `input_pair_minimum`, offset row | 10 transients of 333 ns | 4.9 | 90 | 441 |
+| Sum | | | 192 | 1036 |
 
-That is about 13 minutes of simulation on two cores. The search steps run with a time step of 0.25 ns and the timed decisions with 0.1 ns. At 1 ns the offset of one sample moved from -0.08 mV to -4.9 mV, while 0.2, 0.3 and 0.5 ns agreed with 0.05 ns within 1 uV.
+That is about 9 minutes of simulation on two cores. The searches run with a time step of 0.25 ns and the timed decisions with 0.1 ns. On one offset sample an earlier version of the comparator read -0.08 mV at 0.05, 0.1, 0.2, 0.3 and 0.5 ns, and -4.9 mV at 1 ns.
 
 ## Whole CI run
-
-`.ci/run` on a clean clone at commit 38f2444, with an empty HOME, took 217 s on this 8-core machine, including both venvs (created and filled from PyPI), the netlist, the layout, the unit tests and the whole sign-off (90 s for the specification and 71 s for the fault). On two cores the simulations alone come to about 13 minutes, so the run stays well inside the hour.
