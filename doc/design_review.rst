@@ -63,7 +63,8 @@ project covers the case yet; the part that will is named in ``signoff/pending``.
        CPU each, and 5 to 6 s of each only loads the models.
      - high
      - CPU per bench is measured at each landing; the whole of ``.ci/run``
-       runs under a one-hour time-out that fails.
+       runs under a one-hour time-out that fails. Measured here, loading
+       the models takes well under a second of a run.
      - ``doc/budget.md``; the CI log's total time.
    * - 7
      - Benches that apply the input at 0 ns give the preamplifier 83 ns to
@@ -83,7 +84,7 @@ project covers the case yet; the part that will is named in ``signoff/pending``.
        since the kit scales mismatch with 1/W, 1/L and 1/WL terms.
      - medium
      - Sizes aim at 4.1 mV one sigma at ss, 85 C, and the latch input pair
-       is 4 um2. The offset row itself is judged on 30 mismatch samples of
+       is 2 um2. The offset row itself is judged on 30 mismatch samples of
        the extracted netlist at every corner.
      - ``offset`` bench at 30 samples a corner. The mismatch grid and the
        prediction check are not yet built (device tables).
@@ -107,8 +108,8 @@ project covers the case yet; the part that will is named in ``signoff/pending``.
        stays on the bias diode, which keeps conducting IBIAS, so nothing has
        to be recharged when EN rises. EN must rise no later than the start
        of the first comparison cycle, 83.3 ns before CLK falls. A first
-       version that pulled the tail gate to VSS decided wrongly after
-       extraction at tt and ss.
+       version that pulled the tail gate to VSS gave no decision after
+       extraction at tt and ss, in a sign-off run before commit 38f2444.
      - ``wakeup`` bench at tt, ss and ff: EN low for a whole cycle, raised
        with CLK at the start of the test cycle, 1 mV overdrive about the
        trip point, the decision must be right and within 40 ns.

@@ -19,3 +19,5 @@ Each figure is the user CPU of one `ngspice -b run.sp` on a deck that `signoff r
 That is about 9 minutes of simulation on two cores. The searches run with a time step of 0.25 ns and the timed decisions with 0.1 ns. On one offset sample an earlier version of the comparator read -0.08 mV at 0.05, 0.1, 0.2, 0.3 and 0.5 ns, and -4.9 mV at 1 ns.
 
 ## Whole CI run
+
+`.ci/run` on a clean clone at commit 45382f5, with an empty HOME, took 176 s on this 8-core machine, including both venvs (created and filled from PyPI), the netlist, the layout, the unit tests and the whole sign-off (68 s for the specification and 57 s for the fault).
