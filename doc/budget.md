@@ -21,3 +21,5 @@ That is about 9 minutes of simulation on two cores. The searches run with a time
 ## Whole CI run
 
 `.ci/run` on a clean clone at commit 45382f5, with an empty HOME, took 176 s on this 8-core machine, including both venvs (created and filled from PyPI), the netlist, the layout, the unit tests and the whole sign-off (68 s for the specification and 57 s for the fault).
+
+The same run at commit 2a97b8f, pinned to two cores with `taskset -c 0,1`, took 515 s: 259 s for the specification and 202 s for the fault.
