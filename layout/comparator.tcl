@@ -2,49 +2,8 @@ set build [file join [pwd] build layout]
 
 # LAYOUT NETLIST
 
-# name size {drain gate source}
-set devices {
-    mb              bias_diode   {IBIAS IBIAS VSS}
-    pre.m1          input_pair   {pan INP pre.tail}
-    pre.m2          input_pair   {pap INN pre.tail}
-    pre.ml1         load         {pan pan VDD}
-    pre.ml2         load         {pap pap VDD}
-    pre.mt          tail         {pre.tail IBIAS pre.sink}
-    pre.ms          en_switch    {pre.sink EN VSS}
-    clk_inv.mn      logic_n      {clkb CLK VSS}
-    clk_inv.mp      logic_p      {clkb CLK VDD}
-    lat.mt          latch_tail   {lat.tail CLK VDD}
-    lat.mi1         latch_input  {lat.xn pap lat.tail}
-    lat.mi2         latch_input  {lat.xp pan lat.tail}
-    lat.mp1         latch_pcross {latn latp lat.xn}
-    lat.mp2         latch_pcross {latp latn lat.xp}
-    lat.mn1         latch_ncross {latn latp VSS}
-    lat.mn2         latch_ncross {latp latn VSS}
-    lat.mr1         latch_reset  {latn CLK VSS}
-    lat.mr2         latch_reset  {latp CLK VSS}
-    lat.mr3         latch_reset  {lat.xn CLK VSS}
-    lat.mr4         latch_reset  {lat.xp CLK VSS}
-    setb_nand.mna   logic_n      {setb latp setb_nand.mid}
-    setb_nand.mnb   logic_n      {setb_nand.mid clkb VSS}
-    setb_nand.mpa   logic_p      {setb latp VDD}
-    setb_nand.mpb   logic_p      {setb clkb VDD}
-    set_inv.mn      logic_n      {set_ setb VSS}
-    set_inv.mp      logic_p      {set_ setb VDD}
-    resetb_nand.mna logic_n      {resetb latn resetb_nand.mid}
-    resetb_nand.mnb logic_n      {resetb_nand.mid clkb VSS}
-    resetb_nand.mpa logic_p      {resetb latn VDD}
-    resetb_nand.mpb logic_p      {resetb clkb VDD}
-    reset_inv.mn    logic_n      {reset resetb VSS}
-    reset_inv.mp    logic_p      {reset resetb VDD}
-    norp.mna        logic_n      {OUTP reset VSS}
-    norp.mnb        logic_n      {OUTP OUTN VSS}
-    norp.mpa        logic_p      {norp.mid reset VDD}
-    norp.mpb        logic_p      {OUTP OUTN norp.mid}
-    norn.mna        logic_n      {OUTN set_ VSS}
-    norn.mnb        logic_n      {OUTN OUTP VSS}
-    norn.mpa        logic_p      {norn.mid set_ VDD}
-    norn.mpb        logic_p      {OUTN OUTP norn.mid}
-}
+# The devices come from sizing/schematic.py through layout/sizes_tcl.py, as
+# device_table: name {size {drain gate source}}, with dotted hierarchical names.
 
 # Pairs of nets that trade places in the mirror image. Every device either
 # maps onto another device through this table or onto itself.
@@ -76,11 +35,6 @@ set prow_plan {
     {norp.mpa norp.mpb reset_inv.mp resetb_nand.mpa resetb_nand.mpb
         lat.mp1 pre.ml1 lat.mt {interleave lat.mi1 lat.mi2}}
     {clk_inv.mp}
-}
-
-set device_table {}
-foreach {name size nets} $devices {
-    dict set device_table $name [list $size $nets]
 }
 
 set input_ports {INP INN CLK EN IBIAS}
@@ -697,7 +651,7 @@ proc port_label {name layer class use x1 y1 x2 y2} {
 
 proc build {} {
     global build nrow_plan prow_plan npitch ppitch edge track0 track_pitch
-    global rail_height tap_gap input_ports output_ports device_sizes
+    global rail_height tap_gap input_ports output_ports device_sizes device_table
     global net_pairs net_partner ngap pgap twist_offset track_order
 
     source [file join $build comparator_sizes.tcl]

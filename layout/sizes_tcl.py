@@ -1,11 +1,29 @@
-"""Write the comparator device sizes as a Tcl file for layout/comparator.tcl."""
+"""Write the comparator devices and sizes as a Tcl file for layout/comparator.tcl."""
 import argparse
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from sizing import schematic  # noqa: E402
 from sizing import sizes as sizes_module  # noqa: E402
+
+
+def flat_devices(modules=schematic.COMPARATOR, top="comparator"):
+    """Kit devices of the schematic as (name, size key, drain, gate, source), dotted hierarchy."""
+    table = {name: (ports.split(), instances) for name, ports, instances in modules}
+    devices = []
+
+    def walk(cell, prefix, binding):
+        for instance, child, nets in table[cell][1]:
+            nets = [binding.get(net, prefix + net) for net in nets.split()]
+            if child in table:
+                walk(child, f"{prefix}{instance}.", dict(zip(table[child][0], nets)))
+            else:
+                devices.append((prefix + instance, child, *nets[:3]))
+
+    walk(top, "", {port: port for port in table[top][0]})
+    return devices
 
 
 def render(sizes):
@@ -15,6 +33,9 @@ def render(sizes):
             f"    {name} {{type {device.type} finger_w {device.finger_w:.3f} "
             f"l {device.l:.3f} fingers {device.fingers}}}"
         )
+    lines += ["}", "set device_table {"]
+    for name, key, drain, gate, source in flat_devices():
+        lines.append(f"    {name} {{{key} {{{drain} {gate} {source}}}}}")
     lines.append("}")
     return "\n".join(lines) + "\n"
 

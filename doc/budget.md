@@ -16,7 +16,7 @@ Each figure is the user CPU of one `ngspice -b run.sp` on a deck that `signoff r
 | fault `input_pair_minimum`, offset row | 10 transients of 333 ns | 4.9 | 90 | 441 |
 | Sum | | | 192 | 1036 |
 
-That is about 9 minutes of simulation on two cores. The searches run with a time step of 0.25 ns and the timed decisions with 0.1 ns. On one offset sample an earlier version of the comparator read -0.08 mV at 0.05, 0.1, 0.2, 0.3 and 0.5 ns, and -4.9 mV at 1 ns.
+That is about 9 minutes of simulation on two cores. The searches run with a time step of 0.25 ns and the timed decisions with 0.1 ns. In runs by hand before commit 15010f6, on one offset sample of the schematic of an earlier version of the comparator, the offset read -0.08 mV at 0.05, 0.1, 0.2, 0.3 and 0.5 ns, and -4.9 mV at 1 ns.
 
 ## Whole CI run
 
