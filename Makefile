@@ -8,7 +8,7 @@ SIGNOFF_CONFIG := signoff/phase_frontend.toml
 # and from the plain writer otherwise (a fault copy without venvs, say).
 NETLIST_PYTHON := $(firstword $(wildcard $(VENV_HDL21)/bin/python) $(PYTHON))
 
-.PHONY: all venvs netlists layout test signoff clean
+.PHONY: all venvs netlists layout test signoff tables clean
 
 all: venvs netlists layout signoff
 
@@ -24,12 +24,21 @@ $(VENV_HDL21)/.done: pyproject.toml
 
 venvs: $(VENV)/.done $(VENV_HDL21)/.done
 
+$(VENV)/.plot: $(VENV)/.done
+	$(VENV)/bin/pip install -q -e '.[plot]'
+	touch $@
+
 netlists:
 	$(NETLIST_PYTHON) -m sizing.netlist
 
 layout:
 	$(PYTHON) layout/sizes_tcl.py
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/comparator.tcl
+
+# Device tables and their figures; the Hdl21 venv writes the testbench netlists.
+tables: venvs $(VENV)/.plot
+	$(VENV_HDL21)/bin/python -m sizing.characterise tables
+	$(VENV)/bin/python -m sizing.plots
 
 test: venvs netlists
 	$(VENV)/bin/python -m pytest -q

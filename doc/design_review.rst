@@ -86,8 +86,11 @@ project covers the case yet; the part that will is named in ``signoff/pending``.
      - Sizes aim at 4.1 mV one sigma at ss, 85 C, and the latch input pair
        is 2 um2. The offset row itself is judged on 30 mismatch samples of
        the extracted netlist at every corner.
-     - ``offset`` bench at 30 samples a corner. The mismatch grid and the
-       prediction check are not yet built (device tables).
+     - ``offset`` bench at 30 samples a corner. The device tables hold the
+       mismatch of 200 pairs at each of 25 sizes, two current densities and
+       three corners, and a test holds the grid's interpolated sigma at
+       1/0.3 um to a 200-pair deck of that size. The prediction check is not
+       yet built.
    * - 9
      - No bench decodes an output code of the real front end, so a select
        wired to the wrong sign, or a DAC step that settles too late, passes

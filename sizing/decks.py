@@ -1,0 +1,124 @@
+"""Testbench circuits as module tables, netlisted by Hdl21 or by the plain writer."""
+import io
+from dataclasses import dataclass, field
+
+from sizing.schematic import MOS_PARAMS, _order
+from sizing.sizes import KITS
+
+
+@dataclass(frozen=True)
+class Mos:
+    type: str  # a key of sizing.sizes.KITS
+    w: float  # um
+    l: float  # um
+
+
+@dataclass(frozen=True)
+class Vdc:
+    dc: str  # a .param name or a number, as written
+
+
+@dataclass(frozen=True)
+class Idc:
+    dc: str  # flows from the first net through the source to the second
+
+
+@dataclass(frozen=True)
+class Vcvs:
+    gain: str  # output p n, control cp cn
+
+
+@dataclass
+class Module:
+    name: str
+    ports: list
+    instances: list = field(default_factory=list)  # (name, cell, nets in port order)
+
+    def add(self, name, cell, *nets):
+        self.instances.append((name, cell, list(nets)))
+
+
+PORTS = {Mos: ("d", "g", "s", "b"), Vdc: ("p", "n"), Idc: ("p", "n"), Vcvs: ("p", "n", "cp", "cn")}
+
+
+def _table(modules):
+    return [(m.name, " ".join(m.ports), [(n, c, " ".join(nets)) for n, c, nets in m.instances]) for m in modules]
+
+
+def _ordered(modules, top):
+    by_name = {m.name: m for m in modules}
+    return [by_name[name] for name, _, _ in _order(_table(modules), top)]
+
+
+def _number(value):
+    return f"{value:g}"
+
+
+def plain(modules, top):
+    lines = []
+    for module in _ordered(modules, top):
+        lines += [f".SUBCKT {module.name}", f"+ {' '.join(module.ports)} ", "* No parameters", ""]
+        for name, cell, nets in module.instances:
+            connections = f"+ {' '.join(nets)} "
+            if isinstance(cell, Mos):
+                lines += [
+                    f"x{name}", connections, f"+ {KITS['sky130A'][cell.type]}",
+                    f"+ w='{_number(cell.w)}' l='{_number(cell.l)}' " + MOS_PARAMS, "",
+                ]
+            elif isinstance(cell, Vdc):
+                lines += [f"v{name}", connections, f"+ dc '{cell.dc}' ", "+ ac '0' ", "* No parameters", "", ""]
+            elif isinstance(cell, Idc):
+                lines += [f"i{name}", connections, f"+ {cell.dc}", "* No parameters", "", ""]
+            elif isinstance(cell, Vcvs):
+                lines += [f"e{name}", connections, f"+ {cell.gain}", "* No parameters", "", ""]
+            else:
+                lines += [f"x{name}", connections, f"+ {cell}", "* No parameters", "", ""]
+        lines += [".ENDS", ""]
+    return "\n".join(lines) + "\n"
+
+
+def hdl21(modules, top):
+    import hdl21 as h
+    import sky130_hdl21
+    from sky130_hdl21 import Sky130MosParams
+    from sky130_hdl21.primitives import NMOS_1p8V_STD, PMOS_1p8V_STD
+
+    primitives = {"nfet_01v8": NMOS_1p8V_STD, "pfet_01v8": PMOS_1p8V_STD}
+    built = {}
+    for module in _ordered(modules, top):
+        hm = h.Module(name=module.name)
+        nets = {port: hm.add(h.Port(name=port)) for port in module.ports}
+        for name, cell, names in module.instances:
+            for net in names:
+                if net not in nets:
+                    nets[net] = hm.add(h.Signal(name=net))
+            if isinstance(cell, Mos):
+                generator, ports = primitives[cell.type](Sky130MosParams(w=cell.w, l=cell.l)), PORTS[Mos]
+            elif isinstance(cell, Vdc):
+                generator, ports = h.Vdc(dc=h.Literal(cell.dc)), PORTS[Vdc]
+            elif isinstance(cell, Idc):
+                generator, ports = h.Idc(dc=h.Literal(cell.dc)), PORTS[Idc]
+            elif isinstance(cell, Vcvs):
+                generator, ports = h.Vcvs(gain=h.Literal(cell.gain)), PORTS[Vcvs]
+            else:
+                generator, ports = built[cell], module_ports(modules, cell)
+            hm.add(generator(**{port: nets[net] for port, net in zip(ports, names)}), name=name)
+        built[module.name] = hm
+    sky130_hdl21.compile(built[top])
+    buffer = io.StringIO()
+    h.netlist(built[top], buffer, fmt="spice")
+    # drop the netlister's own comment lines ahead of the first subcircuit
+    text = buffer.getvalue()
+    return text[text.index(".SUBCKT"):]
+
+
+def module_ports(modules, name):
+    return next(m.ports for m in modules if m.name == name)
+
+
+def render(modules, top, writer):
+    if writer == "hdl21":
+        return hdl21(modules, top)
+    if writer == "plain":
+        return plain(modules, top)
+    raise ValueError(f"unknown writer {writer!r}")

@@ -2,7 +2,7 @@
 
 This project holds the front end of a single-comparator, IQ-assisted binary-search phase ADC on SKY130 (`sky130A`), and the Python sizing tool `sizing` that sizes its comparator and DAC from tables measured on the kit's `nfet_01v8` and `pfet_01v8` models. Every cell is drawn in Magic, checked in DRC and LVS, and signed off on its extracted netlist over the tt, ss and ff corners and over mismatch.
 
-The comparator is built: a static preamplifier with a PMOS-input StrongARM latch, AND gates and a NOR SR latch. The DAC, the assembled front end and the sizing tool's tables and models are not built yet; `signoff/pending` lists each of them.
+The comparator is built: a static preamplifier with a PMOS-input StrongARM latch, AND gates and a NOR SR latch. The device tables that the sizing tool stands on are built too (`doc/device_tables.md`). The DAC, the assembled front end and the sizing tool's models are not built yet; `signoff/pending` lists each of them.
 
 ## Set-up and use
 
@@ -21,13 +21,15 @@ Other targets:
 | `make netlists` | `cells/comparator.spice` from `design/sizes.toml` |
 | `make layout` | `build/layout/comparator.gds` from `design/sizes.toml` |
 | `make signoff` | the sign-off run alone |
+| `make tables` | the device tables under `data/` and their figures under `doc/figures/`, from ngspice runs on the kit's models (about 4 minutes on 8 cores) |
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `design/sizes.toml` | every device size, the one source for netlists and layouts |
-| `sizing/` | the Python package: sizes reader, Hdl21 generator, plain netlist writer |
+| `sizing/` | the Python package: sizes reader, Hdl21 generator, plain netlist writer, device characterisation and table lookup |
+| `data/` | generated device tables (gm/ID, mismatch, Pelgrom fit), committed |
 | `cells/` | generated schematic netlists (committed, never edited) |
 | `layout/` | Magic Tcl scripts that draw each cell |
 | `benches/` | ngspice testbenches that sign-off runs |
@@ -45,5 +47,6 @@ Other targets:
 | SKY130 PDK (`sky130A`) | under `$PDK_ROOT` | models and device generators |
 | `hdl21`, `sky130-hdl21` | 7.0.0, 7.0.0 | schematic generator, in `.venv-hdl21` |
 | numpy, pytest | from PyPI | the tool and its tests, in `.venv` |
+| matplotlib | from PyPI | the figures of `make tables`, in `.venv` |
 
 Both Hdl21 packages are served at the versions named in the plan. Without `.venv-hdl21` the plain writer in `sizing/schematic.py` writes the same netlist, and a test holds the two writers to the same text.

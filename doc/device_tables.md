@@ -1,0 +1,100 @@
+# Device tables
+
+The sizing tool looks up `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` in tables that ngspice measured on the kit's combined models, with the same model header that sign-off writes for its runs. `make tables` writes them under `data/`, with their figures under `doc/figures/`, and `sizing.tables` reads them. Every table's first line names the command that made it, and its heading gives the kit, the models, the corner and the ngspice version.
+
+| File | Contents |
+|---|---|
+| `data/gmid_DEVICE_CORNER.csv` | gm/ID table of one device at one corner of the specification (tt 27 C, ss 85 C, ff -40 C) |
+| `data/mismatch_DEVICE.csv` | mismatch grid of one device, every corner |
+| `data/pelgrom.csv` | Pelgrom fit of every device and corner |
+
+## gm/ID tables
+
+Each table sweeps VGS from 0 to 1.8 V in 10 mV steps at VDS of 0.1, 0.45, 0.9 and 1.35 V, VSB = 0, for L of 0.15, 0.25, 0.5, 1, 2 and 4 um. The device is one finger of W = 2 um. One ngspice run covers a device, a corner and a length, and every value is read from ngspice's device parameters (`@m...[gm]` and the like) during the DC sweep. The pfet is swept with its source and bulk at ground and its gate and drain below it, so its table holds magnitudes.
+
+| Column | Unit | Meaning |
+|---|---|---|
+| `l_um`, `vds_v`, `vgs_v` | um, V, V | the grid |
+| `id_w_ua_um` | uA/um | drain current per width |
+| `gm_id_per_v` | 1/V | gm/ID, from the model's gm |
+| `gm_gds` | | intrinsic gain |
+| `ft_ghz` | GHz | gm / (2 pi Cgg) |
+| `cgg_w_ff_um`, `cgs_w_ff_um`, `cgd_w_ff_um` | fF/um | gate capacitances per width, overlap included |
+
+The model's own `cgg`, `cgs` and `cgd` leave out the overlap capacitances, which it reports apart (`cgso`, `cgdo`, `cgbo`). The tables add them, so that Cgd is the Miller capacitance that a designer expects and not the near-zero intrinsic part in saturation.
+
+`sizing.tables` interpolates linearly in VGS and VDS and in log L, and takes the logarithm of the current. For sizing, `at_density` looks a quantity up at a current density instead of a gate voltage. It reads each neighbouring length at the same current per square (ID L / W), which sets the inversion level, and interpolates the two in log L. At a fixed VGS, interpolation between lengths follows the threshold's change with L poorly near and below threshold (8 to 10 % on the current at L = 0.7 um, and up to 25 % below 0.5 um, in a run by hand at tt). That is why the tool sizes at a current density.
+
+The tables are measured at one finger width, and the kit's models do not scale with width. At a fixed VGS the threshold's dependence on width dominates: at VGS = 0.9 V and L = 0.5 um the pfet carries 0.41 uA/um at W = 0.42 um and 0.066 uA/um at W = 8 um (a run by hand at tt). At a fixed current density the difference is smaller but not negligible. Against fingers of 1 and 8 um the table's gm/ID reads +3.2 % and -5.5 % for the nfet at L = 2 um and 3.16 uA/um, -3.6 % and -7.0 % for the pfet at 0.5 um and 0.003 uA/um, and -2.9 % and -17 % for the nfet at 0.15 um and 0.001 uA/um (the listed misses of `test_gm_id_at_other_finger_widths`). Devices sized from these tables are best drawn in fingers of 2 um.
+
+Two things in the models are worth knowing when reading the figures. The pfet has two slopes below threshold: gm/ID reaches 26 to 40 up to about 1e-6 uA/um (at L = 1 um), and then stays near 15 to 21 from 1e-3 to 1e-1 uA/um before it falls. The nfet at ss already carries 8e-7 uA/um at VGS = 0 and L = 1 um.
+
+![gm/ID against ID/W at tt](figures/gm_id_tt.png)
+
+The figure is drawn by `python -m sizing.plots` (a step of `make tables`) from the committed tables.
+
+## Mismatch grid
+
+The grid covers W of 0.42, 1, 2, 4 and 8 um and L of 0.15, 0.5, 1, 2 and 4 um, at every corner, with two current densities a device. The densities are currents per square (ID L / W), so that each sits at about the same inversion level at every length.
+
+| Device | Weak inversion | Strong inversion | gm/ID over the grid, weak | gm/ID over the grid, strong |
+|---|---|---|---|---|
+| nfet_01v8 | 5 nA a square | 5 uA a square | 19 to 32 | 6.5 to 12 |
+| pfet_01v8 | 2 nA a square | 2 uA a square | 13 to 21 | 5.3 to 9.5 |
+
+Each point is one ngspice run of 200 pairs, with the mismatch switch on and a seed of its own. Every device of a pair has its gate on one common source and its drain on another at |VDS| = 0.9 V. A coarse gate sweep finds where the pairs carry the current on average, and a fine sweep of eight device sigmas either side of that point gives every device's current against VGS. From those curves each pair gives its delta-VGS at the target current and its delta-ID/ID at the common gate voltage where the pairs carry that current on average. A fixed VDS keeps the drain-induced barrier lowering out of delta-VGS, which a diode-connected pair would divide by 1 + eta.
+
+`sizing.tables` interpolates sigma times sqrt(W L) bilinearly in 1/W and 1/L, the terms in which the kit scales its threshold. Interpolation in log W and log L read 14 % above a 200-pair deck of 1/0.3 um (nfet, tt) before it was changed.
+
+The kit's combined models vary only the threshold of a device, by `sw_mm_vth0` / sqrt(W L), and the nfet multiplies that by a factor in 1/L, 1/W and 1/(W L), which is 4.1 at the minimum size. The grid follows that term. Over the points with L of 0.5 um or more, the measured sigma is 0.99 to 1.01 of it on average at every corner for both devices. The pfet at L = 0.15 um reads 0.88 to 0.90 of it. The current mismatch is the threshold term alone: where gm/ID times sigma(delta-VGS) is under 10 %, sigma(delta-ID/ID) equals it within 1 %.
+
+| Size (um) | Device | sigma of delta-VGS, weak, tt (mV) | strong, tt (mV) | weak, ss (mV) | strong, ss (mV) |
+|---|---|---|---|---|---|
+| 0.42 / 0.15 | nfet_01v8 | 76.6 | 82.4 | 76.5 | 75.5 |
+| 0.42 / 0.15 | pfet_01v8 | 30.3 | 27.3 | 29.0 | 28.3 |
+| 1 / 1 | nfet_01v8 | 6.42 | 6.28 | 6.33 | 6.30 |
+| 1 / 1 | pfet_01v8 | 7.96 | 8.71 | 7.27 | 8.10 |
+| 8 / 4 | nfet_01v8 | 0.83 | 0.90 | 0.91 | 0.76 |
+| 8 / 4 | pfet_01v8 | 1.53 | 1.39 | 1.42 | 1.49 |
+
+A sigma from 200 pairs has a 95 % interval of -9 % to +11 % about itself, so the spread between the columns of one row is sampling.
+
+### Pelgrom fit
+
+A_VT is fitted to sigma(delta-VGS) against 1/sqrt(W L) over both densities, weighting every point by its own size, so that large and small devices count alike. A_beta squared is the mean of (sigma(delta-ID/ID)^2 - (gm/ID sigma(delta-VGS))^2) W L over the points where the threshold term is under 10 %. The tool interpolates the grid and uses the fit only as a check.
+
+| Device | Corner | A_VT (mV um) | A_beta squared (%^2 um^2) | Measured sigma over the fit's, least to greatest |
+|---|---|---|---|---|
+| nfet_01v8 | tt | 5.91 | -0.13 | 0.77 to 3.50 |
+| nfet_01v8 | ss | 5.98 | -0.10 | 0.72 to 3.21 |
+| nfet_01v8 | ff | 5.89 | -0.21 | 0.78 to 3.78 |
+| pfet_01v8 | tt | 8.00 | -0.23 | 0.82 to 1.17 |
+| pfet_01v8 | ss | 8.04 | -0.20 | 0.86 to 1.16 |
+| pfet_01v8 | ff | 8.03 | -0.27 | 0.81 to 1.16 |
+
+A_beta is zero within the spread of the samples, since the models draw no current-factor mismatch, so `data/pelgrom.csv` gives A_beta as 0 and its signed square beside it. One A_VT cannot describe the nfet: its minimum size has 3.5 times the sigma that the fit gives. The plan's first look (20 diode-connected pairs a size) had 7 to 10 mV um for the nfet above 2 um2 and 106 mV at 0.42/0.15 um; the grid gives 4.3 to 6.1 mV um above 2 um2 and 76.6 and 82.4 mV at the minimum size. The comparator's present offset budget used 8 mV um, which is on the safe side of the grid.
+
+![sigma of delta-VGS against 1/sqrt(WL) at tt, with the fit](figures/mismatch_tt.png)
+
+## Checks
+
+`make test` runs these on every CI run. The device runs use the plain writer and take about 45 s on 8 cores.
+
+- The CI rerun (`python -m sizing.characterise check`, also a test) simulates the ss tables of both devices at L = 2 um and the mismatch point of the minimum nfet in strong inversion at tt with its committed seed, and compares them with the committed values within 0.1 %. The tables keep six significant digits and a rerun of the same deck gives the same numbers, so a wider difference means the kit, ngspice or the decks changed.
+- Interpolated gm/ID and ID/W at VGS and VDS off the grid (0.6123 V and 0.7 V for the nfet, 0.9177 V and 0.7 V for the pfet, L = 1 um) agree with a direct operating point within 2 %. At a current density, gm/ID between lengths (0.35, 0.7 and 1.5 um, and 0.2 um for the nfet) agrees with a 1 mV sweep of that length within 2 %.
+- An AC analysis at one point a device (L = 1 um, |VDS| = 0.9 V) gives gm within 2 %, and gm/gds, fT, Cgg, Cgs and Cgd within 3 %, of the tables. The AC gm sees the source resistance, which the model's own gm leaves out, and reads about 1 % lower.
+- The 200 pairs of one deck are uncorrelated (neighbouring pairs below 0.15), and their sigma agrees with 200 separate seeded runs of one pair within the 95 % interval of both. The interpolated sigma at 1/0.3 um agrees with a 200-pair deck of that size in the same way, for both devices.
+- Weak-inversion gm/ID is within 10 % of 1/(n UT) for the slope factor n of the table's own slope, and falls from the ff (-40 C) to the tt and the ss (85 C) tables.
+- The grid follows the kit's threshold term (above), and its current mismatch is that term alone.
+- A missing, truncated, padded or garbled table, a grid with a hole, a request outside the grid and the kit name `nokit` fail with an error that names the file or the value. Lookups pick the right neighbours with the rows in ascending and in descending order.
+
+Listed misses, which stay in the tests as expected failures:
+
+- 200 pairs in one deck (sigma 79.3 mV at 0.42/0.15 um) against 40 separate seeded runs (seeds 1 to 40, 100.2 mV, 95 % interval 82.1 to 128.6 mV): the two do not agree within each other's interval. The 200 separate runs of the case above give 86.8 mV, and blocks of 40 of them give 77 to 100 mV, so we read it as the sampling of 40 runs.
+- The current at a fixed VGS between lengths (L = 0.7 um): 8 % off for the nfet and 10 % for the pfet.
+- gm/ID of the pfet in strong inversion at L = 0.2 um, between 0.15 and 0.25 um, at a current density: 2.5 % low.
+- gm/ID at a current density for fingers of 1 and 8 um (above): 2.9 to 17 % off.
+
+## Time
+
+`make tables` took 250 s on this machine (8 cores, 1261 s of CPU), including the reinstallation of both venvs that a change of `pyproject.toml` caused. The mismatch grid is 300 runs of 200 pairs and takes most of it. One mismatch point in one deck took 4.3 s of CPU against 84.9 s for 200 separate seeded runs of one pair, a ratio of 19.5, from one run of `python -m sizing.characterise benchmark` (one run at a time). Loading the models takes most of a run of one pair.
