@@ -74,7 +74,7 @@ def ngspice_version():
 # DECKS
 
 def _flipped(device):
-    return KITS["sky130A"][device].split("__")[1].startswith("pfet")
+    return device.startswith("pfet")
 
 
 def _terminals(device, node):
@@ -89,7 +89,7 @@ def probe(device, path, param):
 @dataclass(frozen=True)
 class Job:
     name: str
-    deck: functools.partial  # writes the deck's text; called in the worker that runs it
+    deck: object  # a callable that writes the deck's text, in the worker that runs it
     outputs: tuple
 
 
@@ -445,21 +445,23 @@ def compare(name, fresh, committed, relative=CHECK_RELATIVE):
 
 
 def check(writer, data=tables.DATA):
+    """Rerun one corner and length of both devices and one mismatch point; the differences."""
     corner = models.corners()[CHECK_CORNER]
     device, point_corner, w, l, density = CHECK_POINT
+    committed = {d: tables.load_gmid(d, CHECK_CORNER, data=data) for d in DEVICES}
+    grid = tables.load_mismatch(device, data=data)
     point = next(p for p in mismatch_points() if (p.device, p.corner, p.w, p.l, p.density) == CHECK_POINT)
     jobs = [gmid_job(d, corner, CHECK_LENGTH, writer) for d in DEVICES]
     jobs.append(mismatch_job(device, models.corners()[point_corner], w, l, density, point.seed, writer))
     results = run_all(jobs)
     problems = []
     for d, outputs in zip(DEVICES, results):
-        table = tables.load_gmid(d, CHECK_CORNER, data=data)
+        table = committed[d]
         fresh = np.array(gmid_rows(d, CHECK_LENGTH, outputs))
         li = int(np.flatnonzero(np.isclose(table.axes[0], CHECK_LENGTH))[0])
         for column, name in enumerate(tables.GMID_COLUMNS[3:], 3):
-            committed = table.data[name][li].ravel()
-            problems += compare(f"{d} {CHECK_CORNER} L = {CHECK_LENGTH:g} {name}", fresh[:, column], committed)
-    grid = tables.load_mismatch(device, data=data)
+            problems += compare(f"{d} {CHECK_CORNER} L = {CHECK_LENGTH:g} {name}", fresh[:, column],
+                                table.data[name][li].ravel())
     picked = ((grid.columns["corner"] == point_corner) & (grid.columns["density"] == density)
               & np.isclose(grid.columns["w_um"], w) & np.isclose(grid.columns["l_um"], l))
     row = mismatch_row(point, results[-1])

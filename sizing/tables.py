@@ -288,6 +288,8 @@ class MismatchGrid:
 
     def value(self, name, w, l, corner, density):
         """Bilinear in 1/W and 1/L; sigmas are interpolated as sigma * sqrt(W L)."""
+        if name in MISMATCH_TEXT or name not in self.columns:
+            raise TableError(f"{self.path}: no quantity {name!r}")
         picked = self._rows(corner, density)
         columns = {k: v[picked] for k, v in self.columns.items()}
         axes, index, shape = _grid(columns, ("w_um", "l_um"), self.path)

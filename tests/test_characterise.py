@@ -2,6 +2,7 @@ import json
 import math
 import os
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -197,3 +198,12 @@ def test_sigmas_agree_both_ways(first, second, agree):
 def test_chi2_quantile_refuses_bad_input(p, dof):
     with pytest.raises(ValueError):
         stats.chi2_quantile(p, dof)
+
+
+# COMMAND LINE
+
+def test_check_without_tables_fails(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "sizing.characterise", "check", "--writer", "plain",
+                           "--data", str(tmp_path)], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 1
+    assert "error:" in done.stderr and "cannot read" in done.stderr

@@ -21,7 +21,7 @@ Other targets:
 | `make netlists` | `cells/comparator.spice` from `design/sizes.toml` |
 | `make layout` | `build/layout/comparator.gds` from `design/sizes.toml` |
 | `make signoff` | the sign-off run alone |
-| `make tables` | the device tables under `data/` and their figures under `doc/figures/`, from ngspice runs on the kit's models (about 4 minutes on 8 cores) |
+| `make tables` | the device tables under `data/` and their figures under `doc/figures/`, from ngspice runs on the kit's models (about 3 minutes on 8 cores) |
 
 ## Layout of the repository
 

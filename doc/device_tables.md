@@ -97,4 +97,4 @@ Listed misses, which stay in the tests as expected failures:
 
 ## Time
 
-`make tables` took 250 s on this machine (8 cores, 1261 s of CPU), including the reinstallation of both venvs that a change of `pyproject.toml` caused. The mismatch grid is 300 runs of 200 pairs and takes most of it. One mismatch point in one deck took 4.3 s of CPU against 84.9 s for 200 separate seeded runs of one pair, a ratio of 19.5, from one run of `python -m sizing.characterise benchmark` (one run at a time). Loading the models takes most of a run of one pair.
+`make tables` took 189 s on this machine (8 cores, 1187 s of user CPU), with the venvs already in place, and wrote the same tables and figures byte for byte as the run before it. The mismatch grid is 300 runs of 200 pairs and takes most of it. One mismatch point in one deck took 4.3 s of CPU against 84.9 s for 200 separate seeded runs of one pair, a ratio of 19.5, from one run of `python -m sizing.characterise benchmark` (one run at a time). Loading the models takes most of a run of one pair.
