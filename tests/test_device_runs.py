@@ -217,3 +217,17 @@ def test_interpolated_mismatch_agrees_with_200_pairs_off_the_grid(tmp_path, devi
     sampled = float(np.std(pair_offsets(device, "tt", w, l, "strong", 9001, characterise.PAIRS, tmp_path), ddof=1))
     predicted = tables.load_mismatch(device).sigma_dvgs_mv(w, l, "tt", "strong")
     assert stats.sigmas_agree(predicted, characterise.PAIRS, sampled, characterise.PAIRS), (predicted, sampled)
+
+
+# FAILED RUNS
+
+def test_run_fails_on_an_ngspice_error(tmp_path):
+    text = "* broken deck\nxdut a b nosuchcell\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(characterise.CharacteriseError, match="ngspice failed"):
+        run_text(tmp_path, "broken", text, ())
+
+
+def test_run_fails_without_its_output(tmp_path):
+    text = "* deck that writes nothing\nr1 a 0 1k\nv1 a 0 1\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(characterise.CharacteriseError, match="wrote no such file"):
+        run_text(tmp_path, "quiet", text, ("op.txt",))
