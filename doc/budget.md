@@ -28,4 +28,4 @@ The same run at commit 2a97b8f, pinned to two cores with `taskset -c 0,1`, took 
 
 `make test` ran 188 tests and 11 listed misses in 71 s on this machine (8 cores, 156 s of user CPU), timed with `/usr/bin/time` after commit 21f2544. The device runs of `tests/test_device_runs.py` take most of it: about 250 short ngspice runs, of which 200 are the separate one-pair runs that the one-deck mismatch check compares against. Pinned to two cores with `taskset -c 0,1`, they took 80 s. `make tables` is not part of CI; the CI rerun of the tables is one of those tests.
 
-The whole `.ci/run` on a clean clone at commit 21f2544, with an empty HOME, took 489 s on this 8-core machine, 183 s of it for the specification and 141 s for the fault. The same sign-off took 68 s and 57 s at commit 45382f5, so this machine ran slower than on that day; the sign-off's decks did not change between the two.
+The whole `.ci/run` on a clean clone at commit 21f2544, with an empty HOME, took 489 s on this 8-core machine, 183 s of it for the specification and 141 s for the fault. The same sign-off took 68 s and 57 s at commit 45382f5. The benches and the sign-off configuration are the same at both commits, and we did not find out why this run was slower.
