@@ -387,3 +387,42 @@ def test_note_gives_the_committed_sigmas():
         grid = tables.load_mismatch(device)
         for text, (corner, density) in zip(sigmas, [("tt", "weak"), ("tt", "strong"), ("ss", "weak"), ("ss", "strong")]):
             assert float(text) == pytest.approx(grid.sigma_dvgs_mv(w, l, corner, density), rel=0.006), (size, device)
+
+
+# THE GRID AGAINST THE GM/ID TABLES
+
+# The grid's W = 2 um points have the tables' finger and their |VDS| of 0.9 V. The grid's
+# gm/ID is the slope of the terminal current, which the source resistance lowers in strong
+# inversion (by up to 7 % at L = 0.15 um), while the tables give the model's gm.
+@pytest.mark.parametrize("device", DEVICES)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_grid_bias_agrees_with_the_gm_id_tables(device, corner):
+    c = tables.load_mismatch(device).columns
+    table = tables.load_gmid(device, corner)
+    picked = np.flatnonzero((c["corner"] == corner) & (c["w_um"] == 2.0))
+    assert len(picked) == 10
+    for index in picked:
+        l, density = c["l_um"][index], c["id_ua"][index] / 2.0
+        assert table.vgs_at(l, 0.9, density) == pytest.approx(c["vgs_v"][index], abs=0.002)
+        ratio = table.at_density("gm_id_per_v", l, 0.9, density) / c["gm_id_per_v"][index]
+        if c["density"][index] == "weak":
+            assert ratio == pytest.approx(1, abs=0.005)
+        else:
+            assert 1 <= ratio < 1.08
+
+
+@pytest.mark.parametrize("device", DEVICES)
+def test_grid_means_are_within_their_spread(device):
+    c = tables.load_mismatch(device).columns
+    error = c["sigma_dvgs_mv"] / np.sqrt(c["pairs"])
+    assert np.all(np.abs(c["mean_dvgs_mv"]) < 4 * error)
+
+
+@pytest.mark.parametrize("device", DEVICES)
+def test_grid_fit_column_is_the_fit(device):
+    c = tables.load_mismatch(device).columns
+    for corner in CORNERS:
+        picked = c["corner"] == corner
+        fit = tables.load_pelgrom(device, corner)
+        expected = fit.a_vt_mv_um / np.sqrt(c["w_um"][picked] * c["l_um"][picked])
+        assert c["fit_dvgs_mv"][picked] == pytest.approx(expected, rel=1e-5)

@@ -21,7 +21,7 @@ Each table sweeps VGS from 0 to 1.8 V in 10 mV steps at VDS of 0.1, 0.45, 0.9 an
 | `ft_ghz` | GHz | gm / (2 pi Cgg) |
 | `cgg_w_ff_um`, `cgs_w_ff_um`, `cgd_w_ff_um` | fF/um | gate capacitances per width, overlap included |
 
-The model's own `cgg`, `cgs` and `cgd` leave out the overlap capacitances, which it reports apart (`cgso`, `cgdo`, `cgbo`). The tables add them, so that Cgd is the Miller capacitance that a designer expects and not the near-zero intrinsic part in saturation.
+The gm is the model's own, which leaves out the source and drain resistance: at the terminals gm reads about 1 % lower at L = 1 um and |VDS| = 0.9 V (the AC check below), and up to 7 % lower in strong inversion at L = 0.15 um (the grid's gm/ID below). The model's own `cgg`, `cgs` and `cgd` leave out the overlap capacitances, which it reports apart (`cgso`, `cgdo`, `cgbo`). The tables add them, so that Cgd is the Miller capacitance that a designer expects and not the near-zero intrinsic part in saturation.
 
 `sizing.tables` interpolates linearly in VGS and VDS and in log L, and takes the logarithm of the current. For sizing, `at_density` looks a quantity up at a current density instead of a gate voltage. It reads each neighbouring length at the same current per square (ID L / W), which sets the inversion level, and interpolates the two in log L. At a fixed VGS, interpolation between lengths follows the threshold's change with L poorly near and below threshold (8 to 10 % on the current at L = 0.7 um, and up to 25 % below 0.5 um, in a run by hand at tt). That is why the tool sizes at a current density.
 
@@ -42,7 +42,7 @@ The grid covers W of 0.42, 1, 2, 4 and 8 um and L of 0.15, 0.5, 1, 2 and 4 um, a
 | nfet_01v8 | 5 nA a square | 5 uA a square | 19 to 32 | 6.5 to 12 |
 | pfet_01v8 | 2 nA a square | 2 uA a square | 13 to 21 | 5.3 to 9.5 |
 
-Each point is one ngspice run of 200 pairs, with the mismatch switch on and a seed of its own. Every device of a pair has its gate on one common source and its drain on another at |VDS| = 0.9 V. A coarse gate sweep finds where the pairs carry the current on average, and a fine sweep of eight device sigmas either side of that point gives every device's current against VGS. From those curves each pair gives its delta-VGS at the target current and its delta-ID/ID at the common gate voltage where the pairs carry that current on average. A fixed VDS keeps the drain-induced barrier lowering out of delta-VGS, which a diode-connected pair would divide by 1 + eta.
+Each point is one ngspice run of 200 pairs, with the mismatch switch on and a seed of its own. Every device of a pair has its gate on one common source and its drain on another at |VDS| = 0.9 V. A coarse gate sweep finds where the pairs carry the current on average, and a fine sweep of eight device sigmas either side of that point gives every device's current against VGS. From those curves each pair gives its delta-VGS at the target current and its delta-ID/ID at the common gate voltage where the pairs carry that current on average. A fixed VDS keeps the drain-induced barrier lowering out of delta-VGS, which a diode-connected pair would divide by 1 + eta. The grid's gm/ID is the slope of the terminal current at that point, so it agrees with the tables in weak inversion within 0.5 % and lies up to 7 % below them in strong inversion at L = 0.15 um.
 
 `sizing.tables` interpolates sigma times sqrt(W L) bilinearly in 1/W and 1/L, the terms in which the kit scales its threshold. Interpolation in log W and log L read 14 % above a 200-pair deck of 1/0.3 um (nfet, tt) before it was changed.
 
