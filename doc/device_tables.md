@@ -61,7 +61,7 @@ A sigma from 200 pairs has a 95 % interval of -9 % to +11 % about itself, so the
 
 ### Pelgrom fit
 
-A_VT is fitted to sigma(delta-VGS) against 1/sqrt(W L) over both densities, weighting every point by its own size, so that large and small devices count alike. A_beta squared is the mean of (sigma(delta-ID/ID)^2 - (gm/ID sigma(delta-VGS))^2) W L over the points where the threshold term is under 10 %. The tool interpolates the grid and uses the fit only as a check.
+A_VT is fitted to sigma(delta-VGS) against 1/sqrt(W L) over both densities, with the least relative error, so that large and small devices count alike. A_beta squared is the mean of (sigma(delta-ID/ID)^2 - (gm/ID sigma(delta-VGS))^2) W L over the points where the threshold term is under 10 %. The tool interpolates the grid and uses the fit only as a check.
 
 | Device | Corner | A_VT (mV um) | A_beta squared (%^2 um^2) | Measured sigma over the fit's, least to greatest |
 |---|---|---|---|---|
@@ -72,7 +72,7 @@ A_VT is fitted to sigma(delta-VGS) against 1/sqrt(W L) over both densities, weig
 | pfet_01v8 | ss | 8.04 | -0.20 | 0.86 to 1.16 |
 | pfet_01v8 | ff | 8.03 | -0.27 | 0.81 to 1.16 |
 
-A_beta is zero within the spread of the samples, since the models draw no current-factor mismatch, so `data/pelgrom.csv` gives A_beta as 0 and its signed square beside it. One A_VT cannot describe the nfet: its minimum size has 3.5 times the sigma that the fit gives. The plan's first look (20 diode-connected pairs a size) had 7 to 10 mV um for the nfet above 2 um2 and 106 mV at 0.42/0.15 um; the grid gives 4.3 to 6.1 mV um above 2 um2 and 76.6 and 82.4 mV at the minimum size. The comparator's present offset budget used 8 mV um, which is on the safe side of the grid.
+A_beta is zero within the spread of the samples, since the models draw no current-factor mismatch, so `data/pelgrom.csv` gives A_beta as 0 and its signed square beside it. One A_VT cannot describe the nfet: its minimum size has 3.5 times the sigma that the fit gives. The first look in the plan's Sizing tool section (20 diode-connected pairs a size) had 7 to 10 mV um for the nfet above 2 um2 and 106 mV at 0.42/0.15 um; the grid gives 4.3 to 6.1 mV um above 2 um2 and 76.6 and 82.4 mV at the minimum size. The comparator's present offset budget used 8 mV um for the nfet and 11.5 mV um for the pfet, both on the safe side of the grid (the pfet gives 7.6 to 9.4 mV um above 2 um2).
 
 ![sigma of delta-VGS against 1/sqrt(WL) at tt, with the fit](figures/mismatch_tt.png)
 
@@ -85,7 +85,7 @@ A_beta is zero within the spread of the samples, since the models draw no curren
 - An AC analysis at one point a device (L = 1 um, |VDS| = 0.9 V) gives gm within 2 %, and gm/gds, fT, Cgg, Cgs and Cgd within 3 %, of the tables. The AC gm sees the source resistance, which the model's own gm leaves out, and reads about 1 % lower.
 - The 200 pairs of one deck are uncorrelated (neighbouring pairs below 0.15), and their sigma agrees with 200 separate seeded runs of one pair within the 95 % interval of both. The interpolated sigma at 1/0.3 um agrees with a 200-pair deck of that size in the same way, for both devices.
 - Weak-inversion gm/ID is within 10 % of 1/(n UT) for the slope factor n of the table's own slope, and falls from the ff (-40 C) to the tt and the ss (85 C) tables.
-- The grid follows the kit's threshold term (above), and its current mismatch is that term alone.
+- The grid follows the kit's threshold term (above), and its current mismatch is that term alone. At its W = 2 um points the grid's VGS agrees with the gm/ID tables within 2 mV, and every mean delta-VGS lies within four standard errors of zero.
 - A missing, truncated, padded or garbled table, a grid with a hole, a request outside the grid and the kit name `nokit` fail with an error that names the file or the value. Lookups pick the right neighbours with the rows in ascending and in descending order.
 
 Listed misses, which stay in the tests as expected failures:
@@ -97,4 +97,4 @@ Listed misses, which stay in the tests as expected failures:
 
 ## Time
 
-`make tables` took 189 s on this machine (8 cores, 1187 s of user CPU), with the venvs already in place, and wrote the same tables and figures byte for byte as the run before it. The mismatch grid is 300 runs of 200 pairs and takes most of it. One mismatch point in one deck took 4.3 s of CPU against 84.9 s for 200 separate seeded runs of one pair, a ratio of 19.5, from one run of `python -m sizing.characterise benchmark` (one run at a time). Loading the models takes most of a run of one pair.
+`make tables` took 189 s on this machine (8 cores, 1187 s of user CPU), with the venvs already in place, and wrote the same tables and figures byte for byte as the run before it. The mismatch grid is 300 runs of 200 pairs and takes most of it. One mismatch point in one deck took 4.3 s of CPU against 84.9 s for 200 separate seeded runs of one pair, a ratio of 19.5, from one run of `python -m sizing.characterise benchmark` (one run at a time). A run of one pair took 0.42 s, most of it loading the models.
