@@ -2,8 +2,13 @@
 import io
 from dataclasses import dataclass, field
 
-from sizing.schematic import MOS_PARAMS, _order
 from sizing.sizes import KITS
+
+MOS_PARAMS = (
+    "nf='1' ad='int((nf+1)/2) * w/nf * 0.29' As='int((nf+2)/2) * w/nf * 0.29' "
+    "pd='2*int((nf+1)/2) * (w/nf + 0.29)' ps='2*int((nf+2)/2) * (w/nf + 0.29)' "
+    "nrd='0.29 / w' nrs='0.29 / w' sa='0' sb='0' sd='0' mult='1' m='1' "
+)
 
 
 @dataclass(frozen=True)
@@ -23,11 +28,6 @@ class Idc:
     dc: str  # flows from the first net through the source to the second
 
 
-@dataclass(frozen=True)
-class Vcvs:
-    gain: str  # output p n, control cp cn
-
-
 @dataclass
 class Module:
     name: str
@@ -38,16 +38,22 @@ class Module:
         self.instances.append((name, cell, list(nets)))
 
 
-PORTS = {Mos: ("d", "g", "s", "b"), Vdc: ("p", "n"), Idc: ("p", "n"), Vcvs: ("p", "n", "cp", "cn")}
-
-
-def _table(modules):
-    return [(m.name, " ".join(m.ports), [(n, c, " ".join(nets)) for n, c, nets in m.instances]) for m in modules]
+PORTS = {Mos: ("d", "g", "s", "b"), Vdc: ("p", "n"), Idc: ("p", "n")}
 
 
 def _ordered(modules, top):
+    # children before parents, in order of first use, as vlsirtools writes them
     by_name = {m.name: m for m in modules}
-    return [by_name[name] for name, _, _ in _order(_table(modules), top)]
+    done = []
+
+    def visit(name):
+        for _, cell, _ in by_name[name].instances:
+            if isinstance(cell, str) and cell in by_name and by_name[cell] not in done:
+                visit(cell)
+        done.append(by_name[name])
+
+    visit(top)
+    return done
 
 
 def _number(value):
@@ -69,8 +75,6 @@ def plain(modules, top):
                 lines += [f"v{name}", connections, f"+ dc '{cell.dc}' ", "+ ac '0' ", "* No parameters", "", ""]
             elif isinstance(cell, Idc):
                 lines += [f"i{name}", connections, f"+ {cell.dc}", "* No parameters", "", ""]
-            elif isinstance(cell, Vcvs):
-                lines += [f"e{name}", connections, f"+ {cell.gain}", "* No parameters", "", ""]
             else:
                 lines += [f"x{name}", connections, f"+ {cell}", "* No parameters", "", ""]
         lines += [".ENDS", ""]
@@ -98,8 +102,6 @@ def hdl21(modules, top):
                 generator, ports = h.Vdc(dc=h.Literal(cell.dc)), PORTS[Vdc]
             elif isinstance(cell, Idc):
                 generator, ports = h.Idc(dc=h.Literal(cell.dc)), PORTS[Idc]
-            elif isinstance(cell, Vcvs):
-                generator, ports = h.Vcvs(gain=h.Literal(cell.gain)), PORTS[Vcvs]
             else:
                 generator, ports = built[cell], module_ports(modules, cell)
             hm.add(generator(**{port: nets[net] for port, net in zip(ports, names)}), name=name)

@@ -4,7 +4,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from sizing.sizes import KITS, SizesError, check_kit
+from sizing.sizes import SizesError, check_kit
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "phase_frontend.limits.toml"
@@ -52,8 +52,6 @@ def kit_root(kit):
 
 def header(corner, mismatch=False, seed=1, kit="sky130A"):
     """Model lines that follow a deck's title line, ending with the temperature and vdd."""
-    if kit not in KITS:
-        raise SizesError(f"unknown kit {kit!r}; this tool knows {sorted(KITS)}")
     combined = kit_root(kit)
     process = corner.process
     files = [

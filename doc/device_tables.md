@@ -21,7 +21,7 @@ Each table sweeps VGS from 0 to 1.8 V in 10 mV steps at VDS of 0.1, 0.45, 0.9 an
 | `ft_ghz` | GHz | gm / (2 pi Cgg) |
 | `cgg_w_ff_um`, `cgs_w_ff_um`, `cgd_w_ff_um` | fF/um | gate capacitances per width, overlap included |
 
-The gm is the model's own, which leaves out the source and drain resistance: at the terminals gm reads about 1 % lower at L = 1 um and |VDS| = 0.9 V (the AC check below), and up to 7 % lower in strong inversion at L = 0.15 um (the grid's gm/ID below). The model's own `cgg`, `cgs` and `cgd` leave out the overlap capacitances, which it reports apart (`cgso`, `cgdo`, `cgbo`). The tables add them, so that Cgd is the Miller capacitance that a designer expects and not the near-zero intrinsic part in saturation.
+The gm is the model's own, which leaves out the source and drain resistance: at the terminals gm read 1 % lower at L = 0.5 um and VGS = VDS = 0.9 V (an AC run by hand at tt), and it is up to 7 % lower in strong inversion at L = 0.15 um (the grid's gm/ID below). The model's own `cgg`, `cgs` and `cgd` leave out the overlap capacitances, which it reports apart (`cgso`, `cgdo`, `cgbo`). The tables add them, so that Cgd is the Miller capacitance that a designer expects and not the near-zero intrinsic part in saturation.
 
 `sizing.tables` interpolates linearly in VGS and VDS and in log L, and takes the logarithm of the current. For sizing, `at_density` looks a quantity up at a current density instead of a gate voltage. It reads each neighbouring length at the same current per square (ID L / W), which sets the inversion level, and interpolates the two in log L. At a fixed VGS, interpolation between lengths follows the threshold's change with L poorly near and below threshold (8 to 10 % on the current at L = 0.7 um, and up to 25 % below 0.5 um, in a run by hand at tt). That is why the tool sizes at a current density.
 
@@ -44,7 +44,7 @@ The grid covers W of 0.42, 1, 2, 4 and 8 um and L of 0.15, 0.5, 1, 2 and 4 um, a
 
 Each point is one ngspice run of 200 pairs, with the mismatch switch on and a seed of its own. Every device of a pair has its gate on one common source and its drain on another at |VDS| = 0.9 V. A coarse gate sweep finds where the pairs carry the current on average, and a fine sweep of eight device sigmas either side of that point gives every device's current against VGS. From those curves each pair gives its delta-VGS at the target current and its delta-ID/ID at the common gate voltage where the pairs carry that current on average. A fixed VDS keeps the drain-induced barrier lowering out of delta-VGS, which a diode-connected pair would divide by 1 + eta. The grid's gm/ID is the slope of the terminal current at that point, so it agrees with the tables in weak inversion within 0.5 % and lies up to 7 % below them in strong inversion at L = 0.15 um.
 
-`sizing.tables` interpolates sigma times sqrt(W L) bilinearly in 1/W and 1/L, the terms in which the kit scales its threshold. Interpolation in log W and log L read 14 % above a 200-pair deck of 1/0.3 um (nfet, tt) before it was changed.
+`sizing.tables` interpolates sigma times sqrt(W L) bilinearly in 1/W and 1/L, the terms in which the kit scales its threshold. Interpolation in log W and log L read 14 % above a 200-pair deck of 1/0.3 um (nfet, tt) in a run of `test_interpolated_mismatch_agrees_with_200_pairs_off_the_grid` before it was changed.
 
 The kit's combined models vary only the threshold of a device, by `sw_mm_vth0` / sqrt(W L), and the nfet multiplies that by a factor in 1/L, 1/W and 1/(W L), which is 4.1 at the minimum size. The grid follows that term. Over the points with L of 0.5 um or more, the measured sigma is 0.99 to 1.01 of it on average at every corner for both devices. The pfet at L = 0.15 um reads 0.88 to 0.90 of it. The current mismatch is the threshold term alone: where gm/ID times sigma(delta-VGS) is under 10 %, sigma(delta-ID/ID) equals it within 1 %.
 
@@ -82,7 +82,7 @@ A_beta is zero within the spread of the samples, since the models draw no curren
 
 - The CI rerun (`python -m sizing.characterise check`, also a test) simulates the ss tables of both devices at L = 2 um and the mismatch point of the minimum nfet in strong inversion at tt with its committed seed, and compares them with the committed values within 0.1 %. The tables keep six significant digits and a rerun of the same deck gives the same numbers, so a wider difference means the kit, ngspice or the decks changed.
 - Interpolated gm/ID and ID/W at VGS and VDS off the grid (0.6123 V and 0.7 V for the nfet, 0.9177 V and 0.7 V for the pfet, L = 1 um) agree with a direct operating point within 2 %. At a current density, gm/ID between lengths (0.35, 0.7 and 1.5 um, and 0.2 um for the nfet) agrees with a 1 mV sweep of that length within 2 %.
-- An AC analysis at one point a device (L = 1 um, |VDS| = 0.9 V) gives gm within 2 %, and gm/gds, fT, Cgg, Cgs and Cgd within 3 %, of the tables. The AC gm sees the source resistance, which the model's own gm leaves out, and reads about 1 % lower.
+- An AC analysis at one point a device (L = 1 um, |VDS| = 0.9 V) gives gm within 2 %, and gm/gds, fT, Cgg, Cgs and Cgd within 3 %, of the tables. The AC gm sees the source resistance, which the model's own gm leaves out.
 - The 200 pairs of one deck are uncorrelated (neighbouring pairs below 0.15), and their sigma agrees with 200 separate seeded runs of one pair within the 95 % interval of both. The interpolated sigma at 1/0.3 um agrees with a 200-pair deck of that size in the same way, for both devices.
 - Weak-inversion gm/ID is within 10 % of 1/(n UT) for the slope factor n of the table's own slope, and falls from the ff (-40 C) to the tt and the ss (85 C) tables.
 - The grid follows the kit's threshold term (above), and its current mismatch is that term alone. At its W = 2 um points the grid's VGS agrees with the gm/ID tables within 2 mV, and every mean delta-VGS lies within four standard errors of zero.
