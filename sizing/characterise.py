@@ -48,7 +48,7 @@ CHECK_LENGTH = 2.0
 CHECK_POINT = ("nfet_01v8", "tt", 0.42, 0.15, "strong")
 CHECK_RELATIVE = 1e-3  # the tables keep six significant digits
 
-OP_PARAMS = ("id", "gm", "gds", "cgg", "cgs", "cgd", "cgso", "cgdo", "cgbo")
+OP_PARAMS = ("id", "gm", "gds", "cgg", "cgs", "cgd", "cgso", "cgdo", "cgbo", "capbd", "cdg")
 WRDATA_CHUNK = 50
 
 
@@ -291,6 +291,7 @@ def gmid_rows(device, l, outputs):
             rows.append((
                 l, vds, vgs, 1e6 * current[k] / WIDTH, gm[k] / current[k], gm[k] / gds[k], 1e-9 * ft[k],
                 1e15 * cgg[k] / WIDTH, 1e15 * cgs[k] / WIDTH, 1e15 * cgd[k] / WIDTH,
+                1e15 * value["capbd"][k] / WIDTH, 1e15 * value["cdg"][k] / WIDTH,
             ))
     return rows
 
@@ -305,7 +306,7 @@ def gmid_meta(device, corner, version, kit="sky130A"):
         "temp_c": f"{corner.temp:g}",
         "width_um": f"{WIDTH:g}",
         "ngspice": version,
-        "note": "magnitudes of vgs, vds and id for the pfet; vsb = 0; caps include overlap",
+        "note": "magnitudes of vgs, vds and id for the pfet; vsb = 0; caps include overlap; cdb at vdb = vds; cdg intrinsic dQd/dVg",
     }
 
 

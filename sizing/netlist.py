@@ -15,11 +15,7 @@ HEADER = (
 
 def render(sizes, writer):
     buffer = io.StringIO()
-    if writer == "hdl21":
-        from sizing import hdl21_comparator
-        hdl21_comparator.netlist(sizes, buffer)
-    else:
-        schematic.netlist(sizes, buffer)
+    schematic.netlist(sizes, buffer, writer)
     return buffer.getvalue()
 
 

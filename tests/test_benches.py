@@ -200,9 +200,70 @@ def test_current_reads_static_current_and_bias(tmp_path, supply_ua):
     assert run.figures["supply_ua"] == pytest.approx(supply_ua + 0.5, rel=0.01, abs=0.005)
 
 
+# KICKBACK
+
+KICKBACK_FIGURES = ("kickback_mv", "kickback_high_mv", "kickback_low_mv")
+CDAC_FF = 185
+STAND_IN_CIN_FF = 20
+
+
+def planted_kickback_mv(high_p=0, high_n=0, low_p=0, low_n=0):
+    """Differential step at the top plates, by hand, for charges in fC planted at INP and INN
+    at the CLK fall of a high and of a low decision. Each input carries the top plate, the
+    stand-in's load and the |Q| / 1 V capacitors that inject the charges."""
+    cap_p = CDAC_FF + STAND_IN_CIN_FF + abs(high_p) + abs(low_p)
+    cap_n = CDAC_FF + STAND_IN_CIN_FF + abs(high_n) + abs(low_n)
+    return (1000 * abs(high_p / cap_p - high_n / cap_n), 1000 * abs(low_p / cap_p - low_n / cap_n))
+
+
+def planted_charges(**charges_fc):
+    return {f"kick_{name}": f"{charge}f" for name, charge in charges_fc.items()}
+
+
+@pytest.mark.parametrize("charges_fc", [
+    {"high_p": 2, "low_p": 2},
+    {"high_n": -2, "low_n": -2},
+    {"high_p": 1, "high_n": -1, "low_p": -1, "low_n": 1},
+    {"high_p": 2, "high_n": 2, "low_p": 2, "low_n": 2},
+], ids=["inp", "inn_negative", "differential", "common_mode"])
+def test_kickback_reads_back_planted_charge(tmp_path, charges_fc):
+    run = run_bench(tmp_path, "kickback", **planted_charges(**charges_fc))
+    assert_clean(run, *KICKBACK_FIGURES)
+    high_mv, low_mv = planted_kickback_mv(**charges_fc)
+    assert run.figures["kickback_high_mv"] == pytest.approx(high_mv, rel=0.01, abs=0.005)
+    assert run.figures["kickback_low_mv"] == pytest.approx(low_mv, rel=0.01, abs=0.005)
+
+
+@pytest.mark.parametrize("charges_fc", [{"high_p": 3, "low_n": 1}, {"high_p": 1, "low_n": 3}],
+                         ids=["high_worse", "low_worse"])
+def test_kickback_takes_worse_direction(tmp_path, charges_fc):
+    run = run_bench(tmp_path, "kickback", **planted_charges(**charges_fc))
+    assert_clean(run, *KICKBACK_FIGURES)
+    figures = run.figures
+    high_mv, low_mv = planted_kickback_mv(**charges_fc)
+    assert figures["kickback_high_mv"] == pytest.approx(high_mv, rel=0.01)
+    assert figures["kickback_low_mv"] == pytest.approx(low_mv, rel=0.01)
+    assert figures["kickback_mv"] == max(figures["kickback_high_mv"], figures["kickback_low_mv"])
+
+
+# The bench steps the far plates by 2 mV, 1.8 mV at the stand-in's top plates. A
+# comparator that does not decide leaves the SR latch on the previous, opposite
+# decision, which looks like a decision the wrong way.
+@pytest.mark.parametrize("fault, message", [
+    ({"dead": 1}, "no decision in the measured cycle"),
+    ({"deadband": "5m"}, "the measured cycle did not end in the expected decision"),
+    ({"offset": "10m"}, "the measured cycle did not end in the expected decision"),
+    ({"offset": "-10m"}, "the measured cycle did not end in the expected decision"),
+    ({"quiet_until": "100n"}, "the previous decision is not the opposite one"),
+], ids=["dead", "none_in_deadband", "wrong_way_high", "wrong_way_low", "no_previous_decision"])
+def test_kickback_fails_without_expected_decision(tmp_path, fault, message):
+    run = run_bench(tmp_path, "kickback", **fault)
+    assert_voided(run, message, *KICKBACK_FIGURES)
+
+
 # MISSING COMPARATOR
 
-@pytest.mark.parametrize("bench", ["offset", "decision", "wakeup", "preamp", "current"])
+@pytest.mark.parametrize("bench", ["offset", "decision", "wakeup", "preamp", "current", "kickback"])
 def test_bench_fails_without_comparator(tmp_path, bench):
     empty = tmp_path / "empty.sp"
     empty.write_text("* no comparator\n")

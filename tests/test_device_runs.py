@@ -119,14 +119,15 @@ def ac_figures(tmp_path, device, l, vgs, vds, frequency=1e5):
     """gm, gds and the gate capacitances from terminal currents, one terminal excited at a time."""
     flipped = characterise._flipped(device)
     tb = decks.Module("tb", ["VSS"])
-    for name, node, value in (("vg", "g", "vgs"), ("vd", "d", "vds"), ("vs", "s", "0")):
+    for name, node, value in (("vg", "g", "vgs"), ("vd", "d", "vds"), ("vs", "s", "0"), ("vb", "b", "0")):
         tb.add(name, decks.Vdc(value), *(("VSS", node) if flipped else (node, "VSS")))
-    tb.add("dut", decks.Mos(device, characterise.WIDTH, l), "d", "g", "s", "VSS")
+    tb.add("dut", decks.Mos(device, characterise.WIDTH, l), "d", "g", "s", "b")
     control = []
     for excited in ("vg", "vd", "vs"):
         control += [f"alter v.xtb.v{v} acmag = {1 if v == excited else 0}" for v in ("vg", "vd", "vs")]
         control += [f"ac lin 1 {frequency:g} {frequency:g}",
-                    f"wrdata {excited}.txt real(v.xtb.vvg#branch) imag(v.xtb.vvg#branch) real(v.xtb.vvd#branch)"]
+                    f"wrdata {excited}.txt real(v.xtb.vvg#branch) imag(v.xtb.vvg#branch) real(v.xtb.vvd#branch) "
+                    "imag(v.xtb.vvb#branch)"]
     text = characterise.deck(f"small-signal check of {device}", TT, [tb], {"vgs": vgs, "vds": vds}, control, WRITER)
     out = run_text(tmp_path, "ac", text, ("vg.txt", "vd.txt", "vs.txt"))
     omega = 2 * math.pi * frequency
@@ -143,6 +144,7 @@ def ac_figures(tmp_path, device, l, vgs, vds, frequency=1e5):
         "cgg_w_ff_um": 1e15 * cgg / characterise.WIDTH,
         "cgd_w_ff_um": 1e15 * read("vd", "imag(v.xtb.vvg#branch)") / omega / characterise.WIDTH,
         "cgs_w_ff_um": 1e15 * read("vs", "imag(v.xtb.vvg#branch)") / omega / characterise.WIDTH,
+        "cdb_w_ff_um": 1e15 * read("vd", "imag(v.xtb.vvb#branch)") / omega / characterise.WIDTH,
         "gm_ua_v": 1e6 * gm,
     }
 
@@ -155,8 +157,29 @@ def test_small_signal_figures_agree_with_an_ac_analysis(tmp_path, device, vgs):
     gm = table.value("gm_id_per_v", l, vds, vgs) * table.value("id_w_ua_um", l, vds, vgs) * characterise.WIDTH
     # the AC figures see the source resistance, which the model's own gm leaves out
     assert measured["gm_ua_v"] == pytest.approx(gm, rel=0.02)
-    for name in ("gm_gds", "ft_ghz", "cgg_w_ff_um", "cgs_w_ff_um", "cgd_w_ff_um"):
+    for name in ("gm_gds", "ft_ghz", "cgg_w_ff_um", "cgs_w_ff_um", "cgd_w_ff_um", "cdb_w_ff_um"):
         assert measured[name] == pytest.approx(table.value(name, l, vds, vgs), rel=0.03), name
+
+
+# A diode-connected device, gate and drain on one driven node: its charge partition takes
+# the drain's share of the channel off the gate capacitance.
+@pytest.mark.parametrize("device, vgs, l", [("nfet_01v8", 0.7, 2.0), ("pfet_01v8", 1.25, 4.0)])
+def test_diode_node_capacitance_agrees_with_an_ac_analysis(tmp_path, device, vgs, l):
+    frequency = 1e5
+    tb = decks.Module("tb", ["VSS"])
+    tb.add("vd", decks.Vdc("vgs"), *(("VSS", "d") if characterise._flipped(device) else ("d", "VSS")))
+    tb.add("dut", decks.Mos(device, characterise.WIDTH, l), "d", "d", "VSS", "VSS")
+    control = ["alter v.xtb.vvd acmag = 1", f"ac lin 1 {frequency:g} {frequency:g}",
+               "wrdata diode.txt imag(v.xtb.vvd#branch)"]
+    text = characterise.deck(f"diode of {device}", TT, [tb], {"vgs": vgs}, control, WRITER)
+    out = run_text(tmp_path, "diode", text, ("diode.txt",))["diode.txt"]
+    measured = 1e15 * abs(out["imag(v.xtb.vvd#branch)"][0]) / (2 * math.pi * frequency) / characterise.WIDTH
+    table = tables.load_gmid(device, "tt")
+    parts = {name: table.value(f"{name}_w_ff_um", l, vgs, vgs) for name in ("cgg", "cgd", "cdg", "cdb")}
+    assert parts["cdg"] < 0
+    assert measured == pytest.approx(parts["cgg"] - parts["cgd"] + parts["cdg"] + parts["cdb"], rel=0.03)
+    # without the partition term the node reads well high
+    assert measured < 0.9 * (parts["cgg"] - parts["cgd"] + parts["cdb"])
 
 
 # PAIRS IN ONE DECK AGAINST SEPARATE RUNS

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from sizing import netlist, schematic, sizes, spice
+from sizing import comparator, netlist, schematic, sizes, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -34,7 +34,9 @@ def test_hdl21_and_plain_writers_agree(tmp_path):
     result = run_writer(sys.executable, "plain", ROOT / "design/sizes.toml", plain_out)
     assert result.returncode == 0, result.stderr
     hdl21_devices, plain_devices = devices_of(hdl21_out), devices_of(plain_out)
-    assert len(hdl21_devices) == 40
+    devices = sizes.load(ROOT / "design/sizes.toml")["devices"]
+    fingers = sum(devices[key].fingers for key, _ in comparator.flat_devices().values())
+    assert len(hdl21_devices) == fingers
     assert hdl21_devices == plain_devices
     assert hdl21_out.read_text() == plain_out.read_text()
 
@@ -54,8 +56,12 @@ def test_committed_netlist_matches_sizes():
 def test_input_pair_sizes_reach_the_netlist():
     devices = devices_of(ROOT / "cells/comparator.spice")
     pair = sizes.load(ROOT / "design/sizes.toml")["devices"]["input_pair"]
-    assert devices["xpre/xm1"] == ("sky130_fd_pr__nfet_01v8", ("pan", "INP", "xpre/tail", "VSS"), pair.w, pair.l)
-    assert devices["xpre/xm2"] == ("sky130_fd_pr__nfet_01v8", ("pap", "INN", "xpre/tail", "VSS"), pair.w, pair.l)
+    for finger in range(pair.fingers):
+        assert devices[f"xpre/xm1_{finger}"] == (
+            "sky130_fd_pr__nfet_01v8", ("pan", "INP", "xpre/tail", "VSS"), pair.finger_w, pair.l)
+        assert devices[f"xpre/xm2_{finger}"] == (
+            "sky130_fd_pr__nfet_01v8", ("pap", "INN", "xpre/tail", "VSS"), pair.finger_w, pair.l)
+    assert f"xpre/xm1_{pair.fingers}" not in devices
 
 
 # BAD INPUT

@@ -31,7 +31,7 @@ def small_rows(order):
         for vds in SMALL_VDS:
             for vgs in SMALL_VGS:
                 gm_id = SMALL_GM_ID[l] + 10 * vds - 20 * vgs
-                rows.append((l, vds, vgs, small_current(l, vds, vgs), gm_id, 50, 1, 2, 1.5, 0.5))
+                rows.append((l, vds, vgs, small_current(l, vds, vgs), gm_id, 50, 1, 2, 1.5, 0.5, 0.4, -0.3))
     return rows
 
 
@@ -129,7 +129,7 @@ def test_table_cut_in_its_heading_fails(small):
 
 @pytest.mark.parametrize("change, message", [
     (lambda lines: lines[:-1] + [lines[-1].replace("0.3,", "0.3x,", 1)], "vgs_v is not a number"),
-    (lambda lines: lines[:-1] + [lines[-1] + ",7"], "11 values for 10 columns"),
+    (lambda lines: lines[:-1] + [lines[-1] + ",7"], "13 values for 12 columns"),
     (lambda lines: lines[:-1] + [lines[-1].replace(",50,", ",nan,")], "gm_gds is not finite"),
     (lambda lines: ["# made by hand"] + lines[1:], "not a device table"),
     (lambda lines: [line.replace("gm_id_per_v", "gm_id") for line in lines], "expected the columns"),

@@ -15,6 +15,8 @@
 .param cmp_cin=20f
 .param cmp_gain=3.4 cmp_tau=6n
 .param cmp_supply=0                $ static current from VDD to VSS
+.param cmp_kick_high_p=0 cmp_kick_high_n=0 $ charge into INP, INN at a CLK fall that decides high, coulombs
+.param cmp_kick_low_p=0 cmp_kick_low_n=0   $ the same at a CLK fall that decides low
 
 .subckt comparator INP INN CLK EN IBIAS OUTP OUTN VDD VSS
 
@@ -56,6 +58,19 @@ Ssample_n want_n held_n CLK VSS sample
 Cheld_p held_p VSS 100f
 Cheld_n held_n VSS 100f
 .model sample sw vt=0.9 vh=0 ron=10 roff=1e15
+
+* KICKBACK
+* A capacitor of |Q|/1 V from a node that steps by sign(Q) x 1 V while CLK falls
+* from VDD/2, once the decision is held, injects exactly Q; each capacitor also
+* loads its input with |Q|/1 V.
+Bkick_hp kick_hp VSS v = sgn(cmp_kick_high_p) * max(1 - 2 * v(CLK) / v(VDD), 0) * v(held_p)
+Bkick_hn kick_hn VSS v = sgn(cmp_kick_high_n) * max(1 - 2 * v(CLK) / v(VDD), 0) * v(held_p)
+Bkick_lp kick_lp VSS v = sgn(cmp_kick_low_p) * max(1 - 2 * v(CLK) / v(VDD), 0) * v(held_n)
+Bkick_ln kick_ln VSS v = sgn(cmp_kick_low_n) * max(1 - 2 * v(CLK) / v(VDD), 0) * v(held_n)
+Ckick_hp kick_hp INP {abs(cmp_kick_high_p)}
+Ckick_hn kick_hn INN {abs(cmp_kick_high_n)}
+Ckick_lp kick_lp INP {abs(cmp_kick_low_p)}
+Ckick_ln kick_ln INN {abs(cmp_kick_low_n)}
 
 * SR LATCH
 * The winner is set and the loser cleared once the delayed CLK of the winning side has fallen.

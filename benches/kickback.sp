@@ -1,0 +1,145 @@
+* comparator kickback at the inputs during a decision, bit-cycle timing
+
+.param vcm=0.9 fullscale=0.8 cdac=185f tbit=166.667n
+.param vstep=0 vprev=-0.8
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vcm vcm 0 {vcm}
+Ven en 0 {vdd}
+Ibias vdd ibias 0.5u
+Vclk clk 0 pulse({vdd} 0 83.283n 0.1n 0.1n 83.233n {tbit})
+Vrst rst 0 pulse(0 {vdd} -0.05n 0.1n 0.1n 54.9n {tbit})
+
+* FAR PLATES
+* first cycle: full scale opposite to the step under test; second cycle: the step
+Vfp farp 0 pwl(0 {vcm} 60n {vcm} 60.5n {vcm+vprev/2} {tbit} {vcm+vprev/2} {tbit+0.5n} {vcm}
++ {tbit+60n} {vcm} {tbit+60.5n} {vcm+vstep/2})
+Vfn farn 0 pwl(0 {vcm} 60n {vcm} 60.5n {vcm-vprev/2} {tbit} {vcm-vprev/2} {tbit+0.5n} {vcm}
++ {tbit+60n} {vcm} {tbit+60.5n} {vcm-vstep/2})
+Cp farp inp {cdac}
+Cn farn inn {cdac}
+Srp inp vcm rst 0 topreset
+Srn inn vcm rst 0 topreset
+.model topreset sw vt=0.9 vh=0.1 ron=1k roff=1e13
+
+Xdut inp inn clk en ibias outp outn vdd vss comparator
+
+.control
+set num_threads=1
+
+* INPUT
+* A fixed step of +-2 mV at the far plates, about +-1.2 mV at the top plates, in
+* place of the decision bench's search for the trip point. It is just above the
+* 1 mV that the trip_point row allows, so the input and not the systematic offset
+* sets the decision, and small enough that the latch starts from a small
+* imbalance and regenerates fully during the decision. Near the trip point the
+* kickback changes little with the input (at tt, about 20 uV per mV on the
+* schematic and a few uV per mV after extraction), so a trip point within 1 mV
+* moves the figure by little.
+
+* WINDOW
+* The disturbance is v(inp)-v(inn) against its value at 249.9 ns, just before CLK
+* starts to fall (249.95 ns). Its peak is taken from there to 333.2 ns, just
+* before CLK rises again (333.28 ns): the top plates of a conversion carry what
+* is left into the next bit cycle, and the whole evaluation takes in what the
+* decided latch and its gates couple back after the outputs have switched, with
+* no threshold to say when the decision is over.
+let sense = 1
+let far = 0
+let prev = 0
+let ref = 0
+let peak_up = 0
+let peak_down = 0
+let kick = 0
+let kick_high = 0
+let kick_low = 0
+let worst = 0
+repeat 2
+  let far = sense * 0.002
+  let prev = -0.8 * sense
+  alterparam vstep = $&far
+  alterparam vprev = $&prev
+  reset
+  tran 0.25n 333.3n
+
+  * Each measure starts from a value that it cannot return, to catch a failure.
+  let high = -1
+  let low = -1
+  let before_high = -1
+  let before_low = -1
+  let ref = -1000
+  let d_max = -1000
+  let d_min = -1000
+  meas tran high find v(outp) at=330n
+  meas tran low find v(outn) at=330n
+  meas tran before_high find v(outp) at=249.9n
+  meas tran before_low find v(outn) at=249.9n
+  let diff = v(inp) - v(inn)
+  meas tran ref find diff at=249.9n
+  meas tran d_max max diff from=249.9n to=333.2n
+  meas tran d_min min diff from=249.9n to=333.2n
+  if high = -1 or low = -1 or before_high = -1 or before_low = -1
+    echo error: a measure of the outputs failed
+    quit 1
+  end
+  if ref = -1000 or d_max = -1000 or d_min = -1000
+    echo error: a measure of the inputs failed
+    quit 1
+  end
+
+  * DECISIONS
+  * The measured cycle must decide with the input, and the cycle before the
+  * other way, so that the latch and the SR latch both change state.
+  if sense > 0
+    let win = high
+    let lose = low
+    let before_win = before_high
+    let before_lose = before_low
+  else
+    let win = low
+    let lose = high
+    let before_win = before_low
+    let before_lose = before_high
+  end
+  * A decision the wrong way and none at all, with the SR latch holding the one
+  * before, look alike here; both fail.
+  if win < 1.2 or lose > 0.6
+    if lose > 1.2 and win < 0.6
+      echo error: the measured cycle did not end in the expected decision
+    else
+      echo error: no decision in the measured cycle
+    end
+    quit 1
+  end
+  if before_win > 0.6 or before_lose < 1.2
+    echo error: the previous decision is not the opposite one
+    quit 1
+  end
+
+  * PEAK
+  let peak_up = d_max - ref
+  let peak_down = ref - d_min
+  let kick = peak_up
+  if peak_down > peak_up
+    let kick = peak_down
+  end
+  let kick = 1000 * kick
+  if sense > 0
+    let kick_high = kick
+  else
+    let kick_low = kick
+  end
+  let sense = -1
+end
+
+* Printed only once both runs have passed
+let worst = kick_high
+if kick_low > kick_high
+  let worst = kick_low
+end
+echo kickback_high_mv = $&kick_high
+echo kickback_low_mv = $&kick_low
+echo kickback_mv = $&worst
+.endc
+.end

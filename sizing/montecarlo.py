@@ -1,0 +1,615 @@
+"""Monte-Carlo check of the comparator's offset predictions."""
+import argparse
+import concurrent.futures
+import csv
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from sizing import comparator, decks, models, schematic, stats
+from sizing import sizes as sizes_module
+from sizing.characterise import ERROR, workers
+from sizing.netlist import render
+from sizing.sizes import SizesError
+
+ROOT = Path(__file__).resolve().parent.parent
+RUNS = ROOT / "build" / "montecarlo"
+OFFSET_BENCH = ROOT / "benches" / "offset.sp"
+SIGNOFF_RUN = ROOT / "build" / "signoff" / "phase_frontend"
+
+MIN_SAMPLES = 20
+MAX_SAMPLES = 60
+CIRCUITS = ("preamp", "latch", "comparator")
+PREDICTED = {"preamp": "preamp_offset_mv", "latch": "latch_offset_mv", "comparator": "offset_mv"}
+TIMEOUT = 900  # s, one run
+CONFIDENCE = 0.95
+
+VCM = 0.9  # V, preamplifier inputs
+
+# Preamplifier: a coarse sweep of the differential input, then a fine one about its crossing
+PREAMP_END = 0.2  # V
+PREAMP_COARSE_STEP = 4e-3  # V
+PREAMP_FINE_HALF = 4e-3  # V
+PREAMP_FINE_STEP = 1e-4  # V
+
+# Latch: 12 halvings of +-128 mV leave a bracket of 62.5 uV
+LATCH_END = 0.128  # V
+LATCH_HALVINGS = 12
+LATCH_CLK_FALL = 5e-9  # s
+LATCH_STOP = 30e-9  # s, decision read here
+LATCH_STEP = 0.1e-9  # s
+# Tight tolerances, because at the defaults seed 1 at tt read 0.5 mV apart at time steps of
+# 0.02 and 0.05 ns. With these it read the same at 0.1 ns as at 0.005 ns.
+LATCH_OPTIONS = "reltol=1e-5 abstol=1e-15 vntol=1e-9"
+
+SIGMA_RELATIVE = 1e-9  # recomputed against the run's own sigma
+
+
+class MonteCarloError(RuntimeError):
+    pass
+
+
+def check_samples(samples):
+    if isinstance(samples, bool) or not isinstance(samples, int) or not MIN_SAMPLES <= samples <= MAX_SAMPLES:
+        raise MonteCarloError(f"{samples!r} samples: the check takes {MIN_SAMPLES} to {MAX_SAMPLES}")
+    return samples
+
+
+# DECKS
+
+def title(corner):
+    return f"* run at {corner.name}, {corner.vdd:g} V, {corner.temp:g} C"
+
+
+def _inputs(common):
+    return [
+        f"Vcm cm 0 {common}",
+        "Vd vd 0 dc 0",
+        "Ep inp cm vd 0 0.5",
+        "En inn cm vd 0 -0.5",
+    ]
+
+
+def _wrapper(sizes, name, ports, instances):
+    """A subcircuit around cells of the comparator netlist, its devices split into fingers as
+    the schematic writer splits them."""
+    return decks.plain(schematic.modules(sizes, [(name, ports, instances)]), name).rstrip("\n")
+
+
+def preamp_deck(sizes, corner, seed):
+    wrapper = _wrapper(sizes, "preamp_alone", "inp inn outp outn ibias en vdd vss", [
+        ("mb", "bias_diode", "ibias ibias vss vss"),
+        ("pre", "preamp", "inp inn outp outn ibias en vdd vss"),
+    ])
+    return "\n".join([
+        f"* preamplifier offset at {corner.name}, seed {seed}",
+        models.header(corner, True, seed).rstrip("\n"),
+        ".include cells.spice",
+        wrapper,
+        "Vdd vdd 0 {vdd}",
+        "Vss vss 0 0",
+        "Ven en 0 {vdd}",
+        f"Ibias vdd ibias {sizes['ibias_ua']:g}u",
+        *_inputs(f"{VCM:g}"),
+        "Xdut inp inn outp outn ibias en vdd vss preamp_alone",
+        ".control",
+        f"dc vd {-PREAMP_END:g} {PREAMP_END:g} {PREAMP_COARSE_STEP:g}",
+        "let diff = v(outp) - v(outn)",
+        "meas dc coarse when diff=0",
+        f"let low = coarse - {PREAMP_FINE_HALF:g}",
+        f"let high = coarse + {PREAMP_FINE_HALF:g}",
+        f"dc vd $&low $&high {PREAMP_FINE_STEP:g}",
+        "let diff = v(outp) - v(outn)",
+        "meas dc balance when diff=0",
+        "meas dc common find v(outp) when diff=0",
+        "let offset = 1000 * balance",
+        "echo offset_mv = $&offset",
+        "echo cm_v = $&common",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def latch_deck(sizes, corner, seed, vcm_latch):
+    if not isinstance(vcm_latch, (int, float)) or not math.isfinite(vcm_latch) or not 0 < vcm_latch < corner.vdd:
+        raise MonteCarloError(f"latch common mode {vcm_latch!r} V is not a voltage between the rails")
+    wrapper = _wrapper(sizes, "latch_alone", "inp inn clk outp outn vdd vss", [
+        ("clk_inv", "inv", "clk clkb vdd vss"),
+        ("lat", "latch", "inp inn clk outp outn vdd vss"),
+        ("setb_nand", "nand2", "outp clkb setb vdd vss"),
+        ("resetb_nand", "nand2", "outn clkb resetb vdd vss"),
+    ])
+    high, low = 2 * corner.vdd / 3, corner.vdd / 3
+    return "\n".join([
+        f"* latch offset at {corner.name}, seed {seed}, inputs at {vcm_latch:g} V",
+        models.header(corner, True, seed).rstrip("\n"),
+        ".include cells.spice",
+        wrapper,
+        "Vdd vdd 0 {vdd}",
+        "Vss vss 0 0",
+        f"Vclk clk 0 pulse({{vdd}} 0 {LATCH_CLK_FALL:g} 0.1n 0.1n 1u 2u)",
+        *_inputs(f"{vcm_latch:.6g}"),
+        "Xdut inp inn clk outp outn vdd vss latch_alone",
+        ".control",
+        f"option {LATCH_OPTIONS}",
+        f"let lo = {-LATCH_END:g}",
+        f"let hi = {LATCH_END:g}",
+        "let seen_lo = 0",
+        "let seen_hi = 0",
+        f"repeat {LATCH_HALVINGS}",
+        "  let mid = (lo + hi) / 2",
+        "  alter vd dc = $&mid",
+        f"  tran {LATCH_STEP:g} {LATCH_STOP:g}",
+        f"  meas tran high find v(outp) at={LATCH_STOP:g}",
+        f"  meas tran low find v(outn) at={LATCH_STOP:g}",
+        f"  if high > {high:.4g} and low < {low:.4g}",
+        "    let hi = mid",
+        "    let seen_hi = 1",
+        "  else",
+        f"    if low > {high:.4g} and high < {low:.4g}",
+        "      let lo = mid",
+        "      let seen_lo = 1",
+        "    else",
+        "      echo error: no decision at $&mid",
+        "      quit 1",
+        "    end",
+        "  end",
+        "end",
+        "if seen_lo = 0 or seen_hi = 0",
+        "  echo error: the search is pinned at one end of the range",
+        "  quit 1",
+        "end",
+        "let offset = 1000 * (lo + hi) / 2",
+        "echo offset_mv = $&offset",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def comparator_deck(corner, seed, bench=OFFSET_BENCH):
+    """The offset bench as sign-off writes it: title, model header, netlist, then the bench without its title."""
+    body = Path(bench).read_text().splitlines()[1:]
+    return "\n".join([title(corner), models.header(corner, True, seed).rstrip("\n"), ".include cells.spice",
+                      *body]) + "\n"
+
+
+# RUNS
+
+@dataclass(frozen=True)
+class Job:
+    name: str
+    deck: str
+    cells: str  # written as cells.spice beside the deck
+    figures: tuple
+
+
+@dataclass(frozen=True)
+class Result:
+    folder: str
+    figures: dict
+    cpu_s: float
+
+
+def read_figures(log, names, folder):
+    found = {}
+    for name in names:
+        lines = re.findall(rf"(?m)^{re.escape(name)}\s*=(.*)$", log)
+        if not lines:
+            raise MonteCarloError(f"{folder}: no {name} in the log")
+        if len(lines) > 1:
+            raise MonteCarloError(f"{folder}: {name} printed {len(lines)} times")
+        try:
+            value = float(lines[0])
+        except ValueError:
+            raise MonteCarloError(f"{folder}: cannot read {name} ={lines[0]!r}") from None
+        if not math.isfinite(value):
+            raise MonteCarloError(f"{folder}: {name} is {value}")
+        found[name] = value
+    return found
+
+
+def run(job, runs=RUNS, timeout=TIMEOUT):
+    """One ngspice run in its own folder; its figures and the CPU it took."""
+    folder = Path(runs) / job.name
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text(job.deck)
+    (folder / "cells.spice").write_text(job.cells)
+    (folder / ".spiceinit").write_text(models.SPICEINIT)
+    before = os.times()
+    try:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise MonteCarloError(f"{folder}: ngspice did not finish in {timeout:g} s") from None
+    except OSError:
+        raise MonteCarloError("ngspice is not on the PATH") from None
+    after = os.times()
+    (folder / "run.log").write_text(done.stdout)
+    first = ERROR.search(done.stdout)
+    if done.returncode != 0 or first:
+        raise MonteCarloError(f"{folder}: ngspice failed (exit {done.returncode}): {first.group(0) if first else ''}")
+    cpu = after.children_user + after.children_system - before.children_user - before.children_system
+    return Result(str(folder), read_figures(done.stdout, job.figures, folder), cpu)
+
+
+def run_all(jobs, runs=RUNS, jobs_at_once=None, timeout=TIMEOUT):
+    """Every job, or an error naming the first run that failed."""
+    with concurrent.futures.ProcessPoolExecutor(jobs_at_once or workers()) as pool:
+        futures = [pool.submit(run, job, runs, timeout) for job in jobs]
+        failures = []
+        results = []
+        for future in futures:
+            try:
+                results.append(future.result())
+            except MonteCarloError as error:
+                failures.append(str(error))
+    if failures:
+        raise MonteCarloError(f"{len(failures)} of {len(jobs)} runs failed, so the check is void; "
+                              f"first: {failures[0]}")
+    return results
+
+
+def jobs(circuit, sizes, corner, samples, vcm_latch=None, cells=None, bench=OFFSET_BENCH):
+    """The runs of one circuit, seeds 1 to samples. `cells` replaces the netlist written from the sizes."""
+    check_samples(samples)
+    cells = render(sizes, "plain") if cells is None else cells
+    made = []
+    for seed in range(1, samples + 1):
+        if circuit == "preamp":
+            deck, figures = preamp_deck(sizes, corner, seed), ("offset_mv", "cm_v")
+        elif circuit == "latch":
+            deck, figures = latch_deck(sizes, corner, seed, vcm_latch), ("offset_mv",)
+        elif circuit == "comparator":
+            deck, figures = comparator_deck(corner, seed, bench), ("offset_mv",)
+        else:
+            raise MonteCarloError(f"unknown circuit {circuit!r}; the check knows {', '.join(CIRCUITS)}")
+        made.append(Job(f"{circuit}_{corner.name}_seed{seed}", deck, cells, figures))
+    return made
+
+
+# COMPARISON
+
+@dataclass(frozen=True)
+class Comparison:
+    circuit: str
+    netlist: str
+    corner: str
+    samples: int
+    predicted_mv: float
+    mean_mv: float
+    sigma_mv: float
+    low_mv: float
+    high_mv: float
+
+    @property
+    def verdict(self):
+        # a prediction of NaN lies in no interval and counts as a miss
+        return "agrees" if self.low_mv <= self.predicted_mv <= self.high_mv else "miss"
+
+
+def compare(circuit, netlist, corner, predicted_mv, offsets_mv, confidence=CONFIDENCE):
+    offsets = np.asarray(offsets_mv, dtype=float)
+    if offsets.size < 2 or not np.all(np.isfinite(offsets)):
+        raise MonteCarloError(f"{circuit} at {corner}: {offsets.size} offsets, or some not finite")
+    sigma = float(np.std(offsets, ddof=1))
+    low, high = stats.sigma_interval(sigma, int(offsets.size), confidence)
+    return Comparison(circuit, netlist, corner, int(offsets.size), float(predicted_mv), float(np.mean(offsets)),
+                      sigma, low, high)
+
+
+def table(comparisons):
+    lines = [
+        "| Circuit | Netlist | Corner | Samples | Predicted sigma (mV) | Mean (mV) | Sigma (mV) "
+        "| 95 % interval of sigma (mV) | Prediction |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for c in comparisons:
+        lines.append(f"| {c.circuit} | {c.netlist} | {c.corner} | {c.samples} | {c.predicted_mv:.3g} "
+                     f"| {c.mean_mv:.3g} | {c.sigma_mv:.3g} | {c.low_mv:.3g} to {c.high_mv:.3g} | {c.verdict} |")
+    return "\n".join(lines) + "\n"
+
+
+# SCHEMATIC CHECK
+
+@dataclass(frozen=True)
+class Check:
+    corner: str
+    offsets_mv: dict  # circuit: offsets of seeds 1 to N
+    comparisons: tuple
+    cpu_s: dict  # circuit: CPU of each run
+    wall_s: float
+    folders: dict  # circuit: run folders
+
+
+def check_circuits(circuits):
+    circuits = tuple(circuits)
+    if not circuits or len(set(circuits)) != len(circuits) or any(c not in CIRCUITS for c in circuits):
+        raise MonteCarloError(f"circuits {', '.join(circuits) or 'none'}: choose one or more of {', '.join(CIRCUITS)}")
+    return circuits
+
+
+def schematic_check(sizes, corner, prediction, samples=MIN_SAMPLES, circuits=CIRCUITS, runs=RUNS,
+                    jobs_at_once=None, cells=None, bench=OFFSET_BENCH, timeout=TIMEOUT):
+    """New mismatch runs of every circuit, seeds 1 to samples, and their comparison with `prediction`."""
+    check_samples(samples)
+    circuits = check_circuits(circuits)
+    planned = {c: jobs(c, sizes, corner, samples, prediction.preamp_cm_v, cells, bench) for c in circuits}
+    start = time.monotonic()
+    results = run_all([job for c in circuits for job in planned[c]], runs, jobs_at_once, timeout)
+    wall = time.monotonic() - start
+    offsets, cpu, folders, comparisons = {}, {}, {}, []
+    for index, circuit in enumerate(circuits):
+        mine = results[index * samples:(index + 1) * samples]
+        offsets[circuit] = tuple(r.figures["offset_mv"] for r in mine)
+        cpu[circuit] = tuple(r.cpu_s for r in mine)
+        folders[circuit] = tuple(r.folder for r in mine)
+        comparisons.append(compare(circuit, "schematic", corner.name, getattr(prediction, PREDICTED[circuit]),
+                                   offsets[circuit]))
+    return Check(corner.name, offsets, tuple(comparisons), cpu, wall, folders)
+
+
+# EXTRACTED SAMPLES OF A SIGN-OFF RUN
+
+@dataclass(frozen=True)
+class SignoffOffset:
+    corner: str
+    offsets_mv: tuple  # samples 1 to N
+    sigma_mv: float  # the run's own
+    netlist: str
+
+
+SIGMA_WHERE = re.compile(r"^(\w+), sigma of (\d+) samples$")
+OFFSET_LINE = re.compile(r"(?m)^offset_mv\s*=(.*)$")
+
+
+def _sigma_rows(path):
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except OSError as error:
+        raise MonteCarloError(f"{path}: cannot read ({error.strerror})") from None
+    if not rows or not {"row", "where", "value", "netlist"} <= set(rows[0]):
+        raise MonteCarloError(f"{path}: not a values table with row, where, value and netlist columns")
+    found = {}
+    for row in rows:
+        if row["row"] != "offset_sigma":
+            continue
+        where = SIGMA_WHERE.match(row["where"] or "")
+        if not where:
+            raise MonteCarloError(f"{path}: cannot read the offset_sigma row at {row['where']!r}")
+        try:
+            value = float(row["value"])
+        except (TypeError, ValueError):
+            raise MonteCarloError(f"{path}: offset_sigma at {where.group(1)} is {row['value']!r}") from None
+        if not math.isfinite(value) or where.group(1) in found:
+            raise MonteCarloError(f"{path}: offset_sigma at {where.group(1)} is {value} or given twice")
+        found[where.group(1)] = (value, int(where.group(2)), row["netlist"])
+    if not found:
+        raise MonteCarloError(f"{path}: no offset_sigma row")
+    return found
+
+
+def _report_sigma(path):
+    try:
+        report = json.loads(Path(path).read_text())
+        value = report["checks"]["spec"]["figures"]["spec.offset_sigma"]["value"]
+    except OSError as error:
+        raise MonteCarloError(f"{path}: cannot read ({error.strerror})") from None
+    except (json.JSONDecodeError, KeyError, TypeError):
+        raise MonteCarloError(f"{path}: no spec.offset_sigma figure in the spec check") from None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise MonteCarloError(f"{path}: spec.offset_sigma is {value!r}")
+    return float(value)
+
+
+def _sample_offset(path):
+    try:
+        log = Path(path).read_text()
+    except OSError:
+        raise MonteCarloError(f"{path}: no such run log") from None
+    first = ERROR.search(log)
+    if first:
+        raise MonteCarloError(f"{path}: the run failed: {first.group(0)}")
+    lines = OFFSET_LINE.findall(log)
+    if len(lines) != 1:
+        raise MonteCarloError(f"{path}: {len(lines)} offset_mv lines")
+    try:
+        value = float(lines[0])
+    except ValueError:
+        raise MonteCarloError(f"{path}: cannot read offset_mv ={lines[0]!r}") from None
+    if not math.isfinite(value):
+        raise MonteCarloError(f"{path}: offset_mv is {value}")
+    return value
+
+
+def read_signoff(run=SIGNOFF_RUN, corners=None):
+    """Every sample's offset_mv of the offset bench, and the run's own sigma, by corner."""
+    run = Path(run)
+    if not run.is_dir():
+        raise MonteCarloError(f"{run}: no such sign-off run folder")
+    rows = _sigma_rows(run / "spec" / "values.csv")
+    worst = _report_sigma(run / "report.json")
+    if not math.isclose(worst, max(value for value, _, _ in rows.values()), rel_tol=SIGMA_RELATIVE):
+        raise MonteCarloError(f"{run}: report.json gives {worst} for spec.offset_sigma, not the greatest of "
+                              "the values table's offset_sigma rows")
+    folder = run / "spec" / "offset"
+    found = {}
+    for corner in corners or list(rows):
+        if corner not in rows:
+            raise MonteCarloError(f"{run / 'spec' / 'values.csv'}: no offset_sigma row at {corner}")
+        sigma, count, netlist = rows[corner]
+        if count < 2:
+            raise MonteCarloError(f"{run}: offset_sigma at {corner} is from {count} samples")
+        offsets = tuple(_sample_offset(folder / f"{corner}_sample_{n}" / "run.log") for n in range(1, count + 1))
+        extra = folder / f"{corner}_sample_{count + 1}"
+        if extra.exists():
+            raise MonteCarloError(f"{extra}: a sample beyond the {count} of the values table")
+        recomputed = float(np.std(offsets, ddof=1))
+        if not math.isclose(recomputed, sigma, rel_tol=SIGMA_RELATIVE):
+            raise MonteCarloError(f"{run}: the {count} samples at {corner} give a sigma of {recomputed:.10g} mV, "
+                                  f"the values table {sigma:.10g} mV")
+        found[corner] = SignoffOffset(corner, offsets, sigma, netlist)
+    return found
+
+
+def compare_signoff(samples, predictions):
+    """Comparisons of sign-off's samples, by corner, with a Prediction by corner name."""
+    comparisons = []
+    for corner, sample in samples.items():
+        if corner not in predictions:
+            raise MonteCarloError(f"no prediction at {corner}")
+        comparisons.append(compare("comparator", sample.netlist, corner, predictions[corner].offset_mv,
+                                   sample.offsets_mv))
+    return tuple(comparisons)
+
+
+def extracted_check(predictions, run=SIGNOFF_RUN, corners=None):
+    samples = read_signoff(run, corners)
+    return samples, compare_signoff(samples, predictions)
+
+
+# RECORDS
+
+RECORD_COLUMNS = ("circuit", "netlist", "corner", "samples", "predicted_mv", "mean_mv", "sigma_mv", "low_mv",
+                  "high_mv", "verdict")
+SCHEMATIC_RECORD = ROOT / "data" / "montecarlo_schematic.csv"
+EXTRACTED_RECORD = ROOT / "data" / "montecarlo_extracted.csv"
+
+
+def write_record(path, command, source, comparisons):
+    lines = [f"# Generated by `{command}`; do not edit.", f"# source: {source}", ",".join(RECORD_COLUMNS)]
+    for c in comparisons:
+        lines.append(",".join([c.circuit, c.netlist, c.corner, str(c.samples)]
+                              + [f"{value:.6g}" for value in (c.predicted_mv, c.mean_mv, c.sigma_mv, c.low_mv,
+                                                              c.high_mv)]
+                              + [c.verdict]))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_record(path):
+    """(command, source, comparisons) of a record."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MonteCarloError(f"{path}: cannot read ({error.strerror})") from None
+    command = re.fullmatch(r"# Generated by `(.+)`; do not edit\.", lines[0]) if lines else None
+    source = re.fullmatch(r"# source: (.+)", lines[1]) if len(lines) > 1 else None
+    if not command or not source or len(lines) < 4 or lines[2] != ",".join(RECORD_COLUMNS):
+        raise MonteCarloError(f"{path}: not a Monte-Carlo record")
+    comparisons = []
+    for number, line in enumerate(lines[3:], 4):
+        fields = line.split(",")
+        try:
+            if len(fields) != len(RECORD_COLUMNS):
+                raise ValueError
+            values = [float(f) for f in fields[4:9]]
+            found = Comparison(fields[0], fields[1], fields[2], int(fields[3]), *values)
+        except ValueError:
+            raise MonteCarloError(f"{path}:{number}: cannot read {line!r}") from None
+        if found.verdict != fields[9]:
+            raise MonteCarloError(f"{path}:{number}: the verdict {fields[9]!r} does not follow from the figures")
+        comparisons.append(found)
+    return command.group(1), source.group(1), tuple(comparisons)
+
+
+def describe_tree():
+    """The commit of the working tree, and whether it holds changes."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                                check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        raise MonteCarloError("cannot read the commit of the working tree") from None
+    return f"commit {commit}" + (" with uncommitted changes" if dirty else "")
+
+
+# COMMAND LINE
+
+
+def _predict(sizes, corner, wiring):
+    try:
+        return comparator.predict(sizes, corner, wiring)
+    except ValueError as error:
+        raise MonteCarloError(f"no prediction at {corner.name}: {error}") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m sizing.montecarlo")
+    commands = parser.add_subparsers(dest="command", required=True)
+    schematic = commands.add_parser("schematic", help="new mismatch runs of the schematic")
+    schematic.add_argument("--corner", default="tt", help="a corner, or several with commas")
+    schematic.add_argument("--samples", type=int, default=MIN_SAMPLES)
+    schematic.add_argument("--sizes", default=str(ROOT / "design" / "sizes.toml"))
+    schematic.add_argument("--circuits", default=",".join(CIRCUITS))
+    schematic.add_argument("--runs", default=str(RUNS))
+    schematic.add_argument("--jobs", type=int, default=None, help="ngspice runs at once, the cores by default")
+    schematic.add_argument("--write", action="store_true", help=f"keep the comparisons in {SCHEMATIC_RECORD.name}")
+    extracted = commands.add_parser("extracted", help="the offset samples of a finished sign-off run")
+    extracted.add_argument("--run", default=str(SIGNOFF_RUN))
+    extracted.add_argument("--sizes", default=str(ROOT / "design" / "sizes.toml"))
+    extracted.add_argument("--corners", default=None, help="every corner of the run's values table by default")
+    extracted.add_argument("--write", action="store_true", help=f"keep the comparisons in {EXTRACTED_RECORD.name}")
+    args = parser.parse_args(argv)
+    try:
+        corners = models.corners()
+        if args.write and Path(args.sizes).resolve() != (ROOT / "design" / "sizes.toml").resolve():
+            raise MonteCarloError("--write keeps the check of design/sizes.toml only")
+        if args.command == "schematic":
+            check_samples(args.samples)
+            circuits = check_circuits(args.circuits.split(","))
+            names = args.corner.split(",")
+            unknown = [name for name in names if name not in corners]
+            if unknown:
+                raise MonteCarloError(f"unknown corner {unknown[0]!r}; the limits give {', '.join(corners)}")
+            if args.jobs is not None and args.jobs < 1:
+                raise MonteCarloError(f"--jobs {args.jobs}: one run at once or more")
+            sizes = sizes_module.load(args.sizes)
+            source = describe_tree()
+            comparisons = []
+            for name in names:
+                corner = corners[name]
+                result = schematic_check(sizes, corner, _predict(sizes, corner, {}), args.samples, circuits,
+                                         args.runs, args.jobs)
+                comparisons += result.comparisons
+                for circuit, times in result.cpu_s.items():
+                    print(f"{name} {circuit}: {len(times)} runs, {sum(times):.1f} s CPU, "
+                          f"{max(times):.1f} s in the longest")
+                cpu = sum(sum(times) for times in result.cpu_s.values())
+                print(f"{name}: {cpu:.1f} s CPU, {result.wall_s:.1f} s wall")
+            print(table(comparisons))
+            if args.write:
+                command = (f"python -m sizing.montecarlo schematic --corner {args.corner} --samples {args.samples} "
+                           f"--circuits {args.circuits} --write")
+                write_record(SCHEMATIC_RECORD, command, f"schematic of design/sizes.toml at {source}", comparisons)
+        else:
+            samples = read_signoff(args.run, args.corners.split(",") if args.corners else None)
+            sizes = sizes_module.load(args.sizes)
+            predictions = {}
+            for name in samples:
+                if name not in corners:
+                    raise MonteCarloError(f"{args.run}: corner {name!r} is not in the limits")
+                predictions[name] = _predict(sizes, corners[name], comparator.WIRING_FF)
+            comparisons = compare_signoff(samples, predictions)
+            print(table(comparisons), end="")
+            if args.write:
+                source = f"the offset samples of `signoff run signoff/phase_frontend.toml` at {describe_tree()}"
+                write_record(EXTRACTED_RECORD, "python -m sizing.montecarlo extracted --write", source, comparisons)
+    except (MonteCarloError, SizesError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,244 @@
+import dataclasses
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from sizing import comparator, models, sizes, tables
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+CORNERS = models.corners()
+CHOSEN = {"input_pair": (1.0, 6), "latch_input": (1.0, 2), "load": (2.0, 1), "tail": (2.0, 4)}
+
+
+def prediction(**figures):
+    base = dict(
+        corner="tt", tail_ua=2, preamp_cm_v=0.6, pair_mv=1, load_mv=1, preamp_offset_mv=1.4, latch_offset_mv=6,
+        gain=2, tau_ns=5, settled_gain=2, offset_mv=3, decision_ns=15, supply_ua=4, input_ff=90, kickback_fc=0.03,
+        area_um2=50,
+    )
+    return comparator.Prediction(**{**base, **figures})
+
+
+# OFFSET FORMULA
+
+def test_offset_of_the_pair_alone():
+    assert comparator.offset_sigma(3.0, 0.0, 0.0, 4.0) == pytest.approx(3.0, rel=1e-12)
+
+
+def test_offset_with_a_latch_term_over_a_gain_of_4():
+    # 3 mV of pair and 16 mV of latch at a gain of 4: sqrt(9 + 16) = 5 mV
+    assert comparator.offset_sigma(3.0, 0.0, 16.0, 4.0) == pytest.approx(5.0, rel=1e-12)
+
+
+def test_offset_adds_the_referred_loads_in_squares():
+    assert comparator.offset_sigma(3.0, 4.0, 0.0, 4.0) == pytest.approx(5.0, rel=1e-12)
+
+
+def test_offset_refuses_a_gain_of_zero():
+    with pytest.raises(comparator.ModelError, match="gain must be positive"):
+        comparator.offset_sigma(3.0, 0.0, 16.0, 0.0)
+
+
+def test_pair_term_is_the_grid_over_the_fingers():
+    sized = comparator.build_sizes(CHOSEN)
+    predicted = comparator.predict(sized, CORNERS["tt"])
+    pair = sized["devices"]["input_pair"]
+    grid = tables.load_mismatch("nfet_01v8")
+    # the pair's current per square lies between the grid's two densities
+    low, high = (grid.sigma_dvgs_mv(pair.finger_w, pair.l, "tt", d) for d in ("weak", "strong"))
+    assert min(low, high) / math.sqrt(pair.fingers) <= predicted.pair_mv <= max(low, high) / math.sqrt(pair.fingers)
+
+
+# WORST CORNER AND LEAST COST
+
+@pytest.mark.parametrize("order", [("tt", "ss"), ("ss", "tt")])
+def test_worst_corner_in_both_orders(order):
+    values = {"tt": 3.0, "ss": 4.0}
+    predictions = {name: prediction(corner=name, offset_mv=values[name]) for name in order}
+    assert comparator.worst(predictions, "offset_mv") == ("ss", 4.0)
+
+
+def test_worst_refuses_no_corners():
+    with pytest.raises(comparator.ModelError, match="no corners"):
+        comparator.worst({}, "offset_mv")
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_least_cost_in_both_orders(reverse):
+    small = ({"input_pair": (1.0, 2)}, {"tt": prediction(area_um2=40, supply_ua=3.0)}, "")
+    large = ({"input_pair": (2.0, 8)}, {"tt": prediction(area_um2=80, supply_ua=3.5)}, "")
+    evaluated = [large, small] if reverse else [small, large]
+    choice, _ = comparator.pick(evaluated)
+    assert choice == {"input_pair": (1.0, 2)}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_least_cost_skips_a_candidate_that_misses(reverse):
+    cheap_but_slow = ({"input_pair": (1.0, 2)}, {"tt": prediction(area_um2=40, tau_ns=8.01)}, "")
+    dear = ({"input_pair": (2.0, 8)}, {"tt": prediction(area_um2=80)}, "")
+    evaluated = [dear, cheap_but_slow] if reverse else [cheap_but_slow, dear]
+    assert comparator.pick(evaluated)[0] == {"input_pair": (2.0, 8)}
+
+
+def test_pick_refuses_when_nothing_meets_the_targets():
+    evaluated = [({"input_pair": (1.0, 2)}, {"tt": prediction(offset_mv=4.2)}, ""), ({}, None, "no operating point")]
+    with pytest.raises(comparator.ModelError, match="none of 2 candidates"):
+        comparator.pick(evaluated)
+
+
+# TARGETS
+
+@pytest.mark.parametrize("figure", list(comparator.TARGETS))
+def test_target_itself_is_accepted(figure):
+    limit = comparator.TARGETS[figure][0]
+    assert comparator.misses({"ss": prediction(corner="ss", **{figure: limit})}) == {}
+
+
+@pytest.mark.parametrize("figure", list(comparator.TARGETS))
+def test_just_past_a_target_is_rejected(figure):
+    limit = comparator.TARGETS[figure][0]
+    predictions = {"tt": prediction(), "ss": prediction(corner="ss", **{figure: limit * 1.001})}
+    assert comparator.misses(predictions) == {figure: ("ss", limit * 1.001, limit)}
+
+
+def test_nan_is_rejected():
+    assert "offset_mv" in comparator.misses({"tt": prediction(offset_mv=float("nan"))})
+
+
+def test_the_chosen_sizes_meet_every_target():
+    predictions = {name: comparator.predict(comparator.build_sizes(CHOSEN), corner) for name, corner in CORNERS.items()}
+    assert comparator.misses(predictions) == {}
+
+
+# BAD INPUT
+
+def test_missing_tables_fail(tmp_path):
+    with pytest.raises(tables.TableError, match="cannot read"):
+        comparator.predict(comparator.build_sizes(CHOSEN), CORNERS["tt"], data=tmp_path)
+
+
+def test_a_corner_without_a_table_fails():
+    corner = models.Corner("sf", "sf", 1.8, 27)
+    with pytest.raises(tables.TableError, match="gmid_nfet_01v8_sf.csv"):
+        comparator.predict(comparator.build_sizes(CHOSEN), corner)
+
+
+def test_a_table_of_another_corner_fails(tmp_path):
+    for device in ("nfet_01v8", "pfet_01v8"):
+        shutil.copy(tables.gmid_path(device, "tt"), tables.gmid_path(device, "ss", tmp_path))
+        shutil.copy(tables.mismatch_path(device), tables.mismatch_path(device, tmp_path))
+    with pytest.raises(tables.TableError, match="corner 'tt', not 'ss'"):
+        comparator.predict(comparator.build_sizes(CHOSEN), CORNERS["ss"], data=tmp_path)
+
+
+@pytest.mark.parametrize("case, message", [("sizes_garbled.toml", "not valid TOML"), ("missing.toml", "cannot read")])
+def test_garbled_sizes_fail(case, message):
+    with pytest.raises(sizes.SizesError, match=message):
+        comparator.predict(sizes.load(CASES / case), CORNERS["tt"])
+
+
+def test_sizes_without_a_device_fail():
+    sized = comparator.build_sizes(CHOSEN)
+    del sized["devices"]["latch_input"]
+    with pytest.raises(sizes.SizesError, match="latch_input"):
+        comparator.predict(sized, CORNERS["tt"])
+
+
+# SIZES FILE
+
+def test_written_sizes_read_back(tmp_path):
+    sized = comparator.build_sizes(CHOSEN)
+    path = tmp_path / "sizes.toml"
+    path.write_text(comparator.sizes_text(sized))
+    assert sizes.load(path) == sized
+
+
+def test_committed_sizes_are_the_search_result():
+    record = {row["candidate"]: row for row in comparator.read_record()}
+    chosen = comparator.choice_key(CHOSEN)
+    assert (ROOT / "design/sizes.toml").read_text() == comparator.sizes_text(comparator.build_sizes(CHOSEN))
+    feasible = [row for row in record.values() if row["feasible"] == "yes"]
+    assert min(feasible, key=lambda row: (float(row["cost"]), row["candidate"]))["candidate"] == chosen
+
+
+def test_garbled_search_record_fails(tmp_path):
+    path = tmp_path / "record.csv"
+    path.write_text(comparator.RECORD_HEADER + "\n" + ",".join(comparator.RECORD_COLUMNS) + "\nx,maybe,1,,1,1,1,1\n")
+    with pytest.raises(comparator.ModelError, match="cannot read"):
+        comparator.read_record(path)
+
+
+def test_prediction_fields_are_finite():
+    predicted = comparator.predict(comparator.build_sizes(CHOSEN), CORNERS["ss"])
+    for item in dataclasses.fields(predicted):
+        value = getattr(predicted, item.name)
+        if isinstance(value, float):
+            assert math.isfinite(value) and value > 0, item.name
+
+
+@pytest.mark.parametrize("order", [("tt", "ss"), ("ss", "tt")])
+def test_worst_takes_nan_in_both_orders(order):
+    values = {"tt": float("nan"), "ss": 4.0}
+    predictions = {name: prediction(corner=name, offset_mv=values[name]) for name in order}
+    assert comparator.worst(predictions, "offset_mv")[0] == "tt"
+
+
+# AGAINST THE SIGN-OFF BENCHES
+
+BENCHES = ROOT / "tests" / "fixtures" / "signoff_benches"
+
+
+def signoff_run(tmp_path, change=None):
+    run = tmp_path / "run"
+    for bench in comparator.BENCH_FIGURES:
+        for corner in ("tt", "ss", "ff"):
+            folder = run / "spec" / bench / corner
+            folder.mkdir(parents=True)
+            text = (BENCHES / f"{bench}_{corner}.txt").read_text()
+            if change and change[0] == (bench, corner):
+                text = change[1](text)
+            (folder / "run.log").write_text(text)
+    shutil.copy(BENCHES / "values.csv", run / "spec" / "values.csv")
+    return run
+
+
+def test_bench_figures_read_back(tmp_path):
+    found = comparator.measured(signoff_run(tmp_path))
+    assert found["tt"]["tau_ns"] == 5.01531
+    assert found["ss"]["decision_ns"] == 18.1358
+    # 185 fF to the far plate and the input capacitance to ground
+    gain = found["tt"]["dac_gain"]
+    assert found["tt"]["input_ff"] == pytest.approx(185 * (1 - gain) / gain, rel=1e-12)
+
+
+def test_hand_figures_from_the_attenuation(tmp_path):
+    # an attenuation of 0.6 leaves 123.3 fF at the input, and 1 mV on 308.3 fF is 0.308 fC
+    def plant(text):
+        return text.replace("dac_gain = 0.667798", "dac_gain = 0.6")
+
+    run = signoff_run(tmp_path, (("decision", "tt"), plant))
+    found = comparator.measured(run, corners=("tt",))
+    assert found["tt"]["input_ff"] == pytest.approx(123.333, abs=1e-3)
+    assert found["tt"]["kickback_fc"] == pytest.approx(found["tt"]["kickback_mv"] * 0.308333, rel=1e-5)
+
+
+@pytest.mark.parametrize("change, message", [
+    ((("preamp", "ss"), lambda text: text.replace("gain = ", "gain = x")), "cannot read gain"),
+    ((("current", "ff"), lambda text: ""), "0 lines of supply_ua"),
+    ((("kickback", "tt"), lambda text: text + "kickback_mv = 0.1\n"), "2 lines of kickback_mv"),
+    ((("decision", "tt"), lambda text: text.replace("decision_ns = 16.5663", "decision_ns = 16.6")),
+     "values table"),
+    ((("decision", "ss"), lambda text: text.replace("dac_gain = 0.", "dac_gain = 1.")), "not an attenuation"),
+    ((("preamp", "tt"), lambda text: "error: no gain or no bandwidth read\n" + text), "the run failed"),
+], ids=["garbled", "missing", "twice", "against_values", "no_attenuation", "failed_run"])
+def test_bad_bench_logs_fail(tmp_path, change, message):
+    with pytest.raises(comparator.ModelError, match=message):
+        comparator.measured(signoff_run(tmp_path, change))
+
+
+def test_missing_run_fails(tmp_path):
+    with pytest.raises(comparator.ModelError, match="cannot read"):
+        comparator.measured(tmp_path / "nothing")

@@ -1,0 +1,59 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from sizing import comparator, models, montecarlo, sizes
+
+ROOT = Path(__file__).resolve().parent.parent
+SIZES = ROOT / "design" / "sizes.toml"
+FAULT = ROOT / "tests" / "faults" / "input_pair_minimum.patch"
+TT = models.corners()["tt"]
+SAMPLES = 20
+# read by .ci/run, which prints it after the tests
+REPORT = ROOT / "build" / "montecarlo" / "check_tt.md"
+
+
+@pytest.fixture(scope="module")
+def schematic_check(tmp_path_factory):
+    assert shutil.which("ngspice"), "ngspice is not on the PATH"
+    sized = sizes.load(SIZES)
+    prediction = comparator.predict(sized, TT, wiring={})
+    result = montecarlo.schematic_check(sized, TT, prediction, SAMPLES, runs=tmp_path_factory.mktemp("check"))
+    REPORT.parent.mkdir(parents=True, exist_ok=True)
+    REPORT.write_text(f"Schematic at tt, seeds 1 to {SAMPLES}, design/sizes.toml\n\n" + montecarlo.table(result.comparisons))
+    return {c.circuit: c for c in result.comparisons}
+
+
+@pytest.mark.parametrize("circuit", montecarlo.CIRCUITS)
+def test_prediction_agrees_with_the_schematic_samples(schematic_check, circuit):
+    found = schematic_check[circuit]
+    assert found.samples == SAMPLES
+    assert found.verdict == "agrees", found
+
+
+@pytest.fixture(scope="module")
+def minimum_pair(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("fault")
+    (folder / "design").mkdir()
+    shutil.copy(SIZES, folder / "design" / "sizes.toml")
+    done = subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=folder, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return sizes.load(folder / "design" / "sizes.toml")
+
+
+def test_minimum_pair_predicts_more_than_5_mv(minimum_pair):
+    pair = minimum_pair["devices"]["input_pair"]
+    assert (pair.w, pair.l, pair.fingers) == (0.42, 0.15, 1)
+    for corner in models.corners().values():
+        assert comparator.predict(minimum_pair, corner).offset_mv > 5, corner.name
+
+
+def test_minimum_pair_prediction_agrees_with_its_samples(minimum_pair, tmp_path):
+    prediction = comparator.predict(minimum_pair, TT, wiring={})
+    result = montecarlo.schematic_check(minimum_pair, TT, prediction, SAMPLES, circuits=("comparator",),
+                                        runs=tmp_path)
+    found = result.comparisons[0]
+    assert found.sigma_mv > 5
+    assert found.verdict == "agrees", found

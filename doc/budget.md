@@ -13,6 +13,7 @@ Each figure is the user CPU of one `ngspice -b run.sp` on a deck that `signoff r
 | `wakeup` | 12 transients of 500 ns | 11.3 | 3 | 34 |
 | `preamp` | one AC analysis | 0.3 | 3 | 1 |
 | `current` | one transient of 1 us | 1.5 | 3 | 5 |
+| `kickback` (the tt run of `signoff sim signoff/phase_frontend.toml kickback --corner tt`, extracted, at commit 9642b99 with uncommitted changes in the working tree, timed alone) | 2 transients of 333 ns | 3.7 | 3 | 11 |
 | fault `input_pair_minimum`, offset row | 10 transients of 333 ns | 4.9 | 90 | 441 |
 | Sum | | | 192 | 1036 |
 

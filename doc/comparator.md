@@ -51,6 +51,7 @@ Every comparator bench drives the inputs through 185 fF, the top-plate capacitan
 | `wakeup` | as `decision`, with EN low through the cycle before and rising with CLK at the start of the test cycle | `wakeup_ns` |
 | `preamp` | AC analysis with the latch in reset | `gain`, `tau_ns` |
 | `current` | six bit cycles with full-scale decisions alternating in sign; the mean current from VDD over the last five, IBIAS included | `supply_ua` |
+| `kickback` | a fixed step of 2 mV at the far plates (about 1.2 mV at the top plates), once each way; the peak of v(INP)-v(INN), against its value just before CLK falls, from then until just before CLK rises; a run fails when the cycle does not end in the expected decision, when the cycle before did not decide the other way, or when a measure fails | `kickback_mv` (the worse way), `kickback_high_mv`, `kickback_low_mv` |
 
 Besides the specification's rows, the project's configuration holds four rows of its own: `wakeup_decision` (40 ns or less), `preamp_tau` (8 ns or less), `trip_point` (within 1 mV, the systematic offset of the layout) and `comparator_supply` (6 uA or less, which leaves 2 uA of the front end's 8 uA to the DAC's switch drivers).
 
@@ -73,6 +74,8 @@ From `signoff run signoff/phase_frontend.toml` at commit afbc483, on the extract
 The mean of the 30 offset samples lies about two standard errors (0.46 mV) from the trip point, so it is read as the spread of these samples and not as a bias of the bench.
 
 The attenuation says that the comparator loads each 185 fF top plate with about 120 fF, mostly the gate of the 16 um2 input pair and 21 fF of wiring. It scales the signal and the offset budget of the DAC alike, and the sizing tool must take it into account.
+
+The kickback (stretch row, at most 1 mV) is 3.94, 3.97 and 3.86 mV at tt, ss and ff on the extracted netlist, against 0.21, 0.22 and 0.20 mV on the schematic, from `signoff sim signoff/phase_frontend.toml kickback --corner C` and the same with `--schematic`, at commit 9642b99 with uncommitted changes in the working tree. On the extracted netlist it exceeds the row's 1 mV at every corner: about 10 ns after CLK falls, v(INP)-v(INN) steps against the decision and stays there until CLK rises, mostly because the wiring couples each AND gate output (`set_`, `reset`), which rises with its decision, to the opposite input (0.70 fF) more than to its own (0.12 fF).
 
 The layout is 937 um2. It is mirrored about its vertical center line, with the fingers of every differential pair and the gates they drive placed symmetrically and their tracks swapped at the center line. A first layout that packed tracks without regard to the pairs put 3.3 fF between CLK and INN against 0.5 fF to INP, and its trip point after extraction was 22 mV at tt (sign-off run at commit 15010f6).
 
