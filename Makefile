@@ -8,7 +8,7 @@ SIGNOFF_CONFIG := signoff/phase_frontend.toml
 # and from the plain writer otherwise (a fault copy without venvs, say).
 NETLIST_PYTHON := $(firstword $(wildcard $(VENV_HDL21)/bin/python) $(PYTHON))
 
-.PHONY: all venvs netlists layout test signoff tables clean
+.PHONY: all venvs netlists layout test signoff tables sizing study benchmark report clean
 
 all: venvs netlists layout signoff
 
@@ -39,6 +39,25 @@ layout:
 tables: venvs $(VENV)/.plot
 	$(VENV_HDL21)/bin/python -m sizing.characterise tables
 	$(VENV)/bin/python -m sizing.plots
+
+# Comparator sizing: the search writes design/sizes.toml; the study and the benchmark
+# keep their records under data/, and the report is written from all of them.
+sizing: venvs
+	$(VENV)/bin/python -m sizing.comparator search --write
+	$(VENV)/bin/python -m sizing.comparator report
+
+study: venvs
+	$(VENV)/bin/python -m sizing.montecarlo schematic --corner tt,ss,ff --samples 60 --write
+	$(VENV)/bin/python -m sizing.montecarlo extracted --write
+	$(VENV)/bin/python -m sizing.comparator measured --write
+	$(VENV)/bin/python -m sizing.comparator report
+
+benchmark: venvs
+	$(VENV)/bin/python -m sizing.brute_force --write
+	$(VENV)/bin/python -m sizing.comparator report
+
+report: venvs
+	$(VENV)/bin/python -m sizing.comparator report
 
 test: venvs netlists
 	$(VENV)/bin/python -m pytest -q

@@ -29,22 +29,14 @@ Xdut inp inn clk en ibias outp outn vdd vss comparator
 set num_threads=1
 
 * INPUT
-* A fixed step of +-2 mV at the far plates, about +-1.2 mV at the top plates, in
-* place of the decision bench's search for the trip point. It is just above the
-* 1 mV that the trip_point row allows, so the input and not the systematic offset
-* sets the decision, and small enough that the latch starts from a small
-* imbalance and regenerates fully during the decision. Near the trip point the
-* kickback changes little with the input (at tt, about 20 uV per mV on the
-* schematic and a few uV per mV after extraction), so a trip point within 1 mV
-* moves the figure by little.
+* A fixed step of +-2 mV at the far plates (about 1.2 mV at the top plates), just
+* above the 1 mV that the trip_point row allows, so that the input sets the
+* decision. Near the trip point the kickback hardly depends on the input.
 
 * WINDOW
-* The disturbance is v(inp)-v(inn) against its value at 249.9 ns, just before CLK
-* starts to fall (249.95 ns). Its peak is taken from there to 333.2 ns, just
-* before CLK rises again (333.28 ns): the top plates of a conversion carry what
-* is left into the next bit cycle, and the whole evaluation takes in what the
-* decided latch and its gates couple back after the outputs have switched, with
-* no threshold to say when the decision is over.
+* From just before CLK falls to just before it rises. The wiring keeps coupling
+* the gates' outputs onto the inputs after the decision, and the top plates carry
+* what is left into the next bit cycle.
 let sense = 1
 let far = 0
 let prev = 0
@@ -63,7 +55,7 @@ repeat 2
   reset
   tran 0.25n 333.3n
 
-  * Each measure starts from a value that it cannot return, to catch a failure.
+  * start values that no measure returns
   let high = -1
   let low = -1
   let before_high = -1
@@ -89,8 +81,7 @@ repeat 2
   end
 
   * DECISIONS
-  * The measured cycle must decide with the input, and the cycle before the
-  * other way, so that the latch and the SR latch both change state.
+  * with the input, after the opposite decision in the cycle before
   if sense > 0
     let win = high
     let lose = low
@@ -102,8 +93,7 @@ repeat 2
     let before_win = before_low
     let before_lose = before_high
   end
-  * A decision the wrong way and none at all, with the SR latch holding the one
-  * before, look alike here; both fail.
+  * The SR latch holds the decision before, so a wrong decision and none look alike.
   if win < 1.2 or lose > 0.6
     if lose > 1.2 and win < 0.6
       echo error: the measured cycle did not end in the expected decision
@@ -133,7 +123,7 @@ repeat 2
   let sense = -1
 end
 
-* Printed only once both runs have passed
+* PRINTED ONCE BOTH RUNS HAVE PASSED
 let worst = kick_high
 if kick_low > kick_high
   let worst = kick_low

@@ -77,20 +77,25 @@ project covers the case yet; the part that will is named in ``signoff/pending``.
        in the cycle before. The preamplifier time constant is held to 8 ns.
      - ``offset``, ``decision`` and ``wakeup`` benches; the ``preamp``
        bench and the project's row ``preamp_tau`` (8 ns or less at every
-       corner, after extraction). The sizing tool's own test of the
-       constraint is not yet written.
+       corner, after extraction). The sizing search holds every candidate
+       to 8 ns at its worst corner with the layout's wiring, and a test
+       rejects a candidate just past it.
    * - 8
      - One A_VT from 20 pairs under-predicts the mismatch of short devices,
        since the kit scales mismatch with 1/W, 1/L and 1/WL terms.
      - medium
-     - Sizes aim at 4.1 mV one sigma at ss, 85 C, and the latch input pair
-       is 2 um2. The offset row itself is judged on 30 mismatch samples of
-       the extracted netlist at every corner.
+     - The sizing tool predicts the offset from the mismatch grid, each
+       finger a device of its own, and its search aims at 4.1 mV one sigma
+       at every corner. The latch input pair is 2 um2. The offset row itself
+       is judged on 30 mismatch samples of the extracted netlist at every
+       corner.
      - ``offset`` bench at 30 samples a corner. The device tables hold the
        mismatch of 200 pairs at each of 25 sizes, two current densities and
        three corners, and a test holds the grid's interpolated sigma at
-       1/0.3 um to a 200-pair deck of that size. The prediction check is not
-       yet built.
+       1/0.3 um to a 200-pair deck of that size. The prediction check runs
+       20 schematic samples of the preamplifier, the latch and the
+       comparator at tt in CI, and of the minimum input pair; the 60-sample
+       study and the extracted samples are in ``doc/comparator_sizing.md``.
    * - 9
      - No bench decodes an output code of the real front end, so a select
        wired to the wrong sign, or a DAC step that settles too late, passes

@@ -9,21 +9,10 @@ from sizing import schematic  # noqa: E402
 from sizing import sizes as sizes_module  # noqa: E402
 
 
-def flat_devices(modules=schematic.COMPARATOR, top="comparator"):
+def flat_devices():
     """Kit devices of the schematic as (name, size key, drain, gate, source), dotted hierarchy."""
-    table = {name: (ports.split(), instances) for name, ports, instances in modules}
-    devices = []
-
-    def walk(cell, prefix, binding):
-        for instance, child, nets in table[cell][1]:
-            nets = [binding.get(net, prefix + net) for net in nets.split()]
-            if child in table:
-                walk(child, f"{prefix}{instance}.", dict(zip(table[child][0], nets)))
-            else:
-                devices.append((prefix + instance, child, *nets[:3]))
-
-    walk(top, "", {port: port for port in table[top][0]})
-    return devices
+    found = schematic.flat_devices(separator=".")
+    return [(name, key, *nets[:3]) for name, (key, nets) in found.items()]
 
 
 def render(sizes):

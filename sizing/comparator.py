@@ -22,9 +22,9 @@ BIT_NS = 166.667
 SETTLE_NS = 83.3 - 60.0  # DAC step to CLK falling
 TOP_FF = 185.0  # DAC top plate, a side
 
-# Wiring of the extracted layout, fF a net: the layout of the sizes that this search
-# picked, in the sign-off run at commit 9642b99 with those sizes in the working tree. The
-# search was run again with them and picked the same sizes. The schematic has none.
+# Wiring of the extracted layout, fF a net, from the sign-off run on the netlist and layout
+# of commit e7c814e, whose sizes this search picked. The search run again with this wiring
+# picked the same sizes. The schematic has none.
 WIRING_FF = {
     "INP": 22.5, "INN": 22.5, "pap": 20.6, "pan": 20.6, "pre/tail": 15.1,
     "lat/tail": 7.7, "lat/xn": 11.7, "lat/xp": 11.7, "latp": 23.2, "latn": 23.1,
@@ -97,7 +97,8 @@ class Lookup:
     def _vds(self, vds):
         low, high = self.vds_range
         if not low - 1e-9 <= vds <= high + 1e-9:
-            raise ModelError(f"{self.device} at {self.corner}: vds {vds:.3f} V is outside the table's {low} to {high} V")
+            raise ModelError(f"{self.device} at {self.corner}: vds {vds:.3f} V is outside the table's "
+                             f"{low} to {high} V")
         return min(max(vds, low), high)
 
     def vgs(self, dev, current_ua, vds):
@@ -154,27 +155,13 @@ def _lookup(device, corner, data):
 
 # NETLIST
 
-def flat_devices(modules=schematic.COMPARATOR, top="comparator"):
-    """Kit devices of the schematic as {path: (size key, (drain, gate, source, bulk))}, nets named
-    at the top and inner nets by their path (lat/xn)."""
-    table = {name: (ports.split(), instances) for name, ports, instances in modules}
-    devices = {}
-
-    def walk(cell, prefix, binding):
-        for instance, child, nets in table[cell][1]:
-            nets = tuple(binding.get(net, prefix + net) for net in nets.split())
-            if child in table:
-                walk(child, f"{prefix}{instance}/", dict(zip(table[child][0], nets)))
-            else:
-                devices[prefix + instance] = (child, nets)
-
-    walk(top, "", {port: port for port in table[top][0]})
-    return devices
-
-
 @functools.lru_cache(maxsize=None)
 def _flat():
-    return flat_devices()
+    return schematic.flat_devices()
+
+
+def gate_area(sizes):
+    return sum(sizes["devices"][key].w * sizes["devices"][key].l for key, _ in _flat().values())
 
 
 def node_capacitance(devices, sizes, lookups, net, vdd, wiring):
@@ -273,8 +260,8 @@ def predict(sizes, corner, wiring=WIRING_FF, data=tables.DATA):
     gds_load = gm_load / p.at("gm_gds", load, half, vsg_load)
     gain = gm_in / (gm_load + gds_in + gds_load)
     latch_in = dev["latch_input"]
-    c_latch_in = latch_in.w * p.table.at_density("cgg_w_ff_um", latch_in.l, p._vds(min(vdd - out_cm, 1.35)),
-                                                 LATCH_RESET_UA_UM)
+    reset_vds = p._vds(min(vdd - out_cm, p.vds_range[1]))
+    c_latch_in = latch_in.w * p.table.at_density("cgg_w_ff_um", latch_in.l, reset_vds, LATCH_RESET_UA_UM)
     c_out = (
         load.w * sum(sign * p.at(f"{name}_w_ff_um", load, half, vsg_load)
                      for sign, name in ((1, "cgg"), (-1, "cgd"), (1, "cdg"), (1, "cdb")))
@@ -320,7 +307,8 @@ def predict(sizes, corner, wiring=WIRING_FF, data=tables.DATA):
         n.sigma_mv(ncross, side) / (first * second),
     )
     offset_mv = offset_sigma(pair_mv, load_mv, latch_mv, settled)
-    terms.update(latch_tail_v=v_tail, latch_side_ua=side, latch_regenerating_ua=regenerating, latch_first_gain=first, latch_second_gain=second)
+    terms.update(latch_tail_v=v_tail, latch_side_ua=side, latch_regenerating_ua=regenerating,
+                 latch_first_gain=first, latch_second_gain=second)
 
     # DECISION AT 1 mV
     devices = _flat()
@@ -367,7 +355,7 @@ def predict(sizes, corner, wiring=WIRING_FF, data=tables.DATA):
     step_out = vdd * cgd_latch / c_out
     kickback = pair.w * cgd_pair * step_out  # fC
 
-    area = sum(dev[key].w * dev[key].l for key, _ in devices.values())
+    area = gate_area(sizes)
     return Prediction(
         corner.name, tail, out_cm, pair_mv, load_mv, preamp_mv, latch_mv, gain, tau, settled, offset_mv,
         decision, supply, input_ff, kickback, area, terms,
@@ -571,7 +559,8 @@ def _table(predictions, wiring_label):
     names = list(predictions)
     lines = [f"| Figure ({wiring_label}) | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
     for label, figure, digits in FIGURES:
-        lines.append(f"| {label} | " + " | ".join(f"{getattr(predictions[n], figure):.{digits}f}" for n in names) + " |")
+        values = " | ".join(f"{getattr(predictions[n], figure):.{digits}f}" for n in names)
+        lines.append(f"| {label} | {values} |")
     return lines
 
 
@@ -603,9 +592,28 @@ def main(argv=None):
     find = commands.add_parser("search", help="the candidate of least area and current that meets the targets")
     find.add_argument("--write", action="store_true", help="write design/sizes.toml and the search record")
     find.add_argument("--jobs", type=int, default=None)
+    bench = commands.add_parser("measured", help="the predictions against a finished sign-off run")
+    bench.add_argument("--run", default=str(SIGNOFF_RUN))
+    bench.add_argument("--write", action="store_true", help=f"keep them in {BENCH_RECORD.name}")
+    commands.add_parser("report", help=f"write {REPORT.relative_to(ROOT)} from the sizes and the records")
     args = parser.parse_args(argv)
     try:
-        corners = _corners(["tt", "ss", "ff"] if args.command == "search" else args.corners.split(","))
+        corners = _corners(args.corners.split(",") if args.command == "predict" else ["tt", "ss", "ff"])
+        if args.command == "report":
+            REPORT.write_text(report())
+            print(f"wrote {REPORT.relative_to(ROOT)}")
+            return 0
+        if args.command == "measured":
+            from sizing import montecarlo
+            sized = sizes.load(ROOT / "design" / "sizes.toml")
+            figures = measured(args.run, [c.name for c in corners])
+            predictions = {c.name: predict(sized, c) for c in corners}
+            for label, name, unit in COMPARED:
+                print(f"{label}: " + ", ".join(f"{c} {getattr(predictions[c], name):.3g} against {figures[c][name]:.3g}"
+                                               for c in figures))
+            if args.write:
+                write_bench_record(predictions, figures, montecarlo.describe_signoff_run(args.run))
+            return 0
         if args.command == "predict":
             sized = sizes.load(args.sizes)
             for wiring, label in ((WIRING_FF, "with the layout's wiring"), ({}, "schematic")):
@@ -620,14 +628,11 @@ def main(argv=None):
             (ROOT / "design" / "sizes.toml").write_text(sizes_text(build_sizes(choice)))
             write_record(evaluated)
             print(f"wrote design/sizes.toml and {SEARCH_RECORD.relative_to(ROOT)}")
-    except (ModelError, SizesError, tables.TableError) as error:
+    except (ModelError, SizesError, tables.TableError, RuntimeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0
 
-
-if __name__ == "__main__":
-    sys.exit(main())
 
 
 # AGAINST THE SIGN-OFF BENCHES
@@ -750,29 +755,30 @@ BENCHMARK_RECORD = ROOT / "data" / "comparator_benchmark.csv"
 # Beyond this ratio a bench figure is listed as a miss of the model
 BENCH_TOLERANCE = 0.15
 
-MODEL_NOTES = """\
-- **Bias.** The bias diode's gate voltage at IBIAS, and the tail current from the tail's current density at that
-  voltage and at its own drain voltage, over the diode's. The tail node follows from the input pair's gate voltage
-  at its current density, and the preamplifier output from the diode-connected load's.
-- **Offset.** The root sum of the input pair's sigma(dVGS), the loads' referred through gm_load/gm_in, and the
-  latch's divided by the preamplifier gain settled by CLK falling, A (1 - exp(-23.3 ns / tau)). Sigma(dVGS) comes
-  from the mismatch grid at the finger's width and length, interpolated in the log of the current per square
-  between the grid's two densities, and divided by the square root of the finger count.
-- **Latch.** The input pair charges its x nodes from VSS until the p cross pair conducts, and then the outputs until
-  the n cross pair conducts. Each phase integrates the difference of the currents, so a cross pair's threshold
-  mismatch is divided by the gain of the phases before it, (gm/ID) times the threshold that ends the phase.
-- **Gain and tau.** A = gm_in / (gm_load + gds_in + gds_load). The output node holds the load's node capacitance
-  (cgg - cgd + cdg + cdb of a diode-connected device), the pair's Cgd and Cdb, the latch input in reset and the
-  layout's wiring.
-- **Decision time.** The two charging phases, the regeneration from the settled input times the phase gains to
-  VDD/2 with the cross pairs' gm at the current the input pair passes in triode, and four gate delays (C VDD/2 over
-  the on-current).
-- **Supply.** IBIAS and the tail, and the charge from VDD of the nodes that switch once a cycle (latch tail, x
-  nodes, one latch output, the clock inverter, one NAND, one inverter and one SR output) at 6 MHz.
-- **Input and kickback.** Cgg of the pair with its Cgd times the gain, and the wiring. The kickback is the step of
-  one x node to VDD, through the latch input's Cgd onto the preamplifier output, and through the pair's Cgd onto the
-  input.
-"""
+MODEL_NOTES = [
+    "**Bias.** The bias diode's gate voltage at IBIAS, and the tail current from the tail's current at that voltage "
+    "and at its own drain voltage, over the diode's. The tail node follows from the input pair's gate voltage at its "
+    "current density, and the preamplifier output from the diode-connected load's.",
+    "**Offset.** The root sum of the input pair's sigma(dVGS), the loads' referred through gm_load/gm_in, and the "
+    "latch's divided by the preamplifier gain settled by CLK falling, A (1 - exp(-23.3 ns / tau)). Sigma(dVGS) comes "
+    "from the mismatch grid at the finger's width and length, interpolated in the log of the current per square "
+    "between the grid's two densities, and divided by the square root of the finger count.",
+    "**Latch.** The input pair charges its x nodes from VSS until the p cross pair conducts, and then the outputs "
+    "until the n cross pair conducts. Each phase integrates the difference of the currents, so a cross pair's "
+    "threshold mismatch is divided by the gain of the phases before it, (gm/ID) times the threshold that ends the "
+    "phase.",
+    "**Gain and time constant.** A = gm_in / (gm_load + gds_in + gds_load). The output node holds the load's node "
+    "capacitance (cgg - cgd + cdg + cdb of a diode-connected device), the pair's Cgd and Cdb, the latch input in "
+    "reset and the layout's wiring.",
+    "**Decision time.** The two charging phases, the regeneration from the settled input times the phase gains to "
+    "VDD/2 with the cross pairs' gm at the current that the input pair passes in triode, and four gate delays (C VDD/2 "
+    "over the on-current).",
+    "**Supply.** IBIAS and the tail, and the charge from VDD of the nodes that switch once a cycle (latch tail, x "
+    "nodes, one latch output, the clock inverter, one NAND, one inverter and one SR output) at 6 MHz.",
+    "**Input and kickback.** Cgg of the pair with its Cgd times the gain, and the wiring. The kickback is the step of "
+    "one x node to VDD, through the latch input's Cgd onto the preamplifier output, and through the pair's Cgd onto "
+    "the input.",
+]
 
 
 def _fmt(value, digits=3):
@@ -783,27 +789,28 @@ def report_text(sized, corners, record, benches, schematic_mc, extracted_mc, ben
     lines = [
         "# Comparator sizing",
         "",
-        "Generated by `python -m sizing.comparator report` from `design/sizes.toml`, the device tables and the",
+        "Generated by `python -m sizing.comparator report` from `design/sizes.toml`, the device tables and the "
         "records under `data/` named below; do not edit.",
         "",
-        "The sizing tool sizes the comparator's input pair, loads, tail and latch input pair from the gm/ID tables and",
-        "the mismatch grid of `doc/device_tables.md`, and predicts every figure of the comparator at tt, ss and ff.",
-        "Each prediction is checked against ngspice: the offset terms against Monte Carlo runs of the preamplifier",
-        "alone, the latch alone and the whole comparator, and the other figures against the benches of sign-off.",
+        "The sizing tool sizes the comparator's input pair, loads, tail and latch input pair from the gm/ID tables "
+        "and the mismatch grid of `doc/device_tables.md`, and predicts every figure of the comparator at tt, ss and "
+        "ff. Each prediction is checked against ngspice: the offset terms against Monte Carlo runs of the "
+        "preamplifier alone, the latch alone and the whole comparator, and the other figures against the benches of "
+        "sign-off.",
         "",
         "## Model",
         "",
-        MODEL_NOTES.rstrip("\n"),
+        *[f"- {note}" for note in MODEL_NOTES],
         "",
-        "The tables hold fingers of 2 um at VSB = 0, so the model leaves out the narrow-width threshold shift of",
-        "the 1 um fingers and the input pair's body effect. The wiring of every net comes from the extraction of the",
-        "layout, and the schematic figures leave it out.",
+        "The tables hold fingers of 2 um at VSB = 0, so the model leaves out the narrow-width threshold shift of the "
+        "1 um fingers and the input pair's body effect. The wiring of every net comes from the extraction of the "
+        "layout as a capacitance to ground, and the schematic figures leave it out.",
         "",
         "## Targets",
         "",
-        "Every target holds at its worst corner. The offset target is the sigma under which 30 samples stay under",
-        "the specification's 5 mV with 95 % confidence; decision time and current keep margin to the specification's",
-        "40 ns and the comparator's own 6 uA row.",
+        "Every target holds at its worst corner. The offset target is the sigma under which 30 samples stay under the "
+        "specification's 5 mV with 95 % confidence. The decision time and the current keep margin to the "
+        "specification's 40 ns and to the comparator's own 6 uA row.",
         "",
         "| Figure | Target | Meaning |",
         "|---|---|---|",
@@ -817,11 +824,11 @@ def report_text(sized, corners, record, benches, schematic_mc, extracted_mc, ben
         "",
         "## Search",
         "",
-        f"The search predicts every candidate of the grid below at the three corners (`python -m sizing.comparator",
-        f"search --write`, record in `data/comparator_search.csv`). Of {len(record)} candidates, {len(unreachable)} have",
-        f"no operating point inside the tables and {len(feasible)} meet every target. The cost is the gate area over",
-        f"the front end's {AREA_BUDGET_UM2} um2 plus the worst-corner supply over its {SUPPLY_BUDGET_UA} uA, and the",
-        "least cost wins.",
+        "The search predicts every candidate of the grid below at the three corners (`python -m sizing.comparator "
+        f"search --write`, record in `data/comparator_search.csv`). Of {len(record)} candidates, {len(unreachable)} "
+        f"have no operating point inside the tables and {len(feasible)} meet every target. The cost is the gate area "
+        f"over the front end's {AREA_BUDGET_UM2} um2 plus the worst-corner supply over its {SUPPLY_BUDGET_UA} uA, and "
+        "the least cost wins.",
         "",
         "| Device | Type | Finger width (um) | Lengths (um) | Fingers |",
         "|---|---|---|---|---|",
@@ -840,16 +847,16 @@ def report_text(sized, corners, record, benches, schematic_mc, extracted_mc, ben
     for name in ORDER:
         d = sized["devices"][name]
         lines.append(f"| {name} | {d.type} | {d.w:g} | {d.l:g} | {d.fingers} |")
-    lines += ["", f"IBIAS is {sized['ibias_ua']:g} uA. The devices the search does not size are fixed in",
+    lines += ["", f"IBIAS is {sized['ibias_ua']:g} uA. The devices that the search does not size are fixed in "
               "`sizing/comparator.py`.", "", "## Predictions", ""]
     for wiring, label in ((WIRING_FF, "with the layout's wiring"), ({}, "schematic")):
         predictions = {c.name: predict(sized, c, wiring) for c in corners}
         lines += _table(predictions, label) + [""]
     source, rows = benches
     lines += ["## Against the sign-off benches", "",
-              f"From {source} (`python -m sizing.comparator measured --write`, record in",
-              "`data/comparator_benches.csv`). The input capacitance and the kickback charge follow from the",
-              "decision bench's attenuation of the 185 fF top plate and the kickback bench's voltage.", "",
+              f"From {source} (`python -m sizing.comparator measured --write`, record in "
+              "`data/comparator_benches.csv`). The input capacitance and the kickback charge follow from the decision "
+              "bench's attenuation of the 185 fF top plate and from the kickback bench's voltage.", "",
               "| Figure | Corner | Predicted | Extracted | Ratio |", "|---|---|---|---|---|"]
     labels = {f: (label + (f" ({unit})" if unit else "")) for label, f, unit in COMPARED}
     bench_misses = []
@@ -859,19 +866,94 @@ def report_text(sized, corners, record, benches, schematic_mc, extracted_mc, ben
         if abs(ratio - 1) > BENCH_TOLERANCE:
             bench_misses.append(f"{labels[figure]} at {corner}: {_fmt(predicted)} predicted, {_fmt(found)} extracted")
     mc_misses = []
+    notes = {
+        "schematic": "The preamplifier alone is read from a DC sweep, the latch alone (with its NAND loads, inputs at "
+                     "the predicted preamplifier output) from a binary search of its input, and the comparator from "
+                     "the `offset` bench, each sample a run of its own with sign-off's model header and seed.",
+        "extracted": "The 30 samples a corner that the sign-off's `offset` row judged, read from its run logs and "
+                     "held to its values table, with no new simulation.",
+    }
     for title_text, (command, source, comparisons) in (("schematic", schematic_mc), ("extracted", extracted_mc)):
-        lines += ["", f"## Monte Carlo, {title_text}", "",
-                  f"`{command}`, {source}.", "", montecarlo_table(comparisons).rstrip("\n")]
+        lines += ["", f"## Monte Carlo, {title_text}", "", f"`{command}`, {source}. {notes[title_text]}", "",
+                  montecarlo_table(comparisons).rstrip("\n")]
         mc_misses += [f"{c.circuit} at {c.corner} ({c.netlist}, {c.samples} samples): {c.predicted_mv:.3g} mV "
                       f"predicted, {c.sigma_mv:.3g} mV sampled" for c in comparisons if c.verdict != "agrees"]
-    lines += ["", "## Benchmark", ""] + benchmark
+    benchmark_lines, same, meta = benchmark
+    lines += ["", "## Benchmark", ""] + benchmark_lines
+    if not same:
+        bench_misses.append(f"the brute-force sweep chose {meta['spice_choice']}, the tables {meta['table_choice']}")
     lines += ["", "## Misses", "",
-              f"A Monte Carlo miss is a prediction outside the 95 % interval of the sampled sigma; a bench miss is a",
+              "A Monte Carlo miss is a prediction outside the 95 % interval of the sampled sigma. A bench miss is a "
               f"prediction more than {100 * BENCH_TOLERANCE:g} % from the extracted figure.", ""]
     lines += [f"- {text}" for text in mc_misses + bench_misses] or ["- none"]
     return "\n".join(lines) + "\n"
 
 
+def report():
+    """The text of the sizing report, from design/sizes.toml and every record."""
+    from sizing import montecarlo
+    sized = sizes.load(ROOT / "design" / "sizes.toml")
+    corners = _corners(["tt", "ss", "ff"])
+    benchmark = read_benchmark()
+    return report_text(sized, corners, read_record(), read_bench_record(),
+                       montecarlo.read_record(montecarlo.SCHEMATIC_RECORD),
+                       montecarlo.read_record(montecarlo.EXTRACTED_RECORD), benchmark)
+
+
+def read_benchmark(path=BENCHMARK_RECORD):
+    """The benchmark's section of the report, from its record."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise ModelError(f"{path}: cannot read ({error.strerror})") from None
+    meta = {}
+    body = []
+    for line in lines[1:]:
+        found = re.fullmatch(r"# (\w+): (.+)", line)
+        if found:
+            meta[found.group(1)] = found.group(2)
+        else:
+            body.append(line)
+    keys = ("source", "table_cpu_s", "spice_cpu_s", "spice_wall_s", "runs", "table_choice", "spice_choice")
+    if not lines or not lines[0].startswith("# Generated by") or any(k not in meta for k in keys) or not body:
+        raise ModelError(f"{path}: not a benchmark record")
+    columns = body[0].split(",")
+    rows = [dict(zip(columns, line.split(","))) for line in body[1:]]
+    try:
+        table_cpu, spice_cpu = float(meta["table_cpu_s"]), float(meta["spice_cpu_s"])
+        for row in rows:
+            for name in ("offset_mv", "tau_ns", "decision_ns", "supply_ua", "cost"):
+                row[name] = float(row[name])
+    except (KeyError, ValueError):
+        raise ModelError(f"{path}: cannot read its figures") from None
+    same = meta["table_choice"] == meta["spice_choice"]
+    text = [
+        f"`python -m sizing.brute_force --write` (record in `data/comparator_benchmark.csv`), {meta['source']}. "
+        f"It sizes the {len(rows) // 2} candidates below twice, with the same targets and cost: once from the tables, "
+        "and once from ngspice runs of each candidate's schematic with the layout's wiring as capacitors to ground "
+        "(the `preamp`, `current` and `decision` benches and a 20-sample `offset` Monte Carlo at every corner).",
+        "",
+        "| Method | CPU (s) | Chosen |",
+        "|---|---|---|",
+        f"| tables | {table_cpu:.2f} | {meta['table_choice']} |",
+        f"| ngspice, {meta['runs']} runs | {spice_cpu:.0f} | {meta['spice_choice']} |",
+        "",
+        f"The ratio of the CPU times is {spice_cpu / table_cpu:.0f}, from this one run. "
+        + ("Both land on the same sizes." if same else "The two land on different sizes, a miss of the tables."),
+        "",
+        "| Candidate | Method | Offset (mV) | Tau (ns) | Decision (ns) | Supply (uA) | Meets the targets |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for row in rows:
+        text.append(f"| {row['candidate']} | {row['method']} | {row['offset_mv']:.3g} | {row['tau_ns']:.3g} "
+                    f"| {row['decision_ns']:.3g} | {row['supply_ua']:.3g} | {row['meets']} |")
+    return text, same, meta
+
+
 def montecarlo_table(comparisons):
     from sizing import montecarlo
     return montecarlo.table(comparisons)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

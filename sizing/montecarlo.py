@@ -2,6 +2,7 @@
 import argparse
 import concurrent.futures
 import csv
+import hashlib
 import json
 import math
 import os
@@ -534,6 +535,39 @@ def describe_tree():
     return f"commit {commit}" + (" with uncommitted changes" if dirty else "")
 
 
+def describe_signoff_run(run=SIGNOFF_RUN):
+    """Which commit a finished sign-off run ran on, from the hashes of its inputs in report.json."""
+    path = Path(run) / "report.json"
+    try:
+        inputs = json.loads(path.read_text())["inputs"]
+    except OSError as error:
+        raise MonteCarloError(f"{path}: cannot read ({error.strerror})") from None
+    except (json.JSONDecodeError, KeyError, TypeError):
+        raise MonteCarloError(f"{path}: no inputs in the report") from None
+    if not isinstance(inputs, dict) or not inputs:
+        raise MonteCarloError(f"{path}: no inputs in the report")
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                                check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        raise MonteCarloError("cannot read the commit of the working tree") from None
+    differ = []
+    for name, digest in sorted(inputs.items()):
+        if name.startswith("build/"):
+            continue
+        try:
+            committed = subprocess.run(["git", "show", f"HEAD:{name}"], cwd=ROOT, capture_output=True,
+                                       check=True).stdout
+        except (OSError, subprocess.CalledProcessError):
+            differ.append(name)
+            continue
+        if hashlib.sha256(committed).hexdigest() != digest:
+            differ.append(name)
+    if differ:
+        return f"a sign-off run whose {', '.join(differ)} differ from commit {commit}"
+    return f"a sign-off run on the benches, netlists and fault patches of commit {commit}"
+
+
 # COMMAND LINE
 
 
@@ -603,7 +637,7 @@ def main(argv=None):
             comparisons = compare_signoff(samples, predictions)
             print(table(comparisons), end="")
             if args.write:
-                source = f"the offset samples of `signoff run signoff/phase_frontend.toml` at {describe_tree()}"
+                source = f"the offset samples of {describe_signoff_run(args.run)}"
                 write_record(EXTRACTED_RECORD, "python -m sizing.montecarlo extracted --write", source, comparisons)
     except (MonteCarloError, SizesError) as error:
         print(f"error: {error}", file=sys.stderr)

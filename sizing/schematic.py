@@ -58,6 +58,24 @@ COMPARATOR = GATES + [
     ]),
 ]
 
+def flat_devices(table=COMPARATOR, top="comparator", separator="/"):
+    """Kit devices of a table as {path: (size key, (drain, gate, source, bulk))}, nets named at
+    the top and inner nets by their path (lat/xn)."""
+    cells = {name: (ports.split(), instances) for name, ports, instances in table}
+    devices = {}
+
+    def walk(cell, prefix, binding):
+        for instance, child, nets in cells[cell][1]:
+            nets = tuple(binding.get(net, prefix + net) for net in nets.split())
+            if child in cells:
+                walk(child, f"{prefix}{instance}{separator}", dict(zip(cells[child][0], nets)))
+            else:
+                devices[prefix + instance] = (child, nets)
+
+    walk(top, "", {port: port for port in cells[top][0]})
+    return devices
+
+
 def modules(sizes, table=COMPARATOR):
     """The table as netlist modules. A device of several fingers is written as one instance a
     finger, as the layout draws and extracts it, so that the schematic runs on the same devices."""

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from sizing import comparator, models, sizes, tables
+from sizing import comparator, models, montecarlo, sizes, tables
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -242,3 +242,53 @@ def test_bad_bench_logs_fail(tmp_path, change, message):
 def test_missing_run_fails(tmp_path):
     with pytest.raises(comparator.ModelError, match="cannot read"):
         comparator.measured(tmp_path / "nothing")
+
+
+# RECORDS AND REPORT
+
+def test_report_is_up_to_date():
+    assert (ROOT / "doc" / "comparator_sizing.md").read_text() == comparator.report()
+
+
+def comparison(**changes):
+    fields = dict(circuit="latch", netlist="schematic", corner="ss", samples=60, predicted_mv=6.0, mean_mv=0.1,
+                  sigma_mv=6.5, low_mv=5.5, high_mv=7.9)
+    return montecarlo.Comparison(**{**fields, **changes})
+
+
+def test_montecarlo_record_reads_back(tmp_path):
+    path = tmp_path / "record.csv"
+    made = (comparison(), comparison(circuit="preamp", predicted_mv=8.0))
+    montecarlo.write_record(path, "python -m sizing.montecarlo schematic", "commit abc", made)
+    command, source, found = montecarlo.read_record(path)
+    assert (command, source) == ("python -m sizing.montecarlo schematic", "commit abc")
+    assert [c.verdict for c in found] == ["agrees", "miss"]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace(",agrees", ",miss"), "does not follow"),
+    (lambda text: text.replace("6.5,", "x,"), "cannot read"),
+    (lambda text: text.replace("# source: commit abc\n", ""), "not a Monte-Carlo record"),
+], ids=["verdict", "garbled", "no_source"])
+def test_garbled_montecarlo_record_fails(tmp_path, change, message):
+    path = tmp_path / "record.csv"
+    montecarlo.write_record(path, "python -m sizing.montecarlo schematic", "commit abc", (comparison(),))
+    path.write_text(change(path.read_text()))
+    with pytest.raises(montecarlo.MonteCarloError, match=message):
+        montecarlo.read_record(path)
+
+
+def test_garbled_bench_record_fails(tmp_path):
+    path = tmp_path / "benches.csv"
+    text = comparator.BENCH_RECORD.read_text()
+    path.write_text(text.replace("gain,tt,", "gain,tt,x", 1))
+    with pytest.raises(comparator.ModelError, match="cannot read"):
+        comparator.read_bench_record(path)
+
+
+def test_benchmark_record_without_its_times_fails(tmp_path):
+    path = tmp_path / "benchmark.csv"
+    text = comparator.BENCHMARK_RECORD.read_text()
+    path.write_text("\n".join(line for line in text.splitlines() if not line.startswith("# spice_cpu_s")) + "\n")
+    with pytest.raises(comparator.ModelError, match="not a benchmark record"):
+        comparator.read_benchmark(path)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from sizing import comparator, netlist, schematic, sizes, spice
+from sizing import netlist, schematic, sizes, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -35,7 +35,7 @@ def test_hdl21_and_plain_writers_agree(tmp_path):
     assert result.returncode == 0, result.stderr
     hdl21_devices, plain_devices = devices_of(hdl21_out), devices_of(plain_out)
     devices = sizes.load(ROOT / "design/sizes.toml")["devices"]
-    fingers = sum(devices[key].fingers for key, _ in comparator.flat_devices().values())
+    fingers = sum(devices[key].fingers for key, _ in schematic.flat_devices().values())
     assert len(hdl21_devices) == fingers
     assert hdl21_devices == plain_devices
     assert hdl21_out.read_text() == plain_out.read_text()

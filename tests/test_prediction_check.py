@@ -22,7 +22,8 @@ def schematic_check(tmp_path_factory):
     prediction = comparator.predict(sized, TT, wiring={})
     result = montecarlo.schematic_check(sized, TT, prediction, SAMPLES, runs=tmp_path_factory.mktemp("check"))
     REPORT.parent.mkdir(parents=True, exist_ok=True)
-    REPORT.write_text(f"Schematic at tt, seeds 1 to {SAMPLES}, design/sizes.toml\n\n" + montecarlo.table(result.comparisons))
+    heading = f"Schematic at tt, seeds 1 to {SAMPLES}, design/sizes.toml\n\n"
+    REPORT.write_text(heading + montecarlo.table(result.comparisons))
     return {c.circuit: c for c in result.comparisons}
 
 

@@ -2,7 +2,7 @@
 
 This project holds the front end of a single-comparator, IQ-assisted binary-search phase ADC on SKY130 (`sky130A`), and the Python sizing tool `sizing` that sizes its comparator and DAC from tables measured on the kit's `nfet_01v8` and `pfet_01v8` models. Every cell is drawn in Magic, checked in DRC and LVS, and signed off on its extracted netlist over the tt, ss and ff corners and over mismatch.
 
-The comparator is built: a static preamplifier with a PMOS-input StrongARM latch, AND gates and a NOR SR latch. The device tables that the sizing tool stands on are built too (`doc/device_tables.md`). The DAC, the assembled front end and the sizing tool's models are not built yet; `signoff/pending` lists each of them.
+The comparator is built: a static preamplifier with a PMOS-input StrongARM latch, AND gates and a NOR SR latch. Its sizes come from the sizing tool's comparator model and search (`doc/comparator_sizing.md`), which stand on the device tables (`doc/device_tables.md`), and every offset prediction is checked against ngspice Monte Carlo runs. The DAC, the assembled front end, the DAC's sizing and the behavioural loop are not built yet; `signoff/pending` lists each of them.
 
 ## Set-up and use
 
@@ -11,7 +11,7 @@ On a fresh machine, from the project's root:
     make         # venvs, netlists, layout and a whole sign-off run
     make test    # venvs, netlists and the unit tests
 
-`make` ends with `signoff run signoff/phase_frontend.toml`. The sign-off's last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. CI runs `.ci/run`, which installs what it needs, builds every view from source, runs `make test` and the sign-off, and prints `signoff/pending`.
+`make` ends with `signoff run signoff/phase_frontend.toml`. The sign-off's last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. CI runs `.ci/run`, which installs what it needs, builds every view from source, runs `make test` (which holds the 20-sample Monte Carlo check of the predictions at tt) and the sign-off, and prints the prediction check and `signoff/pending`.
 
 Other targets:
 
@@ -22,14 +22,18 @@ Other targets:
 | `make layout` | `build/layout/comparator.gds` from `design/sizes.toml` |
 | `make signoff` | the sign-off run alone |
 | `make tables` | the device tables under `data/` and their figures under `doc/figures/`, from ngspice runs on the kit's models (about 3 minutes on 8 cores) |
+| `make sizing` | the comparator search: `design/sizes.toml`, its record `data/comparator_search.csv` and the report `doc/comparator_sizing.md` (under a minute on 8 cores) |
+| `make study` | the 60-sample Monte Carlo of the preamplifier, the latch and the comparator at tt, ss and ff, and the predictions against the last sign-off run, kept under `data/` (about 20 minutes on 8 cores) |
+| `make benchmark` | the table search against a brute-force ngspice sweep of the same candidates (about 25 minutes on 8 cores) |
+| `make report` | `doc/comparator_sizing.md` from the sizes and the records |
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `design/sizes.toml` | every device size, the one source for netlists and layouts |
-| `sizing/` | the Python package: sizes reader, Hdl21 generator, plain netlist writer, device characterisation and table lookup |
-| `data/` | generated device tables (gm/ID, mismatch, Pelgrom fit), committed |
+| `sizing/` | the Python package: sizes reader, netlist writers (Hdl21 and plain), device characterisation and table lookup, the comparator model and search, the Monte-Carlo check |
+| `data/` | generated device tables (gm/ID, mismatch, Pelgrom fit) and the records of the comparator search, study and benchmark, committed |
 | `cells/` | generated schematic netlists (committed, never edited) |
 | `layout/` | Magic Tcl scripts that draw each cell |
 | `benches/` | ngspice testbenches that sign-off runs |

@@ -4,7 +4,7 @@ The comparator of the phase ADC front end decides the sign of the charge on the 
 
 ## Circuit
 
-- **Preamplifier.** An NMOS input pair (8/2 um in four fingers a side, common centroid) with diode-connected PMOS loads (2/4 um). The tail (4/2 um) mirrors IBIAS (0.5 uA) from a diode of 0.66/2 um, so it carries about 3 uA. The gain is the ratio of the two gm/ID values, about 3.1.
+- **Preamplifier.** An NMOS input pair (12/1 um in six fingers a side, common centroid) with diode-connected PMOS loads (2/2 um). The tail (four fingers of 1/2 um) mirrors IBIAS (0.5 uA) from a diode of one such finger, so it carries about 2 uA. The gain is the ratio of the two gm/ID values, about 2.1.
 - **Latch.** A StrongARM latch with a PMOS input pair (2/1 um) and a PMOS tail switched by CLK. The preamplifier outputs sit near 0.5 V, which leaves an NMOS latch pair almost off, so the latch pair is PMOS. Its outputs and inner nodes are discharged while CLK is high. Both decision signals are therefore low during reset, and only the winning side rises after CLK falls.
 - **AND gates and SR latch.** Each latch output is ANDed (NAND and inverter) with CLK inverted and drives one input of a NOR SR latch. The SR latch sees S = R = 0 during reset and holds the bit for the rest of the cycle. OUTP goes high when INP > INN.
 - **Enable.** EN drives an NMOS switch (2/0.15 um) in series with the tail's source. The tail gate stays on the bias diode, which keeps conducting IBIAS while EN is low, so no bias node has to be recharged when EN rises. A first version switched the tail gate between the diode's gate and VSS. In a sign-off run before commit 38f2444 its `wakeup` bench found no decision after extraction at tt and ss, because IBIAS alone had to recharge the tail gate.
@@ -24,13 +24,15 @@ The comparator works in the bit cycle of 166.7 ns. The top plates are reset to V
 
 ## Sizes
 
+The sizes come from the sizing tool's search (`python -m sizing.comparator search --write`), which picks the candidate of least area and current that meets its targets at every corner: 4.1 mV of offset one sigma, a preamplifier time constant of 8 ns, a decision time of 20 ns and a supply of 5 uA. `doc/comparator_sizing.md` gives the model, the search and every prediction against its Monte Carlo and the benches below.
+
 | Device | Kind | W (um) | L (um) | Fingers |
 |---|---|---|---|---|
-| bias_diode | nfet_01v8 | 0.66 | 2 | 1 |
+| bias_diode | nfet_01v8 | 1 | 2 | 1 |
 | tail | nfet_01v8 | 4 | 2 | 4 |
 | en_switch | nfet_01v8 | 2 | 0.15 | 2 |
-| input_pair | nfet_01v8 | 8 | 2 | 4 |
-| load | pfet_01v8 | 2 | 4 | 2 |
+| input_pair | nfet_01v8 | 12 | 1 | 6 |
+| load | pfet_01v8 | 2 | 2 | 1 |
 | latch_input | pfet_01v8 | 2 | 1 | 2 |
 | latch_tail | pfet_01v8 | 2 | 0.15 | 2 |
 | latch_ncross | nfet_01v8 | 1 | 0.3 | 1 |
@@ -38,7 +40,9 @@ The comparator works in the bit cycle of 166.7 ns. The top plates are reset to V
 | latch_reset | nfet_01v8 | 0.42 | 0.15 | 1 |
 | logic_n, logic_p | nfet_01v8, pfet_01v8 | 0.42, 0.84 | 0.15 | 1 |
 
-The sizes were set by hand for now. The offset budget used the plan's first look at the kit's mismatch (about 8 mV um for nfet_01v8 and 11.5 mV um for pfet_01v8). The input pair gives about 2 mV one sigma, the loads about 4.1 mV divided by the gain of 3.1, and the latch pair about 8.1 mV divided by the same gain, about 3.5 mV in all against the 4.1 mV target. The wiring of the mirrored layout adds about 19 fF to each preamplifier output, which sets the tail current: with the latch pair at 4/1 um and 2 uA in the tail, the time constant after extraction was 10.4 ns at ss (sign-off run before commit 38f2444). The sizing tool takes these sizes over once the device tables exist.
+The netlist writes every finger as a device of its own, as the layout draws it and Magic extracts it, so that the schematic simulates the same devices as the extracted netlist. The kit's threshold depends on the finger's width: the hand-sized tail carried 3.21 uA as one device of 4 um and 2.76 uA as four fingers of 1 um (operating points by hand at tt).
+
+The previous sizes were set by hand (input pair 8/2 um in four fingers, loads 2/4 um in two fingers, a tail of 4/2 um in four fingers on a 0.66/2 um diode). They met every row with 2.5 mV of offset one sigma and 5.2 uA of supply (sign-off run at commit afbc483). The search trades that offset margin for 1 uA of supply.
 
 ## Benches
 
@@ -57,26 +61,27 @@ Besides the specification's rows, the project's configuration holds four rows of
 
 ## Results
 
-From `signoff run signoff/phase_frontend.toml` at commit afbc483, on the extracted netlist (Magic, capacitance only, 243 fF of wiring), at 1.8 V. The offset is the sigma of 30 mismatch samples a corner; the other figures are from one run without mismatch.
+From `signoff run signoff/phase_frontend.toml` on the extracted netlist (Magic, capacitance only, 260 fF of wiring), at 1.8 V, in a run whose benches, netlist and fault patch are those of commit e7c814e. The offset is the sigma of 30 mismatch samples a corner; the other figures are from one run without mismatch.
 
 | Figure | tt, 27 C | ss, 85 C | ff, -40 C | Limit |
 |---|---|---|---|---|
-| Offset, one sigma (mV) | 2.49 | 2.54 | 2.47 | 5 |
-| Offset, mean of the 30 samples (mV) | 1.01 | 1.02 | 0.98 | |
-| Trip point without mismatch (mV) | 0.10 | 0.25 | 0.10 | +-1 (own row) |
-| Decision time at 1 mV (ns) | 10.8 | 11.2 | 11.1 | 40 |
-| First decision after EN rises (ns) | 10.8 | 11.1 | 11.0 | 40 (own row) |
-| Preamplifier time constant (ns) | 6.76 | 7.29 | 6.06 | 8 (own row) |
-| Preamplifier gain | 3.12 | 3.14 | 3.08 | |
-| Mean supply current, IBIAS included (uA) | 4.93 | 5.23 | 4.67 | 6 (own row) |
-| Attenuation, far plate to top plate | 0.603 | 0.606 | 0.596 | |
+| Offset, one sigma (mV) | 3.43 | 3.51 | 3.52 | 5 |
+| Offset, mean of the 30 samples (mV) | 1.47 | 1.50 | 1.28 | |
+| Trip point without mismatch (mV) | 0.12 | 0.28 | 0.12 | +-1 (own row) |
+| Decision time at 1 mV (ns) | 16.6 | 18.1 | 15.7 | 40 |
+| First decision after EN rises (ns) | 16.6 | 18.2 | 15.7 | 40 (own row) |
+| Preamplifier time constant (ns) | 5.02 | 5.77 | 4.15 | 8 (own row) |
+| Preamplifier gain | 2.14 | 2.14 | 2.04 | |
+| Mean supply current, IBIAS included (uA) | 4.19 | 4.22 | 4.13 | 6 (own row) |
+| Kickback (mV) | 0.49 | 0.50 | 0.45 | 1 (stretch) |
+| Attenuation, far plate to top plate | 0.668 | 0.673 | 0.660 | |
 
-The mean of the 30 offset samples lies about two standard errors (0.46 mV) from the trip point, so it is read as the spread of these samples and not as a bias of the bench.
+The mean of the 30 offset samples lies two to two and a half standard errors (0.63 mV) from the trip point at every corner. The seeds are the same at every corner and for both sizes of the input pair, and the hand-sized comparator's samples sat 1.0 mV above zero in the same way, so it is read as these 30 samples and not as a bias of the bench. We have not run other seeds to settle it.
 
-The attenuation says that the comparator loads each 185 fF top plate with about 120 fF, mostly the gate of the 16 um2 input pair and 21 fF of wiring. It scales the signal and the offset budget of the DAC alike, and the sizing tool must take it into account.
+The attenuation says that the comparator loads each 185 fF top plate with about 92 fF, the gate of the 12 um2 input pair and 22 fF of wiring. It scales the signal and the offset budget of the DAC alike.
 
-The kickback (stretch row, at most 1 mV) is 3.94, 3.97 and 3.86 mV at tt, ss and ff on the extracted netlist, against 0.21, 0.22 and 0.20 mV on the schematic, from `signoff sim signoff/phase_frontend.toml kickback --corner C` and the same with `--schematic`, at commit 9642b99 with uncommitted changes in the working tree. On the extracted netlist it exceeds the row's 1 mV at every corner: about 10 ns after CLK falls, v(INP)-v(INN) steps against the decision and stays there until CLK rises, mostly because the wiring couples each AND gate output (`set_`, `reset`), which rises with its decision, to the opposite input (0.70 fF) more than to its own (0.12 fF).
+The kickback is the peak of the input difference during a decision. With the hand-sized layout it was 3.9 mV after extraction against 0.21 mV on the schematic (`signoff sim signoff/phase_frontend.toml kickback --corner tt` and with `--schematic`, at commit 9642b99 with the kickback bench in the working tree). There the wiring coupled each AND gate output (`set_`, `reset`), which rises with its decision, 0.70 fF to the opposite input against 0.12 fF to its own, and the step held until CLK rose. The re-sized layout places the tracks differently and meets the stretch row, but nothing in the layout script holds those couplings equal, so a later change of sizes can bring the step back.
 
-The layout is 937 um2. It is mirrored about its vertical center line, with the fingers of every differential pair and the gates they drive placed symmetrically and their tracks swapped at the center line. A first layout that packed tracks without regard to the pairs put 3.3 fF between CLK and INN against 0.5 fF to INP, and its trip point after extraction was 22 mV at tt (sign-off run at commit 15010f6).
+The layout is 995 um2. It is mirrored about its vertical center line, with the fingers of every differential pair and the gates they drive placed symmetrically and their tracks swapped at the center line. A first layout that packed tracks without regard to the pairs put 3.3 fF between CLK and INN against 0.5 fF to INP, and its trip point after extraction was 22 mV at tt (sign-off run at commit 15010f6).
 
-The planted fault `input_pair_minimum` (input pair at 0.42/0.15 um) gives an offset of 84 mV one sigma at ss in the same run, which the offset row catches. The offset bench searches 512 mV at the far plates, about 460 mV at the top plates of that fault, and a run whose search is pinned at one end fails.
+The planted fault `input_pair_minimum` (input pair at 0.42/0.15 um) gives an offset of 77.5 mV one sigma at ss in the same run, which the offset row catches; the sizing tool predicts 76 mV. The offset bench searches 512 mV at the far plates, about 460 mV at the top plates of that fault, and a run whose search is pinned at one end fails.
