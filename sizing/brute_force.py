@@ -119,11 +119,9 @@ def run(corners, jobs_at_once=None):
                      comparator.cost(predictions), not comparator.misses(predictions)])
         if meets and (best is None or (cost, comparator.choice_key(choice)) < best[:2]):
             best = (cost, comparator.choice_key(choice), choice)
-    if best is None:
-        raise BruteForceError(f"none of {len(choices)} candidates meets the targets in ngspice")
     return {
         "rows": rows, "table_cpu_s": table_cpu, "spice_cpu_s": spice_cpu, "spice_wall_s": wall,
-        "runs": len(results), "table_choice": comparator.choice_key(table_choice), "spice_choice": best[1],
+        "runs": len(results), "table_choice": comparator.choice_key(table_choice), "spice_choice": best[1] if best else "none",
     }
 
 

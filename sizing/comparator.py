@@ -658,51 +658,17 @@ COMPARED = (  # label, prediction field, unit
 )
 
 
-def _log_figures(path, names):
-    try:
-        log = Path(path).read_text()
-    except OSError:
-        raise ModelError(f"{path}: no such run log") from None
-    if re.search(r"(?mi)^\s*error\b", log):
-        raise ModelError(f"{path}: the run failed")
-    found = {}
-    for name in names:
-        lines = re.findall(rf"(?m)^{name} = (\S+)\s*$", log)
-        if len(lines) != 1:
-            raise ModelError(f"{path}: {len(lines)} lines of {name}")
-        try:
-            found[name] = float(lines[0])
-        except ValueError:
-            raise ModelError(f"{path}: cannot read {name} = {lines[0]!r}") from None
-        if not math.isfinite(found[name]):
-            raise ModelError(f"{path}: {name} is {found[name]}")
-    return found
-
-
-def _spec_values(path):
-    try:
-        with open(path, newline="") as handle:
-            rows = list(csv.DictReader(handle))
-    except OSError as error:
-        raise ModelError(f"{path}: cannot read ({error.strerror})") from None
-    values = {}
-    for row in rows:
-        try:
-            values[(row["row"], row["where"])] = float(row["value"])
-        except (KeyError, TypeError, ValueError):
-            raise ModelError(f"{path}: cannot read the row {row!r}") from None
-    return values
-
-
 def measured(run=SIGNOFF_RUN, corners=("tt", "ss", "ff")):
     """The bench figures of a sign-off run by corner, each log figure held to the values table's row."""
+    from sizing import montecarlo
     run = Path(run)
-    spec = _spec_values(run / "spec" / "values.csv")
+    spec = {(row["row"], row["where"]): row["value"]
+            for row in montecarlo.read_values(run / "spec" / "values.csv", ModelError)}
     found = {}
     for corner in corners:
         figures = {}
         for bench, names in BENCH_FIGURES.items():
-            figures.update(_log_figures(run / "spec" / bench / corner / "run.log", names))
+            figures.update(montecarlo.read_run_log(run / "spec" / bench / corner / "run.log", names, ModelError))
         for figure, row in SPEC_ROWS.items():
             if (row, corner) not in spec:
                 raise ModelError(f"{run}: no {row} at {corner} in the values table")
@@ -778,6 +744,19 @@ MODEL_NOTES = [
     "**Input and kickback.** Cgg of the pair with its Cgd times the gain, and the wiring. The kickback is the step of "
     "one x node to VDD, through the latch input's Cgd onto the preamplifier output, and through the pair's Cgd onto "
     "the input.",
+]
+
+
+KNOWN = [
+    "The preamplifier alone and the latch alone agree with their samples, but the whole comparator samples below the "
+    "root sum of its terms: at tt, 3.29 mV against 4.17 mV from the sampled terms and the predicted settled gain of 2.08. A probe of "
+    "the `offset` bench that printed the latch inputs at the last step of the search (seeds 1 to 20 at tt, schematic, "
+    "at commit d47a271, run by hand) read 5.31 mV one sigma, against 6.26 mV for the latch alone, so the latch decides "
+    "on less in place than alone. We have not found the mechanism. The model stays above the samples, which errs on "
+    "the safe side of the offset row.",
+    "",
+    "The kickback charge leaves out the wiring, which after extraction couples the gates' outputs onto the inputs "
+    "more than the latch does through the devices.",
 ]
 
 
@@ -881,11 +860,13 @@ def report_text(sized, corners, record, benches, schematic_mc, extracted_mc, ben
     benchmark_lines, same, meta = benchmark
     lines += ["", "## Benchmark", ""] + benchmark_lines
     if not same:
-        bench_misses.append(f"the brute-force sweep chose {meta['spice_choice']}, the tables {meta['table_choice']}")
+        bench_misses.append(f"the brute-force sweep chose {meta['spice_choice']} (none: no candidate met the targets), "
+                            f"the tables {meta['table_choice']}")
     lines += ["", "## Misses", "",
               "A Monte Carlo miss is a prediction outside the 95 % interval of the sampled sigma. A bench miss is a "
               f"prediction more than {100 * BENCH_TOLERANCE:g} % from the extracted figure.", ""]
     lines += [f"- {text}" for text in mc_misses + bench_misses] or ["- none"]
+    lines += ["", *KNOWN]
     return "\n".join(lines) + "\n"
 
 
@@ -939,7 +920,7 @@ def read_benchmark(path=BENCHMARK_RECORD):
         f"| ngspice, {meta['runs']} runs | {spice_cpu:.0f} | {meta['spice_choice']} |",
         "",
         f"The ratio of the CPU times is {spice_cpu / table_cpu:.0f}, from this one run. "
-        + ("Both land on the same sizes." if same else "The two land on different sizes, a miss of the tables."),
+        + ("Both land on the same sizes." if same else "The two do not land on the same sizes, a miss of the tables."),
         "",
         "| Candidate | Method | Offset (mV) | Tau (ns) | Decision (ns) | Supply (uA) | Meets the targets |",
         "|---|---|---|---|---|---|---|",

@@ -86,18 +86,18 @@ def _wrapper(sizes, name, ports, instances):
     return decks.plain(schematic.modules(sizes, [(name, ports, instances)]), name).rstrip("\n")
 
 
+def _head(title_text, corner, seed, wrapper):
+    return [f"* {title_text}", models.header(corner, True, seed).rstrip("\n"), ".include cells.spice", wrapper,
+            "Vdd vdd 0 {vdd}", "Vss vss 0 0"]
+
+
 def preamp_deck(sizes, corner, seed):
     wrapper = _wrapper(sizes, "preamp_alone", "inp inn outp outn ibias en vdd vss", [
         ("mb", "bias_diode", "ibias ibias vss vss"),
         ("pre", "preamp", "inp inn outp outn ibias en vdd vss"),
     ])
     return "\n".join([
-        f"* preamplifier offset at {corner.name}, seed {seed}",
-        models.header(corner, True, seed).rstrip("\n"),
-        ".include cells.spice",
-        wrapper,
-        "Vdd vdd 0 {vdd}",
-        "Vss vss 0 0",
+        *_head(f"preamplifier offset at {corner.name}, seed {seed}", corner, seed, wrapper),
         "Ven en 0 {vdd}",
         f"Ibias vdd ibias {sizes['ibias_ua']:g}u",
         *_inputs(f"{VCM:g}"),
@@ -131,12 +131,7 @@ def latch_deck(sizes, corner, seed, vcm_latch):
     ])
     high, low = 2 * corner.vdd / 3, corner.vdd / 3
     return "\n".join([
-        f"* latch offset at {corner.name}, seed {seed}, inputs at {vcm_latch:g} V",
-        models.header(corner, True, seed).rstrip("\n"),
-        ".include cells.spice",
-        wrapper,
-        "Vdd vdd 0 {vdd}",
-        "Vss vss 0 0",
+        *_head(f"latch offset at {corner.name}, seed {seed}, inputs at {vcm_latch:g} V", corner, seed, wrapper),
         f"Vclk clk 0 pulse({{vdd}} 0 {LATCH_CLK_FALL:g} 0.1n 0.1n 1u 2u)",
         *_inputs(f"{vcm_latch:.6g}"),
         "Xdut inp inn clk outp outn vdd vss latch_alone",
@@ -200,22 +195,35 @@ class Result:
     cpu_s: float
 
 
-def read_figures(log, names, folder):
+def read_figures(log, names, where, error=None):
+    """Each named figure printed exactly once as `name = number`, finite."""
+    error = error or MonteCarloError
     found = {}
     for name in names:
         lines = re.findall(rf"(?m)^{re.escape(name)}\s*=(.*)$", log)
-        if not lines:
-            raise MonteCarloError(f"{folder}: no {name} in the log")
-        if len(lines) > 1:
-            raise MonteCarloError(f"{folder}: {name} printed {len(lines)} times")
+        if len(lines) != 1:
+            raise error(f"{where}: {len(lines)} {name} lines")
         try:
             value = float(lines[0])
         except ValueError:
-            raise MonteCarloError(f"{folder}: cannot read {name} ={lines[0]!r}") from None
+            raise error(f"{where}: cannot read {name} ={lines[0]!r}") from None
         if not math.isfinite(value):
-            raise MonteCarloError(f"{folder}: {name} is {value}")
+            raise error(f"{where}: {name} is {value}")
         found[name] = value
     return found
+
+
+def read_run_log(path, names, error=None):
+    """The figures of a finished run's log; a log with an error line fails."""
+    error = error or MonteCarloError
+    try:
+        log = Path(path).read_text()
+    except OSError:
+        raise error(f"{path}: no such run log") from None
+    first = ERROR.search(log)
+    if first:
+        raise error(f"{path}: the run failed: {first.group(0)}")
+    return read_figures(log, names, path, error)
 
 
 def run(job, runs=RUNS, timeout=TIMEOUT):
@@ -370,31 +378,39 @@ class SignoffOffset:
 
 
 SIGMA_WHERE = re.compile(r"^(\w+), sigma of (\d+) samples$")
-OFFSET_LINE = re.compile(r"(?m)^offset_mv\s*=(.*)$")
 
 
-def _sigma_rows(path):
+def read_values(path, error=None):
+    """The rows of a sign-off values table, each value a finite number."""
+    error = error or MonteCarloError
     try:
         with open(path, newline="") as handle:
             rows = list(csv.DictReader(handle))
-    except OSError as error:
-        raise MonteCarloError(f"{path}: cannot read ({error.strerror})") from None
+    except OSError as failure:
+        raise error(f"{path}: cannot read ({failure.strerror})") from None
     if not rows or not {"row", "where", "value", "netlist"} <= set(rows[0]):
-        raise MonteCarloError(f"{path}: not a values table with row, where, value and netlist columns")
-    found = {}
+        raise error(f"{path}: not a values table with row, where, value and netlist columns")
     for row in rows:
+        try:
+            row["value"] = float(row["value"])
+        except (TypeError, ValueError):
+            raise error(f"{path}: {row['row']} at {row['where']} is {row['value']!r}") from None
+        if not math.isfinite(row["value"]):
+            raise error(f"{path}: {row['row']} at {row['where']} is {row['value']}")
+    return rows
+
+
+def _sigma_rows(path):
+    found = {}
+    for row in read_values(path):
         if row["row"] != "offset_sigma":
             continue
         where = SIGMA_WHERE.match(row["where"] or "")
         if not where:
             raise MonteCarloError(f"{path}: cannot read the offset_sigma row at {row['where']!r}")
-        try:
-            value = float(row["value"])
-        except (TypeError, ValueError):
-            raise MonteCarloError(f"{path}: offset_sigma at {where.group(1)} is {row['value']!r}") from None
-        if not math.isfinite(value) or where.group(1) in found:
-            raise MonteCarloError(f"{path}: offset_sigma at {where.group(1)} is {value} or given twice")
-        found[where.group(1)] = (value, int(where.group(2)), row["netlist"])
+        if where.group(1) in found:
+            raise MonteCarloError(f"{path}: offset_sigma at {where.group(1)} is given twice")
+        found[where.group(1)] = (row["value"], int(where.group(2)), row["netlist"])
     if not found:
         raise MonteCarloError(f"{path}: no offset_sigma row")
     return found
@@ -411,26 +427,6 @@ def _report_sigma(path):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise MonteCarloError(f"{path}: spec.offset_sigma is {value!r}")
     return float(value)
-
-
-def _sample_offset(path):
-    try:
-        log = Path(path).read_text()
-    except OSError:
-        raise MonteCarloError(f"{path}: no such run log") from None
-    first = ERROR.search(log)
-    if first:
-        raise MonteCarloError(f"{path}: the run failed: {first.group(0)}")
-    lines = OFFSET_LINE.findall(log)
-    if len(lines) != 1:
-        raise MonteCarloError(f"{path}: {len(lines)} offset_mv lines")
-    try:
-        value = float(lines[0])
-    except ValueError:
-        raise MonteCarloError(f"{path}: cannot read offset_mv ={lines[0]!r}") from None
-    if not math.isfinite(value):
-        raise MonteCarloError(f"{path}: offset_mv is {value}")
-    return value
 
 
 def read_signoff(run=SIGNOFF_RUN, corners=None):
@@ -451,7 +447,8 @@ def read_signoff(run=SIGNOFF_RUN, corners=None):
         sigma, count, netlist = rows[corner]
         if count < 2:
             raise MonteCarloError(f"{run}: offset_sigma at {corner} is from {count} samples")
-        offsets = tuple(_sample_offset(folder / f"{corner}_sample_{n}" / "run.log") for n in range(1, count + 1))
+        offsets = tuple(read_run_log(folder / f"{corner}_sample_{n}" / "run.log", ("offset_mv",))["offset_mv"]
+                        for n in range(1, count + 1))
         extra = folder / f"{corner}_sample_{count + 1}"
         if extra.exists():
             raise MonteCarloError(f"{extra}: a sample beyond the {count} of the values table")

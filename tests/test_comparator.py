@@ -227,8 +227,8 @@ def test_hand_figures_from_the_attenuation(tmp_path):
 
 @pytest.mark.parametrize("change, message", [
     ((("preamp", "ss"), lambda text: text.replace("gain = ", "gain = x")), "cannot read gain"),
-    ((("current", "ff"), lambda text: ""), "0 lines of supply_ua"),
-    ((("kickback", "tt"), lambda text: text + "kickback_mv = 0.1\n"), "2 lines of kickback_mv"),
+    ((("current", "ff"), lambda text: ""), "0 supply_ua lines"),
+    ((("kickback", "tt"), lambda text: text + "kickback_mv = 0.1\n"), "2 kickback_mv lines"),
     ((("decision", "tt"), lambda text: text.replace("decision_ns = 16.5663", "decision_ns = 16.6")),
      "values table"),
     ((("decision", "ss"), lambda text: text.replace("dac_gain = 0.", "dac_gain = 1.")), "not an attenuation"),

@@ -17,7 +17,7 @@ SIGNOFF = ROOT / "tests" / "fixtures" / "signoff_run"
 TT = models.corners()["tt"]
 SIZES = sizes_module.load(ROOT / "design" / "sizes.toml")
 
-NOMINAL_PREAMP_CM_V = 0.556  # schematic preamplifier at tt without mismatch
+NOMINAL_PREAMP_CM_V = 0.654  # schematic preamplifier alone at tt, mean of the 60 samples of the study
 LATCH_STEP_MV = 1000 * 2 * montecarlo.LATCH_END / 2 ** montecarlo.LATCH_HALVINGS
 OFFSET_STEP_MV = 1  # far-plate step of the offset bench's search
 
@@ -150,7 +150,7 @@ def test_latch_common_mode_off_the_rails_is_refused(vcm):
 
 @pytest.mark.parametrize("case, message", [
     ("montecarlo_garbled_figure.sp", "cannot read offset_mv"),
-    ("montecarlo_no_figure.sp", "no offset_mv in the log"),
+    ("montecarlo_no_figure.sp", "0 offset_mv lines"),
     ("montecarlo_ngspice_error.sp", "ngspice failed"),
 ])
 def test_a_failed_run_voids_the_check(tmp_path, case, message):
@@ -291,7 +291,7 @@ def test_signoff_samples_against_a_prediction(tmp_path, predicted, verdict):
     ({"replaced": (5, "signoff_sample_no_decision.txt")}, "the run failed: error: no decision"),
     ({"values": "signoff_values_no_tt_row.csv"}, "no offset_sigma row at tt"),
     ({"values": "signoff_values_population_sigma.csv"}, "give a sigma of 2.493412389 mV"),
-    ({"values": "signoff_values_garbled.csv"}, "offset_sigma at tt is '2.49.34'"),
+    ({"values": "signoff_values_garbled.csv"}, "offset_sigma at tt, sigma of 30 samples is '2.49.34'"),
     ({"report": "signoff_report_without_spec.json"}, "no spec.offset_sigma figure"),
     ({"report": "signoff_report_tt_sigma.json"}, "not the greatest"),
     ({"report": "signoff_report_above_every_corner.json"}, "not the greatest"),

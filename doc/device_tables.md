@@ -84,7 +84,7 @@ A_beta is zero within the spread of the samples, since the models draw no curren
 
 - The CI rerun (`python -m sizing.characterise check`, also a test) simulates the ss tables of both devices at L = 2 um and the mismatch point of the minimum nfet in strong inversion at tt with its committed seed, and compares them with the committed values within 0.1 %. The tables keep six significant digits and a rerun of the same deck gives the same numbers, so a wider difference means the kit, ngspice or the decks changed.
 - Interpolated gm/ID and ID/W at VGS and VDS off the grid (0.6123 V and 0.7 V for the nfet, 0.9177 V and 0.7 V for the pfet, L = 1 um) agree with a direct operating point within 2 %. At a current density, gm/ID between lengths (0.35, 0.7 and 1.5 um, and 0.2 um for the nfet) agrees with a 1 mV sweep of that length within 2 %.
-- An AC analysis at one point a device (L = 1 um, |VDS| = 0.9 V) gives gm within 2 %, and gm/gds, fT, Cgg, Cgs, Cgd and Cdb within 3 %, of the tables. The AC gm sees the source resistance, which the model's own gm leaves out.
+- An AC analysis at one point a device (L = 1 um, |VDS| = 0.9 V) gives gm within 2 %, and gm/gds, fT, Cgg, Cgs, Cgd and Cdb within 3 %, of the tables. The AC gm sees the source resistance, which the model's own gm leaves out. A diode-connected device (nfet at 0.7 V and L = 2 um, pfet at 1.25 V and L = 4 um) loads its driven node with cgg - cgd + cdg + cdb of the tables within 3 %, and without the cdg term the node would read more than 10 % high.
 - The 200 pairs of one deck are uncorrelated (neighbouring pairs below 0.15), and their sigma agrees with 200 separate seeded runs of one pair within the 95 % interval of both. The interpolated sigma at 1/0.3 um agrees with a 200-pair deck of that size in the same way, for both devices.
 - Weak-inversion gm/ID is within 10 % of 1/(n UT) for the slope factor n of the table's own slope, and falls from the ff (-40 C) to the tt and the ss (85 C) tables.
 - The grid follows the kit's threshold term (above), and its current mismatch is that term alone. At its W = 2 um points the grid's VGS agrees with the gm/ID tables within 2 mV, and every mean delta-VGS lies within four standard errors of zero.
