@@ -757,6 +757,12 @@ KNOWN = [
     "",
     "The kickback charge leaves out the wiring, which after extraction couples the gates' outputs onto the inputs "
     "more than the latch does through the devices.",
+    "",
+    "In the benchmark the ngspice sweep rejects every candidate. With the wiring as capacitors to ground, the "
+    "candidates with 2/2 um loads decide in 22.3 to 22.5 ns against the 20 ns target, where the tables read 17.6 to "
+    "17.8 ns, and those with 2/4 um loads miss the time constant in both. The extracted comparator of the chosen sizes "
+    "decides in 18.1 ns at worst (the sign-off benches above), so wiring to ground decides slower than the extracted "
+    "layout. We have not traced why. Every one of these figures is under the specification's 40 ns.",
 ]
 
 
@@ -860,8 +866,9 @@ def report_text(sized, corners, record, benches, schematic_mc, extracted_mc, ben
     benchmark_lines, same, meta = benchmark
     lines += ["", "## Benchmark", ""] + benchmark_lines
     if not same:
-        bench_misses.append(f"the brute-force sweep chose {meta['spice_choice']} (none: no candidate met the targets), "
-                            f"the tables {meta['table_choice']}")
+        chosen = ("no candidate, since none met the targets in ngspice" if meta["spice_choice"] == "none"
+                  else meta["spice_choice"])
+        bench_misses.append(f"the brute-force sweep chose {chosen}, the tables {meta['table_choice']}")
     lines += ["", "## Misses", "",
               "A Monte Carlo miss is a prediction outside the 95 % interval of the sampled sigma. A bench miss is a "
               f"prediction more than {100 * BENCH_TOLERANCE:g} % from the extracted figure.", ""]

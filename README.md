@@ -23,8 +23,8 @@ Other targets:
 | `make signoff` | the sign-off run alone |
 | `make tables` | the device tables under `data/` and their figures under `doc/figures/`, from ngspice runs on the kit's models (about 3 minutes on 8 cores) |
 | `make sizing` | the comparator search: `design/sizes.toml`, its record `data/comparator_search.csv` and the report `doc/comparator_sizing.md` (under a minute on 8 cores) |
-| `make study` | the 60-sample Monte Carlo of the preamplifier, the latch and the comparator at tt, ss and ff, and the predictions against the last sign-off run, kept under `data/` (about 20 minutes on 8 cores) |
-| `make benchmark` | the table search against a brute-force ngspice sweep of the same candidates (about 25 minutes on 8 cores) |
+| `make study` | the 60-sample Monte Carlo of the preamplifier, the latch and the comparator at tt, ss and ff, and the predictions against the last sign-off run, kept under `data/` (about 8 minutes on 8 cores) |
+| `make benchmark` | the table search against a brute-force ngspice sweep of the same candidates (about 40 minutes on 8 cores) |
 | `make report` | `doc/comparator_sizing.md` from the sizes and the records |
 
 ## Layout of the repository
