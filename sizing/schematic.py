@@ -1,4 +1,4 @@
-"""Plain writer of the comparator netlist, for machines without Hdl21."""
+"""The comparator as a table of instances, netlisted by Hdl21 or by the plain writer."""
 from sizing import decks
 
 # Each instance is (name, cell, connections in port order). A cell is a key of
