@@ -231,41 +231,56 @@ def read_wrdata(path):
 ERROR = re.compile(r"(?mi)^.*\b(error|aborted|singular matrix|timestep too small)\b.*$")
 
 
-def run(job, runs=RUNS, timeout=1800):
-    """Run one deck in its own folder; the wrdata columns of every output, by file."""
-    folder = Path(runs) / job.name
+def run_deck(folder, files, timeout=1800, error=CharacteriseError):
+    """Run `run.sp` of `files` (name: text) in a fresh folder, one ngspice thread; (log, CPU seconds).
+    An error line in the log, a non-zero exit or a time-out fails."""
+    folder = Path(folder)
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    (folder / "run.sp").write_text(job.deck())
+    for name, text in files.items():
+        (folder / name).write_text(text)
     (folder / ".spiceinit").write_text(models.SPICEINIT)
+    before = os.times()
     try:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=timeout)
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
-        raise CharacteriseError(f"{folder}: ngspice did not finish in {timeout} s") from None
+        raise error(f"{folder}: ngspice did not finish in {timeout:g} s") from None
     except OSError:
-        raise CharacteriseError("ngspice is not on the PATH") from None
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    first = ERROR.search(log)
+        raise error("ngspice is not on the PATH") from None
+    after = os.times()
+    (folder / "run.log").write_text(done.stdout)
+    first = ERROR.search(done.stdout)
     if done.returncode != 0 or first:
-        raise CharacteriseError(f"{folder}: ngspice failed (exit {done.returncode}): {first.group(0) if first else ''}")
+        raise error(f"{folder}: ngspice failed (exit {done.returncode}): {first.group(0) if first else ''}")
+    return done.stdout, after.children_user + after.children_system - before.children_user - before.children_system
+
+
+def run(job, runs=RUNS, timeout=1800):
+    """One deck in its own folder; the wrdata columns of every output, by file."""
+    folder = Path(runs) / job.name
+    run_deck(folder, {"run.sp": job.deck()}, timeout)
     return {name: read_wrdata(folder / name) for name in job.outputs}
 
 
-def run_all(jobs, jobs_at_once=None, runs=RUNS):
+def map_runs(function, jobs, jobs_at_once=None, error=CharacteriseError):
+    """function(job) for every job in a pool sized to the cores, or an error naming the first failure."""
     with concurrent.futures.ProcessPoolExecutor(jobs_at_once or workers()) as pool:
-        futures = [pool.submit(run, job, runs) for job in jobs]
+        futures = [pool.submit(function, job) for job in jobs]
         failures = []
         results = []
-        for job, future in zip(jobs, futures):
+        for future in futures:
             try:
                 results.append(future.result())
-            except CharacteriseError as error:
-                failures.append(str(error))
-                results.append(None)
+            except error as failure:
+                failures.append(str(failure))
     if failures:
-        raise CharacteriseError(f"{len(failures)} of {len(jobs)} runs failed; first: {failures[0]}")
+        raise error(f"{len(failures)} of {len(jobs)} runs failed; first: {failures[0]}")
     return results
+
+
+def run_all(jobs, jobs_at_once=None, runs=RUNS):
+    return map_runs(functools.partial(run, runs=runs), jobs, jobs_at_once)
 
 
 # GM/ID TABLE
