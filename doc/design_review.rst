@@ -95,7 +95,7 @@ project covers the case yet; the part that will is named in ``signoff/pending``.
        1/0.3 um to a 200-pair deck of that size. The prediction check runs
        20 schematic samples of the preamplifier, the latch and the
        comparator at tt in CI, and of the minimum input pair; the 60-sample
-       study and the extracted samples are in ``doc/comparator_sizing.md``.
+       study and the extracted samples are in the Comparator sizing note.
    * - 9
      - No bench decodes an output code of the real front end, so a select
        wired to the wrong sign, or a DAC step that settles too late, passes

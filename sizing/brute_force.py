@@ -118,7 +118,8 @@ def run(corners, jobs_at_once=None):
             best = (cost, comparator.choice_key(choice), choice)
     return {
         "source": source, "rows": rows, "table_cpu_s": table_cpu, "spice_cpu_s": spice_cpu, "spice_wall_s": wall,
-        "runs": len(results), "table_choice": comparator.choice_key(table_choice), "spice_choice": best[1] if best else "none",
+        "runs": len(results), "table_choice": comparator.choice_key(table_choice),
+        "spice_choice": best[1] if best else "none",
     }
 
 

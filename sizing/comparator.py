@@ -676,7 +676,8 @@ def measured(run=SIGNOFF_RUN, corners=("tt", "ss", "ff")):
 
 
 def write_bench_record(predictions, figures, source, path=BENCH_RECORD):
-    rows = [[field_name, corner, f"{getattr(predictions[corner], field_name):.6g}", f"{figures[corner][field_name]:.6g}"]
+    rows = [[field_name, corner, f"{getattr(predictions[corner], field_name):.6g}",
+             f"{figures[corner][field_name]:.6g}"]
             for _, field_name, _ in COMPARED for corner in figures]
     records.write(path, "python -m sizing.comparator measured --write", {"source": source}, BENCH_COLUMNS, rows)
 
@@ -728,11 +729,11 @@ MODEL_NOTES = [
 
 KNOWN = [
     "The preamplifier alone and the latch alone agree with their samples, but the whole comparator samples below the "
-    "root sum of its terms: at tt, 3.29 mV against 4.17 mV from the sampled terms and the predicted settled gain of 2.08. A probe of "
-    "the `offset` bench that printed the latch inputs at the last step of the search (seeds 1 to 20 at tt, schematic, "
-    "at commit d47a271, run by hand) read 5.31 mV one sigma, against 6.26 mV for the latch alone, so the latch decides "
-    "on less in place than alone. We have not found the mechanism. The model stays above the samples, which errs on "
-    "the safe side of the offset row.",
+    "root sum of its terms: at tt, 3.29 mV against 4.17 mV from the sampled terms and the predicted settled gain of "
+    "2.08. A probe of the `offset` bench that printed the latch inputs at the last step of the search (seeds 1 to 20 "
+    "at tt, on the schematic and offset bench of commit e7c814e, run by hand) read 5.31 mV one sigma, against "
+    "6.26 mV for the latch alone, so the latch decides on less in place than alone. We have not found the mechanism. "
+    "The model stays above the samples, which errs on the safe side of the offset row.",
     "",
     "The kickback charge leaves out the wiring, which after extraction couples the gates' outputs onto the inputs "
     "more than the latch does through the devices.",
@@ -757,7 +758,7 @@ def report_text(sized, corners, record, benches, schematic_mc, extracted_mc, ben
         "records under `data/` named below; do not edit.",
         "",
         "The sizing tool sizes the comparator's input pair, loads, tail and latch input pair from the gm/ID tables "
-        "and the mismatch grid of `doc/device_tables.md`, and predicts every figure of the comparator at tt, ss and "
+        "and the mismatch grid of the Device tables note, and predicts every figure of the comparator at tt, ss and "
         "ff. Each prediction is checked against ngspice: the offset terms against Monte Carlo runs of the "
         "preamplifier alone, the latch alone and the whole comparator, and the other figures against the benches of "
         "sign-off.",

@@ -2,7 +2,7 @@
 
 This project holds the front end of a single-comparator, IQ-assisted binary-search phase ADC on SKY130 (`sky130A`), and the Python sizing tool `sizing` that sizes its comparator and DAC from tables measured on the kit's `nfet_01v8` and `pfet_01v8` models. Every cell is drawn in Magic, checked in DRC and LVS, and signed off on its extracted netlist over the tt, ss and ff corners and over mismatch.
 
-The comparator is built: a static preamplifier with a PMOS-input StrongARM latch, AND gates and a NOR SR latch. Its sizes come from the sizing tool's comparator model and search (`doc/comparator_sizing.md`), which stand on the device tables (`doc/device_tables.md`), and every offset prediction is checked against ngspice Monte Carlo runs. The DAC, the assembled front end, the DAC's sizing and the behavioural loop are not built yet; `signoff/pending` lists each of them.
+The comparator is built: a static preamplifier with a PMOS-input StrongARM latch, AND gates and a NOR SR latch. Its sizes come from the sizing tool's comparator model and search (the Comparator sizing note), which stand on the device tables (the Device tables note), and every offset prediction is checked against ngspice Monte Carlo runs. The DAC, the assembled front end, the DAC's sizing and the behavioural loop are not built yet; `signoff/pending` lists each of them.
 
 ## Set-up and use
 
@@ -21,10 +21,10 @@ Other targets:
 | `make netlists` | `cells/comparator.spice` from `design/sizes.toml` |
 | `make layout` | `build/layout/comparator.gds` from `design/sizes.toml` |
 | `make signoff` | the sign-off run alone |
-| `make tables` | the device tables under `data/` and their figures under `doc/figures/`, from ngspice runs on the kit's models (about 3 minutes on 8 cores) |
-| `make sizing` | the comparator search: `design/sizes.toml`, its record `data/comparator_search.csv` and the report `doc/comparator_sizing.md` (under a minute on 8 cores) |
-| `make study` | the 60-sample Monte Carlo of the preamplifier, the latch and the comparator at tt, ss and ff, and the predictions against the last sign-off run, kept under `data/` (about 8 minutes on 8 cores) |
-| `make benchmark` | the table search against a brute-force ngspice sweep of the same candidates (about 40 minutes on 8 cores) |
+| `make tables` | the device tables under `data/` and their figures under `doc/figures/`, from ngspice runs on the kit's models (189 s on 8 cores, as the device tables note gives) |
+| `make sizing` | the comparator search: `design/sizes.toml`, its record `data/comparator_search.csv` and the report `doc/comparator_sizing.md` (17 s on 8 cores, the search timed before commit e7c814e) |
+| `make study` | the 60-sample Monte Carlo of the preamplifier, the latch and the comparator at tt, ss and ff, and the predictions against the last sign-off run, kept under `data/` (460 s with seven runs at once for the study at commit e7c814e) |
+| `make benchmark` | the table search against a brute-force ngspice sweep of the same candidates (1430 s with seven runs at once, at commit ffb098c) |
 | `make report` | `doc/comparator_sizing.md` from the sizes and the records |
 
 ## Layout of the repository

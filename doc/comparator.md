@@ -24,7 +24,7 @@ The comparator works in the bit cycle of 166.7 ns. The top plates are reset to V
 
 ## Sizes
 
-The sizes come from the sizing tool's search (`python -m sizing.comparator search --write`), which picks the candidate of least area and current that meets its targets at every corner: 4.1 mV of offset one sigma, a preamplifier time constant of 8 ns, a decision time of 20 ns and a supply of 5 uA. `doc/comparator_sizing.md` gives the model, the search and every prediction against its Monte Carlo and the benches below.
+The sizes come from the sizing tool's search (`python -m sizing.comparator search --write`), which picks the candidate of least area and current that meets its targets at every corner: 4.1 mV of offset one sigma, a preamplifier time constant of 8 ns, a decision time of 20 ns and a supply of 5 uA. The Comparator sizing note gives the model, the search and every prediction against its Monte Carlo and the benches below.
 
 | Device | Kind | W (um) | L (um) | Fingers |
 |---|---|---|---|---|
