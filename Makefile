@@ -56,10 +56,11 @@ benchmark: venvs
 	$(VENV)/bin/python -m sizing.brute_force --write
 	$(VENV)/bin/python -m sizing.comparator report
 
-report: venvs
+report: venvs $(VENV)/.plot
 	$(VENV)/bin/python -m sizing.comparator report
+	$(VENV)/bin/python -m sizing.phase_loop report
 
-test: venvs netlists
+test: venvs $(VENV)/.plot netlists
 	$(VENV)/bin/python -m pytest -q
 
 signoff:

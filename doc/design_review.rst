@@ -21,7 +21,13 @@ project covers the case yet; the part that will is named in ``signoff/pending``.
      - high
      - Every unselected unit goes to VCM in the compare part, so the charge
        is k L - 20 S.
-     - Not yet (behavioural loop and cdac select table).
+     - The behavioural loop takes every unselected unit to VCM in cycles 4
+       and 5. Its tests give 00010 at 30 degrees and 00000 at 10 degrees,
+       and the atan2 code at 288 phases away from the bin edges with the
+       ideal and the 4, 8, 14, 20 levels. A copy of the loop that left the
+       unselected units on S gave ENOB 2.45 and failed 39 of the loop's
+       tests (a probe on a copy of the loop). Not yet: the cdac
+       select table.
    * - 2
      - The sign of I for cycle 3 was taken from B2, and only B4 and B5 were
        complemented in the second and fourth quadrants. Codes come out wrong
@@ -29,7 +35,12 @@ project covers the case yet; the part that will is named in ``signoff/pending``.
      - high
      - B1 = q, B2 = q xor i, B3 = r3 xor B2, B4 B5 = F xor (r3 xor B2). The
        sign of I is B1 xor B2 and the cycle-5 level follows r4.
-     - Not yet (behavioural loop, one phase per octant).
+     - Loop tests: one phase in each octant against atan2, the raw
+       results and bits at 100 degrees, the cycle-5 level taken from r4,
+       and ENOB 4.968 with the ideal levels and 4.939 with 4, 8, 14, 20
+       (the Behavioural phase loop note). A copy of the loop that took the
+       sign of I from B2 and complemented only B4 and B5 gave ENOB 1.44 and
+       failed 42 of the loop's tests.
    * - 3
      - Latch outputs that are precharged high and fed straight to the AND
        gates make S = R = 1 just after CLK falls. Both SR outputs drop, the

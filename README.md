@@ -2,7 +2,7 @@
 
 This project holds the front end of a single-comparator, IQ-assisted binary-search phase ADC on SKY130 (`sky130A`), and the Python sizing tool `sizing` that sizes its comparator and DAC from tables measured on the kit's `nfet_01v8` and `pfet_01v8` models. Every cell is drawn in Magic, checked in DRC and LVS, and signed off on its extracted netlist over the tt, ss and ff corners and over mismatch.
 
-The comparator is built: a static preamplifier with a PMOS-input StrongARM latch, AND gates and a NOR SR latch. Its sizes come from the sizing tool's comparator model and search (the Comparator sizing note), which stand on the device tables (the Device tables note), and every offset prediction is checked against ngspice Monte Carlo runs. The DAC, the assembled front end, the DAC's sizing and the behavioural loop are not built yet; `signoff/pending` lists each of them.
+The comparator is built: a static preamplifier with a PMOS-input StrongARM latch, AND gates and a NOR SR latch. Its sizes come from the sizing tool's comparator model and search (the Comparator sizing note), which stand on the device tables (the Device tables note), and every offset prediction is checked against ngspice Monte Carlo runs. The behavioural loop of the five comparisons gives the phase ENOB from given DAC levels and offset (the Behavioural phase loop note). The DAC, the assembled front end and the DAC's sizing are not built yet, and `signoff/pending` lists each of them.
 
 ## Set-up and use
 
@@ -25,14 +25,20 @@ Other targets:
 | `make sizing` | the comparator search: `design/sizes.toml`, its record `data/comparator_search.csv` and the report `doc/comparator_sizing.md` (17 s on 8 cores, the search timed before commit e7c814e) |
 | `make study` | the 60-sample Monte Carlo of the preamplifier, the latch and the comparator at tt, ss and ff, and the predictions against the last sign-off run, kept under `data/` (460 s with seven runs at once for the study at commit e7c814e) |
 | `make benchmark` | the table search against a brute-force ngspice sweep of the same candidates (1430 s with seven runs at once, at commit ffb098c) |
-| `make report` | `doc/comparator_sizing.md` from the sizes and the records |
+| `make report` | `doc/comparator_sizing.md` from the sizes and the records, and `doc/phase_loop.md` with its spectrum figure from the behavioural loop (under a second) |
+
+The loop alone, for any levels (ratios of the 20 units) and offset:
+
+    .venv/bin/python -m sizing.phase_loop --levels 0.2,0.4,0.7,1 --offset-mv 5
+
+prints `enob`, `sndr_db`, `sfdr_db`, the same at a quarter of the amplitude, and the change against the levels 4, 8, 14, 20 of 20.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `design/sizes.toml` | every device size, the one source for netlists and layouts |
-| `sizing/` | the Python package: sizes reader, netlist writers (Hdl21 and plain), device characterisation and table lookup, the comparator model and search, the Monte-Carlo check |
+| `sizing/` | the Python package: sizes reader, netlist writers (Hdl21 and plain), device characterisation and table lookup, the comparator model and search, the Monte-Carlo check, the behavioural phase loop |
 | `data/` | generated device tables (gm/ID, mismatch, Pelgrom fit) and the records of the comparator search, study and benchmark, committed |
 | `cells/` | generated schematic netlists (committed, never edited) |
 | `layout/` | Magic Tcl scripts that draw each cell |
@@ -51,6 +57,6 @@ Other targets:
 | SKY130 PDK (`sky130A`) | under `$PDK_ROOT` | models and device generators |
 | `hdl21`, `sky130-hdl21` | 7.0.0, 7.0.0 | schematic generator, in `.venv-hdl21` |
 | numpy, pytest | from PyPI | the tool and its tests, in `.venv` |
-| matplotlib | from PyPI | the figures of `make tables`, in `.venv` |
+| matplotlib | from PyPI | the figures of `make tables` and `make report`, and a test of the spectrum plot, in `.venv` |
 
 Both Hdl21 packages are served at the versions named in the plan. Without `.venv-hdl21` the plain writer in `sizing/schematic.py` writes the same netlist, and a test holds the two writers to the same text.
