@@ -40,24 +40,32 @@ tables: venvs $(VENV)/.plot
 	$(VENV_HDL21)/bin/python -m sizing.characterise tables
 	$(VENV)/bin/python -m sizing.plots
 
-# Comparator sizing: the search writes design/sizes.toml; the study and the benchmark
-# keep their records under data/, and the report is written from all of them.
+# Comparator and DAC sizing: each search writes its section of design/sizes.toml; the
+# study and the benchmarks keep their records under data/, and the reports are written
+# from all of them.
 sizing: venvs
 	$(VENV)/bin/python -m sizing.comparator search --write
+	$(VENV)/bin/python -m sizing.capdac search --write
 	$(VENV)/bin/python -m sizing.comparator report
+	$(VENV)/bin/python -m sizing.capdac report
 
 study: venvs
 	$(VENV)/bin/python -m sizing.montecarlo schematic --corner tt,ss,ff --samples 60 --write
 	$(VENV)/bin/python -m sizing.montecarlo extracted --write
 	$(VENV)/bin/python -m sizing.comparator measured --write
+	$(VENV)/bin/python -m sizing.montecarlo levels --samples 40 --write
 	$(VENV)/bin/python -m sizing.comparator report
+	$(VENV)/bin/python -m sizing.capdac report
 
 benchmark: venvs
 	$(VENV)/bin/python -m sizing.brute_force --write
+	$(VENV)/bin/python -m sizing.capdac_brute_force --write
 	$(VENV)/bin/python -m sizing.comparator report
+	$(VENV)/bin/python -m sizing.capdac report
 
 report: venvs $(VENV)/.plot
 	$(VENV)/bin/python -m sizing.comparator report
+	$(VENV)/bin/python -m sizing.capdac report
 	$(VENV)/bin/python -m sizing.phase_loop report
 
 test: venvs $(VENV)/.plot netlists

@@ -133,6 +133,47 @@ project covers the case yet; the part that will is named in ``signoff/pending``.
        with CLK at the start of the test cycle, 1 mV overdrive about the
        trip point, the decision must be right and within 40 ns.
 
-A reviewer's reading that a 2 x 2 um MIM unit fails the level row was not
-taken. The 2.8 % / sqrt(W L) term is the global spread of the capacitance,
-which cancels in a ratio, not mismatch.
+   * - 11
+     - The kit's older ngspice library applies 2.8 % um of mismatch to a
+       MIM unit, so a 2 x 2 um unit reads 1.3 to 1.5 % one sigma and the
+       4-unit level fails the every-sample row about half the time. The
+       combined models that sign-off simulates apply 0.47 % um.
+     - medium
+     - The sizing tool sizes against the combined models and reports the
+       expected worst sample of 30 under the older library beside it.
+     - The MIM tables of both models (0.218 and 1.478 % at 2 x 2 um, 1000
+       units a size). The DAC sizing note gives 0.357 % expected worst
+       sample with the combined models and 1.189 % with the older library
+       for the chosen 2 x 2 um unit, and the 40-sample Monte Carlo of the
+       schematic levels agrees with the predicted sigma of every level.
+   * - 12
+     - Transmission gates of standard devices passing VCM stop conducting at
+       ss, -40 C and 1.62 V, so the top plates keep the last cycle's charge.
+     - medium
+     - Every DAC switch and the top reset use ``nfet_01v8_lvt`` at 0.15 um
+       and ``pfet_01v8_lvt`` at 0.35 um, sized at that crossing, and each
+       group's gates scale with its units.
+     - The switch table: 1069 kohm um for the standard pair and 25.6 kohm
+       um for the low-threshold pair at 0.9 V at that crossing. The DAC
+       search sizes the gates there, and the benchmark's ngspice runs
+       settle them at every corner and at the crossing. Not yet: the
+       cdac's ``levels`` bench and the crossings study.
+   * - 13
+     - With +I and -I swapped in every group, LVS is clean and the levels,
+       the in-place offset and the loop all pass.
+     - high
+     - An own row holds ``codes.wrong_decisions`` at zero, and a planted
+       fault swaps the selects.
+     - Not yet (front end); listed as ``unbuilt:octant_codes``.
+   * - 14
+     - The CI budget counted the conversion runs but not the cdac's
+       ``levels`` runs and their fault.
+     - low
+     - Runs are counted bench by bench, and one run of each new bench is
+       timed on an extracted netlist before its part lands.
+     - Not yet (cdac); ``doc/budget.md`` will carry the count of runs.
+
+A first reading that a 2 x 2 um MIM unit fails the level row took the older
+library's 2.8 % um term for the kit's mismatch. Sign-off simulates the
+combined models, where that term is the global spread of the capacitance and
+the mismatch term is 0.47 % um (row 11).

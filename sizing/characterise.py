@@ -1,7 +1,8 @@
-"""Device tables of the kit's nfet_01v8 and pfet_01v8, from ngspice runs."""
+"""Device tables of the kit's transistors, MIM units and switches, from ngspice runs."""
 import argparse
 import concurrent.futures
 import functools
+import math
 import os
 import re
 import shutil
@@ -98,14 +99,11 @@ class Job:
 QUOTED_NUMBER = re.compile(r"(\w+)='(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)'")
 
 
-def deck(title, corner, modules, params, control, writer, mismatch=False, seed=1, kit="sky130A"):
-    netlist = QUOTED_NUMBER.sub(r"\1=\2", decks.render(modules, "tb", writer))
+def text_deck(title, header, netlist, control):
     return "\n".join([
         f"* {title}",
-        models.header(corner, mismatch, seed, kit).rstrip("\n"),
-        ".param " + " ".join(f"{key}={value}" for key, value in params.items()),
-        netlist.rstrip("\n"),
-        "xtb 0 tb",
+        header.rstrip("\n"),
+        *netlist,
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -113,6 +111,15 @@ def deck(title, corner, modules, params, control, writer, mismatch=False, seed=1
         ".endc",
         ".end",
     ]) + "\n"
+
+
+def deck(title, corner, modules, params, control, writer, mismatch=False, seed=1, kit="sky130A"):
+    netlist = QUOTED_NUMBER.sub(r"\1=\2", decks.render(modules, "tb", writer))
+    return text_deck(title, models.header(corner, mismatch, seed, kit), [
+        ".param " + " ".join(f"{key}={value}" for key, value in params.items()),
+        netlist.rstrip("\n"),
+        "xtb 0 tb",
+    ], control)
 
 
 def gmid_circuit(device, l, w=WIDTH):
@@ -445,6 +452,251 @@ def make_mismatch(writer, data, version, points=None):
     tables.write(Path(data) / "pelgrom.csv", meta, tables.PELGROM_COLUMNS, fits)
 
 
+# MIM UNITS
+
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+MIM_MODELS = ("combined", "legacy")
+MIM_SIDES = (2.0, 3.0, 4.0, 6.0, 8.0)  # um, square units
+MIM_UNITS = 1000
+MIM_CORNER = "tt"
+MIM_FREQUENCY = 1e6  # Hz
+MIM_SEEDS = {"combined": 401, "legacy": 501}  # the first size's, counting up
+# The older library puts the plate and via resistance in series with each unit, so a unit's
+# current must be in quadrature for |I| / (2 pi f) to be its capacitance.
+MIM_PHASE = 1e-4  # in-phase over quadrature current
+
+
+def mim_header(models_name, seed, kit="sky130A"):
+    corner = models.corners()[MIM_CORNER]
+    if models_name == "combined":
+        return models.header(corner, True, seed, kit)
+    if models_name == "legacy":
+        return models.legacy_header(corner, seed, kit)
+    raise CharacteriseError(f"unknown MIM models {models_name!r}; known: {', '.join(MIM_MODELS)}")
+
+
+def mim_vectors(units):
+    return [f"{part}(vu{index}#branch)" for index in range(units) for part in ("real", "imag")]
+
+
+def mim_outputs(units):
+    return tuple(f"unit_{index}.txt" for index in range(len(_chunks(mim_vectors(units)))))
+
+
+def mim_deck(models_name, w, l, units, seed, kit="sky130A"):
+    """Every unit from one driven plate to ground through its own 0 V source."""
+    netlist = ["vin in 0 dc 0 ac 1"]
+    for index in range(units):
+        netlist += [f"xc{index} in u{index} {MIM} w={w:g} l={l:g}", f"vu{index} u{index} 0 dc 0"]
+    control = [f"ac lin 1 {MIM_FREQUENCY:g} {MIM_FREQUENCY:g}"]
+    for index, chunk in enumerate(_chunks(mim_vectors(units))):
+        control.append(f"wrdata unit_{index}.txt {' '.join(chunk)}")
+    title = f"{units} units of {MIM}, {w:g} x {l:g} um, {models_name} models, at {MIM_CORNER}"
+    return text_deck(title, mim_header(models_name, seed, kit), netlist, control)
+
+
+def mim_job(models_name, w, l, seed, units=MIM_UNITS, kit="sky130A"):
+    if models_name not in MIM_MODELS:
+        raise CharacteriseError(f"unknown MIM models {models_name!r}; known: {', '.join(MIM_MODELS)}")
+    name = f"mim_{models_name}_w{w:g}_l{l:g}_u{units}_s{seed}"
+    return Job(name, functools.partial(mim_deck, models_name, w, l, units, seed, kit), mim_outputs(units))
+
+
+def mim_capacitances(outputs, units):
+    """Every unit's capacitance (fF), in the order of the deck."""
+    columns = {}
+    for name in mim_outputs(units):
+        columns.update(outputs[name])
+    frequency = columns.get("frequency")
+    if frequency is None or len(frequency) != 1 or not math.isclose(frequency[0], MIM_FREQUENCY, rel_tol=1e-9):
+        raise CharacteriseError(f"the run is not one AC point at {MIM_FREQUENCY:g} Hz")
+    try:
+        real = np.array([columns[f"real(vu{index}#branch)"][0] for index in range(units)])
+        imag = np.array([columns[f"imag(vu{index}#branch)"][0] for index in range(units)])
+    except KeyError as error:
+        raise CharacteriseError(f"the run wrote no column {error}") from None
+    if np.any(imag <= 0) or np.any(np.abs(real) > MIM_PHASE * imag):
+        worst = int(np.argmax(np.abs(real) / np.maximum(imag, 1e-30)))
+        raise CharacteriseError(f"unit {worst} does not draw the current of a capacitor "
+                                f"({real[worst]:.3g} + j {imag[worst]:.3g} A at 1 V)")
+    return 1e15 * np.hypot(real, imag) / (2 * math.pi * MIM_FREQUENCY)
+
+
+def mim_statistics(capacitances):
+    """Mean (fF) and one unit's sigma (% of the mean)."""
+    mean = float(np.mean(capacitances))
+    return mean, float(100 * np.std(capacitances, ddof=1) / mean)
+
+
+def mim_fit(w, l, mean_ff):
+    """(ca fF/um2, cp fF/um) of C = ca W L + cp 2 (W + L), with the least relative error."""
+    w, l, mean_ff = (np.asarray(v, dtype=float) for v in (w, l, mean_ff))
+    if len(w) < 2:
+        raise CharacteriseError("the MIM fit needs two sizes or more")
+    terms = np.column_stack([w * l / mean_ff, 2 * (w + l) / mean_ff])
+    (ca, cp), *_ = np.linalg.lstsq(terms, np.ones(len(w)), rcond=None)
+    return float(ca), float(cp)
+
+
+def mim_meta(models_name, kit, version, ca, cp):
+    sources = {"combined": "libs.tech/combined, tt, MC_MM_SWITCH=1",
+               "legacy": "libs.tech/ngspice/sky130.lib.spice, section tt_mm"}
+    return {
+        "kit": kit,
+        "models": sources[models_name],
+        "device": MIM,
+        "temp_c": f"{models.corners()[MIM_CORNER].temp:g}",
+        "frequency_hz": f"{MIM_FREQUENCY:g}",
+        "ngspice": version,
+        "ca_ff_um2": f"{ca:.6g}",
+        "cp_ff_um": f"{cp:.6g}",
+        "note": ("the units of a size in one deck, each from a 1 V AC source to ground through its own 0 V source, "
+                 "C = |I| / (2 pi f); sigma of one unit in % of the mean; fit_ff from ca W L + cp 2 (W + L), "
+                 "fitted with the least relative error"),
+    }
+
+
+def make_mim(data, version, sides=MIM_SIDES, units=MIM_UNITS, kit="sky130A"):
+    # the older library takes 30 s to read, so its runs go first
+    plan = [(name, side, MIM_SEEDS[name] + index) for name in ("legacy", "combined")
+            for index, side in enumerate(sides)]
+    results = run_all([mim_job(name, side, side, seed, units, kit) for name, side, seed in plan])
+    written = {}
+    for models_name in MIM_MODELS:
+        rows = []
+        for (name, side, seed), outputs in zip(plan, results):
+            if name == models_name:
+                mean, sigma = mim_statistics(mim_capacitances(outputs, units))
+                rows.append([side, side, units, seed, mean, sigma, sigma * math.sqrt(side * side)])
+        w, l, mean = ([row[column] for row in rows] for column in (0, 1, 4))
+        ca, cp = mim_fit(w, l, mean)
+        rows = [row + [ca * row[0] * row[1] + cp * 2 * (row[0] + row[1])] for row in rows]
+        path = tables.mim_path(models_name, data)
+        tables.write(path, mim_meta(models_name, kit, version, ca, cp), tables.MIM_COLUMNS, rows,
+                     tables.MIM_STAMPS[models_name])
+        written[models_name] = path
+    return written
+
+
+# SWITCHES
+
+# nfet and pfet of a transmission gate, with their lengths (um)
+SWITCH_PAIRS = {
+    "std": (("sky130_fd_pr__nfet_01v8", 0.15), ("sky130_fd_pr__pfet_01v8", 0.15)),
+    "lvt": (("sky130_fd_pr__nfet_01v8_lvt", 0.15), ("sky130_fd_pr__pfet_01v8_lvt", 0.35)),
+}
+SWITCH_WIDTH = 1.0  # um, one finger
+SWITCH_LOW = 0.5  # V
+SWITCH_HIGH = 1.3  # V
+# Below threshold the conductance changes threefold in 50 mV, so the table is finer than the
+# 0.2 V that the DAC's voltages would need.
+SWITCH_STEP = 0.05  # V
+SWITCH_DV = 1e-3  # V, drain over source
+COLD_LOW = models.Corner("ss_cold_low", "ss", 1.62, -40.0)
+
+
+def switch_corners():
+    return [*models.corners().values(), COLD_LOW]
+
+
+def mos_line(name, model, d, g, s, b, w, l):
+    return QUOTED_NUMBER.sub(r"\1=\2", f"x{name} {d} {g} {s} {b} {model} w={w:g} l={l:g} " + decks.MOS_PARAMS)
+
+
+def switch_probe(side, model, param):
+    return f"@m.x{side}.m{model}[{param}]"
+
+
+def switch_vectors(pair):
+    (nfet, _), (pfet, _) = SWITCH_PAIRS[pair]
+    charges = [switch_probe(side, model, q) for side, model in (("n", nfet), ("p", pfet)) for q in ("qd", "qs")]
+    return ["vnd#branch", "vns#branch", "vpd#branch", "vps#branch"] + charges
+
+
+def switch_netlist(pair):
+    """Both devices fully on, each between its own pair of sources about the channel node."""
+    (nfet, l_n), (pfet, l_p) = SWITCH_PAIRS[pair]
+    half = SWITCH_DV / 2
+    return [
+        "von on 0 dc 'vdd'",
+        f"vnd nd c dc {half:g}",
+        f"vns ns c dc {-half:g}",
+        f"vpd pd c dc {half:g}",
+        f"vps ps c dc {-half:g}",
+        mos_line("n", nfet, "nd", "on", "ns", "0", SWITCH_WIDTH, l_n),
+        mos_line("p", pfet, "pd", "0", "ps", "on", SWITCH_WIDTH, l_p),
+    ]
+
+
+def switch_deck(pair, corner, kit="sky130A"):
+    vectors = " ".join(switch_vectors(pair))
+    control = [f"save {vectors}", f"dc vch {SWITCH_LOW:g} {SWITCH_HIGH:g} {SWITCH_STEP:g}",
+               f"wrdata switch.txt {vectors}"]
+    title = (f"on-conductance and channel charge of the {pair} transmission gate, W = {SWITCH_WIDTH:g} um, "
+             f"at {corner.name}")
+    return text_deck(title, models.header(corner, kit=kit), ["vch c 0 dc 0", *switch_netlist(pair)], control)
+
+
+def switch_job(pair, corner, kit="sky130A"):
+    return Job(f"switch_{pair}_{corner.name}", functools.partial(switch_deck, pair, corner, kit), ("switch.txt",))
+
+
+def switch_voltages():
+    return np.round(np.arange(SWITCH_LOW, SWITCH_HIGH + SWITCH_STEP / 2, SWITCH_STEP), 6)
+
+
+def switch_rows(pair, corner, outputs):
+    columns = outputs["switch.txt"]
+    expected = switch_voltages()
+    sweep = columns.get("v-sweep")
+    if sweep is None or len(sweep) != len(expected) or np.max(np.abs(sweep - expected)) > 1e-9:
+        raise CharacteriseError(f"{pair} at {corner.name}: the sweep is not {SWITCH_LOW:g} to {SWITCH_HIGH:g} V")
+    (nfet, l_n), (pfet, l_p) = SWITCH_PAIRS[pair]
+    try:
+        # The drain and source junctions leak alike, so half the difference of the two branch
+        # currents is the channel's alone. An off pfet at ff passes less than its drain leaks.
+        g_n = (columns["vns#branch"] - columns["vnd#branch"]) / (2 * SWITCH_DV)
+        g_p = (columns["vps#branch"] - columns["vpd#branch"]) / (2 * SWITCH_DV)
+        q_n = columns[switch_probe("n", nfet, "qd")] + columns[switch_probe("n", nfet, "qs")]
+        q_p = columns[switch_probe("p", pfet, "qd")] + columns[switch_probe("p", pfet, "qs")]
+    except KeyError as error:
+        raise CharacteriseError(f"the run wrote no column {error}") from None
+    if np.any(g_n <= 0) or np.any(g_p <= 0):
+        raise CharacteriseError(f"{pair} at {corner.name}: a conductance that is not positive")
+    rows = []
+    for k, v in enumerate(expected):
+        g_n_us, g_p_us = 1e6 * g_n[k] / SWITCH_WIDTH, 1e6 * g_p[k] / SWITCH_WIDTH
+        rows.append([corner.name, corner.temp, corner.vdd, pair, l_n, l_p, v, g_n_us, g_p_us, 1e3 / (g_n_us + g_p_us),
+                     1e15 * abs(q_n[k]) / SWITCH_WIDTH, 1e15 * abs(q_p[k]) / SWITCH_WIDTH])
+    return rows
+
+
+def switch_meta(kit, version):
+    devices = ", ".join(f"{pair} {nfet} and {pfet}" for pair, ((nfet, _), (pfet, _)) in SWITCH_PAIRS.items())
+    return {
+        "kit": kit,
+        "models": "libs.tech/combined, MC_MM_SWITCH=0",
+        "devices": devices,
+        "width_um": f"{SWITCH_WIDTH:g}",
+        "dv_mv": f"{1e3 * SWITCH_DV:g}",
+        "ngspice": version,
+        "note": ("nfet gate at vdd and bulk at 0, pfet gate at 0 and bulk at vdd, source and drain at v_v -/+ dv/2; "
+                 "g per um of width; r_tg of a gate of 1 um of each; q is |qd + qs| of the model per um, "
+                 "the intrinsic channel charge without the overlap"),
+    }
+
+
+def make_switch(data, version, kit="sky130A"):
+    plan = [(pair, corner) for corner in switch_corners() for pair in SWITCH_PAIRS]
+    results = run_all([switch_job(pair, corner, kit) for pair, corner in plan])
+    rows = []
+    for (pair, corner), outputs in zip(plan, results):
+        rows += switch_rows(pair, corner, outputs)
+    path = tables.switch_path(data)
+    tables.write(path, switch_meta(kit, version), tables.SWITCH_COLUMNS, rows, tables.SWITCH_STAMP)
+    return path
+
+
 # CI RERUN
 
 def compare(name, fresh, committed, relative=CHECK_RELATIVE):
@@ -512,17 +764,26 @@ def benchmark(writer, pairs=PAIRS):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m sizing.characterise")
-    parser.add_argument("command", choices=("tables", "gmid", "mismatch", "check", "benchmark"))
+    parser.add_argument("command", choices=("tables", "gmid", "mismatch", "mim", "switch", "check", "benchmark"))
     parser.add_argument("--writer", choices=("auto", "hdl21", "plain"), default="auto")
     parser.add_argument("--data", default=str(tables.DATA))
     args = parser.parse_args(argv)
     writer = pick_writer(args.writer)
     try:
         version = ngspice_version()
-        if args.command in ("tables", "gmid"):
-            make_gmid(list(models.corners()), writer, args.data, version)
-        if args.command in ("tables", "mismatch"):
-            make_mismatch(writer, args.data, version)
+        steps = {
+            "gmid": lambda: make_gmid(list(models.corners()), writer, args.data, version),
+            "mismatch": lambda: make_mismatch(writer, args.data, version),
+            "mim": lambda: make_mim(args.data, version),
+            "switch": lambda: make_switch(args.data, version),
+        }
+        for name, step in steps.items():
+            if args.command in ("tables", name):
+                before = os.times()
+                step()
+                after = os.times()
+                cpu = after.children_user + after.children_system - before.children_user - before.children_system
+                print(f"{name}: {cpu:.1f} s CPU")
         if args.command == "check":
             problems = check(writer, args.data)
             for problem in problems:

@@ -82,3 +82,13 @@ def header(corner, mismatch=False, seed=1, kit="sky130A"):
     lines += [f".include {combined / name}" for name in files]
     lines += [f".option seed={seed} ", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
     return "\n".join(lines) + "\n"
+
+
+def legacy_header(corner, seed=1, kit="sky130A"):
+    """The kit's older ngspice library, at the section of a corner's process with mismatch (tt_mm)."""
+    library = kit_root(kit).parent / "ngspice" / "sky130.lib.spice"
+    if not library.is_file():
+        raise SizesError(f"kit {kit!r} has no model library {library}")
+    lines = [f".lib {library} {corner.process}_mm", f".option seed={seed} ", f".temp {corner.temp:g}",
+             f".param vdd={corner.vdd:g}"]
+    return "\n".join(lines) + "\n"

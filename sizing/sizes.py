@@ -1,12 +1,17 @@
 import math
 import os
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-KITS = {"sky130A": {"nfet_01v8": "sky130_fd_pr__nfet_01v8", "pfet_01v8": "sky130_fd_pr__pfet_01v8"}}
+KITS = {"sky130A": {
+    "nfet_01v8": "sky130_fd_pr__nfet_01v8", "pfet_01v8": "sky130_fd_pr__pfet_01v8",
+    "nfet_01v8_lvt": "sky130_fd_pr__nfet_01v8_lvt", "pfet_01v8_lvt": "sky130_fd_pr__pfet_01v8_lvt",
+}}
 MIN_W = 0.42
 MIN_L = 0.15
+MIN_LENGTHS = {"pfet_01v8_lvt": 0.35}
 COMPARATOR_DEVICES = (
     "bias_diode", "tail", "en_switch", "input_pair", "load",
     "latch_input", "latch_tail", "latch_ncross", "latch_pcross", "latch_reset",
@@ -35,14 +40,14 @@ class Device:
         return self.w / self.fingers
 
 
-def _number(table, key, where):
+def number(table, key, where):
     value = table.get(key)
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise SizesError(f"{where}: '{key}' must be a finite number, got {value!r}")
     return float(value)
 
 
-def _device(name, table, where):
+def device(name, table, where):
     if not isinstance(table, dict):
         raise SizesError(f"{where}: expected a table")
     unknown = set(table) - {"type", "w", "l", "fingers"}
@@ -51,8 +56,8 @@ def _device(name, table, where):
     kind = table.get("type")
     if kind not in KITS["sky130A"]:
         raise SizesError(f"{where}: type must be one of {sorted(KITS['sky130A'])}, got {kind!r}")
-    w = _number(table, "w", where)
-    l = _number(table, "l", where)
+    w = number(table, "w", where)
+    l = number(table, "l", where)
     fingers = table.get("fingers", 1)
     if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
         raise SizesError(f"{where}: fingers must be a positive integer, got {fingers!r}")
@@ -60,8 +65,9 @@ def _device(name, table, where):
         raise SizesError(f"{where}: w and l must be positive, got w={w} l={l}")
     if w / fingers < MIN_W - 1e-9:
         raise SizesError(f"{where}: finger width {w / fingers:g} um is below the kit minimum of {MIN_W} um")
-    if l < MIN_L - 1e-9:
-        raise SizesError(f"{where}: length {l:g} um is below the kit minimum of {MIN_L} um")
+    shortest = MIN_LENGTHS.get(kind, MIN_L)
+    if l < shortest - 1e-9:
+        raise SizesError(f"{where}: length {l:g} um is below the kit minimum of {shortest} um")
     # The kit's generator centres a device on the 5 nm grid, so a finger width
     # or length of an odd number of 5 nm steps is drawn 5 nm larger.
     for label, value in (("finger width", w / fingers), ("length", l)):
@@ -79,6 +85,43 @@ def check_kit(kit):
         raise SizesError(f"kit {kit!r} has no models at {models}")
 
 
+SIZES_HEADER = (
+    "# Generated from the device tables by `python -m sizing.comparator search --write` ([comparator])\n"
+    "# and `python -m sizing.capdac search --write` ([cdac]); do not edit.\n"
+    "# Device sizes of the phase ADC front end, in um. w is the total width of a device; the\n"
+    "# layout and the netlist split it into `fingers` equal devices of w / fingers.\n"
+)
+SECTION_ORDER = ("comparator", "cdac")
+SECTION = re.compile(r"^\[(\w+)(?:\.[\w.]+)?\]\s*(?:#.*)?$")
+
+
+def sections(text):
+    """Each top-level table of a sizes file with its sub-tables, as text, by name."""
+    found = {}
+    name = None
+    for line in text.splitlines():
+        match = SECTION.match(line)
+        if match:
+            name = match.group(1)
+            found.setdefault(name, [])
+        if name is not None:
+            found[name].append(line)
+    return {key: "\n".join(lines).strip("\n") + "\n" for key, lines in found.items()}
+
+
+def file_text(kit, blocks):
+    names = [n for n in SECTION_ORDER if n in blocks] + sorted(set(blocks) - set(SECTION_ORDER))
+    return SIZES_HEADER + f'\nkit = "{kit}"\n' + "".join("\n" + blocks[n] for n in names)
+
+
+def write_section(path, name, block, kit):
+    """Replace one top-level table of a sizes file and keep the others."""
+    path = Path(path)
+    blocks = sections(path.read_text()) if path.exists() else {}
+    blocks[name] = block
+    path.write_text(file_text(kit, blocks))
+
+
 def load(path):
     path = Path(path)
     try:
@@ -94,14 +137,14 @@ def load(path):
     comparator = data.get("comparator")
     if not isinstance(comparator, dict):
         raise SizesError(f"{path}: no [comparator] table")
-    ibias = _number(comparator, "ibias_ua", f"{path}: [comparator]")
+    ibias = number(comparator, "ibias_ua", f"{path}: [comparator]")
     if ibias <= 0:
         raise SizesError(f"{path}: [comparator] ibias_ua must be positive")
     devices = {}
     for name in COMPARATOR_DEVICES:
         if name not in comparator:
             raise SizesError(f"{path}: [comparator.{name}] is missing")
-        devices[name] = _device(name, comparator[name], f"{path}: [comparator.{name}]")
+        devices[name] = device(name, comparator[name], f"{path}: [comparator.{name}]")
     unknown = set(comparator) - set(COMPARATOR_DEVICES) - {"ibias_ua"}
     if unknown:
         raise SizesError(f"{path}: unknown comparator entries {sorted(unknown)}")

@@ -1,6 +1,7 @@
 import json
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -8,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sizing import characterise, models, stats
+from sizing import characterise, models, stats, tables
 from sizing.characterise import CharacteriseError
 from sizing.sizes import SizesError
 
@@ -207,3 +208,292 @@ def test_check_without_tables_fails(tmp_path):
                            "--data", str(tmp_path)], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 1
     assert "error:" in done.stderr and "cannot read" in done.stderr
+
+
+# MIM DECKS
+
+def test_mim_decks_hold_the_units_and_the_models():
+    combined = characterise.mim_deck("combined", 2.0, 3.0, 4, 9)
+    legacy = characterise.mim_deck("legacy", 2.0, 3.0, 4, 9)
+    assert ".param MC_MM_SWITCH=1" in combined and "/combined/continuous/models_capacitors.spice" in combined
+    assert re.search(r"(?m)^\.lib \S+/libs\.tech/ngspice/sky130\.lib\.spice tt_mm$", legacy)
+    for text in (combined, legacy):
+        assert ".option seed=9 " in text and ".temp 27" in text
+        assert text.count(" sky130_fd_pr__cap_mim_m3_1 w=2 l=3\n") == 4
+        assert text.count("\nvu") == 4
+        assert "ac lin 1 1e+06 1e+06" in text
+
+
+def test_mim_deck_of_unknown_models_fails():
+    with pytest.raises(CharacteriseError, match="unknown MIM models 'typical'"):
+        characterise.mim_job("typical", 2.0, 2.0, 1)
+
+
+def test_legacy_header_of_unknown_kit_fails():
+    with pytest.raises(SizesError, match="unknown kit 'nokit'"):
+        models.legacy_header(models.corners()["tt"], kit="nokit")
+
+
+def fake_mim_outputs(capacitances_ff, phase=0.0, frequency=characterise.MIM_FREQUENCY):
+    """Unit currents at 1 V, with an in-phase part of `phase` times the quadrature part."""
+    omega = 2 * math.pi * characterise.MIM_FREQUENCY
+    columns = {"frequency": np.array([frequency])}
+    for index, capacitance in enumerate(capacitances_ff):
+        columns[f"real(vu{index}#branch)"] = np.array([phase * omega * 1e-15 * capacitance])
+        columns[f"imag(vu{index}#branch)"] = np.array([omega * 1e-15 * capacitance])
+    return {name: columns for name in characterise.mim_outputs(len(capacitances_ff))}
+
+
+def test_mim_reading_gives_the_capacitances():
+    capacitances = 9.0 + 0.01 * np.arange(120)
+    found = characterise.mim_capacitances(fake_mim_outputs(capacitances), 120)
+    assert found == pytest.approx(capacitances, rel=1e-12)
+    mean, sigma = characterise.mim_statistics(found)
+    assert mean == pytest.approx(np.mean(capacitances))
+    assert sigma == pytest.approx(100 * np.std(capacitances, ddof=1) / np.mean(capacitances))
+
+
+def test_mim_reading_takes_a_current_just_inside_the_phase_limit():
+    found = characterise.mim_capacitances(fake_mim_outputs([9.0, 9.1], phase=0.99 * characterise.MIM_PHASE), 2)
+    assert found == pytest.approx([9.0, 9.1], rel=1e-6)
+
+
+@pytest.mark.parametrize("change, message", [
+    (dict(phase=1.01 * characterise.MIM_PHASE), "does not draw the current of a capacitor"),
+    (dict(phase=-1.01 * characterise.MIM_PHASE), "does not draw the current of a capacitor"),
+    (dict(frequency=1.01e6), "not one AC point"),
+])
+def test_mim_reading_refuses_what_is_not_a_capacitance(change, message):
+    with pytest.raises(CharacteriseError, match=message):
+        characterise.mim_capacitances(fake_mim_outputs([9.0, 9.1], **change), 2)
+
+
+def test_mim_reading_refuses_a_negative_capacitance():
+    with pytest.raises(CharacteriseError, match="does not draw the current of a capacitor"):
+        characterise.mim_capacitances(fake_mim_outputs([9.0, -9.1]), 2)
+
+
+def test_mim_reading_of_a_missing_unit_fails():
+    outputs = fake_mim_outputs([9.0, 9.1])
+    del outputs["unit_0.txt"]["imag(vu1#branch)"]
+    with pytest.raises(CharacteriseError, match="wrote no column"):
+        characterise.mim_capacitances(outputs, 2)
+
+
+def test_mim_fit_recovers_its_terms():
+    sides = np.array([2.0, 3.0, 4.0, 6.0, 8.0])
+    mean = 2.0 * sides**2 + 0.19 * 4 * sides
+    assert characterise.mim_fit(sides, sides, mean) == (pytest.approx(2.0), pytest.approx(0.19))
+    with pytest.raises(CharacteriseError, match="two sizes or more"):
+        characterise.mim_fit([2.0], [2.0], [9.0])
+
+
+# SWITCH DECKS
+
+def test_switch_corners_add_the_cold_low_crossing():
+    found = [(c.name, c.process, c.temp, c.vdd) for c in characterise.switch_corners()]
+    assert found == [("tt", "tt", 27, 1.8), ("ss", "ss", 85, 1.8), ("ff", "ff", -40, 1.8),
+                     ("ss_cold_low", "ss", -40, 1.62)]
+
+
+def test_switch_deck_holds_the_pair_fully_on():
+    text = characterise.switch_deck("lvt", characterise.COLD_LOW)
+    assert ".param MC_MM_SWITCH=0" in text and ".temp -40" in text and ".param vdd=1.62" in text
+    assert "von on 0 dc 'vdd'" in text
+    assert "\nxn nd on ns 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 " in text
+    assert "\nxp pd 0 ps on sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 " in text
+    assert "vnd nd c dc 0.0005\nvns ns c dc -0.0005" in text
+    assert "dc vch 0.5 1.3 0.05" in text
+
+
+def fake_switch_outputs(pair, g_n, g_p, leak=0.0, q=(-1e-16, 2e-16)):
+    """Branch currents of conductances g_n and g_p (S) at every voltage, with a junction leak
+    into both the drain and the source of each device."""
+    (nfet, _), (pfet, _) = characterise.SWITCH_PAIRS[pair]
+    voltages = characterise.switch_voltages()
+    ones = np.ones(len(voltages))
+    current_n, current_p = g_n * characterise.SWITCH_DV, g_p * characterise.SWITCH_DV
+    columns = {
+        "v-sweep": voltages,
+        "vnd#branch": -(current_n + leak) * ones, "vns#branch": (current_n - leak) * ones,
+        "vpd#branch": -(current_p + leak) * ones, "vps#branch": (current_p - leak) * ones,
+    }
+    for side, model, charge in (("n", nfet, q[0]), ("p", pfet, q[1])):
+        for terminal in ("qd", "qs"):
+            columns[characterise.switch_probe(side, model, terminal)] = charge / 2 * ones
+    return {"switch.txt": columns}
+
+
+def test_switch_rows_give_conductance_and_charge_per_um():
+    outputs = fake_switch_outputs("std", 50e-6, 20e-6, leak=3e-9)
+    rows = characterise.switch_rows("std", characterise.COLD_LOW, outputs)
+    assert len(rows) == 17
+    corner, temp, vdd, pair, l_n, l_p, v, g_n, g_p, r_tg, q_n, q_p = rows[8]
+    assert (corner, temp, vdd, pair, l_n, l_p, v) == ("ss_cold_low", -40, 1.62, "std", 0.15, 0.15, 0.9)
+    assert (g_n, g_p) == (pytest.approx(50.0), pytest.approx(20.0))
+    assert r_tg == pytest.approx(1e3 / 70)
+    assert (q_n, q_p) == (pytest.approx(0.1), pytest.approx(0.2))
+
+
+def test_switch_rows_refuse_a_conductance_that_is_not_positive():
+    with pytest.raises(CharacteriseError, match="not positive"):
+        characterise.switch_rows("std", models.corners()["ff"], fake_switch_outputs("std", 50e-6, -1e-12))
+
+
+def test_switch_rows_refuse_another_sweep():
+    outputs = fake_switch_outputs("lvt", 50e-6, 20e-6)
+    outputs["switch.txt"]["v-sweep"] = outputs["switch.txt"]["v-sweep"] + 0.01
+    with pytest.raises(CharacteriseError, match="the sweep is not 0.5 to 1.3 V"):
+        characterise.switch_rows("lvt", models.corners()["tt"], outputs)
+
+
+# MIM RUNS
+
+def mim_units(tmp_path, w, seed, units):
+    outputs = characterise.run_all([characterise.mim_job("combined", w, w, seed, units)], runs=tmp_path)[0]
+    return characterise.mim_capacitances(outputs, units)
+
+
+def test_mim_units_in_one_deck_are_uncorrelated(tmp_path):
+    capacitances = mim_units(tmp_path, 2.0, 301, 200)
+    assert len(capacitances) == 200
+    assert abs(np.corrcoef(capacitances[:-1], capacitances[1:])[0, 1]) < 0.15
+
+
+def test_mim_table_sigma_agrees_with_40_separate_runs(tmp_path):
+    jobs = [characterise.mim_job("combined", 2.0, 2.0, seed, 2) for seed in range(1, 41)]
+    pairs = np.array([characterise.mim_capacitances(out, 2) for out in characterise.run_all(jobs, runs=tmp_path)])
+    difference = 100 * (pairs[:, 0] - pairs[:, 1]) / pairs.mean(axis=1)
+    assert len(set(difference.round(9))) == 40
+    # a pair's difference is sqrt(2) unit sigmas
+    separate = float(np.std(difference, ddof=1)) / math.sqrt(2)
+    table = tables.load_mim("combined")
+    sigma = table.sigma_pct(2.0, 2.0)
+    low, high = stats.sigma_interval(sigma, int(table.columns["units"][0]))
+    separate_low, separate_high = stats.sigma_interval(separate, len(difference))
+    assert separate_low <= high and low <= separate_high, (sigma, separate)
+
+
+# SWITCH RUNS
+
+def measured(log, name):
+    found = re.search(rf"(?m)^{name}\s*=\s*([-+0-9.eE]+)", log)
+    assert found, f"the run measured no {name}"
+    return float(found.group(1))
+
+
+def corner_named(name):
+    return next(c for c in characterise.switch_corners() if c.name == name)
+
+
+# The gate charges 1 pF through a 10 mV step about the channel voltage. The devices add a few
+# fF at the output, 0.5 % of the load.
+@pytest.mark.parametrize("pair, corner_name, v", [("std", "tt", 0.9), ("lvt", "ss_cold_low", 0.9)])
+def test_tg_resistance_agrees_with_a_transient(tmp_path, pair, corner_name, v):
+    corner = corner_named(corner_name)
+    (nfet, l_n), (pfet, l_p) = characterise.SWITCH_PAIRS[pair]
+    step, load, start = 0.01, 1e-12, 1e-9
+    table = tables.load_switch().r_tg_kohm_um(pair, corner_name, v) * 1e3 / characterise.SWITCH_WIDTH
+    netlist = [
+        f"vin in 0 pwl(0 {v - step / 2:g} {start:g} {v - step / 2:g} {start + 1e-12:g} {v + step / 2:g})",
+        "von on 0 dc 'vdd'",
+        characterise.mos_line("n", nfet, "in", "on", "out", "0", characterise.SWITCH_WIDTH, l_n),
+        characterise.mos_line("p", pfet, "in", "0", "out", "on", characterise.SWITCH_WIDTH, l_p),
+        f"cload out 0 {load:g}",
+    ]
+    tau = table * load
+    control = [f"tran {tau / 1000:.4g} {start + 12 * tau:.4g}",
+               f"meas tran crossing when v(out)={v - step / 2 + step * (1 - math.exp(-1)):.7g} rise=1"]
+    text = characterise.text_deck(f"transmission gate charging {load:g} F", models.header(corner), netlist, control)
+    log, _ = characterise.run_deck(tmp_path / "tg", {"run.sp": text})
+    resistance = (measured(log, "crossing") - start - 0.5e-12) / load
+    assert resistance == pytest.approx(table, rel=0.03)
+
+
+def charge_deck(side, pair, corner, v):
+    """One device on at channel voltage v, then turned off by a 1 ns gate ramp with its source and
+    drain held at v. An op gives its threshold and a gate sweep its overlap capacitances."""
+    (nfet, l_n), (pfet, l_p) = characterise.SWITCH_PAIRS[pair]
+    model, l = (nfet, l_n) if side == "n" else (pfet, l_p)
+    on, off = (corner.vdd, 0.0) if side == "n" else (0.0, corner.vdd)
+    bulk = "0" if side == "n" else "on_level"
+    netlist = [
+        f"vg g 0 dc {on:g} pwl(0 {on:g} 1n {on:g} 2n {off:g})",
+        f"von_level on_level 0 dc {corner.vdd:g}",
+        f"vc c 0 dc {v:g}",
+        "vd c d dc 0",
+        "vs c s dc 0",
+        characterise.mos_line(side, model, "d", "g", "s", bulk, characterise.SWITCH_WIDTH, l),
+    ]
+    probes = {name: characterise.switch_probe(side, model, name) for name in ("vth", "cgso", "cgdo")}
+    control = [
+        # a device parameter that is not saved reads its last value at every point of a sweep
+        f"save vd#branch vs#branch {' '.join(probes.values())}",
+        "op", f"wrdata op.txt {probes['vth']}",
+        f"dc vg 0 {corner.vdd:g} 0.01", f"wrdata overlap.txt {probes['cgso']} {probes['cgdo']}",
+        "tran 1p 4n", "meas tran charge_d integ vd#branch from=0 to=4n",
+        "meas tran charge_s integ vs#branch from=0 to=4n",
+    ]
+    return characterise.text_deck(f"channel charge of one {model} at turn-off", models.header(corner), netlist,
+                                  control), probes
+
+
+CHARGE_POINTS = [("n", "std", "tt", 0.5), ("p", "std", "tt", 1.3), ("p", "lvt", "ss_cold_low", 0.9)]
+
+
+def charge_run(tmp_path, side, pair, corner_name, v):
+    text, probes = charge_deck(side, pair, corner_named(corner_name), v)
+    folder = tmp_path / "charge"
+    log, _ = characterise.run_deck(folder, {"run.sp": text})
+    overlap = characterise.read_wrdata(folder / "overlap.txt")
+    gate = overlap["v-sweep"]
+    capacitance = overlap[probes["cgso"]] + overlap[probes["cgdo"]]
+    overlap_fc = 1e15 * float(np.sum(np.diff(gate) * (capacitance[1:] + capacitance[:-1]) / 2))
+    dumped_fc = 1e15 * abs(measured(log, "charge_d") + measured(log, "charge_s"))
+    vth = abs(float(characterise.read_wrdata(folder / "op.txt")[probes["vth"]][0]))
+    return dumped_fc, overlap_fc, vth
+
+
+def table_charge_fc(side, pair, corner_name, v):
+    table = tables.load_switch()
+    per_um = table.q_n_fc_um(pair, corner_name, v) if side == "n" else table.q_p_fc_um(pair, corner_name, v)
+    return per_um * characterise.SWITCH_WIDTH
+
+
+# What leaves the source and drain while the gate ramps off is the channel charge and the
+# overlap charge, the integral of the overlap capacitances over the gate swing.
+@pytest.mark.parametrize("side, pair, corner_name, v", CHARGE_POINTS)
+def test_channel_charge_agrees_with_the_charge_dumped_at_turn_off(tmp_path, side, pair, corner_name, v):
+    dumped, overlap, _ = charge_run(tmp_path, side, pair, corner_name, v)
+    assert dumped - overlap == pytest.approx(table_charge_fc(side, pair, corner_name, v), rel=0.02)
+
+
+# W L Cox (VGS - VT) with the drawn size and the kit's oxide thickness of the 1.8 V devices
+OXIDE_NM = {"nfet_01v8": 4.148, "pfet_01v8": 4.23}
+EPSILON_OX = 3.9 * 8.854e-12  # F/m
+
+
+@pytest.mark.parametrize("side, v", [("n", 0.5), ("p", 1.3)])
+def test_channel_charge_is_near_the_hand_value(tmp_path, side, v):
+    corner = models.corners()["tt"]
+    _, _, vth = charge_run(tmp_path, side, "std", "tt", v)
+    (_, l_n), (_, l_p) = characterise.SWITCH_PAIRS["std"]
+    l = l_n if side == "n" else l_p
+    overdrive = (corner.vdd - v if side == "n" else v) - vth
+    cox = EPSILON_OX / (1e-9 * OXIDE_NM[f"{side}fet_01v8"])
+    hand_fc = 1e15 * cox * characterise.SWITCH_WIDTH * 1e-6 * l * 1e-6 * overdrive
+    assert overdrive > 0.3
+    assert table_charge_fc(side, "std", "tt", v) == pytest.approx(hand_fc, rel=0.25)
+
+
+# Between the table's voltages, where the std pair at ss_cold_low is weakest
+def test_tg_resistance_between_the_table_voltages(tmp_path):
+    pair, corner, v = "std", characterise.COLD_LOW, 0.875
+    control = ["op", "wrdata op.txt vnd#branch vns#branch vpd#branch vps#branch"]
+    text = characterise.text_deck("transmission gate off the table's voltages", models.header(corner),
+                                  [f"vch c 0 dc {v:g}", *characterise.switch_netlist(pair)], control)
+    characterise.run_deck(tmp_path / "op", {"run.sp": text})
+    columns = characterise.read_wrdata(tmp_path / "op" / "op.txt")
+    current = (columns["vns#branch"] - columns["vnd#branch"] + columns["vps#branch"] - columns["vpd#branch"]) / 2
+    direct = 1e-3 * characterise.SWITCH_DV / float(current[0]) * characterise.SWITCH_WIDTH
+    assert tables.load_switch().r_tg_kohm_um(pair, corner.name, v) == pytest.approx(direct, rel=0.05)

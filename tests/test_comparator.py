@@ -164,7 +164,8 @@ def test_written_sizes_read_back(tmp_path):
 def test_committed_sizes_are_the_search_result():
     record = {row["candidate"]: row for row in comparator.read_record()}
     chosen = comparator.choice_key(CHOSEN)
-    assert (ROOT / "design/sizes.toml").read_text() == comparator.sizes_text(comparator.build_sizes(CHOSEN))
+    committed = sizes.sections((ROOT / "design/sizes.toml").read_text())["comparator"]
+    assert committed == comparator.section_text(comparator.build_sizes(CHOSEN))
     feasible = [row for row in record.values() if row["feasible"] == "yes"]
     assert min(feasible, key=lambda row: (float(row["cost"]), row["candidate"]))["candidate"] == chosen
 

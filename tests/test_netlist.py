@@ -90,7 +90,7 @@ def test_bad_sizes_fail_with_hdl21_writer(tmp_path):
 # KIT MINIMUM
 
 def device(**table):
-    return sizes._device("input_pair", {"type": "nfet_01v8", "fingers": 1, **table}, "case")
+    return sizes.device("input_pair", {"type": "nfet_01v8", "fingers": 1, **table}, "case")
 
 
 def test_minimum_size_is_accepted():

@@ -58,3 +58,30 @@ def test_minimum_pair_prediction_agrees_with_its_samples(minimum_pair, tmp_path)
     found = result.comparisons[0]
     assert found.sigma_mv > 5
     assert found.verdict == "agrees", found
+
+
+# DAC LEVELS
+LEVELS_REPORT = ROOT / "build" / "montecarlo" / "levels_tt.md"
+
+
+@pytest.fixture(scope="module")
+def levels_check(tmp_path_factory):
+    assert shutil.which("ngspice"), "ngspice is not on the PATH"
+    design, prediction = montecarlo.dac_prediction(TT)
+    load_ff = prediction.top_ff - sum(design.groups) * prediction.unit_ff
+    comparisons, _ = montecarlo.levels_check(design.unit_um, design.groups, TT, SAMPLES, load_ff,
+                                             montecarlo.levels_predicted(prediction),
+                                             tmp_path_factory.mktemp("levels"))
+    LEVELS_REPORT.parent.mkdir(parents=True, exist_ok=True)
+    heading = f"Schematic DAC levels at tt, seeds 1 to {SAMPLES}, design/sizes.toml\n\n"
+    LEVELS_REPORT.write_text(heading + montecarlo.level_table(comparisons))
+    return {c.units: c for c in comparisons}
+
+
+@pytest.mark.parametrize("units", [4, 8, pytest.param(14, marks=pytest.mark.xfail(
+    strict=True, reason="listed miss: seeds 1 to 20 put the mean error of the 14-unit level at +0.0099 %, at the "
+    "edge of its 95 % range of 0.0099 %; 240 samples gave -0.0011 %"))])
+def test_level_prediction_agrees_with_the_schematic_samples(levels_check, units):
+    found = levels_check[units]
+    assert found.samples == SAMPLES
+    assert found.verdict == "agrees", found

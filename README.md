@@ -1,8 +1,8 @@
 # Phase ADC front end and comparator sizing
 
-This project holds the front end of a single-comparator, IQ-assisted binary-search phase ADC on SKY130 (`sky130A`), and the Python sizing tool `sizing` that sizes its comparator and DAC from tables measured on the kit's `nfet_01v8` and `pfet_01v8` models. Every cell is drawn in Magic, checked in DRC and LVS, and signed off on its extracted netlist over the tt, ss and ff corners and over mismatch.
+This project holds the front end of a single-comparator, IQ-assisted binary-search phase ADC on SKY130 (`sky130A`), and the Python sizing tool `sizing` that sizes its comparator and DAC from tables measured on the kit's transistor and MIM models. Every cell is drawn in Magic, checked in DRC and LVS, and signed off on its extracted netlist over the tt, ss and ff corners and over mismatch.
 
-The comparator is built: a static preamplifier with a PMOS-input StrongARM latch, AND gates and a NOR SR latch. Its sizes come from the sizing tool's comparator model and search (the Comparator sizing note), which stand on the device tables (the Device tables note), and every offset prediction is checked against ngspice Monte Carlo runs. The behavioural loop of the five comparisons gives the phase ENOB from given DAC levels and offset (the Behavioural phase loop note). The DAC, the assembled front end and the DAC's sizing are not built yet, and `signoff/pending` lists each of them.
+The comparator is built: a static preamplifier with a PMOS-input StrongARM latch, AND gates and a NOR SR latch. Its sizes come from the sizing tool's comparator model and search (the Comparator sizing note), which stand on the device tables (the Device tables note), and every offset prediction is checked against ngspice Monte Carlo runs. The DAC's unit capacitor and switches are sized by the tool's DAC model and search (the DAC unit capacitor sizing note), from MIM and switch tables, and its level predictions are checked against ngspice Monte Carlo runs of the schematic levels. The behavioural loop of the five comparisons gives the phase ENOB from given DAC levels and offset (the Behavioural phase loop note). The DAC cell and the assembled front end are not built yet, and `signoff/pending` lists each of them.
 
 ## Set-up and use
 
@@ -21,11 +21,11 @@ Other targets:
 | `make netlists` | `cells/comparator.spice` from `design/sizes.toml` |
 | `make layout` | `build/layout/comparator.gds` from `design/sizes.toml` |
 | `make signoff` | the sign-off run alone |
-| `make tables` | the device tables under `data/` and their figures under `doc/figures/`, from ngspice runs on the kit's models (189 s on 8 cores, as the device tables note gives) |
-| `make sizing` | the comparator search: `design/sizes.toml`, its record `data/comparator_search.csv` and the report `doc/comparator_sizing.md` (17 s on 8 cores, the search timed before commit e7c814e) |
-| `make study` | the 60-sample Monte Carlo of the preamplifier, the latch and the comparator at tt, ss and ff, and the predictions against the last sign-off run, kept under `data/` (460 s with seven runs at once for the study at commit e7c814e) |
-| `make benchmark` | the table search against a brute-force ngspice sweep of the same candidates (1430 s with seven runs at once, at commit ffb098c) |
-| `make report` | `doc/comparator_sizing.md` from the sizes and the records, and `doc/phase_loop.md` with its spectrum figure from the behavioural loop (under a second) |
+| `make tables` | the device, MIM and switch tables under `data/` and their figures under `doc/figures/`, from ngspice runs on the kit's models (189 s on 8 cores for the device tables, as the device tables note gives, and about 75 s more for the MIM tables with three runs at once) |
+| `make sizing` | the comparator and DAC searches: their sections of `design/sizes.toml`, their records `data/comparator_search.csv` and `data/capdac_search.csv`, and the reports `doc/comparator_sizing.md` and `doc/capdac_sizing.md` (17 s on 8 cores for the comparator, timed before commit e7c814e, and 6 s for the DAC) |
+| `make study` | the 60-sample Monte Carlo of the preamplifier, the latch and the comparator at tt, ss and ff, the predictions against the last sign-off run, and 40 samples of the DAC's schematic levels at tt, kept under `data/` (460 s with seven runs at once for the comparator study at commit e7c814e, and 3 s for the levels with six at once) |
+| `make benchmark` | the comparator and DAC table searches against brute-force ngspice runs of the same candidates (1430 s with seven runs at once at commit ffb098c for the comparator, and 53 s with three runs at once for the DAC, as the DAC unit capacitor sizing note gives) |
+| `make report` | `doc/comparator_sizing.md` and `doc/capdac_sizing.md` from the sizes, the tables and the records, and `doc/phase_loop.md` with its spectrum figure from the behavioural loop |
 
 The loop alone, for any levels (ratios of the 20 units) and offset:
 
@@ -37,9 +37,9 @@ prints `enob`, `sndr_db`, `sfdr_db`, the same at a quarter of the amplitude, and
 
 | Path | Contents |
 |---|---|
-| `design/sizes.toml` | every device size, the one source for netlists and layouts |
-| `sizing/` | the Python package: sizes reader, netlist writers (Hdl21 and plain), device characterisation and table lookup, the comparator model and search, the Monte-Carlo check, the behavioural phase loop |
-| `data/` | generated device tables (gm/ID, mismatch, Pelgrom fit) and the records of the comparator search, study and benchmark, committed |
+| `design/sizes.toml` | every device size and the DAC's unit, the one source for netlists and layouts; the comparator and DAC searches each write their own section |
+| `sizing/` | the Python package: sizes reader, netlist writers (Hdl21 and plain), device characterisation and table lookup, the comparator and DAC models and searches, the Monte-Carlo checks, the brute-force benchmarks, the behavioural phase loop |
+| `data/` | generated device tables (gm/ID, mismatch, Pelgrom fit, MIM units, switches) and the records of the comparator and DAC searches, studies and benchmarks, committed |
 | `cells/` | generated schematic netlists (committed, never edited) |
 | `layout/` | Magic Tcl scripts that draw each cell |
 | `benches/` | ngspice testbenches that sign-off runs |

@@ -1,12 +1,15 @@
 # Device tables
 
-The sizing tool looks up `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` in tables that ngspice measured on the kit's combined models, with the same model header that sign-off writes for its runs. `make tables` writes them under `data/`, with their figures under `doc/figures/`, and `sizing.tables` reads them. Every table's first line names the command that made it, and its heading gives the kit, the models, the corner and the ngspice version.
+The sizing tool looks up `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` in tables that ngspice measured on the kit's combined models, with the same model header that sign-off writes for its runs. `make tables` writes them under `data/`, with their figures under `doc/figures/`, and `sizing.tables` reads them. The DAC's MIM unit and its transmission gates have tables of their own, which `make tables` writes too. Every table's first line names the command that made it, and its heading gives the kit, the models, the corner and the ngspice version.
 
 | File | Contents |
 |---|---|
 | `data/gmid_DEVICE_CORNER.csv` | gm/ID table of one device at one corner of the specification (tt 27 C, ss 85 C, ff -40 C) |
 | `data/mismatch_DEVICE.csv` | mismatch grid of one device, every corner |
 | `data/pelgrom.csv` | Pelgrom fit of every device and corner |
+| `data/mim_combined.csv` | MIM unit capacitance and mismatch with the combined models |
+| `data/mim_legacy.csv` | the same with the kit's older ngspice library |
+| `data/switch_tg.csv` | on-conductance and channel charge of two transmission gates |
 
 ## gm/ID tables
 
@@ -78,6 +81,69 @@ A_beta is zero within the spread of the samples, since the models draw no curren
 
 ![sigma of delta-VGS against 1/sqrt(WL) at tt, with the fit](figures/mismatch_tt.png)
 
+## MIM units
+
+The DAC's unit capacitor is a square `sky130_fd_pr__cap_mim_m3_1`. Units of 2, 3, 4, 6 and 8 um a side were measured at tt and 27 C, with 1000 units of a size in one ngspice run and a seed of its own, because the kit draws the mismatch per instance. Each unit is placed between a 1 V AC source and ground, in series with its own 0 V source, and its capacitance is |I| / (2 pi f) at 1 MHz. The older library puts the plate and via resistance in series with each unit, so a run fails if any unit's in-phase current exceeds 1e-4 of its quadrature current. The largest ratio seen was 2e-8.
+
+Every size was run with two sets of models:
+
+- the combined models, with the header that sign-off writes (MC_MM_SWITCH=1). The tool sizes against these.
+- the kit's older ngspice library, section tt_mm, which applies 2.8 % um to a unit. Its sigma is reported beside the first as a second figure.
+
+| Unit (um) | Mean, combined (fF) | Sigma, combined (%) | Mean, older library (fF) | Sigma, older library (%) |
+|---|---|---|---|---|
+| 2 x 2 | 9.244 | 0.218 | 9.296 | 1.478 |
+| 3 x 3 | 19.85 | 0.152 | 19.96 | 0.965 |
+| 4 x 4 | 34.44 | 0.115 | 34.63 | 0.693 |
+| 6 x 6 | 75.64 | 0.0777 | 75.94 | 0.459 |
+| 8 x 8 | 132.8 | 0.0557 | 133.3 | 0.345 |
+
+The figures are from the run of `python -m sizing.characterise mim` that wrote the committed tables. Sigma is the standard deviation of one unit as a share of its mean. A sigma from 1000 units has a 95 % interval of -4.2 % to +4.6 % about itself.
+
+The two sets of models differ in form. The combined models give a unit 2.0 fF/um2 on sides 0.15 um longer than drawn, with a sigma of 0.47 % um over the square root of that area (0.219 % at 2 x 2 um). The older library gives 2.0 fF/um2 and 0.19 fF/um on sides 25 nm shorter than drawn, with 2.8 % um (1.42 % at 2 x 2 um). Every measured mean and sigma agrees with these terms within its sampling error. By these terms the older library's sigma is 6.5 times the combined one at 2 x 2 um and 6.1 times at 8 x 8 um.
+
+The mean is fitted as C = ca W L + cp 2 (W + L) over the five sizes, with the least relative error:
+
+| Models | ca (fF/um2) | cp (fF/um) |
+|---|---|---|
+| combined | 1.99664 | 0.15682 |
+| older library | 2.00222 | 0.161285 |
+
+The fit is within 0.05 % of every measured mean. `sizing.tables.load_mim` reads either table. Its `mean_ff(w, l)` comes from the fit and holds beyond the measured sizes (0.1 % low at 20 um with the combined models, whose side offset gives a small constant term that the fit lacks). Its `sigma_pct(w, l)` is linear in 1/sqrt(W L) between the measured sizes, and a unit outside 4 to 64 um2 is refused. A side below 2 um is refused by both, since the kit's device generator draws no MIM side below that.
+
+## Switches
+
+The switch table holds two transmission gates:
+
+| Pair | nfet | pfet |
+|---|---|---|
+| std | `sky130_fd_pr__nfet_01v8`, L = 0.15 um | `sky130_fd_pr__pfet_01v8`, L = 0.15 um |
+| lvt | `sky130_fd_pr__nfet_01v8_lvt`, L = 0.15 um | `sky130_fd_pr__pfet_01v8_lvt`, L = 0.35 um, its shortest |
+
+Each device is one finger of W = 1 um with the netlist's diffusion and series resistance terms, as in the other tables. The gates are fully on: the nfet gate is at VDD and its bulk at ground, the pfet gate is at ground and its bulk at VDD. Source and drain sit 0.5 mV either side of the channel voltage, which is swept from 0.5 to 1.3 V in 50 mV steps. The runs use the combined models without mismatch at the three corners of the specification and at one crossing outside it, `ss_cold_low` (ss models, -40 C, VDD = 1.62 V).
+
+A device's conductance is half the difference of its drain-side and source-side currents over the 1 mV. This cancels the junction leakage, which is larger than the channel current of the std pfet at ff near 0.5 V. Below threshold the conductance changes threefold in 50 mV, so the loader interpolates each device's conductance as its logarithm, and the charge linearly. It refuses voltages outside 0.5 to 1.3 V.
+
+| Corner | Temperature (C) | VDD (V) | std at 0.9 V (kohm um) | std, worst (kohm um) | lvt at 0.9 V (kohm um) | lvt, worst (kohm um) |
+|---|---|---|---|---|---|---|
+| tt | 27 | 1.8 | 11.20 | 18.70 at 1.0 V | 3.31 | 8.80 at 1.15 V |
+| ss | 85 | 1.8 | 12.55 | 17.27 at 1.0 V | 5.14 | 11.22 at 1.1 V |
+| ff | -40 | 1.8 | 9.57 | 26.91 at 1.0 V | 2.11 | 6.88 at 1.15 V |
+| ss_cold_low | -40 | 1.62 | 1069 | 1069 at 0.9 V | 25.55 | 28.28 at 0.85 V |
+
+The figures are from the run of `python -m sizing.characterise switch` that wrote the committed table. The resistance is that of a gate with 1 um of each device, so a gate of W um of each has this over W. The worst is taken over the table's voltages. At `ss_cold_low` the std pair peaks between them: a 5 mV sweep gave 1273 kohm um at 0.875 V, where the loader gives 1292. The std pair cannot serve as a switch near mid-supply there, since neither of its devices is above threshold at 1.62 V and -40 C.
+
+ngspice's BSIM4 reports an instance's terminal charges as `@m...[qg]`, `[qb]`, `[qd]` and `[qs]`, which sum to zero. Its `qinv` reads zero for these models. The drain and source charges are the two shares of the intrinsic channel charge, without the overlap, and the table gives |qd + qs| per um of width. The pfet's charges are reported negative too, so the table keeps magnitudes. Note that the overlap charge comes on top of this when a gate turns off: 0.89 fC for 1 um of `nfet_01v8` over a 1.8 V swing, more than its channel charge at 0.5 V.
+
+| Device | L (um) | tt, 0.9 V (fC/um) | ss, 0.9 V (fC/um) | ff, 0.9 V (fC/um) | ss_cold_low, 0.9 V (fC/um) |
+|---|---|---|---|---|---|
+| `sky130_fd_pr__nfet_01v8` | 0.15 | 0.173 | 0.178 | 0.167 | 0.0205 |
+| `sky130_fd_pr__pfet_01v8` | 0.15 | 0.187 | 0.251 | 0.106 | 0.0569 |
+| `sky130_fd_pr__nfet_01v8_lvt` | 0.15 | 0.289 | 0.297 | 0.279 | 0.0787 |
+| `sky130_fd_pr__pfet_01v8_lvt` | 0.35 | 0.819 | 0.767 | 0.843 | 0.286 |
+
+At tt the std nfet holds 0.586 fC/um at 0.5 V and the std pfet 0.668 fC/um at 1.3 V, where each is well on.
+
 ## Checks
 
 `make test` runs these on every CI run. The device runs use the plain writer and take about 45 s on 8 cores.
@@ -90,6 +156,18 @@ A_beta is zero within the spread of the samples, since the models draw no curren
 - The grid follows the kit's threshold term (above), and its current mismatch is that term alone. At its W = 2 um points the grid's VGS agrees with the gm/ID tables within 2 mV, and every mean delta-VGS lies within four standard errors of zero.
 - A missing, truncated, padded or garbled table, a grid with a hole, a request outside the grid and the kit name `nokit` fail with an error that names the file or the value. Lookups pick the right neighbours with the rows in ascending and in descending order.
 
+The MIM and switch tables have checks of their own, run by `tests/test_characterise.py` and `tests/test_tables.py`:
+
+- 200 units of 2 x 2 um in one deck (combined models, seed 301) are uncorrelated. Neighbouring units correlate by -0.03, and the limit is 0.15.
+- The table's sigma at 2 x 2 um (0.218 %, 95 % interval 0.209 to 0.228 %) and 40 separate runs of one pair each (seeds 1 to 40, 0.206 %, interval 0.168 to 0.264 %) have overlapping intervals. The test asks for overlap only, and 0.206 % lies just below the table's own interval.
+- The committed means lie within four standard errors of the kit's capacitance, and the kit's sigma lies inside the 95 % interval of every measured one, for both sets of models. The legacy runs take 30 s each to read the library, so CI checks them through the committed table only.
+- A gate charging 1 pF through a 10 mV step about 0.9 V gives its resistance from the time constant: 11.36 kohm for the std pair at tt against 11.20 in the table, and 25.30 kohm for the lvt pair at `ss_cold_low` against 25.55 (limit 3 %). A direct operating point of the std pair at `ss_cold_low` and 0.875 V gives 1273 kohm um against 1292 from the loader (limit 5 %).
+- The charge that leaves source and drain during a 1 ns gate ramp, less the integral of the overlap capacitances over the swing, is the table's channel charge within 2 %: 0.586 against 0.586 fC for `nfet_01v8` at tt and 0.5 V, 0.669 against 0.668 fC for `pfet_01v8` at tt and 1.3 V, and 0.287 against 0.286 fC for `pfet_01v8_lvt` at `ss_cold_low` and 0.9 V.
+- W L Cox (VGS - VT), with the drawn size, the kit's oxide thickness and the model's threshold, gives 0.560 fC against 0.586 fC for the nfet and 0.561 fC against 0.668 fC for the pfet at the same points (limit 25 %).
+- A missing or garbled table, a table of the other models, a MIM side of 1.99 um (2.0 um is accepted), a unit outside the measured area, a channel voltage of 0.4999 or 1.3001 V, an unknown pair, corner or set of models and the kit name `nokit` all fail with an error that names the file or the value.
+
+The MIM tables are measured at tt and 27 C only, and the switch table without mismatch. Neither table has a CI rerun against its committed values.
+
 Listed misses, which stay in the tests as expected failures:
 
 - 200 pairs in one deck (sigma 79.3 mV at 0.42/0.15 um) against 40 separate seeded runs (seeds 1 to 40, 100.2 mV, 95 % interval 82.1 to 128.6 mV): the two do not agree within each other's interval. The 200 separate runs of the case above give 86.8 mV, and blocks of 40 of them give 77 to 100 mV, so we read it as the sampling of 40 runs.
@@ -99,4 +177,4 @@ Listed misses, which stay in the tests as expected failures:
 
 ## Time
 
-`make tables` took 189 s on this machine (8 cores, 1187 s of user CPU), with the venvs already in place, and wrote the same tables and figures byte for byte as the run before it. The mismatch grid is 300 runs of 200 pairs and takes most of it. One mismatch point in one deck took 4.3 s of CPU against 84.9 s for 200 separate seeded runs of one pair, a ratio of 19.5, from one run of `python -m sizing.characterise benchmark` (one run at a time). A run of one pair took 0.42 s, most of it loading the models.
+`make tables` took 189 s on this machine (8 cores, 1187 s of user CPU), with the venvs already in place, and wrote the same tables and figures byte for byte as the run before it. The mismatch grid is 300 runs of 200 pairs and takes most of it. One mismatch point in one deck took 4.3 s of CPU against 84.9 s for 200 separate seeded runs of one pair, a ratio of 19.5, from one run of `python -m sizing.characterise benchmark` (one run at a time). A run of one pair took 0.42 s, most of it loading the models. The MIM and switch tables were made by their own steps, `python -m sizing.characterise mim` and `python -m sizing.characterise switch`, with three runs at a time and not within a full `make tables`. Two runs of each wrote the same tables byte for byte. The MIM step took 174 and 191 s of CPU (68 and 75 s wall), most of it in the older library's five runs, which take about 30 s each to read the library. The switch step took 3.4 and 3.7 s of CPU.
