@@ -634,7 +634,7 @@ def report_text(design, predictions, crossing, record, levels_mc, benchmark, cor
             montecarlo.level_table(comparisons).rstrip("\n"),
             "",
             "The first 40 seeds sample the unit's mismatch high. A probe of 240 samples (seeds 1 to 240, the same "
-            "deck, 2 x 2 um units, run once before the commit that added the DAC sizing) gave 0.0728, 0.0437 and "
+            "deck, 2 x 2 um units, run once before commit a7561ab) gave 0.0728, 0.0437 and "
             "0.0224 % one sigma for the levels of 4, 8 and 14 units, against 0.0689, 0.0422 and 0.0226 % predicted.",
         ]
     lines += ["", "## Benchmark", ""]

@@ -23,8 +23,8 @@ Other targets:
 | `make signoff` | the sign-off run alone |
 | `make tables` | the device, MIM and switch tables under `data/` and their figures under `doc/figures/`, from ngspice runs on the kit's models (189 s on 8 cores for the device tables, as the device tables note gives, and about 75 s more for the MIM tables with three runs at once) |
 | `make sizing` | the comparator and DAC searches: their sections of `design/sizes.toml`, their records `data/comparator_search.csv` and `data/capdac_search.csv`, and the reports `doc/comparator_sizing.md` and `doc/capdac_sizing.md` (17 s on 8 cores for the comparator, timed before commit e7c814e, and 6 s for the DAC) |
-| `make study` | the 60-sample Monte Carlo of the preamplifier, the latch and the comparator at tt, ss and ff, the predictions against the last sign-off run, and 40 samples of the DAC's schematic levels at tt, kept under `data/` (460 s with seven runs at once for the comparator study at commit e7c814e, and 3 s for the levels with six at once) |
-| `make benchmark` | the comparator and DAC table searches against brute-force ngspice runs of the same candidates (1430 s with seven runs at once at commit ffb098c for the comparator, and 53 s with three runs at once for the DAC, as the DAC unit capacitor sizing note gives) |
+| `make study` | the 60-sample Monte Carlo of the preamplifier, the latch and the comparator at tt, ss and ff, the predictions against the last sign-off run, and 40 samples of the DAC's schematic levels at tt, kept under `data/` (460 s with seven runs at once for the comparator study at commit e7c814e, and 3 s for the levels with six at once at commit a7561ab) |
+| `make benchmark` | the comparator and DAC table searches against brute-force ngspice runs of the same candidates (1430 s with seven runs at once at commit ffb098c for the comparator, and 27 s with six runs at once at commit a7561ab for the DAC, as the DAC unit capacitor sizing note gives) |
 | `make report` | `doc/comparator_sizing.md` and `doc/capdac_sizing.md` from the sizes, the tables and the records, and `doc/phase_loop.md` with its spectrum figure from the behavioural loop |
 
 The loop alone, for any levels (ratios of the 20 units) and offset:

@@ -62,7 +62,7 @@ Every unit of the search, at its worst corner, from `data/capdac_search.csv` (wr
 
 ## Monte-Carlo check
 
-The levels of the schematic DAC (the kit's MIM units with mismatch, each group's bottom plates stepped by an ideal source, the comparator input and wire as one capacitor a side) against the predicted mean and sigma of each level error, from `python -m sizing.montecarlo levels --samples 40 --write` on the schematic DAC of design/sizes.toml at commit 63c81ee with uncommitted changes. The mean must lie within 1.96 predicted sigmas over the square root of the samples, and the predicted sigma within the 95 % interval of the sampled one. The full-scale level is the reference of the others.
+The levels of the schematic DAC (the kit's MIM units with mismatch, each group's bottom plates stepped by an ideal source, the comparator input and wire as one capacitor a side) against the predicted mean and sigma of each level error, from `python -m sizing.montecarlo levels --samples 40 --write` on the schematic DAC of design/sizes.toml at commit a7561ab. The mean must lie within 1.96 predicted sigmas over the square root of the samples, and the predicted sigma within the 95 % interval of the sampled one. The full-scale level is the reference of the others.
 
 | Level (units of 20) | Samples | Predicted mean (%) | Predicted sigma (%) | Mean (%) | Sigma (%) | Range of the mean (%) | 95 % interval of sigma (%) | Prediction |
 |---|---|---|---|---|---|---|---|---|
@@ -70,20 +70,20 @@ The levels of the schematic DAC (the kit's MIM units with mismatch, each group's
 | 8 | 40 | -0.0000 | 0.0422 | 0.0031 | 0.0489 | -0.0131 to 0.0131 | 0.0400 to 0.0627 | agrees |
 | 14 | 40 | 0.0000 | 0.0226 | 0.0042 | 0.0253 | -0.0070 to 0.0070 | 0.0207 to 0.0325 | agrees |
 
-The first 40 seeds sample the unit's mismatch high. A probe of 240 samples (seeds 1 to 240, the same deck, 2 x 2 um units, run once before the commit that added the DAC sizing) gave 0.0728, 0.0437 and 0.0224 % one sigma for the levels of 4, 8 and 14 units, against 0.0689, 0.0422 and 0.0226 % predicted.
+The first 40 seeds sample the unit's mismatch high. A probe of 240 samples (seeds 1 to 240, the same deck, 2 x 2 um units, run once before commit a7561ab) gave 0.0728, 0.0437 and 0.0224 % one sigma for the levels of 4, 8 and 14 units, against 0.0689, 0.0422 and 0.0226 % predicted.
 
 ## Benchmark
 
-We sized the DAC a second time without the tables, by ngspice runs of every unit side of the search (2, 3, 4, 6, 8 um) and every gate width of its grid (`python -m sizing.capdac_brute_force --write`, record in `data/capdac_benchmark.csv`, commit 63c81ee with uncommitted changes). A unit's level error is the worst of 30 mismatch samples (seeds 1 to 30) of the levels deck with the stray allowance as capacitors, at tt because the kit's MIM has no process corner. The tables give the expected worst sample of 30 instead, so the two methods' level errors differ by the spread of one draw. The gate widths are the least of the grid that settle a unit's bottom plate within 0.1 % by 23.3 ns and the top reset within 0.1 mV by 55 ns at tt, ss, ff, ss_cold_low (ss_cold_low is ss at -40 C and 1.62 V), every width of a unit, corner and switch in one deck.
+We sized the DAC a second time without the tables, by ngspice runs of every unit side of the search (2, 3, 4, 6, 8 um) and every gate width of its grid (`python -m sizing.capdac_brute_force --write`, record in `data/capdac_benchmark.csv`, commit a7561ab). A unit's level error is the worst of 30 mismatch samples (seeds 1 to 30) of the levels deck with the stray allowance as capacitors, at tt because the kit's MIM has no process corner. The tables give the expected worst sample of 30 instead, so the two methods' level errors differ by the spread of one draw. The gate widths are the least of the grid that settle a unit's bottom plate within 0.1 % by 23.3 ns and the top reset within 0.1 mV by 55 ns at tt, ss, ff, ss_cold_low (ss_cold_low is ss at -40 C and 1.62 V), every width of a unit, corner and switch in one deck.
 
 | Method | CPU (s) | Chosen unit |
 |---|---|---|
-| tables | 6.06 | 2 um |
-| ngspice, 195 runs | 150 | 2 um |
+| tables | 5.90 | 2 um |
+| ngspice, 195 runs | 151 | 2 um |
 
-The ngspice CPU splits into 2 s for the unit capacitances, 58 s for the level samples, 65 s for the bottom-plate decks and 24 s for the reset decks. The tables' CPU is that of the search in one process, the comparator's predictions included.
+The ngspice CPU splits into 2 s for the unit capacitances, 56 s for the level samples, 67 s for the bottom-plate decks and 26 s for the reset decks. The tables' CPU is that of the search in one process, the comparator's predictions included.
 
-The ratio of the CPU times is 25, from this one run. Both land on the same unit.
+The ratio of the CPU times is 26, from this one run. Both land on the same unit.
 
 | Unit (um) | Method | Worst level error (%) | Gate (um) | Reset (um) | Meets the target |
 |---|---|---|---|---|---|
