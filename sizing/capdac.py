@@ -132,6 +132,11 @@ def levels(units_p, units_n, groups, strays, wiring_ff, input_ff):
     return swing / swing[..., -1:], swing[..., -1] / 2
 
 
+def top_plate_ff(unit_ff, strays, wiring_ff, input_ff):
+    """Everything on TOPP without mismatch."""
+    return UNITS * unit_ff + sum(v for k, v in strays.items() if k[2] == "TOPP") + wiring_ff + input_ff
+
+
 def level_errors_pct(found, groups):
     nominal = np.array(level_units(groups)) / UNITS
     return 100 * (found / nominal - 1)
@@ -262,7 +267,7 @@ def predict(design, corner, mim, mim_legacy, switch, offset_mv, input_ff, strays
     worst, p95 = worst_sample_pct(unit_ff, sigma, groups, strays, wiring_ff, input_ff)
     worst_legacy, _ = worst_sample_pct(unit_ff, sigma_legacy, groups, strays, wiring_ff, input_ff)
 
-    top_ff = UNITS * unit_ff + sum(v for k, v in strays.items() if k[2] == "TOPP") + wiring_ff + input_ff
+    top_ff = top_plate_ff(unit_ff, strays, wiring_ff, input_ff)
     kelvin = corner.temp + 273.15
     ktc_v = math.sqrt(2 * 1.380649e-23 * kelvin / (top_ff * 1e-15))
 
@@ -337,7 +342,7 @@ def size_switches(unit_ff, corners, switch, terms, wiring_ff=WIRING_FF, strays=N
     for corner in list(corners) + [CROSSING]:
         input_ff = terms[corner.name][1] if corner.name in terms else largest_input
         _, attenuation = levels(ones, ones, groups, strays, wiring_ff, input_ff)
-        top_ff = UNITS * unit_ff + sum(v for k, v in strays.items() if k[2] == "TOPP") + wiring_ff + input_ff
+        top_ff = top_plate_ff(unit_ff, strays, wiring_ff, input_ff)
         resistance = worst_resistance_kohm_um(switch, corner)
         switch_um = max(switch_um, least_width(resistance, unit_ff, bottom_needs_tau_ns()))
         reset_um = max(reset_um, least_width(resistance, top_ff, reset_needs_tau_ns(float(attenuation))))
@@ -636,6 +641,9 @@ def report_text(design, predictions, crossing, record, levels_mc, benchmark, cor
             "The first 40 seeds sample the unit's mismatch high. A probe of 240 samples (seeds 1 to 240, the same "
             "deck, 2 x 2 um units, run once before commit a7561ab) gave 0.0728, 0.0437 and "
             "0.0224 % one sigma for the levels of 4, 8 and 14 units, against 0.0689, 0.0422 and 0.0226 % predicted.",
+            "",
+            "CI runs the first 20 seeds of the same check. There the mean error of the 14-unit level, +0.0099 %, "
+            "lies at the edge of its range, and the test stands as a listed miss.",
         ]
     lines += ["", "## Benchmark", ""]
     lines.append("Not run yet." if benchmark is None else benchmark)

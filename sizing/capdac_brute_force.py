@@ -276,7 +276,7 @@ def top_plate(unit_ff, input_ff, strays=None):
     strays = capdac.ALLOWANCE if strays is None else strays
     ones = np.full(capdac.UNITS, unit_ff)
     _, attenuation = capdac.levels(ones, ones, GROUPS, strays, capdac.WIRING_FF, input_ff)
-    top_ff = capdac.UNITS * unit_ff + sum(v for k, v in strays.items() if k[2] == "TOPP") + capdac.WIRING_FF + input_ff
+    top_ff = capdac.top_plate_ff(unit_ff, strays, capdac.WIRING_FF, input_ff)
     return top_ff, float(attenuation)
 
 

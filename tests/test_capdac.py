@@ -323,3 +323,30 @@ def test_garbled_search_record_fails(tmp_path):
 
 def test_report_is_what_the_tool_gives_now():
     assert (ROOT / "doc" / "capdac_sizing.md").read_text() == capdac.report()
+
+
+# AREA, CHARGE AND INJECTION AGAINST HAND VALUES
+
+def test_area_estimate_against_hand_value():
+    # two arrays of 6 x 7 sites at 2 + 1.48 um, 200 gates of 0.42 um (nfet 0.15, pfet 0.35 um long),
+    # a reset of 2 um a side and 21 minimum inverters, each device with 1 um around it
+    arrays = 2 * 42 * 3.48**2
+    gates = 200 * (1.42 * 1.15 + 1.42 * 1.35)
+    reset = 2 * (3.0 * 1.15 + 3.0 * 1.35)
+    inverters = 21 * 2 * 1.42 * 1.15
+    assert capdac.area_um2(capdac.Design(2.0, 0.42, 2.0)) == pytest.approx(arrays + gates + reset + inverters)
+    assert 1017 < arrays < 1018
+
+
+def test_charge_and_injection_against_hand_values():
+    tt = models.corners()["tt"]
+    found = capdac.predict(capdac.Design(2.0, 0.42, 2.0), tt, Mim(0.47), Mim(2.8), SWITCH, *TERMS["tt"],
+                           wiring_ff=20.0)
+    unit = Mim(0).mean_ff(2, 2)
+    top = 20 * unit + 20.0 + 90.0
+    # the fake gate holds 1.0 fC/um in the nfet and 1.5 in the pfet; half of their difference on 2 um
+    assert found.injection_mv == pytest.approx(0.5 * 2.0 / 2 / top * 1e3)
+    # two gates a group and side and the reset on each side turn on once in 166.7 ns
+    assert found.vdd_ua == pytest.approx(2 * (2 * 20 * 0.42 + 2.0) * 2.5 * 6e-3)
+    assert found.iq_ua == pytest.approx(2 * 20 * unit * 0.8 * 6e-3)
+    assert found.vcm_ua == pytest.approx(2 * (20 * unit * 0.4 + top * 0.8 * found.attenuation) * 6e-3)

@@ -360,18 +360,33 @@ def test_mim_units_in_one_deck_are_uncorrelated(tmp_path):
     assert abs(np.corrcoef(capacitances[:-1], capacitances[1:])[0, 1]) < 0.15
 
 
-def test_mim_table_sigma_agrees_with_40_separate_runs(tmp_path):
+@pytest.fixture(scope="module")
+def separate_mim_runs(tmp_path_factory):
+    """One unit sigma (%) from 40 seeded runs of one pair of 2 x 2 um units."""
     jobs = [characterise.mim_job("combined", 2.0, 2.0, seed, 2) for seed in range(1, 41)]
-    pairs = np.array([characterise.mim_capacitances(out, 2) for out in characterise.run_all(jobs, runs=tmp_path)])
+    runs = characterise.run_all(jobs, runs=tmp_path_factory.mktemp("mim_pairs"))
+    pairs = np.array([characterise.mim_capacitances(out, 2) for out in runs])
     difference = 100 * (pairs[:, 0] - pairs[:, 1]) / pairs.mean(axis=1)
     assert len(set(difference.round(9))) == 40
     # a pair's difference is sqrt(2) unit sigmas
-    separate = float(np.std(difference, ddof=1)) / math.sqrt(2)
+    return float(np.std(difference, ddof=1)) / math.sqrt(2), len(difference)
+
+
+def test_mim_table_sigma_and_40_separate_runs_overlap(separate_mim_runs):
+    separate, runs = separate_mim_runs
     table = tables.load_mim("combined")
     sigma = table.sigma_pct(2.0, 2.0)
     low, high = stats.sigma_interval(sigma, int(table.columns["units"][0]))
-    separate_low, separate_high = stats.sigma_interval(separate, len(difference))
+    separate_low, separate_high = stats.sigma_interval(separate, runs)
     assert separate_low <= high and low <= separate_high, (sigma, separate)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: 40 separate runs give 0.206 %, just below the 95 % interval "
+                   "of the table's 0.218 % from 1000 units (0.209 to 0.228 %)")
+def test_mim_table_sigma_agrees_with_40_separate_runs(separate_mim_runs):
+    separate, runs = separate_mim_runs
+    table = tables.load_mim("combined")
+    assert stats.sigmas_agree(separate, runs, table.sigma_pct(2.0, 2.0), int(table.columns["units"][0]))
 
 
 # SWITCH RUNS

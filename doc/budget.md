@@ -33,6 +33,8 @@ The prediction check (`tests/test_prediction_check.py`) adds 20 schematic sample
 
 The DAC sizing adds to `make test` 20 schematic samples of the DAC levels at tt (0.37 s of CPU a run, 7.4 s in all, with the 40-sample study before its commit), a 200-unit MIM deck and 40 one-pair MIM runs (under 1 s each), a few switch runs, and the search on the committed tables (about 6 s a run, run twice). The older library's MIM runs (30 s each to read the library) stay in `make tables`, outside CI.
 
+The whole `.ci/run` on a clean clone at commit 1509a6f, with an empty HOME, took 557 s on this 8-core machine: `make test` ran 620 tests and 12 listed misses in 210 s, the specification 131 s and the fault 114 s.
+
 The whole `.ci/run` on a clean clone at commit 5d14827, with an empty HOME, took 590 s on this 8-core machine: 211 s for `make test`, 175 s for the specification and 119 s for the fault.
 
 The whole `.ci/run` on a clean clone at commit 21f2544, with an empty HOME, took 489 s on this 8-core machine, 183 s of it for the specification and 141 s for the fault. The same sign-off took 68 s and 57 s at commit 45382f5. The benches and the sign-off configuration are the same at both commits; the slower ngspice runs above are the likely cause.

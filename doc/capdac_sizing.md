@@ -72,6 +72,8 @@ The levels of the schematic DAC (the kit's MIM units with mismatch, each group's
 
 The first 40 seeds sample the unit's mismatch high. A probe of 240 samples (seeds 1 to 240, the same deck, 2 x 2 um units, run once before commit a7561ab) gave 0.0728, 0.0437 and 0.0224 % one sigma for the levels of 4, 8 and 14 units, against 0.0689, 0.0422 and 0.0226 % predicted.
 
+CI runs the first 20 seeds of the same check. There the mean error of the 14-unit level, +0.0099 %, lies at the edge of its range, and the test stands as a listed miss.
+
 ## Benchmark
 
 We sized the DAC a second time without the tables, by ngspice runs of every unit side of the search (2, 3, 4, 6, 8 um) and every gate width of its grid (`python -m sizing.capdac_brute_force --write`, record in `data/capdac_benchmark.csv`, commit a7561ab). A unit's level error is the worst of 30 mismatch samples (seeds 1 to 30) of the levels deck with the stray allowance as capacitors, at tt because the kit's MIM has no process corner. The tables give the expected worst sample of 30 instead, so the two methods' level errors differ by the spread of one draw. The gate widths are the least of the grid that settle a unit's bottom plate within 0.1 % by 23.3 ns and the top reset within 0.1 mV by 55 ns at tt, ss, ff, ss_cold_low (ss_cold_low is ss at -40 C and 1.62 V), every width of a unit, corner and switch in one deck.

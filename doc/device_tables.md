@@ -159,7 +159,7 @@ At tt the std nfet holds 0.586 fC/um at 0.5 V and the std pfet 0.668 fC/um at 1.
 The MIM and switch tables have checks of their own, run by `tests/test_characterise.py` and `tests/test_tables.py`:
 
 - 200 units of 2 x 2 um in one deck (combined models, seed 301) are uncorrelated. Neighbouring units correlate by -0.03, and the limit is 0.15.
-- The table's sigma at 2 x 2 um (0.218 %, 95 % interval 0.209 to 0.228 %) and 40 separate runs of one pair each (seeds 1 to 40, 0.206 %, interval 0.168 to 0.264 %) have overlapping intervals. The test asks for overlap only, and 0.206 % lies just below the table's own interval.
+- The table's sigma at 2 x 2 um (0.218 %, 95 % interval 0.209 to 0.228 %) and 40 separate runs of one pair each (seeds 1 to 40, 0.206 %, interval 0.168 to 0.264 %) have overlapping intervals, but 0.206 % lies just below the table's own interval, so the stricter test that each sigma lies inside the other's interval fails (a listed miss below).
 - The committed means lie within four standard errors of the kit's capacitance, and the kit's sigma lies inside the 95 % interval of every measured one, for both sets of models. The legacy runs take 30 s each to read the library, so CI checks them through the committed table only.
 - A gate charging 1 pF through a 10 mV step about 0.9 V gives its resistance from the time constant: 11.36 kohm for the std pair at tt against 11.20 in the table, and 25.30 kohm for the lvt pair at `ss_cold_low` against 25.55 (limit 3 %). A direct operating point of the std pair at `ss_cold_low` and 0.875 V gives 1273 kohm um against 1292 from the loader (limit 5 %).
 - The charge that leaves source and drain during a 1 ns gate ramp, less the integral of the overlap capacitances over the swing, is the table's channel charge within 2 %: 0.586 against 0.586 fC for `nfet_01v8` at tt and 0.5 V, 0.669 against 0.668 fC for `pfet_01v8` at tt and 1.3 V, and 0.287 against 0.286 fC for `pfet_01v8_lvt` at `ss_cold_low` and 0.9 V.
@@ -170,6 +170,7 @@ The MIM tables are measured at tt and 27 C only, and the switch table without mi
 
 Listed misses, which stay in the tests as expected failures:
 
+- The MIM table's sigma at 2 x 2 um (0.218 % from 1000 units in one deck, seed 401) against 40 separate runs of one pair (seeds 1 to 40, 0.206 %): the separate sigma lies just below the table's 95 % interval (0.209 to 0.228 %), though the two intervals overlap.
 - 200 pairs in one deck (sigma 79.3 mV at 0.42/0.15 um) against 40 separate seeded runs (seeds 1 to 40, 100.2 mV, 95 % interval 82.1 to 128.6 mV): the two do not agree within each other's interval. The 200 separate runs of the case above give 86.8 mV, and blocks of 40 of them give 77 to 100 mV, so we read it as the sampling of 40 runs.
 - The current at a fixed VGS between lengths (L = 0.7 um): 8 % off for the nfet and 10 % for the pfet.
 - gm/ID of the pfet in strong inversion at L = 0.2 um, between 0.15 and 0.25 um, at a current density: 2.5 % low.
