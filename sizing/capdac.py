@@ -323,10 +323,7 @@ class Candidate:
     reason: str  # empty where it meets the target
 
 
-def worst(predictions, figure):
-    """(corner, value) of the greatest figure; the first corner wins a tie."""
-    name = max(predictions, key=lambda n: getattr(predictions[n], figure))
-    return name, getattr(predictions[name], figure)
+worst = comparator.worst
 
 
 def meets(worst_pct, target=TARGET_PCT):
@@ -349,6 +346,16 @@ def size_switches(unit_ff, corners, switch, terms, wiring_ff=WIRING_FF, strays=N
     return switch_um, reset_um
 
 
+def predict_all(design, corners, mim, mim_legacy, switch, terms, strays, wiring_ff=WIRING_FF):
+    """The predictions at every corner, and the settling at the crossing with the largest top plate
+    and the least attenuation of them."""
+    predictions = {c.name: predict(design, c, mim, mim_legacy, switch, *terms[c.name], strays=strays,
+                                   wiring_ff=wiring_ff) for c in corners}
+    crossing = settling(design, CROSSING, switch, predictions[corners[0].name].unit_ff,
+                        max(p.top_ff for p in predictions.values()), min(p.attenuation for p in predictions.values()))
+    return predictions, crossing
+
+
 def evaluate(unit_um, corners, mim, mim_legacy, switch, terms, strays=None, wiring_ff=WIRING_FF,
              target=TARGET_PCT):
     strays = ALLOWANCE if strays is None else strays
@@ -360,12 +367,7 @@ def evaluate(unit_um, corners, mim, mim_legacy, switch, terms, strays=None, wiri
         switch_um = reset_um = SWITCH_WIDTHS[-1]
         unsettled = str(error)
     design = Design(unit_um, switch_um, reset_um)
-    predictions = {
-        c.name: predict(design, c, mim, mim_legacy, switch, *terms[c.name], strays=strays, wiring_ff=wiring_ff)
-        for c in corners
-    }
-    top_ff = max(p.top_ff for p in predictions.values())
-    crossing = settling(design, CROSSING, switch, unit_ff, top_ff, min(p.attenuation for p in predictions.values()))
+    predictions, crossing = predict_all(design, corners, mim, mim_legacy, switch, terms, strays, wiring_ff)
     corner, value = worst(predictions, "worst_pct")
     reason = "" if meets(value, target) else f"worst sample {value:.3f} % at {corner} over {target:g} %"
     return Candidate(design, predictions, crossing, "; ".join(r for r in (reason, unsettled) if r))
@@ -540,13 +542,7 @@ def prediction_table(predictions):
 def predict_design(design, corners, data=tables.DATA, sizes_path=SIZES, strays=None):
     mim, mim_legacy, switch = load_tables(data)
     terms = comparator_terms(corners, sizes_path, data)
-    strays = ALLOWANCE if strays is None else strays
-    predictions = {c.name: predict(design, c, mim, mim_legacy, switch, *terms[c.name], strays=strays)
-                   for c in corners}
-    unit_ff = mim.mean_ff(design.unit_um, design.unit_um)
-    crossing = settling(design, CROSSING, switch, unit_ff, max(p.top_ff for p in predictions.values()),
-                        min(p.attenuation for p in predictions.values()))
-    return predictions, crossing
+    return predict_all(design, corners, mim, mim_legacy, switch, terms, ALLOWANCE if strays is None else strays)
 
 
 MODEL_NOTES = (

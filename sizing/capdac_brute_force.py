@@ -1,7 +1,6 @@
 """Brute-force ngspice sizing of the DAC's unit and switches, the benchmark of the table search."""
 import argparse
 import dataclasses
-import functools
 import math
 import os
 import re
@@ -12,14 +11,13 @@ from pathlib import Path
 import numpy as np
 
 from sizing import capdac, characterise, comparator, decks, models, montecarlo, records, sizes, tables
-from sizing.characterise import map_runs, run_deck
 from sizing.sizes import SizesError
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "capdac_brute_force"
 RECORD = ROOT / "data" / "capdac_benchmark.csv"
 COMMAND = "python -m sizing.capdac_brute_force --write"
-TIMEOUT = 900  # s, one run
+TIMEOUT = montecarlo.TIMEOUT
 
 GROUPS = capdac.GROUPS
 SEEDS = range(1, capdac.SAMPLES + 1)
@@ -179,19 +177,6 @@ def reset_deck(top_ff, swing_v, corner, widths=capdac.SWITCH_WIDTHS):
     return "\n".join(lines + control + [".endc", ".end"]) + "\n"
 
 
-# RUNS
-
-def run_job(job, runs=RUNS, timeout=TIMEOUT):
-    folder = Path(runs) / job.name
-    log, cpu = run_deck(folder, {"run.sp": job.deck}, timeout, BruteForceError)
-    return montecarlo.Result(str(folder), montecarlo.read_figures(log, job.figures, folder, BruteForceError), cpu)
-
-
-def run_all(jobs, runs=RUNS, jobs_at_once=None, timeout=TIMEOUT):
-    """Every job, or an error naming the first run that failed, which voids the benchmark."""
-    return map_runs(functools.partial(run_job, runs=runs, timeout=timeout), jobs, jobs_at_once, BruteForceError)
-
-
 # JUDGING
 
 def sample_error_pct(figures):
@@ -289,7 +274,7 @@ def simulate(corners, terms, units=capdac.UNIT_SIDES, runs=RUNS, jobs_at_once=No
     start = time.monotonic()
 
     unit_jobs = [montecarlo.Job(f"unit_{u:g}", unit_deck(u), "", ("unit_ff",)) for u in units]
-    first = run_all(unit_jobs, runs, jobs_at_once, timeout)
+    first = montecarlo.run_all(unit_jobs, runs, jobs_at_once, timeout)
     unit_ff = {}
     for u, result in zip(units, first):
         if not result.figures["unit_ff"] > 0:
@@ -308,7 +293,7 @@ def simulate(corners, terms, units=capdac.UNIT_SIDES, runs=RUNS, jobs_at_once=No
             jobs.append(montecarlo.Job(f"reset_{u:g}_{corner.name}",
                                        reset_deck(top_ff, capdac.AMPLITUDE_V * attenuation, corner), "",
                                        residual_names(2, capdac.SWITCH_WIDTHS)))
-    second = run_all(jobs, runs, jobs_at_once, timeout)
+    second = montecarlo.run_all(jobs, runs, jobs_at_once, timeout)
     wall = time.monotonic() - start
 
     found = []

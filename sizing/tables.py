@@ -559,12 +559,6 @@ class SwitchTable:
         """A gate of 1 um of nfet and 1 um of pfet; one of W um each has this over W."""
         return 1e3 / (self.g_n_us_um(pair, corner, v) + self.g_p_us_um(pair, corner, v))
 
-    def r_kohm(self, pair, corner, v, w_n, w_p):
-        """A gate of w_n um of nfet and w_p um of pfet."""
-        if w_n < 0 or w_p < 0 or w_n + w_p <= 0:
-            raise TableError(f"gate widths of {w_n:g} and {w_p:g} um make no switch")
-        return 1e3 / (w_n * self.g_n_us_um(pair, corner, v) + w_p * self.g_p_us_um(pair, corner, v))
-
 
 def switch_path(data=DATA):
     return Path(data) / "switch_tg.csv"

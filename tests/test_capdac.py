@@ -350,3 +350,14 @@ def test_charge_and_injection_against_hand_values():
     assert found.vdd_ua == pytest.approx(2 * (2 * 20 * 0.42 + 2.0) * 2.5 * 6e-3)
     assert found.iq_ua == pytest.approx(2 * 20 * unit * 0.8 * 6e-3)
     assert found.vcm_ua == pytest.approx(2 * (20 * unit * 0.4 + top * 0.8 * found.attenuation) * 6e-3)
+
+
+def test_sections_of_a_sizes_file_in_either_order():
+    comparator_block = "[comparator]\nibias_ua = 0.5\n\n[comparator.tail]\nw = 4.0\n"
+    cdac_block = "[cdac]\n# a comment\nunit_um = 2.0\n\n[cdac.switch_n]\nw = 0.42\n"
+    for blocks in ((comparator_block, cdac_block), (cdac_block, comparator_block)):
+        found = capdac.sizes.sections('kit = "sky130A"\n\n' + "\n".join(blocks))
+        assert found == {"comparator": comparator_block, "cdac": cdac_block}
+    text = capdac.sizes.file_text("sky130A", {"cdac": cdac_block, "comparator": comparator_block})
+    assert text.index("[comparator]") < text.index("[cdac]")
+    assert capdac.sizes.sections(text) == {"comparator": comparator_block, "cdac": cdac_block}

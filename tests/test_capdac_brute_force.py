@@ -76,7 +76,7 @@ def test_decks_refuse_a_width_under_the_kit_minimum():
 def test_bottom_plate_residual_follows_one_simulated_time_constant(tmp_path):
     corner = CORNERS["tt"]
     job = montecarlo.Job("bottom", brute.bottom_deck(8.0, corner), "", brute.residual_names(len(brute.STEPS), WIDTHS))
-    residuals = brute.bottom_residuals(brute.run_job(job, tmp_path).figures)
+    residuals = brute.bottom_residuals(montecarlo.run(job, tmp_path).figures)
 
     # the hand deck steps 0.9 to 1.3 V, the slowest of the steps, and reads 1 - 1/e of it
     lines = (CASES / "capdac_one_gate.sp").read_text().splitlines()
@@ -154,8 +154,8 @@ def test_the_worst_corner_sets_each_width_in_both_orders(names):
 ])
 def test_a_failed_or_garbled_run_fails(tmp_path, case, message):
     job = montecarlo.Job("run", (CASES / case).read_text(), "", brute.residual_names(2, (0.42,)))
-    with pytest.raises(brute.BruteForceError, match=message):
-        brute.run_all([job], tmp_path, 1)
+    with pytest.raises(montecarlo.MonteCarloError, match=message):
+        montecarlo.run_all([job], tmp_path, 1)
 
 
 # RECORD

@@ -601,7 +601,6 @@ def test_switch_lookups_interpolate_between_voltages(tmp_path):
     assert table.q_p_fc_um("std", "tt", 1.2) == pytest.approx(0.9)
     g = 100 / math.sqrt(2) + 10 * math.sqrt(2)
     assert table.r_tg_kohm_um("std", "tt", 0.7) == pytest.approx(1e3 / g)
-    assert table.r_kohm("std", "tt", 0.9, 2.0, 0.5) == pytest.approx(1e3 / (2 * 50 + 0.5 * 20))
 
 
 @pytest.mark.parametrize("v", [0.4999, 1.3001])
