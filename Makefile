@@ -3,14 +3,31 @@ PDK_ROOT ?= /opt/pdk
 VENV := .venv
 VENV_HDL21 := .venv-hdl21
 SIGNOFF_CONFIG := signoff/phase_frontend.toml
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # The committed netlist comes from the Hdl21 generator where its venv exists,
 # and from the plain writer otherwise (a fault copy without venvs, say).
 NETLIST_PYTHON := $(firstword $(wildcard $(VENV_HDL21)/bin/python) $(PYTHON))
 
-.PHONY: all venvs netlists layout test signoff tables sizing study benchmark report clean
+# CELLS
+CELLS := $(shell $(PYTHON) -m sizing.cells name)
+ifeq ($(CELLS),)
+$(error no cells read from sizing/cells.py)
+endif
+NETLISTS := $(foreach cell,$(CELLS),cells/$(cell).spice)
+GDS := $(foreach cell,$(CELLS),build/layout/$(cell).gds)
+SCHEMATIC_INPUTS := design/sizes.toml sizing/cells.py sizing/schematic.py sizing/sizes.py sizing/decks.py
+LAYOUT_SHARED := $(filter-out $(foreach cell,$(CELLS),layout/$(cell).tcl),$(wildcard layout/*.tcl))
+
+.PHONY: all help venvs netlists layout test signoff tables sizing study benchmark report clean
+.DELETE_ON_ERROR:
+.SECONDARY: $(foreach cell,$(CELLS),build/layout/$(cell)_sizes.tcl)
 
 all: venvs netlists layout signoff
+
+# The table of targets and times is kept in doc/budget.md.
+help:
+	@sed -n '/^## Make targets/,/^## /{/^|/p}' doc/budget.md
 
 $(VENV)/.done: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -28,12 +45,18 @@ $(VENV)/.plot: $(VENV)/.done
 	$(VENV)/bin/pip install -q -e '.[plot]'
 	touch $@
 
-netlists:
-	$(NETLIST_PYTHON) -m sizing.netlist
+netlists: $(NETLISTS)
 
-layout:
-	$(PYTHON) layout/sizes_tcl.py
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/comparator.tcl
+cells/%.spice: $(SCHEMATIC_INPUTS) sizing/netlist.py
+	$(NETLIST_PYTHON) -m sizing.netlist --cell $*
+
+layout: $(GDS)
+
+build/layout/%_sizes.tcl: $(SCHEMATIC_INPUTS) layout/sizes_tcl.py
+	$(PYTHON) layout/sizes_tcl.py --cell $*
+
+build/layout/%.gds: layout/%.tcl build/layout/%_sizes.tcl $(LAYOUT_SHARED)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl
 
 # Device tables and their figures; the Hdl21 venv writes the testbench netlists.
 tables: venvs $(VENV)/.plot

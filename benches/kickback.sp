@@ -1,27 +1,10 @@
 * comparator kickback at the inputs during a decision, bit-cycle timing
 
-.param vcm=0.9 fullscale=0.8 cdac=185f tbit=166.667n
-.param vstep=0 vprev=-0.8
+.param nprev=1 vstep=0 vprev=-0.8
+.include bitcycle.inc
+.include far_plate_step.inc
 
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Vcm vcm 0 {vcm}
 Ven en 0 {vdd}
-Ibias vdd ibias 0.5u
-Vclk clk 0 pulse({vdd} 0 83.283n 0.1n 0.1n 83.233n {tbit})
-Vrst rst 0 pulse(0 {vdd} -0.05n 0.1n 0.1n 54.9n {tbit})
-
-* FAR PLATES
-* first cycle: full scale opposite to the step under test; second cycle: the step
-Vfp farp 0 pwl(0 {vcm} 60n {vcm} 60.5n {vcm+vprev/2} {tbit} {vcm+vprev/2} {tbit+0.5n} {vcm}
-+ {tbit+60n} {vcm} {tbit+60.5n} {vcm+vstep/2})
-Vfn farn 0 pwl(0 {vcm} 60n {vcm} 60.5n {vcm-vprev/2} {tbit} {vcm-vprev/2} {tbit+0.5n} {vcm}
-+ {tbit+60n} {vcm} {tbit+60.5n} {vcm-vstep/2})
-Cp farp inp {cdac}
-Cn farn inn {cdac}
-Srp inp vcm rst 0 topreset
-Srn inn vcm rst 0 topreset
-.model topreset sw vt=0.9 vh=0.1 ron=1k roff=1e13
 
 Xdut inp inn clk en ibias outp outn vdd vss comparator
 
@@ -47,13 +30,15 @@ let kick = 0
 let kick_high = 0
 let kick_low = 0
 let worst = 0
+let t_before = t_fall - 0.1n
+let t_end = t_stop - 0.1n
 repeat 2
   let far = sense * 0.002
   let prev = -0.8 * sense
   alterparam vstep = $&far
   alterparam vprev = $&prev
   reset
-  tran 0.25n 333.3n
+  tran 0.25n $&t_stop
 
   * start values that no measure returns
   let high = -1
@@ -63,14 +48,14 @@ repeat 2
   let ref = -1000
   let d_max = -1000
   let d_min = -1000
-  meas tran high find v(outp) at=330n
-  meas tran low find v(outn) at=330n
-  meas tran before_high find v(outp) at=249.9n
-  meas tran before_low find v(outn) at=249.9n
+  meas tran high find v(outp) at=$&t_read
+  meas tran low find v(outn) at=$&t_read
+  meas tran before_high find v(outp) at=$&t_before
+  meas tran before_low find v(outn) at=$&t_before
   let diff = v(inp) - v(inn)
-  meas tran ref find diff at=249.9n
-  meas tran d_max max diff from=249.9n to=333.2n
-  meas tran d_min min diff from=249.9n to=333.2n
+  meas tran ref find diff at=$&t_before
+  meas tran d_max max diff from=$&t_before to=$&t_end
+  meas tran d_min min diff from=$&t_before to=$&t_end
   if high = -1 or low = -1 or before_high = -1 or before_low = -1
     echo error: a measure of the outputs failed
     quit 1

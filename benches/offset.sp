@@ -1,27 +1,10 @@
 * comparator input-referred offset, binary search in bit-cycle timing
 
-.param vcm=0.9 fullscale=0.8 cdac=185f tbit=166.667n
-.param vstep=0 vprev=-0.8
+.param nprev=1 vstep=0 vprev=-0.8
+.include bitcycle.inc
+.include far_plate_step.inc
 
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Vcm vcm 0 {vcm}
 Ven en 0 {vdd}
-Ibias vdd ibias 0.5u
-Vclk clk 0 pulse({vdd} 0 83.283n 0.1n 0.1n 83.233n {tbit})
-Vrst rst 0 pulse(0 {vdd} -0.05n 0.1n 0.1n 54.9n {tbit})
-
-* FAR PLATES
-* first cycle: full scale opposite to the step under test; second cycle: the step
-Vfp farp 0 pwl(0 {vcm} 60n {vcm} 60.5n {vcm+vprev/2} {tbit} {vcm+vprev/2} {tbit+0.5n} {vcm}
-+ {tbit+60n} {vcm} {tbit+60.5n} {vcm+vstep/2})
-Vfn farn 0 pwl(0 {vcm} 60n {vcm} 60.5n {vcm-vprev/2} {tbit} {vcm-vprev/2} {tbit+0.5n} {vcm}
-+ {tbit+60n} {vcm} {tbit+60.5n} {vcm-vstep/2})
-Cp farp inp {cdac}
-Cn farn inn {cdac}
-Srp inp vcm rst 0 topreset
-Srn inn vcm rst 0 topreset
-.model topreset sw vt=0.9 vh=0.1 ron=1k roff=1e13
 
 Xdut inp inn clk en ibias outp outn vdd vss comparator
 
@@ -49,11 +32,11 @@ repeat 10
   alterparam vstep = $&mid
   alterparam vprev = $&prev
   reset
-  tran 0.25n 333.3n
-  meas tran top_p find v(inp) at=250.0n
-  meas tran top_n find v(inn) at=250.0n
-  meas tran high find v(outp) at=330n
-  meas tran low find v(outn) at=330n
+  tran 0.25n $&t_stop
+  meas tran top_p find v(inp) at=$&t_fall
+  meas tran top_n find v(inn) at=$&t_fall
+  meas tran high find v(outp) at=$&t_read
+  meas tran low find v(outn) at=$&t_read
   if high > 1.2 and low < 0.6
     let hi = mid
     let top_hi = top_p - top_n

@@ -2,10 +2,8 @@
 
 .param vcm=0.9
 
-Vdd vdd 0 {vdd}
-Vss vss 0 0
+.include supplies.inc
 Ven en 0 {vdd}
-Ibias vdd ibias 0.5u
 Vclk clk 0 {vdd}
 Vp inp 0 dc {vcm} ac 0.5
 Vn inn 0 dc {vcm} ac 0.5 180

@@ -1,21 +1,21 @@
-"""Write the comparator devices and sizes as a Tcl file for layout/comparator.tcl."""
+"""Write a cell's devices and sizes as a Tcl file for its layout script."""
 import argparse
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sizing import schematic  # noqa: E402
+from sizing import cells, schematic  # noqa: E402
 from sizing import sizes as sizes_module  # noqa: E402
 
 
-def flat_devices():
+def flat_devices(cell):
     """Kit devices of the schematic as (name, size key, drain, gate, source), dotted hierarchy."""
-    found = schematic.flat_devices(separator=".")
+    found = schematic.flat_devices(cell, separator=".")
     return [(name, key, *nets[:3]) for name, (key, nets) in found.items()]
 
 
-def render(sizes):
+def render(sizes, cell):
     lines = ["set device_sizes {"]
     for name, device in sizes["devices"].items():
         lines.append(
@@ -23,7 +23,9 @@ def render(sizes):
             f"l {device.l:.3f} fingers {device.fingers}}}"
         )
     lines += ["}", "set device_table {"]
-    for name, key, drain, gate, source in flat_devices():
+    for name, key, drain, gate, source in flat_devices(cell):
+        if key not in sizes["devices"]:
+            raise sizes_module.SizesError(f"{name} needs the size {key}, which the sizes do not hold")
         lines.append(f"    {name} {{{key} {{{drain} {gate} {source}}}}}")
     lines.append("}")
     return "\n".join(lines) + "\n"
@@ -31,17 +33,23 @@ def render(sizes):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 layout/sizes_tcl.py")
+    parser.add_argument("--cell", action="append", choices=list(cells.CELLS),
+                        help="a cell of the table of cells, or several; every cell by default")
     parser.add_argument("--sizes", default="design/sizes.toml")
-    parser.add_argument("--out", default="build/layout/comparator_sizes.tcl")
+    parser.add_argument("--out", help="the file to write, for one cell; build/layout/CELL_sizes.tcl by default")
     args = parser.parse_args(argv)
+    names = args.cell or list(cells.CELLS)
+    if args.out and len(names) != 1:
+        parser.error("--out needs exactly one --cell")
     try:
-        text = render(sizes_module.load(args.sizes))
+        texts = {name: render(sizes_module.load(args.sizes, name), name) for name in names}
     except sizes_module.SizesError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
+    for name, text in texts.items():
+        out = Path(args.out or cells.CELLS[name].layout_sizes)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(text)
     return 0
 
 

@@ -52,7 +52,7 @@ def wired(text, wiring=comparator.WIRING_FF):
 
 def jobs(choice, corners):
     sized = comparator.build_sizes(choice)
-    cells = wired(render(sized, "plain"))
+    cells = wired(render(sized, "plain", "comparator"))
     key = comparator.choice_key(choice).replace(" ", "_").replace("/", "f").replace("=", "")
     made = []
     for corner in corners:

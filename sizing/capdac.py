@@ -298,7 +298,7 @@ def predict(design, corner, mim, mim_legacy, switch, offset_mv, input_ff, strays
 
 def comparator_terms(corners, sizes_path=SIZES, data=tables.DATA):
     """(offset at the comparator input in mV, input capacitance a side in fF) at each corner."""
-    sized = sizes.load(sizes_path)
+    sized = sizes.load(sizes_path, "comparator")
     found = {}
     for corner in corners:
         prediction = comparator.predict(sized, corner, data=data)
@@ -413,18 +413,12 @@ def section_text(design):
 
 
 def read_design(path=SIZES):
-    path = Path(path)
     try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise CapdacError(f"{path}: cannot read ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CapdacError(f"{path}: not valid TOML ({error})") from None
-    sizes.check_kit(data.get("kit"))
-    table = data.get("cdac")
-    if not isinstance(table, dict):
-        raise CapdacError(f"{path}: no [cdac] table")
-    unknown = set(table) - {"unit_um", "groups"} - {name for name, _, _ in DEVICES}
+        table = sizes.load(path, "cdac")
+    except SizesError as error:
+        raise CapdacError(str(error)) from None
+    unknown = set(table) - {"kit", "devices", "unit_um", "groups"}
+    unknown |= set(table["devices"]) - {name for name, _, _ in DEVICES}
     if unknown:
         raise CapdacError(f"{path}: unknown cdac entries {sorted(unknown)}")
     groups = table.get("groups")
@@ -432,7 +426,9 @@ def read_design(path=SIZES):
         raise CapdacError(f"{path}: [cdac] groups must be a list of four unit counts")
     widths = {}
     for name, (device, length), field in DEVICES:
-        found = sizes.device(name, table.get(name), f"{path}: [cdac.{name}]")
+        found = table["devices"].get(name)
+        if found is None:
+            raise CapdacError(f"{path}: [cdac.{name}] is missing")
         if found.type != device or abs(found.l - length) > 1e-9 or found.fingers != 1:
             raise CapdacError(f"{path}: [cdac.{name}] must be one finger of {device} at L = {length:g} um")
         if widths.setdefault(field, found.w) != found.w:

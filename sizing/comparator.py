@@ -8,11 +8,12 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from sizing import characterise, models, records, schematic, sizes, tables
+from sizing import cells, characterise, models, records, schematic, sizes, tables
 from sizing import sizes as sizes_module
-from sizing.sizes import COMPARATOR_DEVICES, Device, SizesError
+from sizing.sizes import Device, SizesError
 
 ROOT = Path(__file__).resolve().parent.parent
+DEVICES = cells.CELLS["comparator"].devices
 
 # BIT CYCLE
 VCM = 0.9  # V
@@ -155,7 +156,7 @@ def _lookup(device, corner, data):
 
 @functools.lru_cache(maxsize=None)
 def _flat():
-    return schematic.flat_devices()
+    return schematic.flat_devices("comparator")
 
 
 def gate_area(sizes):
@@ -212,7 +213,7 @@ def predict(sizes, corner, wiring=WIRING_FF, data=tables.DATA):
     """Every figure at one corner (a models.Corner). Raises ModelError or TableError where the
     candidate has no operating point inside the tables."""
     dev = sizes["devices"]
-    for name in COMPARATOR_DEVICES:
+    for name in DEVICES:
         if name not in dev:
             raise SizesError(f"the sizes hold no {name}")
     data = str(data)
@@ -491,7 +492,7 @@ def search(corners, grid=GRID, wiring=WIRING_FF, data=tables.DATA, jobs=None):
 
 def section_text(sizes):
     lines = ["[comparator]", f"ibias_ua = {sizes['ibias_ua']:g}"]
-    for name in COMPARATOR_DEVICES:
+    for name in DEVICES:
         device = sizes["devices"][name]
         lines += ["", f"[comparator.{name}]", f'type = "{device.type}"', f"w = {device.w!r}", f"l = {device.l!r}",
                   f"fingers = {device.fingers}"]
@@ -595,7 +596,7 @@ def main(argv=None):
             return 0
         if args.command == "measured":
             from sizing import montecarlo
-            sized = sizes.load(ROOT / "design" / "sizes.toml")
+            sized = sizes.load(ROOT / "design" / "sizes.toml", "comparator")
             figures = measured(args.run, [c.name for c in corners])
             predictions = {c.name: predict(sized, c) for c in corners}
             for label, name, unit in COMPARED:
@@ -605,7 +606,7 @@ def main(argv=None):
                 write_bench_record(predictions, figures, montecarlo.describe_signoff_run(args.run))
             return 0
         if args.command == "predict":
-            sized = sizes.load(args.sizes)
+            sized = sizes.load(args.sizes, "comparator")
             for wiring, label in ((WIRING_FF, "with the layout's wiring"), ({}, "schematic")):
                 predictions = {c.name: predict(sized, c, wiring) for c in corners}
                 print("\n".join(_table(predictions, label)) + "\n")
@@ -810,7 +811,7 @@ def report_text(sized, corners, record, benches, schematic_mc, extracted_mc, ben
                      f"| {_fmt(float(row['worst_tau_ns']))} | {_fmt(float(row['worst_decision_ns']))} "
                      f"| {_fmt(float(row['worst_supply_ua']))} |")
     lines += ["", "## Sizes", "", "| Device | Type | W (um) | L (um) | Fingers |", "|---|---|---|---|---|"]
-    for name in COMPARATOR_DEVICES:
+    for name in DEVICES:
         d = sized["devices"][name]
         lines.append(f"| {name} | {d.type} | {d.w:g} | {d.l:g} | {d.fingers} |")
     lines += ["", f"IBIAS is {sized['ibias_ua']:g} uA. The devices that the search does not size are fixed in "
@@ -861,7 +862,7 @@ def report_text(sized, corners, record, benches, schematic_mc, extracted_mc, ben
 def report():
     """The text of the sizing report, from design/sizes.toml and every record."""
     from sizing import montecarlo
-    sized = sizes.load(ROOT / "design" / "sizes.toml")
+    sized = sizes.load(ROOT / "design" / "sizes.toml", "comparator")
     corners = _corners(["tt", "ss", "ff"])
     benchmark = read_benchmark()
     return report_text(sized, corners, read_record(), read_bench_record(),

@@ -1,6 +1,8 @@
 """Testbench circuits as module tables, netlisted by Hdl21 or by the plain writer."""
 import io
+import re
 from dataclasses import dataclass, field
+from pathlib import Path
 
 from sizing.sizes import KITS
 
@@ -124,3 +126,25 @@ def render(modules, top, writer):
     if writer == "plain":
         return plain(modules, top)
     raise ValueError(f"unknown writer {writer!r}")
+
+
+INCLUDE = re.compile(r"""^[ \t]*\.inc\w*[ \t]+["']?([^"'\s]+)["']?(?:[ \t]+[$;].*)?[ \t]*$""", re.IGNORECASE)
+
+
+def inlined(path, parents=()):
+    """The deck's text with every relative .include replaced by the file that it names, found
+    beside the file that includes it, as sign-off reads a deck. Absolute includes are left alone."""
+    path = Path(path).resolve()
+    if path in parents:
+        raise ValueError(f"{path} includes itself")
+    lines = []
+    for line in path.read_text().splitlines():
+        match = INCLUDE.match(line)
+        if not match or Path(match[1]).is_absolute():
+            lines.append(line)
+            continue
+        other = path.parent / match[1]
+        if not other.is_file():
+            raise FileNotFoundError(f"{path}: '{line.strip()}' names no file")
+        lines.append(inlined(other, (*parents, path)).rstrip("\n"))
+    return "\n".join(lines) + "\n"

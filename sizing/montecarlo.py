@@ -170,8 +170,9 @@ def latch_deck(sizes, corner, seed, vcm_latch):
 
 
 def comparator_deck(corner, seed, bench=OFFSET_BENCH, mismatch=True):
-    """A bench as sign-off writes it: title, model header, netlist, then the bench without its title."""
-    body = Path(bench).read_text().splitlines()[1:]
+    """A bench as sign-off writes it: title, model header, netlist, then the bench without its title and with
+    its includes read in, since the deck is run from another folder."""
+    body = decks.inlined(bench).splitlines()[1:]
     return "\n".join([title(corner), models.header(corner, mismatch, seed).rstrip("\n"), ".include cells.spice",
                       *body]) + "\n"
 
@@ -239,7 +240,7 @@ def run_all(jobs, runs=RUNS, jobs_at_once=None, timeout=TIMEOUT):
 def jobs(circuit, sizes, corner, samples, vcm_latch=None, cells=None, bench=OFFSET_BENCH):
     """The runs of one circuit, seeds 1 to samples. `cells` replaces the netlist written from the sizes."""
     check_samples(samples)
-    cells = render(sizes, "plain") if cells is None else cells
+    cells = render(sizes, "plain", "comparator") if cells is None else cells
     made = []
     for seed in range(1, samples + 1):
         if circuit == "preamp":
@@ -723,7 +724,7 @@ def main(argv=None):
                 raise MonteCarloError(f"unknown corner {unknown[0]!r}; the limits give {', '.join(corners)}")
             if args.jobs is not None and args.jobs < 1:
                 raise MonteCarloError(f"--jobs {args.jobs}: one run at once or more")
-            sizes = sizes_module.load(args.sizes)
+            sizes = sizes_module.load(args.sizes, "comparator")
             source = describe_tree()
             comparisons = []
             for name in names:
@@ -743,7 +744,7 @@ def main(argv=None):
                 write_record(SCHEMATIC_RECORD, command, f"schematic of design/sizes.toml at {source}", comparisons)
         else:
             samples = read_signoff(args.run, args.corners.split(",") if args.corners else None)
-            sizes = sizes_module.load(args.sizes)
+            sizes = sizes_module.load(args.sizes, "comparator")
             predictions = {}
             for name in samples:
                 if name not in corners:

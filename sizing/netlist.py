@@ -1,22 +1,20 @@
-"""Write cells/comparator.spice from design/sizes.toml."""
+"""Write the committed schematic netlist of each cell (cells/NAME.spice) from design/sizes.toml."""
 import argparse
-import io
 import sys
 from pathlib import Path
 
+from sizing import cells, schematic
 from sizing import sizes as sizes_module
-from sizing import schematic
 
 HEADER = (
-    "* Generated from design/sizes.toml by `python -m sizing.netlist`.\n"
+    "* {cell}: generated from design/sizes.toml by `python -m sizing.netlist --cell {cell}`.\n"
     "* Do not edit; run `make netlists` instead.\n"
 )
 
 
-def render(sizes, writer):
-    buffer = io.StringIO()
-    schematic.netlist(sizes, buffer, writer)
-    return buffer.getvalue()
+def render(sizes, writer, cell):
+    """The whole netlist file of a cell, header included."""
+    return HEADER.format(cell=cell) + "\n" + schematic.netlist(sizes, cell, writer)
 
 
 def pick_writer(choice):
@@ -32,21 +30,26 @@ def pick_writer(choice):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m sizing.netlist")
+    parser.add_argument("--cell", action="append", choices=list(cells.CELLS),
+                        help="a cell of the table of cells, or several; every cell by default")
     parser.add_argument("--sizes", default="design/sizes.toml")
-    parser.add_argument("--out", default="cells/comparator.spice")
+    parser.add_argument("--out", help="the file to write, for one cell; its netlist path by default")
     parser.add_argument("--writer", choices=("auto", "hdl21", "plain"), default="auto")
     args = parser.parse_args(argv)
+    names = args.cell or list(cells.CELLS)
+    if args.out and len(names) != 1:
+        parser.error("--out needs exactly one --cell")
+    writer = pick_writer(args.writer)
     try:
-        sizes = sizes_module.load(args.sizes)
+        texts = {name: render(sizes_module.load(args.sizes, name), writer, name) for name in names}
     except sizes_module.SizesError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    writer = pick_writer(args.writer)
-    text = HEADER + render(sizes, writer)
-    out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
-    print(f"wrote {out} ({writer} writer)")
+    for name, text in texts.items():
+        out = Path(args.out or cells.CELLS[name].netlist)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(text)
+        print(f"wrote {out} ({writer} writer)")
     return 0
 
 

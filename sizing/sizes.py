@@ -5,6 +5,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from sizing import cells
+
 KITS = {"sky130A": {
     "nfet_01v8": "sky130_fd_pr__nfet_01v8", "pfet_01v8": "sky130_fd_pr__pfet_01v8",
     "nfet_01v8_lvt": "sky130_fd_pr__nfet_01v8_lvt", "pfet_01v8_lvt": "sky130_fd_pr__pfet_01v8_lvt",
@@ -12,11 +14,6 @@ KITS = {"sky130A": {
 MIN_W = 0.42
 MIN_L = 0.15
 MIN_LENGTHS = {"pfet_01v8_lvt": 0.35}
-COMPARATOR_DEVICES = (
-    "bias_diode", "tail", "en_switch", "input_pair", "load",
-    "latch_input", "latch_tail", "latch_ncross", "latch_pcross", "latch_reset",
-    "logic_n", "logic_p",
-)
 
 
 class SizesError(ValueError):
@@ -122,7 +119,41 @@ def write_section(path, name, block, kit):
     path.write_text(file_text(kit, blocks))
 
 
-def load(path):
+def parameter(value, where):
+    """A positive number, or a list of them, of a cell's section."""
+    values = value if isinstance(value, list) else [value]
+    for item in values:
+        if isinstance(item, bool) or not isinstance(item, (int, float)) or not math.isfinite(item) or item <= 0:
+            raise SizesError(f"{where} must be a positive number or a list of them, got {value!r}")
+    return value
+
+
+def section(name, table, where):
+    """One cell's sizes: every sub-table a device, every other entry a parameter. A cell of the
+    table of cells must hold exactly its devices and parameters."""
+    devices = {}
+    found = {}
+    for key, value in table.items():
+        if isinstance(value, dict):
+            devices[key] = device(key, value, f"{where}: [{name}.{key}]")
+        else:
+            found[key] = parameter(value, f"{where}: [{name}] {key}")
+    cell = cells.CELLS.get(name)
+    if cell is not None:
+        for key in cell.devices:
+            if key not in devices:
+                raise SizesError(f"{where}: [{name}.{key}] is missing")
+        for key in cell.parameters:
+            if key not in found:
+                raise SizesError(f"{where}: [{name}] has no {key}")
+        unknown = (set(devices) - set(cell.devices)) | (set(found) - set(cell.parameters))
+        if unknown:
+            raise SizesError(f"{where}: unknown {name} entries {sorted(unknown)}")
+    return {"devices": devices, **found}
+
+
+def load(path, cell):
+    """One cell's section of a sizes file, as {"kit", "devices", and its parameters}."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -134,18 +165,7 @@ def load(path):
         raise SizesError(f"{path}: not valid TOML ({error})") from None
     kit = data.get("kit")
     check_kit(kit)
-    comparator = data.get("comparator")
-    if not isinstance(comparator, dict):
-        raise SizesError(f"{path}: no [comparator] table")
-    ibias = number(comparator, "ibias_ua", f"{path}: [comparator]")
-    if ibias <= 0:
-        raise SizesError(f"{path}: [comparator] ibias_ua must be positive")
-    devices = {}
-    for name in COMPARATOR_DEVICES:
-        if name not in comparator:
-            raise SizesError(f"{path}: [comparator.{name}] is missing")
-        devices[name] = device(name, comparator[name], f"{path}: [comparator.{name}]")
-    unknown = set(comparator) - set(COMPARATOR_DEVICES) - {"ibias_ua"}
-    if unknown:
-        raise SizesError(f"{path}: unknown comparator entries {sorted(unknown)}")
-    return {"kit": kit, "ibias_ua": ibias, "devices": devices}
+    table = data.get(cell)
+    if not isinstance(table, dict):
+        raise SizesError(f"{path}: no [{cell}] table")
+    return {"kit": kit, **section(cell, table, str(path))}

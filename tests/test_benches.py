@@ -6,10 +6,14 @@ from pathlib import Path
 
 import pytest
 
+from sizing import brute_force, decks, models, montecarlo, schematic, sizes
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 CASES = ROOT / "tests" / "cases"
 STAND_IN = CASES / "fake_comparator.sp"
+SIZES = ROOT / "design" / "sizes.toml"
+BENCH_NAMES = ("offset", "decision", "wakeup", "preamp", "current", "kickback")
 
 FIGURE = re.compile(r"(?m)^(\w+) = (\S+)[ \t]*$")
 ERROR = re.compile(r"(?mi)^\s*error\b.*$")
@@ -49,9 +53,10 @@ class Run:
         return self.returncode != 0 or bool(self.errors)
 
 
-def run_bench(folder, bench, comparator=STAND_IN, **params):
+def run_bench(folder, bench, comparator=STAND_IN, text=None, **params):
+    """Runs the bench in `folder`, with its includes read in as sign-off reads them, or runs `text` as the bench."""
     assert shutil.which("ngspice"), "ngspice is not on the PATH"
-    body = (BENCHES / f"{bench}.sp").read_text().splitlines()[1:]
+    body = (text or decks.inlined(BENCHES / f"{bench}.sp")).splitlines()[1:]
     deck = [f"* {bench} bench, {Path(comparator).stem}", ".param vdd=1.8", f'.include "{comparator}"']
     # ngspice keeps the last .param of a name, so these override the stand-in's defaults.
     if params:
@@ -263,7 +268,7 @@ def test_kickback_fails_without_expected_decision(tmp_path, fault, message):
 
 # MISSING COMPARATOR
 
-@pytest.mark.parametrize("bench", ["offset", "decision", "wakeup", "preamp", "current", "kickback"])
+@pytest.mark.parametrize("bench", BENCH_NAMES)
 def test_bench_fails_without_comparator(tmp_path, bench):
     empty = tmp_path / "empty.sp"
     empty.write_text("* no comparator\n")
@@ -271,3 +276,123 @@ def test_bench_fails_without_comparator(tmp_path, bench):
     assert run.returncode != 0
     assert any("unknown subckt" in line for line in run.errors), run.errors
     assert not run.figures
+
+
+# INCLUDES
+
+def test_includes_are_read_into_a_deck_elsewhere(tmp_path):
+    run = run_bench(tmp_path, "decision")
+    assert_clean(run, "decision_ns", "trip_mv")
+    assert not list(tmp_path.glob("*.inc"))
+    included = [line for line in (tmp_path / "run.sp").read_text().splitlines() if decks.INCLUDE.match(line)]
+    assert included == [f'.include "{STAND_IN}"']
+
+
+# The bench as written, in a folder without its include files
+@pytest.mark.parametrize("bench", BENCH_NAMES)
+def test_bench_fails_without_its_includes(tmp_path, bench):
+    run = run_bench(tmp_path, bench, text=(BENCHES / f"{bench}.sp").read_text())
+    assert run.returncode != 0
+    assert any("Could not find include file" in line for line in run.errors), run.errors
+    assert not run.figures
+
+
+def test_inliner_refuses_a_missing_include(tmp_path):
+    (tmp_path / "bench.sp").write_text("* bench\n.include stimulus.inc\n.end\n")
+    with pytest.raises(FileNotFoundError, match="stimulus.inc"):
+        decks.inlined(tmp_path / "bench.sp")
+
+
+def test_inliner_reads_nested_includes_beside_each_file(tmp_path):
+    (tmp_path / "parts").mkdir()
+    (tmp_path / "bench.sp").write_text(
+        "* bench\n.include 'parts/stimulus.inc'\n.include /opt/kit/models.spice\n.control\n.INC parts/search.inc\n"
+        ".endc\n.end\n")
+    (tmp_path / "parts" / "stimulus.inc").write_text("Vclk clk 0 1\n.include supplies.inc $ rails\n")
+    (tmp_path / "parts" / "supplies.inc").write_text("Vdd vdd 0 1.8\n")
+    (tmp_path / "parts" / "search.inc").write_text("let lo = -0.128\n")
+    assert decks.inlined(tmp_path / "bench.sp").splitlines() == [
+        "* bench", "Vclk clk 0 1", "Vdd vdd 0 1.8", ".include /opt/kit/models.spice", ".control", "let lo = -0.128",
+        ".endc", ".end"]
+
+
+def test_inliner_refuses_an_include_loop(tmp_path):
+    (tmp_path / "bench.sp").write_text("* bench\n.include stimulus.inc\n.end\n")
+    (tmp_path / "stimulus.inc").write_text(".include clock.inc\n")
+    (tmp_path / "clock.inc").write_text(".include stimulus.inc\n")
+    with pytest.raises(ValueError, match="includes itself"):
+        decks.inlined(tmp_path / "bench.sp")
+
+
+# TIMES
+
+def moved(bench, line, new):
+    text = decks.inlined(BENCHES / f"{bench}.sp")
+    assert text.count(line + "\n") == 1, f"{line!r} is not in the {bench} bench once"
+    return text.replace(line + "\n", new + "\n")
+
+
+# Outputs read one cycle early show the full-scale decision before the step, so
+# every bench that searches or checks a decision must void its run.
+@pytest.mark.parametrize("bench, message, names", [
+    ("offset", "pinned at one end", ("offset_mv",)),
+    ("decision", "trip point outside the search range", ("trip_mv", "decision_ns")),
+    ("wakeup", "trip point outside the search range", ("trip_mv", "wakeup_ns")),
+    ("kickback", "the measured cycle did not end in the expected decision", KICKBACK_FIGURES),
+])
+def test_reading_the_cycle_before_is_caught(tmp_path, bench, message, names):
+    text = moved(bench, ".csparam t_read={(nprev+1)*tbit-3.3n}", ".csparam t_read={nprev*tbit-3.3n}")
+    assert_voided(run_bench(tmp_path, bench, text=text), message, *names)
+
+
+# DECKS OF THE BRUTE-FORCE SWEEP
+# Written into a folder of their own with the kit's header and the stand-in as
+# cells.spice, so only the inlined includes can give them their stimulus.
+
+# the stand-in's defaults: 6 ns delays and time constant, and no current but the bias
+@pytest.mark.parametrize("bench, figure, value", [
+    ("decision", "decision_ns", 6), ("preamp", "tau_ns", 6), ("current", "supply_ua", 0.5),
+])
+def test_brute_force_deck_runs_from_its_own_folder(tmp_path, bench, figure, value):
+    assert brute_force.BENCH_FIGURES[bench] == (figure,)
+    corner = models.corners()["tt"]
+    deck = montecarlo.comparator_deck(corner, 1, BENCHES / f"{bench}.sp", mismatch=False)
+    result = montecarlo.run(montecarlo.Job(bench, deck, STAND_IN.read_text(), (figure,)), runs=tmp_path)
+    assert result.figures[figure] == pytest.approx(value, rel=0.02)
+    assert not list((tmp_path / bench).glob("*.inc"))
+
+
+def test_brute_force_checks_these_benches():
+    assert sorted(brute_force.BENCH_FIGURES) == ["current", "decision", "preamp"]
+
+
+# BENCH TEXT, INCLUDES READ IN
+
+def bench_text(bench):
+    return decks.inlined(BENCHES / f"{bench}.sp")
+
+
+def test_every_bench_is_checked():
+    assert sorted(path.stem for path in BENCHES.glob("*.sp")) == sorted(BENCH_NAMES)
+
+
+@pytest.mark.parametrize("bench", BENCH_NAMES)
+def test_bench_biases_the_comparator_as_sized(bench):
+    ibias = sizes.load(SIZES, "comparator")["ibias_ua"]
+    sources = [line.split() for line in bench_text(bench).splitlines() if line.lower().startswith("ibias ")]
+    assert sources == [["Ibias", "vdd", "ibias", f"{ibias:g}u"]]
+
+
+@pytest.mark.parametrize("bench", BENCH_NAMES)
+def test_no_multiplier_on_own_cells_in_bench(bench):
+    own = {"comparator"} | {name for name, _, _ in schematic.COMPARATOR}
+    for line in bench_text(bench).splitlines():
+        words = line.split()
+        if words and words[0][0] in "xX" and own & set(words[1:]):
+            assert not re.search(r"\bm\s*=", line, re.I), line
+
+
+@pytest.mark.parametrize("bench", BENCH_NAMES)
+def test_bench_runs_one_thread(bench):
+    control = re.search(r"(?ms)^\.control$(.*?)^\.endc$", (BENCHES / f"{bench}.sp").read_text())
+    assert control and "set num_threads=1" in control[1].splitlines()

@@ -13,14 +13,14 @@ def subcircuit(text, name):
 
 
 def test_wiring_lands_in_the_subcircuit_that_holds_the_net():
-    text = brute_force.wired(render(comparator.build_sizes(CHOSEN), "plain"), {"pap": 20.0, "lat/xn": 11.5})
+    text = brute_force.wired(render(comparator.build_sizes(CHOSEN), "plain", "comparator"), {"pap": 20.0, "lat/xn": 11.5})
     assert "cwire_pap pap VSS 20f" in subcircuit(text, "comparator")
     assert "cwire_xn xn vss 11.5f" in subcircuit(text, "latch")
     assert "cwire" not in subcircuit(text, "preamp")
 
 
 def test_wiring_without_its_subcircuit_fails():
-    text = render(comparator.build_sizes(CHOSEN), "plain").replace(".SUBCKT latch\n", ".SUBCKT other\n")
+    text = render(comparator.build_sizes(CHOSEN), "plain", "comparator").replace(".SUBCKT latch\n", ".SUBCKT other\n")
     with pytest.raises(brute_force.BruteForceError, match="no subcircuit latch"):
         brute_force.wired(text, {"lat/xn": 11.5})
 

@@ -142,7 +142,7 @@ def test_a_table_of_another_corner_fails(tmp_path):
 @pytest.mark.parametrize("case, message", [("sizes_garbled.toml", "not valid TOML"), ("missing.toml", "cannot read")])
 def test_garbled_sizes_fail(case, message):
     with pytest.raises(sizes.SizesError, match=message):
-        comparator.predict(sizes.load(CASES / case), CORNERS["tt"])
+        comparator.predict(sizes.load(CASES / case, "comparator"), CORNERS["tt"])
 
 
 def test_sizes_without_a_device_fail():
@@ -158,7 +158,7 @@ def test_written_sizes_read_back(tmp_path):
     sized = comparator.build_sizes(CHOSEN)
     path = tmp_path / "sizes.toml"
     path.write_text(comparator.sizes_text(sized))
-    assert sizes.load(path) == sized
+    assert sizes.load(path, "comparator") == sized
 
 
 def test_committed_sizes_are_the_search_result():

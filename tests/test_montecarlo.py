@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sizing import comparator, models, montecarlo, netlist, stats
+from sizing import comparator, decks, models, montecarlo, netlist, stats
 from sizing import sizes as sizes_module
 from sizing.comparator import Prediction
 from sizing.montecarlo import Job, MonteCarloError
@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 SIGNOFF = ROOT / "tests" / "fixtures" / "signoff_run"
 TT = models.corners()["tt"]
-SIZES = sizes_module.load(ROOT / "design" / "sizes.toml")
+SIZES = sizes_module.load(ROOT / "design" / "sizes.toml", "comparator")
 
 NOMINAL_PREAMP_CM_V = 0.654  # schematic preamplifier alone at tt, mean of the 60 samples of the study
 LATCH_STEP_MV = 1000 * 2 * montecarlo.LATCH_END / 2 ** montecarlo.LATCH_HALVINGS
@@ -126,7 +126,8 @@ def test_unknown_circuit_is_refused():
 def test_comparator_deck_is_the_one_signoff_writes():
     lines = montecarlo.comparator_deck(TT, 3).splitlines()
     header = models.header(TT, True, 3).splitlines()
-    bench = montecarlo.OFFSET_BENCH.read_text().splitlines()
+    bench = decks.inlined(montecarlo.OFFSET_BENCH).splitlines()
+    assert not any(line.lower().startswith(".include") for line in bench)
     assert lines[0] == "* run at tt, 1.8 V, 27 C"
     assert lines[1:1 + len(header)] == header
     assert lines[1 + len(header)] == ".include cells.spice"
@@ -137,7 +138,7 @@ def test_decks_carry_the_sizes_they_are_given():
     wider = dict(SIZES, devices=dict(SIZES["devices"]))
     wider["devices"]["input_pair"] = replace(SIZES["devices"]["input_pair"], w=16.0, fingers=8)
     cells = montecarlo.jobs("preamp", wider, TT, 20)[0].cells
-    assert cells == netlist.render(wider, "plain") != netlist.render(SIZES, "plain")
+    assert cells == netlist.render(wider, "plain", "comparator") != netlist.render(SIZES, "plain", "comparator")
 
 
 @pytest.mark.parametrize("vcm", [math.nan, 0.0, 1.8])

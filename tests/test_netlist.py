@@ -1,41 +1,43 @@
-import io
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-from sizing import netlist, schematic, sizes, spice
+from sizing import cells, netlist, schematic, sizes, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
+SIZES = ROOT / "design" / "sizes.toml"
 HDL21_PYTHON = ROOT / ".venv-hdl21" / "bin" / "python"
+CELLS = list(cells.CELLS)
 
 
-def run_writer(python, writer, sizes_path, out):
+def run_writer(python, writer, sizes_path, out, cell="comparator"):
     return subprocess.run(
-        [str(python), "-m", "sizing.netlist", "--writer", writer, "--sizes", str(sizes_path), "--out", str(out)],
+        [str(python), "-m", "sizing.netlist", "--cell", cell, "--writer", writer, "--sizes", str(sizes_path),
+         "--out", str(out)],
         cwd=ROOT, capture_output=True, text=True,
     )
 
 
-def devices_of(path):
-    return spice.flatten(spice.parse(Path(path).read_text()), "comparator")
+def devices_of(path, cell="comparator"):
+    return spice.flatten(spice.parse(Path(path).read_text()), cell)
 
 
 # WRITERS
 
-def test_hdl21_and_plain_writers_agree(tmp_path):
+@pytest.mark.parametrize("cell", CELLS)
+def test_hdl21_and_plain_writers_agree(tmp_path, cell):
     assert HDL21_PYTHON.exists(), "the Hdl21 venv is missing; run `make venvs`"
     hdl21_out, plain_out = tmp_path / "hdl21.spice", tmp_path / "plain.spice"
-    result = run_writer(HDL21_PYTHON, "hdl21", ROOT / "design/sizes.toml", hdl21_out)
+    result = run_writer(HDL21_PYTHON, "hdl21", SIZES, hdl21_out, cell)
     assert result.returncode == 0, result.stderr
-    result = run_writer(sys.executable, "plain", ROOT / "design/sizes.toml", plain_out)
+    result = run_writer(sys.executable, "plain", SIZES, plain_out, cell)
     assert result.returncode == 0, result.stderr
-    hdl21_devices, plain_devices = devices_of(hdl21_out), devices_of(plain_out)
-    devices = sizes.load(ROOT / "design/sizes.toml")["devices"]
-    fingers = sum(devices[key].fingers for key, _ in schematic.flat_devices().values())
+    hdl21_devices, plain_devices = devices_of(hdl21_out, cell), devices_of(plain_out, cell)
+    devices = sizes.load(SIZES, cell)["devices"]
+    fingers = sum(devices[key].fingers for key, _ in schematic.flat_devices(cell).values())
     assert len(hdl21_devices) == fingers
     assert hdl21_devices == plain_devices
     assert hdl21_out.read_text() == plain_out.read_text()
@@ -43,19 +45,45 @@ def test_hdl21_and_plain_writers_agree(tmp_path):
 
 def test_hdl21_writer_uses_1v8_devices(tmp_path):
     out = tmp_path / "hdl21.spice"
-    assert run_writer(HDL21_PYTHON, "hdl21", ROOT / "design/sizes.toml", out).returncode == 0
-    cells = {cell for cell, _, _, _ in devices_of(out).values()}
-    assert cells == {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"}
+    assert run_writer(HDL21_PYTHON, "hdl21", SIZES, out).returncode == 0
+    found = {cell for cell, _, _, _ in devices_of(out).values()}
+    assert found == {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"}
 
 
-def test_committed_netlist_matches_sizes():
-    text = netlist.render(sizes.load(ROOT / "design/sizes.toml"), "plain")
-    assert (ROOT / "cells/comparator.spice").read_text() == netlist.HEADER + text
+@pytest.mark.parametrize("cell", CELLS)
+def test_committed_netlist_matches_sizes(cell):
+    text = netlist.render(sizes.load(SIZES, cell), "plain", cell)
+    assert (ROOT / cells.CELLS[cell].netlist).read_text() == text
+
+
+def test_header_names_the_command_that_wrote_it():
+    head = (ROOT / "cells/comparator.spice").read_text().splitlines()[:3]
+    assert head[0] == "* comparator: generated from design/sizes.toml by `python -m sizing.netlist --cell comparator`."
+    assert not any("vlsirtools" in line or "Anonymous" in line for line in head)
+
+
+def test_writer_writes_every_cell_by_default(tmp_path):
+    sandbox = tmp_path / "project"
+    (sandbox / "design").mkdir(parents=True)
+    (sandbox / "design/sizes.toml").write_text(SIZES.read_text())
+    result = subprocess.run([sys.executable, "-m", "sizing.netlist", "--writer", "plain"], cwd=sandbox,
+                            capture_output=True, text=True, env={"PYTHONPATH": str(ROOT), "PDK_ROOT": "/opt/pdk"})
+    assert result.returncode == 0, result.stderr
+    for name, cell in cells.CELLS.items():
+        assert (sandbox / cell.netlist).read_text() == (ROOT / cell.netlist).read_text()
+
+
+def test_writer_refuses_out_with_several_cells(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "sizing.netlist", "--writer", "plain", "--out",
+                             str(tmp_path / "x.spice")] + [f"--cell={name}" for name in CELLS * 2],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0 and "--out needs exactly one --cell" in result.stderr
+    assert not (tmp_path / "x.spice").exists()
 
 
 def test_input_pair_sizes_reach_the_netlist():
     devices = devices_of(ROOT / "cells/comparator.spice")
-    pair = sizes.load(ROOT / "design/sizes.toml")["devices"]["input_pair"]
+    pair = sizes.load(SIZES, "comparator")["devices"]["input_pair"]
     for finger in range(pair.fingers):
         assert devices[f"xpre/xm1_{finger}"] == (
             "sky130_fd_pr__nfet_01v8", ("pan", "INP", "xpre/tail", "VSS"), pair.finger_w, pair.l)
@@ -117,7 +145,7 @@ def test_size_off_grid_is_refused():
 
 def own_netlists(tmp_path):
     plain = tmp_path / "plain.spice"
-    plain.write_text(netlist.render(sizes.load(ROOT / "design/sizes.toml"), "plain"))
+    plain.write_text(netlist.render(sizes.load(SIZES, "comparator"), "plain", "comparator"))
     return [plain, *sorted((ROOT / "cells").glob("*.spice"))]
 
 
@@ -130,33 +158,11 @@ def test_no_multiplier_on_own_subcircuits(tmp_path):
                     assert "m" not in instance.params, f"{path.name}: {cell.name}/{instance.name}"
 
 
-def test_no_multiplier_in_benches():
-    own = {"comparator"} | {name for name, _, _ in schematic.COMPARATOR}
-    for deck in sorted((ROOT / "benches").glob("*.sp")):
-        for line in deck.read_text().splitlines():
-            words = line.split()
-            if words and words[0][0] in "xX" and own & set(words[1:]):
-                assert not re.search(r"\bm\s*=", line, re.I), f"{deck.name}: {line}"
-
-
 def test_multiplier_check_sees_one(tmp_path):
     case = (CASES / "multiplier_on_own_cell.spice").read_text()
     subckts = spice.parse(case)
     flagged = [i.name for c in subckts.values() for i in c.instances if i.cell in subckts and "m" in i.params]
     assert flagged == ["xinv2"]
-
-
-# BENCHES
-
-def test_benches_bias_the_comparator_as_sized():
-    ibias = sizes.load(ROOT / "design/sizes.toml")["ibias_ua"]
-    decks = sorted((ROOT / "benches").glob("*.sp"))
-    assert decks
-    for deck in decks:
-        sources = [line.split() for line in deck.read_text().splitlines() if line.lower().startswith("ibias ")]
-        assert len(sources) == 1, deck.name
-        assert sources[0][1:3] == ["vdd", "ibias"], deck.name
-        assert sources[0][3] == f"{ibias:g}u", deck.name
 
 
 # READER
@@ -173,7 +179,5 @@ def test_reader_refuses_garbled_netlists(text, message):
 
 
 def test_writer_output_parses_back():
-    buffer = io.StringIO()
-    schematic.netlist(sizes.load(ROOT / "design/sizes.toml"), buffer)
-    subckts = spice.parse(buffer.getvalue())
+    subckts = spice.parse(schematic.netlist(sizes.load(SIZES, "comparator"), "comparator"))
     assert list(subckts) == ["preamp", "inv", "latch", "nand2", "nor2", "comparator"]

@@ -18,7 +18,7 @@ REPORT = ROOT / "build" / "montecarlo" / "check_tt.md"
 @pytest.fixture(scope="module")
 def schematic_check(tmp_path_factory):
     assert shutil.which("ngspice"), "ngspice is not on the PATH"
-    sized = sizes.load(SIZES)
+    sized = sizes.load(SIZES, "comparator")
     prediction = comparator.predict(sized, TT, wiring={})
     result = montecarlo.schematic_check(sized, TT, prediction, SAMPLES, runs=tmp_path_factory.mktemp("check"))
     REPORT.parent.mkdir(parents=True, exist_ok=True)
@@ -41,7 +41,7 @@ def minimum_pair(tmp_path_factory):
     shutil.copy(SIZES, folder / "design" / "sizes.toml")
     done = subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=folder, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
-    return sizes.load(folder / "design" / "sizes.toml")
+    return sizes.load(folder / "design" / "sizes.toml", "comparator")
 
 
 def test_minimum_pair_predicts_more_than_5_mv(minimum_pair):

@@ -1,0 +1,64 @@
+"""The cells of the front end, with their ports, sizes and files, for the writers, the tests and the Makefile."""
+import argparse
+import sys
+from dataclasses import dataclass
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    ports: tuple  # in the order of the netlist and the sign-off configuration
+    devices: tuple  # size tables of its section of design/sizes.toml
+    parameters: tuple  # numbers of that section, each positive (ibias_ua in uA)
+
+    @property
+    def netlist(self):
+        return f"cells/{self.name}.spice"
+
+    @property
+    def layout_script(self):
+        return f"layout/{self.name}.tcl"
+
+    @property
+    def layout_sizes(self):
+        return f"build/layout/{self.name}_sizes.tcl"
+
+    @property
+    def gds(self):
+        return f"build/layout/{self.name}.gds"
+
+
+CELLS = {cell.name: cell for cell in (
+    Cell(
+        "comparator",
+        ("INP", "INN", "CLK", "EN", "IBIAS", "OUTP", "OUTN", "VDD", "VSS"),
+        ("bias_diode", "tail", "en_switch", "input_pair", "load",
+         "latch_input", "latch_tail", "latch_ncross", "latch_pcross", "latch_reset",
+         "logic_n", "logic_p"),
+        ("ibias_ua",),
+    ),
+)}
+
+
+def get(name):
+    if name not in CELLS:
+        raise KeyError(f"no cell {name!r}; the table holds {', '.join(CELLS)}")
+    return CELLS[name]
+
+
+# MAKE
+
+FIELDS = ("netlist", "layout_script", "layout_sizes", "gds")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m sizing.cells",
+                                     description="print the cells, or one file of each, a word each")
+    parser.add_argument("field", nargs="?", choices=("name",) + FIELDS, default="name")
+    args = parser.parse_args(argv)
+    print(" ".join(getattr(cell, args.field) for cell in CELLS.values()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

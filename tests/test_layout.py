@@ -1,0 +1,227 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+DEVICES = ROOT / "tests" / "cases" / "layout_devices.tcl"
+
+PARTNERS = {"a4": "b4", "b4": "a4", "a6": "b6", "b6": "a6", "ml1": "ml2", "ml2": "ml1"}
+FINGERS = {"a4": 4, "b4": 4, "a6": 6, "b6": 6, "mt": 4, "ms": 3, "ml1": 2, "ml2": 2, "mb": 1}
+CORE = "ml1 ms mt {interleave a4 b4} {interleave a6 b6}"
+CENTER = 10000
+
+PRELUDE = """
+foreach file {layout/rules.tcl layout/place.tcl} {
+    source [file join {%s} $file]
+}
+source {%s}
+pair_nets $net_pairs
+set center %d
+set core {%s}
+
+proc show {fingers} {
+    foreach f $fingers {
+        puts [dict filter $f key name index flip x coll colr colg]
+    }
+}
+"""
+
+
+def tcl(tmp_path, body, **values):
+    tclsh = shutil.which("tclsh")
+    if tclsh is None:
+        pytest.fail("tclsh is not on PATH")
+    script = tmp_path / "run.tcl"
+    lines = [PRELUDE % (ROOT, DEVICES, CENTER, CORE)]
+    lines += [f"set {name} [subst {{{value}}}]" for name, value in values.items()]
+    script.write_text("\n".join(lines + [body]))
+    return subprocess.run([tclsh, str(script)], capture_output=True, text=True, timeout=60)
+
+
+def output(tmp_path, body, **values):
+    result = tcl(tmp_path, body, **values)
+    assert result.returncode == 0, result.stderr
+    return result.stdout.splitlines()
+
+
+def refusal(tmp_path, body, **values):
+    result = tcl(tmp_path, body, **values)
+    assert result.returncode != 0, result.stdout
+    return result.stderr.splitlines()[0]
+
+
+def fingers_of(lines):
+    fingers = []
+    for line in lines:
+        words = line.split()
+        fingers.append({key: value if key == "name" else int(value)
+                        for key, value in zip(words[::2], words[1::2])})
+    return fingers
+
+
+def place(tmp_path, plan):
+    lines = output(tmp_path, """
+        set row [plan_row $plan 88]
+        puts "[llength [dict get $row left]] [llength [dict get $row half]]"
+        show [place_row $row $center 300]
+    """, plan=plan)
+    left, half = map(int, lines[0].split())
+    return left, half, fingers_of(lines[1:])
+
+
+# MIRRORED ROWS
+
+def test_partner_finger_at_mirrored_x(tmp_path):
+    left, half, placed = place(tmp_path, "{mb} {$core} {}")
+    assert half == FINGERS["ml1"] + FINGERS["ms"] // 2 + FINGERS["mt"] // 2 + FINGERS["a4"] + FINGERS["a6"]
+    core = placed[left:left + 2 * half]
+    for f in core[:half]:
+        image = [g for g in core[half:] if g["x"] == 2 * CENTER - f["x"]]
+        assert len(image) == 1, f
+        g = image[0]
+        assert g["name"] == PARTNERS.get(f["name"], f["name"])
+        assert g["index"] == FINGERS[f["name"]] - 1 - f["index"]
+        assert g["flip"] == 1 - f["flip"]
+        assert g["x"] + g["colr"] == 2 * CENTER - f["x"] - f["coll"]
+        assert g["x"] + g["coll"] == 2 * CENTER - f["x"] - f["colr"]
+        assert g["x"] + g["colg"] == 2 * CENTER - f["x"] - f["colg"]
+
+
+@pytest.mark.parametrize("name, left_count, right_count", [("mt", 2, 2), ("ms", 1, 2)])
+def test_self_paired_device_splits_between_halves(tmp_path, name, left_count, right_count):
+    _, _, placed = place(tmp_path, f"{{}} {name} {{}}")
+    assert [f["x"] < CENTER for f in placed].count(True) == left_count
+    assert [f["x"] > CENTER for f in placed].count(True) == right_count
+
+
+@pytest.mark.parametrize("plan", ["mb {} ms", "ms {} mb"])
+def test_row_reach_takes_the_wider_end(tmp_path, plan):
+    lines = output(tmp_path, """
+        set row [plan_row $plan 88]
+        puts [span_width [dict get $row left]]
+        puts [span_width [dict get $row right]]
+        puts [row_reach $row 300]
+    """, plan=plan)
+    left, right, reach = map(int, lines)
+    assert left != right
+    assert reach == 300 + 200 + max(left, right)
+
+
+def test_every_finger_placed_once(tmp_path):
+    lines = output(tmp_path, """
+        check_plan [list $plan]
+        set placed [place_row [plan_row $plan 88] $center 300]
+        check_rows $placed
+        show $placed
+    """, plan="{mb} {$core} {}")
+    placed = sorted((f["name"], f["index"]) for f in fingers_of(lines))
+    assert placed == sorted((name, i) for name, count in FINGERS.items() for i in range(count))
+
+
+@pytest.mark.parametrize("change, message", [
+    ("lrange $placed 0 end-1", "is not placed with all its fingers"),
+    ("linsert $placed end [lindex $placed 0]", "finger 0 of device mb is placed twice"),
+])
+def test_check_rows_refuses_a_missing_or_doubled_finger(tmp_path, change, message):
+    assert message in refusal(tmp_path, f"""
+        set placed [place_row [plan_row $plan 88] $center 300]
+        check_rows [{change}]
+    """, plan="{mb} {$core} {}")
+
+
+# INTERLEAVE
+
+@pytest.mark.parametrize("a, b, names", [
+    ("a4", "b4", "a4 b4 b4 a4"),
+    ("a6", "b6", "a6 b6 b6 a6 a6 b6"),
+])
+def test_interleave_runs_abba(tmp_path, a, b, names):
+    lines = output(tmp_path, "show [lindex [expand_half [list $item]] 0]", item=f"interleave {a} {b}")
+    half = fingers_of(lines)
+    assert [f["name"] for f in half] == names.split()
+    assert [f["flip"] for f in half] == [k % 2 for k in range(len(half))]
+    assert [f["index"] for f in half if f["name"] == a] == list(range(len(half) // 2))
+
+
+@pytest.mark.parametrize("a, b", [
+    ("a4", "b4"),
+    pytest.param("a6", "b6", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+        "ABBA repeats every four fingers, so six a side are not common centroid "
+        "(the comparator's input pair has six)"))),
+])
+def test_interleave_is_common_centroid(tmp_path, a, b):
+    _, _, placed = place(tmp_path, f"{{}} {{{{interleave {a} {b}}}}} {{}}")
+    assert sum(f["x"] for f in placed if f["name"] == a) == sum(f["x"] for f in placed if f["name"] == b)
+
+
+# PLAN CHECKS
+
+@pytest.mark.parametrize("rows, message", [
+    ("{{} {$core} {}}", "device mb is left out of the row plans"),
+    ("{{mb mb} {$core} {}}", "device mb is named twice in the row plans"),
+    ("{mb {ml1 ms mt} {}} {mb {{interleave a4 b4} {interleave a6 b6}} {}}",
+     "device mb is named twice in the row plans"),
+    ("{mb {$core} ml2}", "device ml2 is placed twice, by name and as the mirror image of ml1"),
+    ("{mb {ml1 ms mt {interleave a4 b6}} {}}", "a4 and b6 are not a mirror pair"),
+    ("{{mb m9} {$core} {}}", "unknown device m9"),
+])
+def test_bad_plan_is_refused(tmp_path, rows, message):
+    assert message in refusal(tmp_path, "check_plan $rows", rows=rows)
+
+
+def test_split_plan_is_accepted(tmp_path):
+    rows = "{mb {ml1 ms mt} {}} {{} {{interleave a4 b4} {interleave a6 b6}} {}}"
+    assert output(tmp_path, "check_plan $rows; puts ok", rows=rows) == ["ok"]
+
+
+# FINGER COLUMNS
+
+@pytest.mark.parametrize("pitch, colr", [(88, 44), (89, 45)])
+def test_drain_column_moves_only_inside_the_pitch(tmp_path, pitch, colr):
+    lines = output(tmp_path, "show [list [plan_finger [finger [dict replace [device a4] lu 30] 0 0] $pitch]]",
+                   pitch=pitch)
+    assert fingers_of(lines)[0]["coll"] == -44
+    assert fingers_of(lines)[0]["colr"] == colr
+
+
+# TRACKS
+
+@pytest.mark.parametrize("second_lo, shared", [(160, True), (159, False)])
+@pytest.mark.parametrize("first, other", [("p", "q"), ("q", "p")])
+def test_tracks_share_a_row_only_at_the_spacing(tmp_path, second_lo, shared, first, other):
+    lines = output(tmp_path, """
+        lassign [pack_tracks $units $rank] placed count
+        foreach entry $placed {puts [list [lindex $entry 1 0 0 0] [lindex $entry 0]]}
+        puts $count
+    """, units=f"{{p {{{{{{p 0 100}}}}}} 0}} {{q {{{{{{q {second_lo} 300}}}}}} 0}}", rank=f"{first} 0 {other} 1")
+    rows = dict(line.split() for line in lines[:-1])
+    assert rows[first] == "0"
+    assert rows[other] == ("0" if shared else "1")
+    assert lines[-1] == ("1" if shared else "2")
+
+
+@pytest.mark.parametrize("columns", ["{100 inp} {300 inp} {1700 inn}", "{300 inp} {100 inp} {1700 inn}"])
+def test_pair_track_spans_its_columns(tmp_path, columns):
+    lines = output(tmp_path, "puts [track_units $columns 1000 {}]", columns=columns)
+    assert lines == ["{inp {{{inp 60 340} {inn 1660 1940}}} 0}"]
+
+
+@pytest.mark.parametrize("column", [930, 931])
+def test_pair_track_stops_short_of_the_center_line(tmp_path, column):
+    body = "puts [track_units $columns 1000 {}]"
+    columns = f"{{{column} inp}} {{{2000 - column} inn}}"
+    if column == 930:
+        assert output(tmp_path, body, columns=columns) == ["{inp {{{inp 890 970} {inn 1030 1110}}} 0}"]
+    else:
+        assert refusal(tmp_path, body, columns=columns) == "track of inp reaches the center line"
+
+
+@pytest.mark.parametrize("x, found", [(100, True), (200, True), (99, False), (201, False)])
+def test_track_at_includes_both_ends(tmp_path, x, found):
+    body = f"puts [track_at {{n {{{{100 200 60}}}}}} n {x}]"
+    if found:
+        assert output(tmp_path, body) == ["60"]
+    else:
+        assert refusal(tmp_path, body) == f"no track of n at {x}"

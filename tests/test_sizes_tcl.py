@@ -1,0 +1,88 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from sizing import schematic, sizes
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+SCRIPT = ROOT / "layout" / "sizes_tcl.py"
+
+# Sources the written file and prints each entry a line, as Tcl reads it.
+READER = """
+source [lindex $argv 0]
+dict for {name size} $device_sizes {
+    puts "size $name [dict get $size type] [dict get $size finger_w] [dict get $size l] [dict get $size fingers]"
+}
+dict for {name entry} $device_table {
+    lassign $entry key nets
+    puts "device $name $key [join $nets { }]"
+}
+"""
+
+
+def write(tmp_path, sizes_path, cell="comparator"):
+    out = tmp_path / "sizes.tcl"
+    done = subprocess.run([sys.executable, str(SCRIPT), "--cell", cell, "--sizes", str(sizes_path), "--out", str(out)],
+                          cwd=ROOT, capture_output=True, text=True)
+    return done, out
+
+
+def read_in_tcl(tmp_path, path):
+    tclsh = shutil.which("tclsh")
+    assert tclsh, "tclsh is not on the PATH"
+    reader = tmp_path / "reader.tcl"
+    reader.write_text(READER)
+    done = subprocess.run([tclsh, str(reader), str(path)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    return [line.split() for line in done.stdout.splitlines()]
+
+
+def test_committed_sizes_read_back_in_tcl(tmp_path):
+    done, out = write(tmp_path, ROOT / "design/sizes.toml")
+    assert done.returncode == 0, done.stderr
+    lines = read_in_tcl(tmp_path, out)
+    sized = sizes.load(ROOT / "design/sizes.toml", "comparator")["devices"]
+    read_sizes = {line[1]: line[2:] for line in lines if line[0] == "size"}
+    assert read_sizes == {name: [d.type, f"{d.finger_w:.3f}", f"{d.l:.3f}", str(d.fingers)]
+                          for name, d in sized.items()}
+    assert read_sizes["input_pair"] == ["nfet_01v8", "2.000", "1.000", "6"]
+    read_devices = {line[1]: (line[2], tuple(line[3:])) for line in lines if line[0] == "device"}
+    flat = schematic.flat_devices("comparator", separator=".")
+    assert read_devices == {name: (key, nets[:3]) for name, (key, nets) in flat.items()}
+    assert read_devices["pre.m1"] == ("input_pair", ("pan", "INP", "pre.tail"))
+    assert read_devices["lat.mi2"] == ("latch_input", ("lat.xp", "pan", "lat.tail"))
+
+
+def test_default_output_is_the_cell_table_path(tmp_path):
+    sandbox = tmp_path / "project"
+    (sandbox / "design").mkdir(parents=True)
+    shutil.copy(ROOT / "design/sizes.toml", sandbox / "design/sizes.toml")
+    done = subprocess.run([sys.executable, str(SCRIPT)], cwd=sandbox, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert (sandbox / "build/layout/comparator_sizes.tcl").is_file()
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing.toml", "cannot read"),
+    ("sizes_garbled.toml", "not valid TOML"),
+    ("sizes_negative_width.toml", "must be positive"),
+])
+def test_bad_sizes_fail_and_write_nothing(tmp_path, case, message):
+    done, out = write(tmp_path, CASES / case)
+    assert done.returncode == 1
+    assert message in done.stderr
+    assert not out.exists()
+
+
+def test_sizes_without_a_device_fail(tmp_path):
+    text = (ROOT / "design/sizes.toml").read_text()
+    start = text.index("[comparator.latch_reset]")
+    path = tmp_path / "sizes.toml"
+    path.write_text(text[:start] + text[text.index("[comparator.logic_n]"):])
+    done, out = write(tmp_path, path)
+    assert done.returncode == 1 and "[comparator.latch_reset] is missing" in done.stderr
+    assert not out.exists()

@@ -13,19 +13,7 @@ On a fresh machine, from the project's root:
 
 `make` ends with `signoff run signoff/phase_frontend.toml`. The sign-off's last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. CI runs `.ci/run`, which installs what it needs, builds every view from source, runs `make test` (which holds the 20-sample Monte Carlo check of the predictions at tt) and the sign-off, and prints the prediction check and `signoff/pending`.
 
-Other targets:
-
-| Target | What it does |
-|---|---|
-| `make venvs` | `.venv` (the tool and pytest) and `.venv-hdl21` (Hdl21 and its SKY130 PDK package) |
-| `make netlists` | `cells/comparator.spice` from `design/sizes.toml` |
-| `make layout` | `build/layout/comparator.gds` from `design/sizes.toml` |
-| `make signoff` | the sign-off run alone |
-| `make tables` | the device, MIM and switch tables under `data/` and their figures under `doc/figures/`, from ngspice runs on the kit's models (189 s on 8 cores for the device tables, as the device tables note gives, and about 75 s more for the MIM tables with three runs at once) |
-| `make sizing` | the comparator and DAC searches: their sections of `design/sizes.toml`, their records `data/comparator_search.csv` and `data/capdac_search.csv`, and the reports `doc/comparator_sizing.md` and `doc/capdac_sizing.md` (17 s on 8 cores for the comparator, timed before commit e7c814e, and 6 s for the DAC) |
-| `make study` | the 60-sample Monte Carlo of the preamplifier, the latch and the comparator at tt, ss and ff, the predictions against the last sign-off run, and 40 samples of the DAC's schematic levels at tt, kept under `data/` (460 s with seven runs at once for the comparator study at commit e7c814e, and 3 s for the levels with six at once at commit a7561ab) |
-| `make benchmark` | the comparator and DAC table searches against brute-force ngspice runs of the same candidates (1430 s with seven runs at once at commit ffb098c for the comparator, and 27 s with six runs at once at commit a7561ab for the DAC, as the DAC unit capacitor sizing note gives) |
-| `make report` | `doc/comparator_sizing.md` and `doc/capdac_sizing.md` from the sizes, the tables and the records, and `doc/phase_loop.md` with its spectrum figure from the behavioural loop |
+`make help` prints every target with what it runs and how long it took, from the Make targets table of the CI budget note. The netlists and the GDS are file targets with their inputs as prerequisites, so `make netlists layout` rebuilds only what changed.
 
 The loop alone, for any levels (ratios of the 20 units) and offset:
 
@@ -38,11 +26,12 @@ prints `enob`, `sndr_db`, `sfdr_db`, the same at a quarter of the amplitude, and
 | Path | Contents |
 |---|---|
 | `design/sizes.toml` | every device size and the DAC's unit, the one source for netlists and layouts; the comparator and DAC searches each write their own section |
+| `sizing/cells.py` | the table of cells: each cell's ports, size tables and files, read by the writers, the layout, the tests and the `Makefile` |
 | `sizing/` | the Python package: sizes reader, netlist writers (Hdl21 and plain), device characterisation and table lookup, the comparator and DAC models and searches, the Monte-Carlo checks, the brute-force benchmarks, the behavioural phase loop |
 | `data/` | generated device tables (gm/ID, mismatch, Pelgrom fit, MIM units, switches) and the records of the comparator and DAC searches, studies and benchmarks, committed |
 | `cells/` | generated schematic netlists (committed, never edited) |
-| `layout/` | Magic Tcl scripts that draw each cell |
-| `benches/` | ngspice testbenches that sign-off runs |
+| `layout/` | Magic Tcl: a short script a cell (`comparator.tcl`, its plan tables), and the shared parts it sources: `rules.tcl` (units and design rules), `draw.tcl` (shapes, vias, rails, taps, labels and ports), `place.tcl` (placement and track packing, no Magic calls) and `mirrored_cell.tcl` (the build of a mirrored two-row cell); `sizes_tcl.py` writes each cell's sizes for Magic |
+| `benches/` | ngspice testbenches that sign-off runs (`NAME.sp`), and the parts they include: `supplies.inc`, `bitcycle.inc` (the bit-cycle timing, clock, top reset and DAC capacitors), `far_plate_step.inc` (the far plates and the measured cycle's times) `trip_search.inc` (the trip-point search of `decision` and `wakeup`) and `timed_decisions.inc` (their decisions at 1 mV either side of it) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, test cases and planted faults |
 | `doc/` | design notes, the design review table and the CI budget |

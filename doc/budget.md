@@ -2,6 +2,24 @@
 
 CI runs on two cores at least, and `.ci/run` stops with a failure after one hour. The sign-off dominates it: every comparator bench runs at three corners, the offset bench at 30 mismatch samples a corner, and the planted fault repeats the offset row.
 
+## Make targets
+
+`make help` prints this table. Each time is the wall time of one run of the target on this 8-core machine, as the last column says; a target run a second time with nothing changed does nothing.
+
+| Target | What it runs | Time | Run |
+|---|---|---|---|
+| `make venvs` | `.venv` (the tool and pytest) and `.venv-hdl21` (Hdl21 and its SKY130 PDK package), from PyPI | 35 s | both venvs created anew from PyPI, on the shared-parts change after commit a015407 |
+| `make netlists` | `cells/NAME.spice` of every cell of `sizing/cells.py`, from `design/sizes.toml` | 2.3 s | `make -B netlists`, same change |
+| `make layout` | `build/layout/NAME.gds` of every cell, from `design/sizes.toml` and the scripts in `layout/` | 1.3 s | `make layout` on an empty `build/`, same change |
+| `make test` | the unit tests, with the 20-sample prediction checks at tt | 109 s | 725 tests and 14 listed misses in 101 s of pytest, same change |
+| `make signoff` | `signoff run signoff/phase_frontend.toml`: DRC, LVS, extraction, every row at three corners and the planted fault | 122 s | `signoff run` on the same change, all 8 cores (14 min of user CPU) |
+| `make tables` | the device, MIM and switch tables under `data/` and their figures under `doc/figures/` | 189 s and about 75 s | the device tables as the Device tables note gives, and the MIM tables with three runs at once |
+| `make sizing` | the comparator and DAC searches, their sections of `design/sizes.toml`, their records under `data/` and their reports | 17 s and 6 s | the comparator before commit e7c814e, the DAC at commit a7561ab |
+| `make study` | the 60-sample Monte Carlo of the preamplifier, the latch and the comparator at tt, ss and ff, the predictions against the last sign-off, and 40 samples of the DAC levels at tt | 460 s and 3 s | seven runs at once at commit e7c814e; the levels six at once at commit a7561ab |
+| `make benchmark` | the comparator and DAC table searches against brute-force ngspice runs of the same candidates | 1430 s and 27 s | seven runs at once at commit ffb098c; the DAC six at once at commit a7561ab |
+| `make report` | `doc/comparator_sizing.md`, `doc/capdac_sizing.md` and `doc/phase_loop.md` with its spectrum figure | 3.0 s | at commit a015407 |
+| `make clean` | removes `build/` | | |
+
 ## CPU of one run
 
 Each figure is the user CPU of one `ngspice -b run.sp` on a deck that `signoff run` left under `build/signoff/phase_frontend/` (extracted netlist, corner tt, sample 1 where there are samples), timed alone with `/usr/bin/time` on this machine. The runs are those of the sign-off on the netlist and layout of commit e7c814e. Loading the kit's models takes well under a second of each: the `preamp` run, one AC analysis, takes 1.0 s in all.
