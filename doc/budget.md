@@ -56,3 +56,5 @@ The whole `.ci/run` on a clean clone at commit 1509a6f, with an empty HOME, took
 The whole `.ci/run` on a clean clone at commit 5d14827, with an empty HOME, took 590 s on this 8-core machine: 211 s for `make test`, 175 s for the specification and 119 s for the fault.
 
 The whole `.ci/run` on a clean clone at commit 21f2544, with an empty HOME, took 489 s on this 8-core machine, 183 s of it for the specification and 141 s for the fault. The same sign-off took 68 s and 57 s at commit 45382f5. The benches and the sign-off configuration are the same at both commits; the slower ngspice runs above are the likely cause.
+
+The whole `.ci/run` on a clean clone at commit 313a1fd, with an empty HOME, took 266 s on this 8-core machine: `make test` ran 725 tests and 14 listed misses in 99 s, the specification 66 s and the fault 54 s.
