@@ -11,7 +11,10 @@ Xdut inp inn clk en ibias outp outn vdd vss comparator
 .control
 set num_threads=1
 
+let search_range = 0.128
 .include trip_search.inc
+echo trip_mv = $&trip
+echo dac_gain = $&gain
 
 * DECISIONS AT +1 mV AND -1 mV
 .include timed_decisions.inc

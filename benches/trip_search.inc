@@ -1,11 +1,16 @@
 * TRIP POINT
-* The far-plate step is searched over +-128 mV in 10 halvings, with the full-scale
-* cycles before it set against its sign. The first two steps also give the DAC
-* attenuation from far plate to top plate, used to set 1 mV at the top plates.
-let lo = -0.128
-let hi = 0.128
+* The far-plate step is searched over +-search_range (V, set by the bench) in 10
+* halvings, with the full-scale cycles before it set against its sign. The trip
+* point is the top-plate difference just before CLK falls, averaged over the last
+* steps that decided high and low, so the attenuation of the input capacitors is
+* measured, not assumed. The first two steps also give that attenuation, in gain,
+* and trip_far is the far-plate step at the trip point.
+let lo = -search_range
+let hi = search_range
 let top_lo = 0
 let top_hi = 0
+let seen_lo = 0
+let seen_hi = 0
 let step = 0
 let step_first = 0
 let top_first = 0
@@ -37,21 +42,24 @@ repeat 10
   if high > 1.2 and low < 0.6
     let hi = mid
     let top_hi = top_p - top_n
+    let seen_hi = 1
   else
     if low > 1.2 and high < 0.6
       let lo = mid
       let top_lo = top_p - top_n
+      let seen_lo = 1
     else
       echo error: no decision at step $&mid
       quit 1
     end
   end
 end
-if lo = -0.128 or hi = 0.128
-  echo error: trip point outside the search range
+
+* A search pinned at one end has no reading on that side: a trip point out of
+* range or a comparator stuck at one output.
+if seen_lo = 0 or seen_hi = 0
+  echo error: trip point outside the search range, the search pinned at one end
   quit 1
 end
 let trip_far = (lo + hi) / 2
 let trip = 1000 * (top_lo + top_hi) / 2
-echo trip_mv = $&trip
-echo dac_gain = $&gain

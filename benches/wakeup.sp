@@ -13,7 +13,10 @@ Xdut inp inn clk en ibias outp outn vdd vss comparator
 set num_threads=1
 
 * searched with EN high throughout
+let search_range = 0.128
 .include trip_search.inc
+echo trip_mv = $&trip
+echo dac_gain = $&gain
 
 * FIRST DECISION AFTER EN RISES
 * EN is low through the cycle before and rises with CLK at the start of the test

@@ -24,8 +24,6 @@ def render(sizes, cell):
         )
     lines += ["}", "set device_table {"]
     for name, key, drain, gate, source in flat_devices(cell):
-        if key not in sizes["devices"]:
-            raise sizes_module.SizesError(f"{name} needs the size {key}, which the sizes do not hold")
         lines.append(f"    {name} {{{key} {{{drain} {gate} {source}}}}}")
     lines.append("}")
     return "\n".join(lines) + "\n"

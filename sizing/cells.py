@@ -40,12 +40,6 @@ CELLS = {cell.name: cell for cell in (
 )}
 
 
-def get(name):
-    if name not in CELLS:
-        raise KeyError(f"no cell {name!r}; the table holds {', '.join(CELLS)}")
-    return CELLS[name]
-
-
 # MAKE
 
 FIELDS = ("netlist", "layout_script", "layout_sizes", "gds")

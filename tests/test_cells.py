@@ -57,8 +57,6 @@ def test_command_line_refuses_an_unknown_field():
 
 
 def test_unknown_cell_is_refused():
-    with pytest.raises(KeyError, match="no cell 'nocell'"):
-        cells.get("nocell")
     with pytest.raises(KeyError, match="no schematic of 'nocell'"):
         schematic.table_of("nocell")
 

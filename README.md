@@ -31,7 +31,7 @@ prints `enob`, `sndr_db`, `sfdr_db`, the same at a quarter of the amplitude, and
 | `data/` | generated device tables (gm/ID, mismatch, Pelgrom fit, MIM units, switches) and the records of the comparator and DAC searches, studies and benchmarks, committed |
 | `cells/` | generated schematic netlists (committed, never edited) |
 | `layout/` | Magic Tcl: a short script a cell (`comparator.tcl`, its plan tables), and the shared parts it sources: `rules.tcl` (units and design rules), `draw.tcl` (shapes, vias, rails, taps, labels and ports), `place.tcl` (placement and track packing, no Magic calls) and `mirrored_cell.tcl` (the build of a mirrored two-row cell); `sizes_tcl.py` writes each cell's sizes for Magic |
-| `benches/` | ngspice testbenches that sign-off runs (`NAME.sp`), and the parts they include: `supplies.inc`, `bitcycle.inc` (the bit-cycle timing, clock, top reset and DAC capacitors), `far_plate_step.inc` (the far plates and the measured cycle's times) `trip_search.inc` (the trip-point search of `decision` and `wakeup`) and `timed_decisions.inc` (their decisions at 1 mV either side of it) |
+| `benches/` | ngspice testbenches that sign-off runs (`NAME.sp`), and the parts they include: `supplies.inc`, `bitcycle.inc` (the bit-cycle timing, clock, top reset and DAC capacitors), `far_plate_step.inc` (the far plates and the measured cycle's times) `trip_search.inc` (the trip-point search of `offset`, `decision` and `wakeup`) and `timed_decisions.inc` (the decisions at 1 mV either side of the trip point, for `decision` and `wakeup`) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, test cases and planted faults |
 | `doc/` | design notes, the design review table and the CI budget |

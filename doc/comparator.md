@@ -48,7 +48,7 @@ The previous sizes were set by hand (input pair 8/2 um in four fingers, loads 2/
 
 Every comparator bench drives the inputs through 185 fF, the top-plate capacitance of 20 units of 2 x 2 um MIM, in the bit-cycle timing, with a full-scale step (0.8 V differential at the far plates) the other way in the cycle before.
 
-The benches are assembled from shared parts, which sign-off reads into each deck: the supplies and bias, the bit-cycle timing (`tbit`, `treset`, `tstep`, named once; every measurement time is derived from `tbit`), the far-plate drive of the cycles before and the step under test, and the trip-point search and the timed decisions of `decision` and `wakeup`. `current` drives its own far plates, alternating in sign every cycle.
+The benches are assembled from shared parts, which sign-off reads into each deck: the supplies and bias, the bit-cycle timing (`tbit`, `treset`, `tstep`, named once; every measurement time is derived from `tbit`), the far-plate drive of the cycles before and the step under test, the trip-point search of `offset`, `decision` and `wakeup`, and the timed decisions of the last two. `current` drives its own far plates, alternating in sign every cycle.
 
 | Bench | What it does | Figures |
 |---|---|---|
@@ -78,7 +78,7 @@ From `signoff run signoff/phase_frontend.toml` on the extracted netlist (Magic, 
 | Kickback (mV) | 0.49 | 0.50 | 0.45 | 1 (stretch) |
 | Attenuation, far plate to top plate | 0.668 | 0.673 | 0.660 | |
 
-The same sign-off on the shared-parts change (layout drawn by the shared scripts, its GDS XOR-equal to that of commit a015407; benches assembled from their shared parts), run on the working tree after commit a015407, gave these figures to the digits shown, except the kickback (0.48 mV at tt, 0.51 mV at ss, 0.46 mV at ff) and the supply at ss (4.23 uA).
+The same sign-off after the benches and the layout script were split into shared parts (the sign-off of `.ci/run` on a clean clone at commit f2ab32b, and the same run on the tree of the commit after it, with one search shared by the offset, decision and wakeup benches; the GDS XOR-equal to that of commit a015407) gave these figures to the digits shown, except the kickback (0.48 mV at tt, 0.51 mV at ss, 0.46 mV at ff) and the supply at ss (4.23 uA).
 
 The mean of the 30 offset samples lies two to two and a half standard errors (0.63 mV) from the trip point at every corner. The seeds are the same at every corner and for both sizes of the input pair, and the hand-sized comparator's samples sat 1.0 mV above zero in the same way, so it is read as these 30 samples and not as a bias of the bench. We have not run other seeds to settle it.
 
