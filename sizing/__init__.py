@@ -1,1 +1,19 @@
 """Sizing tool and netlist writers of the phase ADC front end."""
+
+# LAYERS
+# Lowest first. A module imports from its own layer or below, at the top of the file.
+LAYERS = (
+    ("sizes", ("cells", "sizes")),
+    ("tables", ("tables",)),
+    ("kit header", ("kit_header",)),
+    ("decks", ("decks",)),
+    ("netlists", ("schematic", "netlist", "spice")),
+    ("statistics, records and runs", ("stats", "records", "runner", "signoff_run")),
+    ("characterisation", ("characterisation", "gmid_tables", "mismatch_tables", "mim_tables", "switch_tables")),
+    ("models and searches", ("phase_loop", "comparator_model", "capdac_model", "targets", "comparator_search",
+                             "capdac_search")),
+    ("checks", ("table_checks", "montecarlo_runs", "offset_montecarlo", "level_montecarlo", "comparator_benches",
+                "brute_force", "capdac_brute_force")),
+    ("reports and command lines", ("plots", "comparator_report", "capdac_report", "comparator", "capdac",
+                                   "montecarlo", "characterise")),
+)

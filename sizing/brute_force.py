@@ -8,7 +8,8 @@ from types import SimpleNamespace
 
 import numpy as np
 
-from sizing import comparator, models, montecarlo, records, tables
+from sizing import comparator_model, comparator_search, kit_header, records, tables, targets
+from sizing.montecarlo_runs import Job, MonteCarloError, comparator_deck, run_all
 from sizing.netlist import render
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -33,7 +34,7 @@ class BruteForceError(RuntimeError):
     pass
 
 
-def wired(text, wiring=comparator.WIRING_FF):
+def wired(text, wiring=comparator_model.WIRING_FF):
     """The netlist with every net's wiring as a capacitor to ground in the subcircuit that holds it."""
     ground = {"comparator": "VSS", "preamp": "vss", "latch": "vss"}
     added = {}
@@ -51,17 +52,17 @@ def wired(text, wiring=comparator.WIRING_FF):
 
 
 def jobs(choice, corners):
-    sized = comparator.build_sizes(choice)
+    sized = comparator_search.build_sizes(choice, GRID)
     cells = wired(render(sized, "plain", "comparator"))
-    key = comparator.choice_key(choice).replace(" ", "_").replace("/", "f").replace("=", "")
+    key = comparator_search.choice_key(choice).replace(" ", "_").replace("/", "f").replace("=", "")
     made = []
     for corner in corners:
         for bench, figures in BENCH_FIGURES.items():
-            deck = montecarlo.comparator_deck(corner, 1, BENCHES / f"{bench}.sp", mismatch=False)
-            made.append(montecarlo.Job(f"{key}_{corner.name}_{bench}", deck, cells, figures))
+            deck = comparator_deck(corner, 1, BENCHES / f"{bench}.sp", mismatch=False)
+            made.append(Job(f"{key}_{corner.name}_{bench}", deck, cells, figures))
         for seed in range(1, SAMPLES + 1):
-            made.append(montecarlo.Job(f"{key}_{corner.name}_offset_{seed}", montecarlo.comparator_deck(corner, seed),
-                                       cells, ("offset_mv",)))
+            made.append(Job(f"{key}_{corner.name}_offset_{seed}", comparator_deck(corner, seed, BENCHES / "offset.sp"),
+                            cells, ("offset_mv",)))
     return made
 
 
@@ -79,27 +80,36 @@ def figures_of(choice, corners, results):
     return found
 
 
-def judge(choice, by_corner):
+def check_goals(goals):
+    """The record holds the four figures of the committed targets, in their order."""
+    if tuple(goals) != COLUMNS[2:6]:
+        raise BruteForceError(f"the benchmark judges {', '.join(COLUMNS[2:6])}, the targets give {', '.join(goals)}")
+    return goals
+
+
+def judge(choice, by_corner, goals, budget):
     """(worst figures, cost, meets) by the search's own rule, from figures by corner."""
-    area = comparator.gate_area(comparator.build_sizes(choice))
+    area = comparator_model.gate_area(comparator_search.build_sizes(choice, GRID))
     measured = {name: SimpleNamespace(**figures, area_um2=area) for name, figures in by_corner.items()}
-    worst = {figure: comparator.worst(measured, figure)[1] for figure in comparator.TARGETS}
-    return worst, comparator.cost(measured), not comparator.misses(measured)
+    worst = {figure: targets.worst(measured, figure)[1] for figure in goals}
+    return worst, comparator_search.cost(measured, budget), not targets.misses(measured, goals)
 
 
-def run(corners, jobs_at_once=None):
-    source = montecarlo.describe_tree()
-    comparator.load_tables(corners)
-    choices = list(comparator.candidates(GRID))
+def run(corners, jobs_at_once=None, goals=None):
+    goals = check_goals(goals or targets.load().comparator)
+    budget = comparator_search.budgets()
+    source = records.describe_tree(BruteForceError)
+    comparator_model.load_tables(corners)
+    choices = list(comparator_search.candidates(GRID))
 
     start = time.process_time()
-    evaluated = [comparator.evaluate(choice, corners) for choice in choices]
+    evaluated = [comparator_search.evaluate(choice, GRID, corners) for choice in choices]
     table_cpu = time.process_time() - start
-    table_choice, _ = comparator.pick(evaluated)
+    table_choice, _ = comparator_search.pick(evaluated, goals, budget)
 
     planned = [jobs(choice, corners) for choice in choices]
     wall = time.monotonic()
-    results = montecarlo.run_all([job for group in planned for job in group], RUNS, jobs_at_once)
+    results = run_all([job for group in planned for job in group], RUNS, jobs_at_once)
     wall = time.monotonic() - wall
     spice_cpu = sum(r.cpu_s for r in results)
 
@@ -109,16 +119,17 @@ def run(corners, jobs_at_once=None):
     for choice, (_, predictions, _), group in zip(choices, evaluated, planned):
         mine = results[offset:offset + len(group)]
         offset += len(group)
-        worst, cost, meets = judge(choice, figures_of(choice, corners, mine))
-        rows.append([comparator.choice_key(choice), "ngspice", *[worst[f] for f in comparator.TARGETS], cost, meets])
-        table_worst = {f: comparator.worst(predictions, f)[1] for f in comparator.TARGETS}
-        rows.append([comparator.choice_key(choice), "tables", *[table_worst[f] for f in comparator.TARGETS],
-                     comparator.cost(predictions), not comparator.misses(predictions)])
-        if meets and (best is None or (cost, comparator.choice_key(choice)) < best[:2]):
-            best = (cost, comparator.choice_key(choice), choice)
+        key = comparator_search.choice_key(choice)
+        worst, cost, meets = judge(choice, figures_of(choice, corners, mine), goals, budget)
+        rows.append([key, "ngspice", *[worst[f] for f in goals], cost, meets])
+        table_worst = {f: targets.worst(predictions, f)[1] for f in goals}
+        rows.append([key, "tables", *[table_worst[f] for f in goals], comparator_search.cost(predictions, budget),
+                     not targets.misses(predictions, goals)])
+        if meets and (best is None or (cost, key) < best[:2]):
+            best = (cost, key, choice)
     return {
         "source": source, "rows": rows, "table_cpu_s": table_cpu, "spice_cpu_s": spice_cpu, "spice_wall_s": wall,
-        "runs": len(results), "table_choice": comparator.choice_key(table_choice),
+        "runs": len(results), "table_choice": comparator_search.choice_key(table_choice),
         "spice_choice": best[1] if best else "none",
     }
 
@@ -142,10 +153,11 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=None)
     parser.add_argument("--write", action="store_true")
     args = parser.parse_args(argv)
-    corners = list(models.corners().values())
+    corners = list(kit_header.corners().values())
     try:
         result = run(corners, args.jobs)
-    except (BruteForceError, montecarlo.MonteCarloError, comparator.ModelError, tables.TableError) as error:
+    except (BruteForceError, MonteCarloError, comparator_model.ModelError, tables.TableError,
+            targets.TargetsError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     ratio = result["spice_cpu_s"] / result["table_cpu_s"]

@@ -10,20 +10,23 @@ from pathlib import Path
 
 import numpy as np
 
-from sizing import capdac, characterise, comparator, decks, models, montecarlo, records, sizes, tables
+from sizing import (
+    capdac_model, capdac_search, comparator_model, decks, kit_header, level_montecarlo, records, sizes, tables, targets,
+)
+from sizing.characterisation import QUOTED_NUMBER
+from sizing.montecarlo_runs import TIMEOUT, Job, MonteCarloError, run_all
 from sizing.sizes import SizesError
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "capdac_brute_force"
 RECORD = ROOT / "data" / "capdac_benchmark.csv"
 COMMAND = "python -m sizing.capdac_brute_force --write"
-TIMEOUT = montecarlo.TIMEOUT
 
-GROUPS = capdac.GROUPS
-SEEDS = range(1, capdac.SAMPLES + 1)
+GROUPS = capdac_model.GROUPS
+SEEDS = range(1, capdac_model.SAMPLES + 1)
+MIM = level_montecarlo.MIM
 LEVEL_CORNER = "tt"  # the kit's MIM has no process corner
-MIM = montecarlo.MIM
-VCM = capdac.VCM
+VCM = capdac_model.VCM
 
 # SETTLING
 STEPS = ((0.5, 1.3), (1.3, 0.5), (0.5, 0.9), (0.9, 0.5), (1.3, 0.9), (0.9, 1.3))  # V, bottom plate
@@ -51,7 +54,7 @@ class BruteForceError(RuntimeError):
 
 def stray_lines(strays):
     lines = []
-    for (side, group, top), value in sorted(capdac.check_strays(strays).items()):
+    for (side, group, top), value in sorted(capdac_model.check_strays(strays).items()):
         lines.append(f"Cstray_{side.lower()}{group}_{top.lower()} b{side.lower()}{group} {top.lower()} {value:g}f")
     return lines
 
@@ -59,11 +62,11 @@ def stray_lines(strays):
 def level_deck(unit_um, seed, load_ff, strays=None):
     """The Monte Carlo's levels deck at tt, with the strays as capacitors from a group's bottom
     plates to a top plate."""
-    strays = capdac.ALLOWANCE if strays is None else strays
-    corner = models.corners()[LEVEL_CORNER]
+    strays = capdac_search.ALLOWANCE if strays is None else strays
+    corner = kit_header.corners()[LEVEL_CORNER]
     try:
-        text = montecarlo.levels_deck(unit_um, GROUPS, corner, seed, load_ff)
-    except montecarlo.MonteCarloError as error:
+        text = level_montecarlo.levels_deck(unit_um, GROUPS, corner, seed, load_ff)
+    except MonteCarloError as error:
         raise BruteForceError(str(error)) from None
     head, control, tail = text.partition(".control\n")
     if not control:
@@ -72,16 +75,16 @@ def level_deck(unit_um, seed, load_ff, strays=None):
 
 
 def level_names():
-    return montecarlo.level_names(GROUPS)
+    return level_montecarlo.level_names(GROUPS)
 
 
 def unit_deck(unit_um):
     """One MIM unit on a 1 V/ns ramp; its current gives the capacitance."""
-    capdac.check_unit(unit_um)
-    corner = models.corners()[LEVEL_CORNER]
+    capdac_model.check_unit(unit_um)
+    corner = kit_header.corners()[LEVEL_CORNER]
     return "\n".join([
         f"* capacitance of one {unit_um:g} um MIM unit at {corner.name}",
-        models.header(corner).rstrip("\n"),
+        kit_header.header(corner).rstrip("\n"),
         "Vramp a 0 pwl(0 0 1n 1)",
         f"Xunit a 0 {MIM} w={unit_um:g} l={unit_um:g}",
         ".control",
@@ -101,10 +104,10 @@ def gate_cells(widths):
     cells = []
     for index, width in enumerate(widths):
         gate = decks.Module(f"tg{index}", ["a", "b", "vdd", "vss"])
-        gate.add("n", decks.Mos(capdac.SWITCH_N[0], width, capdac.SWITCH_N[1]), "a", "vdd", "b", "vss")
-        gate.add("p", decks.Mos(capdac.SWITCH_P[0], width, capdac.SWITCH_P[1]), "a", "vss", "b", "vdd")
+        gate.add("n", decks.Mos(capdac_model.SWITCH_N[0], width, capdac_model.SWITCH_N[1]), "a", "vdd", "b", "vss")
+        gate.add("p", decks.Mos(capdac_model.SWITCH_P[0], width, capdac_model.SWITCH_P[1]), "a", "vss", "b", "vdd")
         cells.append(decks.plain([gate], gate.name))
-    return characterise.QUOTED_NUMBER.sub(r"\1=\2", "".join(cells)).rstrip("\n")
+    return QUOTED_NUMBER.sub(r"\1=\2", "".join(cells)).rstrip("\n")
 
 
 def check_widths(widths):
@@ -124,31 +127,31 @@ def _settle(node, final, at_ns, name, scale):
             f"let residual_{name} = abs(settled_{name}) / {scale:g}", f"print residual_{name}"]
 
 
-def bottom_deck(unit_um, corner, widths=capdac.SWITCH_WIDTHS):
+def bottom_deck(unit_um, corner, widths=capdac_search.SWITCH_WIDTHS):
     """Every gate width drives one MIM unit's bottom plate from an ideal source through every
     step of STEPS; each residual at BOTTOM_NS after the step is a fraction of that step."""
     widths = check_widths(widths)
-    capdac.check_unit(unit_um)
+    capdac_model.check_unit(unit_um)
     lines = [
         f"* bottom-plate settling of a {unit_um:g} um unit at {corner.name}, {len(widths)} gate widths",
-        models.header(corner).rstrip("\n"),
+        kit_header.header(corner).rstrip("\n"),
         gate_cells(widths),
         "Vdd vdd 0 {vdd}",
         f"Vcm cm 0 {VCM:g}",
     ]
     control = [".control", f"option {OPTIONS}",
-               f"tran {BOTTOM_STEP_NS:g}n {STEP_NS + capdac.BOTTOM_NS + 1:g}n 0 {BOTTOM_STEP_NS:g}n"]
+               f"tran {BOTTOM_STEP_NS:g}n {STEP_NS + capdac_model.BOTTOM_NS + 1:g}n 0 {BOTTOM_STEP_NS:g}n"]
     for step, (start, end) in enumerate(STEPS):
         lines.append(f"Vs{step} s{step} 0 pwl(0 {start:g} {STEP_NS:g}n {start:g} {STEP_NS + EDGE_NS:g}n {end:g})")
         for index in range(len(widths)):
             node = f"b{step}_{index}"
             lines += [f"Xg{step}_{index} s{step} {node} vdd 0 tg{index}",
                       f"Xc{step}_{index} cm {node} {MIM} w={unit_um:g} l={unit_um:g}"]
-            control += _settle(node, end, STEP_NS + capdac.BOTTOM_NS, f"{step}_{index}", abs(end - start))
+            control += _settle(node, end, STEP_NS + capdac_model.BOTTOM_NS, f"{step}_{index}", abs(end - start))
     return "\n".join(lines + control + [".endc", ".end"]) + "\n"
 
 
-def reset_deck(top_ff, swing_v, corner, widths=capdac.SWITCH_WIDTHS):
+def reset_deck(top_ff, swing_v, corner, widths=capdac_search.SWITCH_WIDTHS):
     """Every gate width resets an ideal top plate of top_ff from VCM +- swing_v to VCM; each
     residual (V) is read RESET_NS after the step.
 
@@ -159,12 +162,12 @@ def reset_deck(top_ff, swing_v, corner, widths=capdac.SWITCH_WIDTHS):
         raise BruteForceError(f"a top plate of {top_ff!r} fF and a swing of {swing_v!r} V cannot make a deck")
     lines = [
         f"* top reset of {top_ff:.4g} fF from {VCM:g} V +-{swing_v:.4g} V at {corner.name}, {len(widths)} gate widths",
-        models.header(corner).rstrip("\n"),
+        kit_header.header(corner).rstrip("\n"),
         gate_cells(widths),
         "Vdd vdd 0 {vdd}",
     ]
     control = [".control", f"option {OPTIONS}",
-               f"tran {RESET_STEP_NS:g}n {STEP_NS + capdac.RESET_NS + 1:g}n 0 {RESET_STEP_NS:g}n"]
+               f"tran {RESET_STEP_NS:g}n {STEP_NS + capdac_model.RESET_NS + 1:g}n 0 {RESET_STEP_NS:g}n"]
     for direction, sign in enumerate((1, -1)):
         start = VCM + sign * swing_v
         lines.append(f"Vs{direction} s{direction} 0 pwl(0 {start:.6g} {STEP_NS:g}n {start:.6g} "
@@ -173,7 +176,7 @@ def reset_deck(top_ff, swing_v, corner, widths=capdac.SWITCH_WIDTHS):
             node = f"t{direction}_{index}"
             lines += [f"Xg{direction}_{index} s{direction} {node} vdd 0 tg{index}",
                       f"Ct{direction}_{index} {node} 0 {top_ff:.6g}f"]
-            control += _settle(node, VCM, STEP_NS + capdac.RESET_NS, f"{direction}_{index}", 1)
+            control += _settle(node, VCM, STEP_NS + capdac_model.RESET_NS, f"{direction}_{index}", 1)
     return "\n".join(lines + control + [".endc", ".end"]) + "\n"
 
 
@@ -185,7 +188,7 @@ def sample_error_pct(figures):
     found = np.array([figures[name] for name in names])
     if not np.all(np.isfinite(found)) or abs(found[-1] - 1) > 1e-9:
         raise BruteForceError(f"levels {found.tolist()} are not finite or the full-scale level is not 1")
-    return float(np.abs(capdac.level_errors_pct(found, GROUPS)).max())
+    return float(np.abs(capdac_model.level_errors_pct(found, GROUPS)).max())
 
 
 def worst_level_pct(samples):
@@ -194,13 +197,13 @@ def worst_level_pct(samples):
     return max(sample_error_pct(figures) for figures in samples)
 
 
-def bottom_residuals(figures, widths=capdac.SWITCH_WIDTHS):
+def bottom_residuals(figures, widths=capdac_search.SWITCH_WIDTHS):
     """The worst step's residual of each width."""
     return {w: max(figures[f"residual_{step}_{index}"] for step in range(len(STEPS)))
             for index, w in enumerate(widths)}
 
 
-def reset_residuals(figures, widths=capdac.SWITCH_WIDTHS):
+def reset_residuals(figures, widths=capdac_search.SWITCH_WIDTHS):
     return {w: max(figures[f"residual_{direction}_{index}"] for direction in range(2))
             for index, w in enumerate(widths)}
 
@@ -211,10 +214,10 @@ def least_width(residuals, limit):
     return min(passing) if passing else None
 
 
-def judge(worst_pct, switch_um, reset_um, target=capdac.TARGET_PCT):
+def judge(worst_pct, switch_um, reset_um, target):
     """(meets, reason) of one unit by the search's target."""
     reasons = []
-    if not capdac.meets(worst_pct, target):
+    if not capdac_search.meets(worst_pct, target):
         reasons.append(f"worst sample {worst_pct:.3f} % over {target:g} %")
     if switch_um is None:
         reasons.append("no gate width settles the bottom plate at every corner")
@@ -235,9 +238,15 @@ class Unit:
     meets: bool
     reason: str
 
-    def corner_widths(self):
-        return {name: (least_width(self.bottom[name], capdac.BOTTOM_RESIDUAL),
-                       least_width(self.reset[name], capdac.RESET_RESIDUAL_V)) for name in self.bottom}
+    def corner_widths(self, goals):
+        bottom, reset = residual_limits(goals)
+        return {name: (least_width(self.bottom[name], bottom), least_width(self.reset[name], reset))
+                for name in self.bottom}
+
+
+def residual_limits(goals):
+    """The search's settling targets as the decks measure them: a fraction of the step, and volts."""
+    return goals["bottom_residual_pct"].value / 100, goals["reset_residual_mv"].value / 1e3
 
 
 def worst_over(by_corner):
@@ -253,28 +262,28 @@ def pick(units):
 # BRUTE FORCE
 
 def settling_corners(corners):
-    return list(corners) + [capdac.CROSSING]
+    return list(corners) + [capdac_model.CROSSING]
 
 
 def top_plate(unit_ff, input_ff, strays=None):
     """(top plate load a side in fF, attenuation), as the search reckons them."""
-    strays = capdac.ALLOWANCE if strays is None else strays
-    ones = np.full(capdac.UNITS, unit_ff)
-    _, attenuation = capdac.levels(ones, ones, GROUPS, strays, capdac.WIRING_FF, input_ff)
-    top_ff = capdac.top_plate_ff(unit_ff, strays, capdac.WIRING_FF, input_ff)
+    strays = capdac_search.ALLOWANCE if strays is None else strays
+    ones = np.full(capdac_model.UNITS, unit_ff)
+    _, attenuation = capdac_model.levels(ones, ones, GROUPS, strays, capdac_model.WIRING_FF, input_ff)
+    top_ff = capdac_model.top_plate_ff(unit_ff, strays, capdac_model.WIRING_FF, input_ff)
     return top_ff, float(attenuation)
 
 
-def simulate(corners, terms, units=capdac.UNIT_SIDES, runs=RUNS, jobs_at_once=None, timeout=TIMEOUT):
+def simulate(corners, terms, goals, units=capdac_search.UNIT_SIDES, runs=RUNS, jobs_at_once=None, timeout=TIMEOUT):
     """Every unit side by ngspice alone: its capacitance, 30 level samples and the settling of
     every gate width at every corner and at the crossing."""
     largest_input = max(input_ff for _, input_ff in terms.values())
-    load_ff = capdac.WIRING_FF + largest_input
+    load_ff = capdac_model.WIRING_FF + largest_input
     settling = settling_corners(corners)
     start = time.monotonic()
 
-    unit_jobs = [montecarlo.Job(f"unit_{u:g}", unit_deck(u), "", ("unit_ff",)) for u in units]
-    first = montecarlo.run_all(unit_jobs, runs, jobs_at_once, timeout)
+    unit_jobs = [Job(f"unit_{u:g}", unit_deck(u), "", ("unit_ff",)) for u in units]
+    first = run_all(unit_jobs, runs, jobs_at_once, timeout)
     unit_ff = {}
     for u, result in zip(units, first):
         if not result.figures["unit_ff"] > 0:
@@ -283,17 +292,17 @@ def simulate(corners, terms, units=capdac.UNIT_SIDES, runs=RUNS, jobs_at_once=No
 
     jobs = []
     for u in units:
-        jobs += [montecarlo.Job(f"levels_{u:g}_seed{seed}", level_deck(u, seed, load_ff), "", level_names())
+        jobs += [Job(f"levels_{u:g}_seed{seed}", level_deck(u, seed, load_ff), "", level_names())
                  for seed in SEEDS]
         for corner in settling:
-            jobs.append(montecarlo.Job(f"bottom_{u:g}_{corner.name}", bottom_deck(u, corner), "",
-                                       residual_names(len(STEPS), capdac.SWITCH_WIDTHS)))
+            jobs.append(Job(f"bottom_{u:g}_{corner.name}", bottom_deck(u, corner), "",
+                                       residual_names(len(STEPS), capdac_search.SWITCH_WIDTHS)))
             input_ff = terms[corner.name][1] if corner.name in terms else largest_input
             top_ff, attenuation = top_plate(unit_ff[u], input_ff)
-            jobs.append(montecarlo.Job(f"reset_{u:g}_{corner.name}",
-                                       reset_deck(top_ff, capdac.AMPLITUDE_V * attenuation, corner), "",
-                                       residual_names(2, capdac.SWITCH_WIDTHS)))
-    second = montecarlo.run_all(jobs, runs, jobs_at_once, timeout)
+            jobs.append(Job(f"reset_{u:g}_{corner.name}",
+                                       reset_deck(top_ff, capdac_model.AMPLITUDE_V * attenuation, corner), "",
+                                       residual_names(2, capdac_search.SWITCH_WIDTHS)))
+    second = run_all(jobs, runs, jobs_at_once, timeout)
     wall = time.monotonic() - start
 
     found = []
@@ -305,34 +314,36 @@ def simulate(corners, terms, units=capdac.UNIT_SIDES, runs=RUNS, jobs_at_once=No
         for index, corner in enumerate(settling):
             bottom[corner.name] = bottom_residuals(mine[len(SEEDS) + 2 * index].figures)
             reset[corner.name] = reset_residuals(mine[len(SEEDS) + 2 * index + 1].figures)
-        switch_um = least_width(worst_over(bottom), capdac.BOTTOM_RESIDUAL)
-        reset_um = least_width(worst_over(reset), capdac.RESET_RESIDUAL_V)
-        meets, reason = judge(worst, switch_um, reset_um)
+        bottom_limit, reset_limit = residual_limits(goals)
+        switch_um = least_width(worst_over(bottom), bottom_limit)
+        reset_um = least_width(worst_over(reset), reset_limit)
+        meets, reason = judge(worst, switch_um, reset_um, goals["worst_pct"].value)
         found.append(Unit(u, unit_ff[u], worst, bottom, reset, switch_um, reset_um, meets, reason))
     results = first + second
     cpu = {part: sum(r.cpu_s for r in results if Path(r.folder).name.startswith(part + "_")) for part in PARTS}
     return found, cpu, wall, len(results)
 
 
-def table_search(corners, units=capdac.UNIT_SIDES):
+def table_search(corners, goals, units=capdac_search.UNIT_SIDES):
     """The table search and the CPU that this process spent on it."""
     before = os.times()
-    chosen, evaluated = capdac.search(corners, units)
+    chosen, evaluated = capdac_search.search(corners, goals, units)
     after = os.times()
     return chosen, evaluated, after.user + after.system - before.user - before.system
 
 
-def benchmark(jobs_at_once=None, runs=RUNS, units=capdac.UNIT_SIDES):
-    corners = list(models.corners().values())
-    source = montecarlo.describe_tree()
-    chosen, evaluated, tables_cpu = table_search(corners, units)
-    terms = capdac.comparator_terms(corners)
-    found, parts, wall, count = simulate(corners, terms, units, runs, jobs_at_once)
+def benchmark(jobs_at_once=None, runs=RUNS, units=capdac_search.UNIT_SIDES, goals=None):
+    goals = goals or targets.load().capdac
+    corners = list(kit_header.corners().values())
+    source = records.describe_tree(BruteForceError)
+    chosen, evaluated, tables_cpu = table_search(corners, goals, units)
+    terms = capdac_model.comparator_terms(corners)
+    found, parts, wall, count = simulate(corners, terms, goals, units, runs, jobs_at_once)
     picked = pick(found)
     return {
         "source": source, "corners": corners, "units": found, "evaluated": evaluated, "tables_cpu_s": tables_cpu,
         "ngspice_cpu_s": sum(parts.values()), "ngspice_parts": parts, "ngspice_wall_s": wall, "runs": count,
-        "tables_unit_um": chosen.design.unit_um, "ngspice_unit_um": picked.unit_um if picked else None,
+        "tables_unit_um": chosen.design.unit_um, "ngspice_unit_um": picked.unit_um if picked else None, "goals": goals,
     }
 
 
@@ -345,7 +356,7 @@ def _width(value):
 def record_rows(units, evaluated):
     rows = []
     for candidate in sorted(evaluated, key=lambda c: c.design.unit_um):
-        worst = capdac.worst(candidate.predictions, "worst_pct")[1]
+        worst = targets.worst(candidate.predictions, "worst_pct")[1]
         rows.append([f"{candidate.design.unit_um:g}", "tables", f"{worst:.6g}", f"{candidate.design.switch_um:g}",
                      f"{candidate.design.reset_um:g}", "no" if candidate.reason else "yes"])
     for unit in sorted(units, key=lambda u: u.unit_um):
@@ -431,7 +442,7 @@ def summary(path=RECORD):
     meta, rows = read_record(path)
     same = meta["tables_unit_um"] == meta["ngspice_unit_um"]
     units = ", ".join(f"{u:g}" for u in sorted({r["unit_um"] for r in rows}))
-    crossing = capdac.CROSSING
+    crossing = capdac_model.CROSSING
 
     def unit(value):
         return "none" if value is None else f"{value:g} um"
@@ -479,12 +490,12 @@ def main(argv=None):
         if args.jobs is not None and args.jobs < 1:
             raise BruteForceError(f"--jobs {args.jobs}: one run at once or more")
         result = benchmark(args.jobs)
-    except (BruteForceError, montecarlo.MonteCarloError, capdac.CapdacError, comparator.ModelError, tables.TableError,
-            SizesError) as error:
+    except (BruteForceError, MonteCarloError, capdac_model.CapdacError, comparator_model.ModelError, tables.TableError,
+            SizesError, targets.TargetsError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for unit in result["units"]:
-        widths = ", ".join(f"{name} {_width(b)}/{_width(r)}" for name, (b, r) in unit.corner_widths().items())
+        widths = ", ".join(f"{name} {_width(b)}/{_width(r)}" for name, (b, r) in unit.corner_widths(result["goals"]).items())
         print(f"{unit.unit_um:g} um ({unit.unit_ff:.3f} fF): worst {unit.worst_pct:.3f} %, gate/reset {widths}; "
               f"{unit.reason or 'meets the target'}")
     print(f"tables: {result['tables_cpu_s']:.2f} s CPU, chose {_width(result['tables_unit_um'])} um")

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from sizing import brute_force, decks, models, montecarlo, schematic, sizes
+from sizing import brute_force, decks, kit_header, montecarlo_runs, schematic, sizes
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -355,9 +355,9 @@ def test_reading_the_cycle_before_is_caught(tmp_path, bench, message, names):
 ])
 def test_brute_force_deck_runs_from_its_own_folder(tmp_path, bench, figure, value):
     assert brute_force.BENCH_FIGURES[bench] == (figure,)
-    corner = models.corners()["tt"]
-    deck = montecarlo.comparator_deck(corner, 1, BENCHES / f"{bench}.sp", mismatch=False)
-    result = montecarlo.run(montecarlo.Job(bench, deck, STAND_IN.read_text(), (figure,)), runs=tmp_path)
+    corner = kit_header.corners()["tt"]
+    deck = montecarlo_runs.comparator_deck(corner, 1, BENCHES / f"{bench}.sp", mismatch=False)
+    result = montecarlo_runs.run(montecarlo_runs.Job(bench, deck, STAND_IN.read_text(), (figure,)), runs=tmp_path)
     assert result.figures[figure] == pytest.approx(value, rel=0.02)
     assert not list((tmp_path / bench).glob("*.inc"))
 

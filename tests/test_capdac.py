@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import shutil
 from pathlib import Path
@@ -5,20 +6,21 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sizing import capdac, models, tables
+from sizing import capdac, capdac_model, capdac_report, capdac_search, kit_header, sizes, tables, targets
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-CORNERS = list(models.corners().values())
-GROUPS = capdac.GROUPS
+CORNERS = list(kit_header.corners().values())
+GOALS = targets.load().capdac
+GROUPS = capdac_model.GROUPS
 UNIT_FF = 9.2
 LOAD_FF = 110.0  # comparator input and top-plate wire, a side
 
 
 def nominal(strays, unit_ff=UNIT_FF, load_ff=LOAD_FF):
-    ones = np.full(capdac.UNITS, unit_ff)
-    found, attenuation = capdac.levels(ones, ones, GROUPS, strays, 0.0, load_ff)
-    return capdac.level_errors_pct(found, GROUPS), float(attenuation)
+    ones = np.full(capdac_model.UNITS, unit_ff)
+    found, attenuation = capdac_model.levels(ones, ones, GROUPS, strays, 0.0, load_ff)
+    return capdac_model.level_errors_pct(found, GROUPS), float(attenuation)
 
 
 class Mim:
@@ -87,26 +89,26 @@ def test_attenuation_against_hand_value():
 
 def test_random_part_against_hand_value_and_sampling():
     # level 4 with 0.235 % a unit: 0.235 sqrt(16 / 80) / sqrt(2) = 0.0743 %
-    predicted = capdac.random_pct(0.235, GROUPS)
+    predicted = capdac_model.random_pct(0.235, GROUPS)
     assert predicted[0] == pytest.approx(0.0743, abs=2e-4)
     assert predicted[-1] == 0
-    draws = np.random.default_rng(7).normal(1.0, 0.00235, (20000, 2, capdac.UNITS))
-    found, _ = capdac.levels(UNIT_FF * draws[:, 0], UNIT_FF * draws[:, 1], GROUPS, {}, 0.0, LOAD_FF)
-    sampled = capdac.level_errors_pct(found, GROUPS).std(axis=0)
+    draws = np.random.default_rng(7).normal(1.0, 0.00235, (20000, 2, capdac_model.UNITS))
+    found, _ = capdac_model.levels(UNIT_FF * draws[:, 0], UNIT_FF * draws[:, 1], GROUPS, {}, 0.0, LOAD_FF)
+    sampled = capdac_model.level_errors_pct(found, GROUPS).std(axis=0)
     assert sampled[:3] == pytest.approx(predicted[:3], rel=0.03)
 
 
 def test_worst_sample_without_mismatch_is_the_largest_systematic_error():
     strays = {("P", 1, "TOPP"): 0.5}
     errors, _ = nominal(strays)
-    mean, p95 = capdac.worst_sample_pct(UNIT_FF, 0.0, GROUPS, strays, 0.0, LOAD_FF)
+    mean, p95 = capdac_model.worst_sample_pct(UNIT_FF, 0.0, GROUPS, strays, 0.0, LOAD_FF)
     assert mean == pytest.approx(abs(errors).max(), rel=1e-9)
     assert p95 == pytest.approx(mean, rel=1e-9)
 
 
 def test_worst_sample_of_30_lies_between_one_and_four_sigma_of_level_4():
-    sigma = capdac.random_pct(0.235, GROUPS)[0]
-    mean, p95 = capdac.worst_sample_pct(UNIT_FF, 0.235, GROUPS, {}, 0.0, LOAD_FF)
+    sigma = capdac_model.random_pct(0.235, GROUPS)[0]
+    mean, p95 = capdac_model.worst_sample_pct(UNIT_FF, 0.235, GROUPS, {}, 0.0, LOAD_FF)
     assert 1.5 * sigma < mean < 3.5 * sigma
     assert p95 > mean
 
@@ -115,26 +117,26 @@ def test_worst_sample_of_30_lies_between_one_and_four_sigma_of_level_4():
 
 def test_settling_against_hand_value():
     # 10 kohm um at 2 um is 5 kohm; with 100 fF that is 0.5 ns
-    assert capdac.settle_ns(10.0, 2.0, 100.0) == pytest.approx(0.5)
+    assert capdac_model.settle_ns(10.0, 2.0, 100.0) == pytest.approx(0.5)
 
 
 def test_least_width_takes_a_width_at_its_limit_and_refuses_one_past_it():
-    tau = capdac.settle_ns(10.0, 1.0, 100.0)
-    assert capdac.least_width(10.0, 100.0, tau, widths=(0.5, 1.0, 2.0)) == 1.0
-    assert capdac.least_width(10.0, 100.0, tau * (1 - 1e-9), widths=(0.5, 1.0, 2.0)) == 2.0
-    with pytest.raises(capdac.CapdacError, match="no switch width"):
-        capdac.least_width(10.0, 100.0, tau / 2.01, widths=(0.5, 1.0, 2.0))
+    tau = capdac_model.settle_ns(10.0, 1.0, 100.0)
+    assert capdac_search.least_width(10.0, 100.0, tau, widths=(0.5, 1.0, 2.0)) == 1.0
+    assert capdac_search.least_width(10.0, 100.0, tau * (1 - 1e-9), widths=(0.5, 1.0, 2.0)) == 2.0
+    with pytest.raises(capdac_model.CapdacError, match="no switch width"):
+        capdac_search.least_width(10.0, 100.0, tau / 2.01, widths=(0.5, 1.0, 2.0))
 
 
 def test_needed_time_constants_against_hand_values():
-    assert capdac.bottom_needs_tau_ns() == pytest.approx(23.3 / math.log(1000))
-    assert capdac.reset_needs_tau_ns(0.6) == pytest.approx(55 / math.log(0.48 / 1e-4))
+    assert capdac_model.bottom_needs_tau_ns(0.1) == pytest.approx(23.3 / math.log(1000))
+    assert capdac_model.reset_needs_tau_ns(0.6, 0.1) == pytest.approx(55 / math.log(0.48 / 1e-4))
 
 
 def test_ktc_at_the_signal_against_hand_value():
-    design = capdac.Design(2.0, 0.42, 2.0)
-    tt = models.corners()["tt"]
-    found = capdac.predict(design, tt, Mim(0.47), Mim(2.8), SWITCH, *TERMS["tt"], wiring_ff=20.0)
+    design = capdac_model.Design(2.0, 0.42, 2.0)
+    tt = kit_header.corners()["tt"]
+    found = capdac_model.predict(design, tt, Mim(0.47), Mim(2.8), SWITCH, *TERMS["tt"], wiring_ff=20.0)
     top = 20 * Mim(0).mean_ff(2, 2) + 20.0 + 90.0
     hand = math.sqrt(2 * 1.380649e-23 * (27 + 273.15) / (top * 1e-15)) / found.attenuation * 1e3
     assert found.ktc_signal_mv == pytest.approx(hand, rel=1e-9)
@@ -146,7 +148,8 @@ def test_switches_scale_up_at_the_crossing():
     weak = Switch({"tt": 8.0, "ss": 12.0, "ff": 6.0, "ss_cold_low": 200.0})
     strong = Switch({"tt": 8.0, "ss": 12.0, "ff": 6.0, "ss_cold_low": 12.0})
     unit_ff = Mim(0).mean_ff(2, 2)
-    assert capdac.size_switches(unit_ff, CORNERS, weak, TERMS)[1] > capdac.size_switches(unit_ff, CORNERS, strong, TERMS)[1]
+    assert capdac_search.size_switches(unit_ff, CORNERS, weak, TERMS, GOALS)[1] > capdac_search.size_switches(
+        unit_ff, CORNERS, strong, TERMS, GOALS)[1]
 
 
 # WORST CORNER AND SMALLEST UNIT
@@ -158,75 +161,79 @@ def fake_prediction(name, worst_pct):
 @pytest.mark.parametrize("values", [(0.3, 0.4, 0.2), (0.4, 0.3, 0.2), (0.2, 0.3, 0.4)])
 def test_worst_corner_in_any_order(values):
     predictions = {name: fake_prediction(name, v) for name, v in zip(("tt", "ss", "ff"), values)}
-    assert capdac.worst(predictions, "worst_pct") == (("tt", "ss", "ff")[values.index(0.4)], 0.4)
+    assert targets.worst(predictions, "worst_pct") == (("tt", "ss", "ff")[values.index(0.4)], 0.4)
 
 
 def test_target_at_its_limit_is_met_and_just_past_it_is_not():
-    assert capdac.meets(capdac.TARGET_PCT)
-    assert not capdac.meets(capdac.TARGET_PCT + 1e-9)
+    target = GOALS["worst_pct"].value
+    assert capdac_search.meets(target, target)
+    assert not capdac_search.meets(target + 1e-9, target)
 
 
 def candidate(unit_um, reason=""):
-    return capdac.Candidate(capdac.Design(unit_um, 0.42, 1.0), {}, (), reason)
+    return capdac_search.Candidate(capdac_model.Design(unit_um, 0.42, 1.0), {}, (), reason)
 
 
 @pytest.mark.parametrize("order", [(2.0, 3.0, 4.0), (4.0, 3.0, 2.0), (3.0, 2.0, 4.0)])
 def test_smallest_feasible_unit_in_any_order(order):
     reasons = {2.0: "too large an error", 3.0: "", 4.0: ""}
-    assert capdac.pick([candidate(u, reasons[u]) for u in order]).design.unit_um == 3.0
+    assert capdac_search.pick([candidate(u, reasons[u]) for u in order]).design.unit_um == 3.0
 
 
 def test_no_feasible_unit_fails():
-    with pytest.raises(capdac.CapdacError, match="no unit meets"):
-        capdac.pick([candidate(2.0, "too large"), candidate(3.0, "too large")])
+    with pytest.raises(capdac_model.CapdacError, match="no unit meets"):
+        capdac_search.pick([candidate(2.0, "too large"), candidate(3.0, "too large")])
 
 
 def test_search_with_fake_tables_picks_the_smallest_unit_that_meets_the_target():
-    evaluated = [capdac.evaluate(u, CORNERS, Mim(0.47), Mim(2.8), SWITCH, TERMS) for u in capdac.UNIT_SIDES]
-    assert capdac.pick(evaluated).design.unit_um == 2.0
-    tight = [capdac.evaluate(u, CORNERS, Mim(0.47), Mim(2.8), SWITCH, TERMS, target=0.2) for u in capdac.UNIT_SIDES]
-    assert capdac.pick(tight).design.unit_um == 4.0
+    evaluated = [capdac_search.evaluate(u, CORNERS, Mim(0.47), Mim(2.8), SWITCH, TERMS, GOALS)
+                 for u in capdac_search.UNIT_SIDES]
+    assert capdac_search.pick(evaluated).design.unit_um == 2.0
+    goals = {**GOALS, "worst_pct": dataclasses.replace(GOALS["worst_pct"], value=0.2)}
+    tight = [capdac_search.evaluate(u, CORNERS, Mim(0.47), Mim(2.8), SWITCH, TERMS, goals)
+             for u in capdac_search.UNIT_SIDES]
+    assert capdac_search.pick(tight).design.unit_um == 4.0
 
 
 # INPUTS
 
 def test_unit_below_the_kit_minimum_is_refused():
-    capdac.check_unit(2.0)
-    with pytest.raises(capdac.CapdacError, match="smallest MIM"):
-        capdac.check_unit(1.99)
+    capdac_model.check_unit(2.0)
+    with pytest.raises(capdac_model.CapdacError, match="smallest MIM"):
+        capdac_model.check_unit(1.99)
 
 
 @pytest.mark.parametrize("groups", [(4, 4, 6, 5), (4, 4, 6, 7), (4, 4, 12), (4, 4, 6, 6.0), (0, 8, 6, 6)])
 def test_groups_that_do_not_make_20_units_are_refused(groups):
-    with pytest.raises(capdac.CapdacError):
-        capdac.check_groups(groups)
+    with pytest.raises(capdac_model.CapdacError):
+        capdac_model.check_groups(groups)
 
 
 @pytest.mark.parametrize("strays", [{("Q", 1, "TOPP"): 1.0}, {("P", 5, "TOPP"): 1.0}, {("P", 1, "TOP"): 1.0},
                                     {("P", 1, "TOPP"): -0.1}, {("P", 1, "TOPP"): math.nan}])
 def test_garbled_strays_are_refused(strays):
-    with pytest.raises(capdac.CapdacError, match="stray"):
-        capdac.check_strays(strays)
+    with pytest.raises(capdac_model.CapdacError, match="stray"):
+        capdac_model.check_strays(strays)
 
 
 def test_level_row_comes_from_the_limits():
-    assert capdac.level_limit_pct() == 1
+    assert targets.limit("dac_level") == 1
 
 
 def test_limits_without_the_level_row_fail(tmp_path):
     path = tmp_path / "limits.toml"
     path.write_text('[[spec]]\nname = "enob"\nmin = 4.6\n')
-    with pytest.raises(capdac.CapdacError, match="dac_level"):
-        capdac.level_limit_pct(path)
+    with pytest.raises(targets.TargetsError, match="dac_level"):
+        targets.limit("dac_level", path, path)
 
 
 # SIZES FILE
 
 def test_section_reads_back(tmp_path):
-    design = capdac.Design(3.0, 0.5, 2.5)
+    design = capdac_model.Design(3.0, 0.5, 2.5)
     path = tmp_path / "sizes.toml"
-    path.write_text('kit = "sky130A"\n\n' + capdac.section_text(design))
-    assert capdac.read_design(path) == design
+    path.write_text('kit = "sky130A"\n\n' + capdac_search.section_text(design))
+    assert capdac_model.read_design(path) == design
 
 
 @pytest.mark.parametrize("change, word", [
@@ -242,14 +249,14 @@ def test_section_reads_back(tmp_path):
 ])
 def test_garbled_section_fails(tmp_path, change, word):
     path = tmp_path / "sizes.toml"
-    path.write_text(change('kit = "sky130A"\n\n' + capdac.section_text(capdac.Design(3.0, 0.5, 2.5))))
-    with pytest.raises((capdac.CapdacError, capdac.SizesError), match=word):
-        capdac.read_design(path)
+    path.write_text(change('kit = "sky130A"\n\n' + capdac_search.section_text(capdac_model.Design(3.0, 0.5, 2.5))))
+    with pytest.raises((capdac_model.CapdacError, sizes.SizesError), match=word):
+        capdac_model.read_design(path)
 
 
 def test_missing_sizes_file_fails(tmp_path):
-    with pytest.raises(capdac.CapdacError, match="cannot read"):
-        capdac.read_design(tmp_path / "none.toml")
+    with pytest.raises(capdac_model.CapdacError, match="cannot read"):
+        capdac_model.read_design(tmp_path / "none.toml")
 
 
 # SEARCH ON THE COMMITTED TABLES
@@ -260,7 +267,7 @@ def sandbox(tmp_path, monkeypatch):
     data = tmp_path / "data"
     shutil.copytree(tables.DATA, data)
     sizes_path = tmp_path / "sizes.toml"
-    shutil.copy(capdac.SIZES, sizes_path)
+    shutil.copy(capdac_model.SIZES, sizes_path)
     monkeypatch.setattr(capdac, "SIZES", sizes_path)
     monkeypatch.setattr(capdac, "SEARCH_RECORD", tmp_path / "capdac_search.csv")
     return tmp_path
@@ -298,31 +305,31 @@ def test_search_with_kit_nokit_fails_and_writes_nothing(sandbox, capsys):
 def test_search_writes_its_section_and_keeps_the_comparator(sandbox):
     assert capdac.main(["--data", str(sandbox / "data"), "search", "--write"]) == 0
     text = (sandbox / "sizes.toml").read_text()
-    assert capdac.sizes.sections(text)["comparator"] == capdac.sizes.sections(capdac.ROOT.joinpath(
+    assert sizes.sections(text)["comparator"] == sizes.sections(ROOT.joinpath(
         "design", "sizes.toml").read_text())["comparator"]
-    assert capdac.read_design(sandbox / "sizes.toml") == capdac.read_design(ROOT / "design" / "sizes.toml")
+    assert capdac_model.read_design(sandbox / "sizes.toml") == capdac_model.read_design(ROOT / "design" / "sizes.toml")
 
 
 def test_committed_cdac_sizes_are_the_search_result():
-    meta, rows = capdac.read_record()
-    design = capdac.read_design(ROOT / "design" / "sizes.toml")
+    meta, rows = capdac_search.read_record()
+    design = capdac_model.read_design(ROOT / "design" / "sizes.toml")
     feasible = [row for row in rows if row["feasible"] == "yes"]
     chosen = min(feasible, key=lambda row: row["unit_um"])
     assert (design.unit_um, design.switch_um, design.reset_um) == (
         chosen["unit_um"], chosen["switch_um"], chosen["reset_um"])
-    assert meta["target_pct"] == f"{capdac.TARGET_PCT:g}"
+    assert meta["target_pct"] == f"{GOALS['worst_pct'].value:g}"
 
 
 def test_garbled_search_record_fails(tmp_path):
     path = tmp_path / "record.csv"
     path.write_text(f"# Generated by `{capdac.SEARCH_COMMAND}`; do not edit.\n# target_pct: 0.5\n# allowance: none\n"
-                    + ",".join(capdac.RECORD_COLUMNS) + "\n2,maybe,," + ",".join(["1"] * 13) + "\n")
-    with pytest.raises(capdac.CapdacError, match="cannot read"):
-        capdac.read_record(path)
+                    + ",".join(capdac_search.RECORD_COLUMNS) + "\n2,maybe,," + ",".join(["1"] * 13) + "\n")
+    with pytest.raises(capdac_model.CapdacError, match="cannot read"):
+        capdac_search.read_record(path)
 
 
 def test_report_is_what_the_tool_gives_now():
-    assert (ROOT / "doc" / "capdac_sizing.md").read_text() == capdac.report()
+    assert (ROOT / "doc" / "capdac_sizing.md").read_text() == capdac_report.report()
 
 
 # AREA, CHARGE AND INJECTION AGAINST HAND VALUES
@@ -334,13 +341,13 @@ def test_area_estimate_against_hand_value():
     gates = 200 * (1.42 * 1.15 + 1.42 * 1.35)
     reset = 2 * (3.0 * 1.15 + 3.0 * 1.35)
     inverters = 21 * 2 * 1.42 * 1.15
-    assert capdac.area_um2(capdac.Design(2.0, 0.42, 2.0)) == pytest.approx(arrays + gates + reset + inverters)
+    assert capdac_model.area_um2(capdac_model.Design(2.0, 0.42, 2.0)) == pytest.approx(arrays + gates + reset + inverters)
     assert 1017 < arrays < 1018
 
 
 def test_charge_and_injection_against_hand_values():
-    tt = models.corners()["tt"]
-    found = capdac.predict(capdac.Design(2.0, 0.42, 2.0), tt, Mim(0.47), Mim(2.8), SWITCH, *TERMS["tt"],
+    tt = kit_header.corners()["tt"]
+    found = capdac_model.predict(capdac_model.Design(2.0, 0.42, 2.0), tt, Mim(0.47), Mim(2.8), SWITCH, *TERMS["tt"],
                            wiring_ff=20.0)
     unit = Mim(0).mean_ff(2, 2)
     top = 20 * unit + 20.0 + 90.0
@@ -356,8 +363,8 @@ def test_sections_of_a_sizes_file_in_either_order():
     comparator_block = "[comparator]\nibias_ua = 0.5\n\n[comparator.tail]\nw = 4.0\n"
     cdac_block = "[cdac]\n# a comment\nunit_um = 2.0\n\n[cdac.switch_n]\nw = 0.42\n"
     for blocks in ((comparator_block, cdac_block), (cdac_block, comparator_block)):
-        found = capdac.sizes.sections('kit = "sky130A"\n\n' + "\n".join(blocks))
+        found = sizes.sections('kit = "sky130A"\n\n' + "\n".join(blocks))
         assert found == {"comparator": comparator_block, "cdac": cdac_block}
-    text = capdac.sizes.file_text("sky130A", {"cdac": cdac_block, "comparator": comparator_block})
+    text = sizes.file_text("sky130A", {"cdac": cdac_block, "comparator": comparator_block})
     assert text.index("[comparator]") < text.index("[cdac]")
-    assert capdac.sizes.sections(text) == {"comparator": comparator_block, "cdac": cdac_block}
+    assert sizes.sections(text) == {"comparator": comparator_block, "cdac": cdac_block}

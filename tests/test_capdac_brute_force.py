@@ -5,14 +5,16 @@ from types import SimpleNamespace
 
 import pytest
 
-from sizing import capdac, models, montecarlo
+from sizing import capdac_model, capdac_search, kit_header, montecarlo_runs, runner, targets
 from sizing import capdac_brute_force as brute
-from sizing.characterise import run_deck
+from sizing.runner import run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-CORNERS = models.corners()
-WIDTHS = capdac.SWITCH_WIDTHS
+CORNERS = kit_header.corners()
+WIDTHS = capdac_search.SWITCH_WIDTHS
+GOALS = targets.load().capdac
+TARGET = GOALS["worst_pct"].value
 
 
 # DECKS
@@ -41,7 +43,7 @@ def test_bottom_deck_drives_a_unit_through_every_width_and_step():
 
 
 def test_reset_deck_holds_the_top_plate_on_every_width():
-    deck = brute.reset_deck(297.5, 0.49, capdac.CROSSING)
+    deck = brute.reset_deck(297.5, 0.49, capdac_model.CROSSING)
     assert ".temp -40" in deck and ".param vdd=1.62" in deck
     assert "Vs0 s0 0 pwl(0 1.39 1n 1.39 1.01n 0.9)" in deck
     assert "Vs1 s1 0 pwl(0 0.41 1n 0.41 1.01n 0.9)" in deck
@@ -58,7 +60,7 @@ def test_level_deck_carries_the_allowance_from_group_1_of_p_to_topp():
     assert re.findall(r"(?m)^Cstray\S* .*$", body) == ["Cstray_p1_topp bp1 topp 0.2f"]
     assert "Vp1 bp1 0 pwl(" in body and "Cp topp 0 113.4f" in body
     assert ".param MC_MM_SWITCH=1" in deck and ".option seed=7 " in deck
-    assert deck.count("sky130_fd_pr__cap_mim_m3_1 w=2 l=2") == 2 * capdac.UNITS
+    assert deck.count("sky130_fd_pr__cap_mim_m3_1 w=2 l=2") == 2 * capdac_model.UNITS
 
 
 def test_level_deck_places_a_stray_of_the_n_side_on_its_own_nodes():
@@ -75,17 +77,17 @@ def test_decks_refuse_a_width_under_the_kit_minimum():
 
 def test_bottom_plate_residual_follows_one_simulated_time_constant(tmp_path):
     corner = CORNERS["tt"]
-    job = montecarlo.Job("bottom", brute.bottom_deck(8.0, corner), "", brute.residual_names(len(brute.STEPS), WIDTHS))
-    residuals = brute.bottom_residuals(montecarlo.run(job, tmp_path).figures)
+    job = montecarlo_runs.Job("bottom", brute.bottom_deck(8.0, corner), "", brute.residual_names(len(brute.STEPS), WIDTHS))
+    residuals = brute.bottom_residuals(montecarlo_runs.run(job, tmp_path).figures)
 
     # the hand deck steps 0.9 to 1.3 V, the slowest of the steps, and reads 1 - 1/e of it
     lines = (CASES / "capdac_one_gate.sp").read_text().splitlines()
-    hand = "\n".join([lines[0], models.header(corner).rstrip("\n"), *lines[1:]]) + "\n"
+    hand = "\n".join([lines[0], kit_header.header(corner).rstrip("\n"), *lines[1:]]) + "\n"
     log, _ = run_deck(tmp_path / "hand", {"run.sp": hand}, 120, brute.BruteForceError)
-    tau_ns = montecarlo.read_figures(log, ("tau_ns",), "hand deck", brute.BruteForceError)["tau_ns"]
-    estimate = math.exp(-capdac.BOTTOM_NS / tau_ns)
+    tau_ns = runner.read_figures(log, ("tau_ns",), "hand deck", brute.BruteForceError)["tau_ns"]
+    estimate = math.exp(-capdac_model.BOTTOM_NS / tau_ns)
 
-    assert 1e-6 < residuals[0.42] < capdac.BOTTOM_RESIDUAL
+    assert 1e-6 < residuals[0.42] < brute.residual_limits(GOALS)[0]
     # half or twice the time constant would be a factor of 2 in the logarithm
     assert math.log(residuals[0.42]) == pytest.approx(math.log(estimate), rel=0.15)
     assert residuals[0.5] < residuals[0.42]
@@ -94,16 +96,16 @@ def test_bottom_plate_residual_follows_one_simulated_time_constant(tmp_path):
 # JUDGING
 
 def test_a_worst_at_the_target_meets_it():
-    assert brute.judge(capdac.TARGET_PCT, 0.42, 1.0) == (True, "")
+    assert brute.judge(TARGET, 0.42, 1.0, TARGET) == (True, "")
 
 
 def test_a_worst_just_past_the_target_is_refused():
-    meets, reason = brute.judge(capdac.TARGET_PCT + 1e-6, 0.42, 1.0)
+    meets, reason = brute.judge(TARGET + 1e-6, 0.42, 1.0, TARGET)
     assert not meets and "over 0.5 %" in reason
 
 
 def test_unsettled_gates_are_refused():
-    meets, reason = brute.judge(0.1, None, 1.0)
+    meets, reason = brute.judge(0.1, None, 1.0, TARGET)
     assert not meets and "bottom plate" in reason
 
 
@@ -114,7 +116,7 @@ def sample(level_4, full=1.0):
 def test_worst_level_is_the_largest_error_of_any_sample():
     samples = [sample(0.2)] * 29 + [sample(0.2 * 0.994)]
     assert brute.worst_level_pct(samples) == pytest.approx(0.6)
-    assert not brute.judge(brute.worst_level_pct(samples), 0.42, 1.0)[0]
+    assert not brute.judge(brute.worst_level_pct(samples), 0.42, 1.0, TARGET)[0]
 
 
 def test_a_full_scale_level_that_is_not_1_fails():
@@ -153,9 +155,9 @@ def test_the_worst_corner_sets_each_width_in_both_orders(names):
     ("capdac_missing_residual.sp", "0 residual_1_0 lines"),
 ])
 def test_a_failed_or_garbled_run_fails(tmp_path, case, message):
-    job = montecarlo.Job("run", (CASES / case).read_text(), "", brute.residual_names(2, (0.42,)))
-    with pytest.raises(montecarlo.MonteCarloError, match=message):
-        montecarlo.run_all([job], tmp_path, 1)
+    job = montecarlo_runs.Job("run", (CASES / case).read_text(), "", brute.residual_names(2, (0.42,)))
+    with pytest.raises(montecarlo_runs.MonteCarloError, match=message):
+        montecarlo_runs.run_all([job], tmp_path, 1)
 
 
 # RECORD
@@ -171,7 +173,7 @@ def test_clean_record_reads_and_sums_up():
 
 
 def candidate(unit_um, worst_pct, reset_um, reason=""):
-    return capdac.Candidate(capdac.Design(unit_um, 0.42, reset_um), {"tt": SimpleNamespace(worst_pct=worst_pct)}, (),
+    return capdac_search.Candidate(capdac_model.Design(unit_um, 0.42, reset_um), {"tt": SimpleNamespace(worst_pct=worst_pct)}, (),
                             reason)
 
 

@@ -5,12 +5,19 @@ from pathlib import Path
 
 import pytest
 
-from sizing import comparator, models, montecarlo, sizes, tables
+from sizing import (
+    comparator_benches, comparator_model, comparator_report, comparator_search, kit_header, montecarlo_runs,
+    offset_montecarlo, sizes, tables, targets,
+)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-CORNERS = models.corners()
+CORNERS = kit_header.corners()
 CHOSEN = {"input_pair": (1.0, 6), "latch_input": (1.0, 2), "load": (2.0, 1), "tail": (2.0, 4)}
+COMMITTED = targets.load()
+GOALS = COMMITTED.comparator
+GRID = COMMITTED.grid
+BUDGET = comparator_search.budgets()
 
 
 def prediction(**figures):
@@ -19,32 +26,32 @@ def prediction(**figures):
         gain=2, tau_ns=5, settled_gain=2, offset_mv=3, decision_ns=15, supply_ua=4, input_ff=90, kickback_fc=0.03,
         area_um2=50,
     )
-    return comparator.Prediction(**{**base, **figures})
+    return comparator_model.Prediction(**{**base, **figures})
 
 
 # OFFSET FORMULA
 
 def test_offset_of_the_pair_alone():
-    assert comparator.offset_sigma(3.0, 0.0, 0.0, 4.0) == pytest.approx(3.0, rel=1e-12)
+    assert comparator_model.offset_sigma(3.0, 0.0, 0.0, 4.0) == pytest.approx(3.0, rel=1e-12)
 
 
 def test_offset_with_a_latch_term_over_a_gain_of_4():
     # 3 mV of pair and 16 mV of latch at a gain of 4: sqrt(9 + 16) = 5 mV
-    assert comparator.offset_sigma(3.0, 0.0, 16.0, 4.0) == pytest.approx(5.0, rel=1e-12)
+    assert comparator_model.offset_sigma(3.0, 0.0, 16.0, 4.0) == pytest.approx(5.0, rel=1e-12)
 
 
 def test_offset_adds_the_referred_loads_in_squares():
-    assert comparator.offset_sigma(3.0, 4.0, 0.0, 4.0) == pytest.approx(5.0, rel=1e-12)
+    assert comparator_model.offset_sigma(3.0, 4.0, 0.0, 4.0) == pytest.approx(5.0, rel=1e-12)
 
 
 def test_offset_refuses_a_gain_of_zero():
-    with pytest.raises(comparator.ModelError, match="gain must be positive"):
-        comparator.offset_sigma(3.0, 0.0, 16.0, 0.0)
+    with pytest.raises(comparator_model.ModelError, match="gain must be positive"):
+        comparator_model.offset_sigma(3.0, 0.0, 16.0, 0.0)
 
 
 def test_pair_term_is_the_grid_over_the_fingers():
-    sized = comparator.build_sizes(CHOSEN)
-    predicted = comparator.predict(sized, CORNERS["tt"])
+    sized = comparator_search.build_sizes(CHOSEN, GRID)
+    predicted = comparator_model.predict(sized, CORNERS["tt"])
     pair = sized["devices"]["input_pair"]
     grid = tables.load_mismatch("nfet_01v8")
     # the pair's current per square lies between the grid's two densities
@@ -58,12 +65,12 @@ def test_pair_term_is_the_grid_over_the_fingers():
 def test_worst_corner_in_both_orders(order):
     values = {"tt": 3.0, "ss": 4.0}
     predictions = {name: prediction(corner=name, offset_mv=values[name]) for name in order}
-    assert comparator.worst(predictions, "offset_mv") == ("ss", 4.0)
+    assert targets.worst(predictions, "offset_mv") == ("ss", 4.0)
 
 
 def test_worst_refuses_no_corners():
-    with pytest.raises(comparator.ModelError, match="no corners"):
-        comparator.worst({}, "offset_mv")
+    with pytest.raises(targets.TargetsError, match="no corners"):
+        targets.worst({}, "offset_mv")
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -71,7 +78,7 @@ def test_least_cost_in_both_orders(reverse):
     small = ({"input_pair": (1.0, 2)}, {"tt": prediction(area_um2=40, supply_ua=3.0)}, "")
     large = ({"input_pair": (2.0, 8)}, {"tt": prediction(area_um2=80, supply_ua=3.5)}, "")
     evaluated = [large, small] if reverse else [small, large]
-    choice, _ = comparator.pick(evaluated)
+    choice, _ = comparator_search.pick(evaluated, GOALS, BUDGET)
     assert choice == {"input_pair": (1.0, 2)}
 
 
@@ -80,55 +87,55 @@ def test_least_cost_skips_a_candidate_that_misses(reverse):
     cheap_but_slow = ({"input_pair": (1.0, 2)}, {"tt": prediction(area_um2=40, tau_ns=8.01)}, "")
     dear = ({"input_pair": (2.0, 8)}, {"tt": prediction(area_um2=80)}, "")
     evaluated = [dear, cheap_but_slow] if reverse else [cheap_but_slow, dear]
-    assert comparator.pick(evaluated)[0] == {"input_pair": (2.0, 8)}
+    assert comparator_search.pick(evaluated, GOALS, BUDGET)[0] == {"input_pair": (2.0, 8)}
 
 
 def test_pick_refuses_when_nothing_meets_the_targets():
     evaluated = [({"input_pair": (1.0, 2)}, {"tt": prediction(offset_mv=4.2)}, ""), ({}, None, "no operating point")]
-    with pytest.raises(comparator.ModelError, match="none of 2 candidates"):
-        comparator.pick(evaluated)
+    with pytest.raises(comparator_model.ModelError, match="none of 2 candidates"):
+        comparator_search.pick(evaluated, GOALS, BUDGET)
 
 
 # TARGETS
 
-@pytest.mark.parametrize("figure", list(comparator.TARGETS))
+@pytest.mark.parametrize("figure", list(GOALS))
 def test_target_itself_is_accepted(figure):
-    limit = comparator.TARGETS[figure][0]
-    assert comparator.misses({"ss": prediction(corner="ss", **{figure: limit})}) == {}
+    limit = GOALS[figure].value
+    assert targets.misses({"ss": prediction(corner="ss", **{figure: limit})}, GOALS) == {}
 
 
-@pytest.mark.parametrize("figure", list(comparator.TARGETS))
+@pytest.mark.parametrize("figure", list(GOALS))
 def test_just_past_a_target_is_rejected(figure):
-    limit = comparator.TARGETS[figure][0]
+    limit = GOALS[figure].value
     predictions = {"tt": prediction(), "ss": prediction(corner="ss", **{figure: limit * 1.001})}
-    assert comparator.misses(predictions) == {figure: ("ss", limit * 1.001, limit)}
+    assert targets.misses(predictions, GOALS) == {figure: ("ss", limit * 1.001, limit)}
 
 
 def test_nan_is_rejected():
-    assert "offset_mv" in comparator.misses({"tt": prediction(offset_mv=float("nan"))})
+    assert "offset_mv" in targets.misses({"tt": prediction(offset_mv=float("nan"))}, GOALS)
 
 
 def test_the_chosen_sizes_meet_every_target():
-    predictions = {name: comparator.predict(comparator.build_sizes(CHOSEN), corner) for name, corner in CORNERS.items()}
-    assert comparator.misses(predictions) == {}
+    predictions = {name: comparator_model.predict(comparator_search.build_sizes(CHOSEN, GRID), corner) for name, corner in CORNERS.items()}
+    assert targets.misses(predictions, GOALS) == {}
 
 
 # BAD INPUT
 
 def test_missing_tables_fail(tmp_path):
     with pytest.raises(tables.TableError, match="cannot read"):
-        comparator.predict(comparator.build_sizes(CHOSEN), CORNERS["tt"], data=tmp_path)
+        comparator_model.predict(comparator_search.build_sizes(CHOSEN, GRID), CORNERS["tt"], data=tmp_path)
 
 
 def test_search_without_tables_fails_before_the_candidates(tmp_path):
     with pytest.raises(tables.TableError, match="cannot read"):
-        comparator.search(list(CORNERS.values()), data=tmp_path, jobs=1)
+        comparator_search.search(list(CORNERS.values()), GOALS, GRID, data=tmp_path, jobs=1)
 
 
 def test_a_corner_without_a_table_fails():
-    corner = models.Corner("sf", "sf", 1.8, 27)
+    corner = kit_header.Corner("sf", "sf", 1.8, 27)
     with pytest.raises(tables.TableError, match="gmid_nfet_01v8_sf.csv"):
-        comparator.predict(comparator.build_sizes(CHOSEN), corner)
+        comparator_model.predict(comparator_search.build_sizes(CHOSEN, GRID), corner)
 
 
 def test_a_table_of_another_corner_fails(tmp_path):
@@ -136,49 +143,49 @@ def test_a_table_of_another_corner_fails(tmp_path):
         shutil.copy(tables.gmid_path(device, "tt"), tables.gmid_path(device, "ss", tmp_path))
         shutil.copy(tables.mismatch_path(device), tables.mismatch_path(device, tmp_path))
     with pytest.raises(tables.TableError, match="corner 'tt', not 'ss'"):
-        comparator.predict(comparator.build_sizes(CHOSEN), CORNERS["ss"], data=tmp_path)
+        comparator_model.predict(comparator_search.build_sizes(CHOSEN, GRID), CORNERS["ss"], data=tmp_path)
 
 
 @pytest.mark.parametrize("case, message", [("sizes_garbled.toml", "not valid TOML"), ("missing.toml", "cannot read")])
 def test_garbled_sizes_fail(case, message):
     with pytest.raises(sizes.SizesError, match=message):
-        comparator.predict(sizes.load(CASES / case, "comparator"), CORNERS["tt"])
+        comparator_model.predict(sizes.load(CASES / case, "comparator"), CORNERS["tt"])
 
 
 def test_sizes_without_a_device_fail():
-    sized = comparator.build_sizes(CHOSEN)
+    sized = comparator_search.build_sizes(CHOSEN, GRID)
     del sized["devices"]["latch_input"]
     with pytest.raises(sizes.SizesError, match="latch_input"):
-        comparator.predict(sized, CORNERS["tt"])
+        comparator_model.predict(sized, CORNERS["tt"])
 
 
 # SIZES FILE
 
 def test_written_sizes_read_back(tmp_path):
-    sized = comparator.build_sizes(CHOSEN)
+    sized = comparator_search.build_sizes(CHOSEN, GRID)
     path = tmp_path / "sizes.toml"
-    path.write_text(comparator.sizes_text(sized))
+    path.write_text(comparator_search.sizes_text(sized))
     assert sizes.load(path, "comparator") == sized
 
 
 def test_committed_sizes_are_the_search_result():
-    record = {row["candidate"]: row for row in comparator.read_record()}
-    chosen = comparator.choice_key(CHOSEN)
+    record = {row["candidate"]: row for row in comparator_search.read_record(GOALS)}
+    chosen = comparator_search.choice_key(CHOSEN)
     committed = sizes.sections((ROOT / "design/sizes.toml").read_text())["comparator"]
-    assert committed == comparator.section_text(comparator.build_sizes(CHOSEN))
+    assert committed == comparator_search.section_text(comparator_search.build_sizes(CHOSEN, GRID))
     feasible = [row for row in record.values() if row["feasible"] == "yes"]
     assert min(feasible, key=lambda row: (float(row["cost"]), row["candidate"]))["candidate"] == chosen
 
 
 def test_garbled_search_record_fails(tmp_path):
     path = tmp_path / "record.csv"
-    path.write_text(f"# Generated by `{comparator.SEARCH_COMMAND}`; do not edit.\n" + ",".join(comparator.RECORD_COLUMNS) + "\nx,maybe,1,,1,1,1,1\n")
-    with pytest.raises(comparator.ModelError, match="cannot read"):
-        comparator.read_record(path)
+    path.write_text(f"# Generated by `{comparator_search.SEARCH_COMMAND}`; do not edit.\n" + ",".join(comparator_search.record_columns(GOALS)) + "\nx,maybe,1,,1,1,1,1\n")
+    with pytest.raises(comparator_model.ModelError, match="cannot read"):
+        comparator_search.read_record(GOALS, path)
 
 
 def test_prediction_fields_are_finite():
-    predicted = comparator.predict(comparator.build_sizes(CHOSEN), CORNERS["ss"])
+    predicted = comparator_model.predict(comparator_search.build_sizes(CHOSEN, GRID), CORNERS["ss"])
     for item in dataclasses.fields(predicted):
         value = getattr(predicted, item.name)
         if isinstance(value, float):
@@ -189,7 +196,7 @@ def test_prediction_fields_are_finite():
 def test_worst_takes_nan_in_both_orders(order):
     values = {"tt": float("nan"), "ss": 4.0}
     predictions = {name: prediction(corner=name, offset_mv=values[name]) for name in order}
-    assert comparator.worst(predictions, "offset_mv")[0] == "tt"
+    assert targets.worst(predictions, "offset_mv")[0] == "tt"
 
 
 # AGAINST THE SIGN-OFF BENCHES
@@ -199,7 +206,7 @@ BENCHES = ROOT / "tests" / "fixtures" / "signoff_benches"
 
 def signoff_run(tmp_path, change=None):
     run = tmp_path / "run"
-    for bench in comparator.BENCH_FIGURES:
+    for bench in comparator_benches.BENCH_FIGURES:
         for corner in ("tt", "ss", "ff"):
             folder = run / "spec" / bench / corner
             folder.mkdir(parents=True)
@@ -212,7 +219,7 @@ def signoff_run(tmp_path, change=None):
 
 
 def test_bench_figures_read_back(tmp_path):
-    found = comparator.measured(signoff_run(tmp_path))
+    found = comparator_benches.measured(signoff_run(tmp_path))
     assert found["tt"]["tau_ns"] == 5.01531
     assert found["ss"]["decision_ns"] == 18.1358
     # 185 fF to the far plate and the input capacitance to ground
@@ -226,7 +233,7 @@ def test_hand_figures_from_the_attenuation(tmp_path):
         return text.replace("dac_gain = 0.667798", "dac_gain = 0.6")
 
     run = signoff_run(tmp_path, (("decision", "tt"), plant))
-    found = comparator.measured(run, corners=("tt",))
+    found = comparator_benches.measured(run, corners=("tt",))
     assert found["tt"]["input_ff"] == pytest.approx(123.333, abs=1e-3)
     assert found["tt"]["kickback_fc"] == pytest.approx(found["tt"]["kickback_mv"] * 0.308333, rel=1e-5)
 
@@ -241,32 +248,32 @@ def test_hand_figures_from_the_attenuation(tmp_path):
     ((("preamp", "tt"), lambda text: "error: no gain or no bandwidth read\n" + text), "the run failed"),
 ], ids=["garbled", "missing", "twice", "against_values", "no_attenuation", "failed_run"])
 def test_bad_bench_logs_fail(tmp_path, change, message):
-    with pytest.raises(comparator.ModelError, match=message):
-        comparator.measured(signoff_run(tmp_path, change))
+    with pytest.raises(comparator_model.ModelError, match=message):
+        comparator_benches.measured(signoff_run(tmp_path, change))
 
 
 def test_missing_run_fails(tmp_path):
-    with pytest.raises(comparator.ModelError, match="cannot read"):
-        comparator.measured(tmp_path / "nothing")
+    with pytest.raises(comparator_model.ModelError, match="cannot read"):
+        comparator_benches.measured(tmp_path / "nothing")
 
 
 # RECORDS AND REPORT
 
 def test_report_is_up_to_date():
-    assert (ROOT / "doc" / "comparator_sizing.md").read_text() == comparator.report()
+    assert (ROOT / "doc" / "comparator_sizing.md").read_text() == comparator_report.report()
 
 
 def comparison(**changes):
     fields = dict(circuit="latch", netlist="schematic", corner="ss", samples=60, predicted_mv=6.0, mean_mv=0.1,
                   sigma_mv=6.5, low_mv=5.5, high_mv=7.9)
-    return montecarlo.Comparison(**{**fields, **changes})
+    return offset_montecarlo.Comparison(**{**fields, **changes})
 
 
 def test_montecarlo_record_reads_back(tmp_path):
     path = tmp_path / "record.csv"
     made = (comparison(), comparison(circuit="preamp", predicted_mv=8.0))
-    montecarlo.write_record(path, "python -m sizing.montecarlo schematic", "commit abc", made)
-    command, source, found = montecarlo.read_record(path)
+    offset_montecarlo.write_record(path, "python -m sizing.montecarlo schematic", "commit abc", made)
+    command, source, found = offset_montecarlo.read_record(path)
     assert (command, source) == ("python -m sizing.montecarlo schematic", "commit abc")
     assert [c.verdict for c in found] == ["agrees", "miss"]
 
@@ -281,23 +288,23 @@ def test_montecarlo_record_reads_back(tmp_path):
 ], ids=["verdict", "garbled", "short_row", "columns", "no_command", "no_source"])
 def test_garbled_montecarlo_record_fails(tmp_path, change, message):
     path = tmp_path / "record.csv"
-    montecarlo.write_record(path, "python -m sizing.montecarlo schematic", "commit abc", (comparison(),))
+    offset_montecarlo.write_record(path, "python -m sizing.montecarlo schematic", "commit abc", (comparison(),))
     path.write_text(change(path.read_text()))
-    with pytest.raises(montecarlo.MonteCarloError, match=message):
-        montecarlo.read_record(path)
+    with pytest.raises(montecarlo_runs.MonteCarloError, match=message):
+        offset_montecarlo.read_record(path)
 
 
 def test_garbled_bench_record_fails(tmp_path):
     path = tmp_path / "benches.csv"
-    text = comparator.BENCH_RECORD.read_text()
+    text = comparator_benches.BENCH_RECORD.read_text()
     path.write_text(text.replace("gain,tt,", "gain,tt,x", 1))
-    with pytest.raises(comparator.ModelError, match="cannot read"):
-        comparator.read_bench_record(path)
+    with pytest.raises(comparator_model.ModelError, match="cannot read"):
+        comparator_benches.read_bench_record(path)
 
 
 def test_benchmark_record_without_its_times_fails(tmp_path):
     path = tmp_path / "benchmark.csv"
-    text = comparator.BENCHMARK_RECORD.read_text()
+    text = comparator_report.BENCHMARK_RECORD.read_text()
     path.write_text("\n".join(line for line in text.splitlines() if not line.startswith("# spice_cpu_s")) + "\n")
-    with pytest.raises(comparator.ModelError, match="no spice_cpu_s in the record"):
-        comparator.read_benchmark(path)
+    with pytest.raises(comparator_model.ModelError, match="no spice_cpu_s in the record"):
+        comparator_report.read_benchmark(path)

@@ -4,11 +4,11 @@ import shutil
 import numpy as np
 import pytest
 
-from sizing import characterise, decks, models, stats, tables
-from sizing.characterise import Job, probe
+from sizing import characterisation, decks, gmid_tables, kit_header, mismatch_tables, stats, table_checks, tables
+from sizing.characterisation import Job, probe
 
 WRITER = "plain"
-TT = models.corners()["tt"]
+TT = kit_header.corners()["tt"]
 
 
 @pytest.fixture(autouse=True)
@@ -17,24 +17,24 @@ def ngspice_present():
 
 
 def run_text(tmp_path, name, text, outputs):
-    return characterise.run(Job(name, lambda: text, outputs), runs=tmp_path)
+    return characterisation.run(Job(name, lambda: text, outputs), runs=tmp_path)
 
 
 # CI RERUN
 
 def test_rerun_agrees_with_the_committed_tables():
-    assert characterise.check(WRITER) == []
+    assert table_checks.check(WRITER) == []
 
 
 # GM/ID AGAINST A DIRECT OPERATING POINT
 
 def operating_point(tmp_path, device, l, vgs, vds, corner=TT):
     control = ["op", "wrdata op.txt " + " ".join(probe(device, "xtb.xdut", p) for p in ("id", "gm"))]
-    text = characterise.deck(f"operating point of {device}", corner, characterise.gmid_circuit(device, l),
+    text = characterisation.deck(f"operating point of {device}", corner, gmid_tables.gmid_circuit(device, l),
                              {"vgs": vgs, "vds": vds}, control, WRITER)
     columns = run_text(tmp_path, "op", text, ("op.txt",))["op.txt"]
     current = abs(columns[probe(device, "xtb.xdut", "id")][0])
-    return 1e6 * current / characterise.WIDTH, abs(columns[probe(device, "xtb.xdut", "gm")][0]) / current
+    return 1e6 * current / gmid_tables.WIDTH, abs(columns[probe(device, "xtb.xdut", "gm")][0]) / current
 
 
 # between grid points in VGS and in VDS, at a length of the grid
@@ -49,18 +49,18 @@ def test_interpolation_agrees_with_a_direct_operating_point(tmp_path, device, l,
     assert table.value("gm_id_per_v", l, vds, vgs) == pytest.approx(gm_id, rel=0.02)
 
 
-def direct_sweep(tmp_path, device, l, vds, w=characterise.WIDTH, step=0.001):
+def direct_sweep(tmp_path, device, l, vds, w=gmid_tables.WIDTH, step=0.001):
     """ID/W (uA/um) and gm/ID against VGS from a fine sweep of one device."""
     vectors = " ".join(probe(device, "xtb.xdut", p) for p in ("id", "gm"))
     control = [f"save {vectors}", f"dc v.xtb.vvg 0 1.8 {step:g}", f"wrdata sweep.txt {vectors}"]
-    text = characterise.deck(f"fine sweep of {device}", TT, characterise.gmid_circuit(device, l, w),
+    text = characterisation.deck(f"fine sweep of {device}", TT, gmid_tables.gmid_circuit(device, l, w),
                              {"vgs": 0, "vds": vds}, control, WRITER)
     columns = run_text(tmp_path, "sweep", text, ("sweep.txt",))["sweep.txt"]
     current = np.abs(columns[probe(device, "xtb.xdut", "id")])
     return columns["v-sweep"], 1e6 * current / w, np.abs(columns[probe(device, "xtb.xdut", "gm")]) / current
 
 
-def gm_id_at_density_between_lengths(tmp_path, device, l, density, w=characterise.WIDTH):
+def gm_id_at_density_between_lengths(tmp_path, device, l, density, w=gmid_tables.WIDTH):
     gate, id_w, gm_id = direct_sweep(tmp_path, device, l, 0.9, w)
     rising = gate > 0.2
     vgs = np.interp(math.log(density), np.log(id_w[rising]), gate[rising])
@@ -117,18 +117,18 @@ def test_current_at_a_fixed_vgs_between_lengths(tmp_path, device):
 
 def ac_figures(tmp_path, device, l, vgs, vds, frequency=1e5):
     """gm, gds and the gate capacitances from terminal currents, one terminal excited at a time."""
-    flipped = characterise._flipped(device)
+    flipped = characterisation.flipped(device)
     tb = decks.Module("tb", ["VSS"])
     for name, node, value in (("vg", "g", "vgs"), ("vd", "d", "vds"), ("vs", "s", "0"), ("vb", "b", "0")):
         tb.add(name, decks.Vdc(value), *(("VSS", node) if flipped else (node, "VSS")))
-    tb.add("dut", decks.Mos(device, characterise.WIDTH, l), "d", "g", "s", "b")
+    tb.add("dut", decks.Mos(device, gmid_tables.WIDTH, l), "d", "g", "s", "b")
     control = []
     for excited in ("vg", "vd", "vs"):
         control += [f"alter v.xtb.v{v} acmag = {1 if v == excited else 0}" for v in ("vg", "vd", "vs")]
         control += [f"ac lin 1 {frequency:g} {frequency:g}",
                     f"wrdata {excited}.txt real(v.xtb.vvg#branch) imag(v.xtb.vvg#branch) real(v.xtb.vvd#branch) "
                     "imag(v.xtb.vvb#branch)"]
-    text = characterise.deck(f"small-signal check of {device}", TT, [tb], {"vgs": vgs, "vds": vds}, control, WRITER)
+    text = characterisation.deck(f"small-signal check of {device}", TT, [tb], {"vgs": vgs, "vds": vds}, control, WRITER)
     out = run_text(tmp_path, "ac", text, ("vg.txt", "vd.txt", "vs.txt"))
     omega = 2 * math.pi * frequency
 
@@ -141,10 +141,10 @@ def ac_figures(tmp_path, device, l, vgs, vds, frequency=1e5):
     return {
         "gm_gds": gm / gds,
         "ft_ghz": 1e-9 * gm / (2 * math.pi * cgg),
-        "cgg_w_ff_um": 1e15 * cgg / characterise.WIDTH,
-        "cgd_w_ff_um": 1e15 * read("vd", "imag(v.xtb.vvg#branch)") / omega / characterise.WIDTH,
-        "cgs_w_ff_um": 1e15 * read("vs", "imag(v.xtb.vvg#branch)") / omega / characterise.WIDTH,
-        "cdb_w_ff_um": 1e15 * read("vd", "imag(v.xtb.vvb#branch)") / omega / characterise.WIDTH,
+        "cgg_w_ff_um": 1e15 * cgg / gmid_tables.WIDTH,
+        "cgd_w_ff_um": 1e15 * read("vd", "imag(v.xtb.vvg#branch)") / omega / gmid_tables.WIDTH,
+        "cgs_w_ff_um": 1e15 * read("vs", "imag(v.xtb.vvg#branch)") / omega / gmid_tables.WIDTH,
+        "cdb_w_ff_um": 1e15 * read("vd", "imag(v.xtb.vvb#branch)") / omega / gmid_tables.WIDTH,
         "gm_ua_v": 1e6 * gm,
     }
 
@@ -154,7 +154,7 @@ def test_small_signal_figures_agree_with_an_ac_analysis(tmp_path, device, vgs):
     l, vds = 1.0, 0.9
     measured = ac_figures(tmp_path, device, l, vgs, vds)
     table = tables.load_gmid(device, "tt")
-    gm = table.value("gm_id_per_v", l, vds, vgs) * table.value("id_w_ua_um", l, vds, vgs) * characterise.WIDTH
+    gm = table.value("gm_id_per_v", l, vds, vgs) * table.value("id_w_ua_um", l, vds, vgs) * gmid_tables.WIDTH
     # the AC figures see the source resistance, which the model's own gm leaves out
     assert measured["gm_ua_v"] == pytest.approx(gm, rel=0.02)
     for name in ("gm_gds", "ft_ghz", "cgg_w_ff_um", "cgs_w_ff_um", "cgd_w_ff_um", "cdb_w_ff_um"):
@@ -167,13 +167,13 @@ def test_small_signal_figures_agree_with_an_ac_analysis(tmp_path, device, vgs):
 def test_diode_node_capacitance_agrees_with_an_ac_analysis(tmp_path, device, vgs, l):
     frequency = 1e5
     tb = decks.Module("tb", ["VSS"])
-    tb.add("vd", decks.Vdc("vgs"), *(("VSS", "d") if characterise._flipped(device) else ("d", "VSS")))
-    tb.add("dut", decks.Mos(device, characterise.WIDTH, l), "d", "d", "VSS", "VSS")
+    tb.add("vd", decks.Vdc("vgs"), *(("VSS", "d") if characterisation.flipped(device) else ("d", "VSS")))
+    tb.add("dut", decks.Mos(device, gmid_tables.WIDTH, l), "d", "d", "VSS", "VSS")
     control = ["alter v.xtb.vvd acmag = 1", f"ac lin 1 {frequency:g} {frequency:g}",
                "wrdata diode.txt imag(v.xtb.vvd#branch)"]
-    text = characterise.deck(f"diode of {device}", TT, [tb], {"vgs": vgs}, control, WRITER)
+    text = characterisation.deck(f"diode of {device}", TT, [tb], {"vgs": vgs}, control, WRITER)
     out = run_text(tmp_path, "diode", text, ("diode.txt",))["diode.txt"]
-    measured = 1e15 * abs(out["imag(v.xtb.vvd#branch)"][0]) / (2 * math.pi * frequency) / characterise.WIDTH
+    measured = 1e15 * abs(out["imag(v.xtb.vvd#branch)"][0]) / (2 * math.pi * frequency) / gmid_tables.WIDTH
     table = tables.load_gmid(device, "tt")
     parts = {name: table.value(f"{name}_w_ff_um", l, vgs, vgs) for name in ("cgg", "cgd", "cdg", "cdb")}
     assert parts["cdg"] < 0
@@ -188,30 +188,30 @@ SEPARATE_RUNS = 40
 
 
 def pair_offsets(device, corner, w, l, density, seed, pairs, tmp_path):
-    job = characterise.mismatch_job(device, models.corners()[corner], w, l, density, seed, WRITER, pairs)
-    outputs = characterise.run_all([job], runs=tmp_path)[0]
-    return characterise.pair_statistics(device, w, l, density, outputs, pairs)[0]
+    job = mismatch_tables.mismatch_job(device, kit_header.corners()[corner], w, l, density, seed, WRITER, pairs)
+    outputs = characterisation.run_all([job], runs=tmp_path)[0]
+    return mismatch_tables.pair_statistics(device, w, l, density, outputs, pairs)[0]
 
 
 @pytest.fixture(scope="module")
 def one_deck(tmp_path_factory):
-    device, corner, w, l, density = characterise.CHECK_POINT
-    return pair_offsets(device, corner, w, l, density, characterise.FIRST_SEED, characterise.PAIRS,
+    device, corner, w, l, density = table_checks.CHECK_POINT
+    return pair_offsets(device, corner, w, l, density, mismatch_tables.FIRST_SEED, mismatch_tables.PAIRS,
                         tmp_path_factory.mktemp("one_deck"))
 
 
 def separate_runs(tmp_path, seeds):
-    device, corner, w, l, density = characterise.CHECK_POINT
-    jobs = [characterise.mismatch_job(device, models.corners()[corner], w, l, density, seed, WRITER, 1)
+    device, corner, w, l, density = table_checks.CHECK_POINT
+    jobs = [mismatch_tables.mismatch_job(device, kit_header.corners()[corner], w, l, density, seed, WRITER, 1)
             for seed in seeds]
-    results = characterise.run_all(jobs, runs=tmp_path)
-    offsets = np.array([characterise.pair_statistics(device, w, l, density, out, 1)[0][0] for out in results])
+    results = characterisation.run_all(jobs, runs=tmp_path)
+    offsets = np.array([mismatch_tables.pair_statistics(device, w, l, density, out, 1)[0][0] for out in results])
     assert len(set(offsets.round(6))) == len(offsets)
     return offsets
 
 
 def test_pairs_in_one_deck_are_uncorrelated(one_deck):
-    assert len(one_deck) == characterise.PAIRS
+    assert len(one_deck) == mismatch_tables.PAIRS
     assert abs(np.corrcoef(one_deck[:-1], one_deck[1:])[0, 1]) < 0.15
 
 
@@ -225,7 +225,7 @@ def test_pairs_in_one_deck_agree_with_40_separate_runs(one_deck, tmp_path):
 
 
 def test_pairs_in_one_deck_agree_with_200_separate_runs(one_deck, tmp_path):
-    separate = separate_runs(tmp_path, range(1, characterise.PAIRS + 1))
+    separate = separate_runs(tmp_path, range(1, mismatch_tables.PAIRS + 1))
     first, second = float(np.std(one_deck, ddof=1)), float(np.std(separate, ddof=1))
     assert stats.sigmas_agree(first, len(one_deck), second, len(separate)), (first, second)
 
@@ -237,20 +237,20 @@ def test_pairs_in_one_deck_agree_with_200_separate_runs(one_deck, tmp_path):
 @pytest.mark.parametrize("device", ["nfet_01v8", "pfet_01v8"])
 def test_interpolated_mismatch_agrees_with_200_pairs_off_the_grid(tmp_path, device):
     w, l = 1.0, 0.3
-    sampled = float(np.std(pair_offsets(device, "tt", w, l, "strong", 9001, characterise.PAIRS, tmp_path), ddof=1))
+    sampled = float(np.std(pair_offsets(device, "tt", w, l, "strong", 9001, mismatch_tables.PAIRS, tmp_path), ddof=1))
     predicted = tables.load_mismatch(device).sigma_dvgs_mv(w, l, "tt", "strong")
-    assert stats.sigmas_agree(predicted, characterise.PAIRS, sampled, characterise.PAIRS), (predicted, sampled)
+    assert stats.sigmas_agree(predicted, mismatch_tables.PAIRS, sampled, mismatch_tables.PAIRS), (predicted, sampled)
 
 
 # FAILED RUNS
 
 def test_run_fails_on_an_ngspice_error(tmp_path):
     text = "* broken deck\nxdut a b nosuchcell\n.control\nop\n.endc\n.end\n"
-    with pytest.raises(characterise.CharacteriseError, match="ngspice failed"):
+    with pytest.raises(characterisation.CharacteriseError, match="ngspice failed"):
         run_text(tmp_path, "broken", text, ())
 
 
 def test_run_fails_without_its_output(tmp_path):
     text = "* deck that writes nothing\nr1 a 0 1k\nv1 a 0 1\n.control\nop\n.endc\n.end\n"
-    with pytest.raises(characterise.CharacteriseError, match="wrote no such file"):
+    with pytest.raises(characterisation.CharacteriseError, match="wrote no such file"):
         run_text(tmp_path, "quiet", text, ("op.txt",))

@@ -6,19 +6,19 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sizing import comparator, decks, models, montecarlo, netlist, stats
+from sizing import comparator_model, decks, kit_header, montecarlo, montecarlo_runs, netlist, offset_montecarlo, stats
 from sizing import sizes as sizes_module
-from sizing.comparator import Prediction
-from sizing.montecarlo import Job, MonteCarloError
+from sizing.comparator_model import Prediction
+from sizing.montecarlo_runs import Job, MonteCarloError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 SIGNOFF = ROOT / "tests" / "fixtures" / "signoff_run"
-TT = models.corners()["tt"]
+TT = kit_header.corners()["tt"]
 SIZES = sizes_module.load(ROOT / "design" / "sizes.toml", "comparator")
 
 NOMINAL_PREAMP_CM_V = 0.654  # schematic preamplifier alone at tt, mean of the 60 samples of the study
-LATCH_STEP_MV = 1000 * 2 * montecarlo.LATCH_END / 2 ** montecarlo.LATCH_HALVINGS
+LATCH_STEP_MV = 1000 * 2 * offset_montecarlo.LATCH_END / 2 ** offset_montecarlo.LATCH_HALVINGS
 OFFSET_STEP_MV = 1  # far-plate step of the offset bench's search
 
 
@@ -46,26 +46,26 @@ def test_prediction_against_the_interval(end, factor, verdict):
     sigma = float(np.std(SPREAD, ddof=1))
     low, high = stats.sigma_interval(sigma, len(SPREAD))
     predicted = (low if end == "low" else high) * factor
-    found = montecarlo.compare("preamp", "schematic", "tt", predicted, SPREAD)
+    found = offset_montecarlo.compare("preamp", "schematic", "tt", predicted, SPREAD)
     assert (found.low_mv, found.high_mv) == (low, high)
     assert found.verdict == verdict
-    assert f"| {verdict} |" in montecarlo.table([found])
+    assert f"| {verdict} |" in offset_montecarlo.table([found])
 
 
 def test_comparison_uses_the_sample_sigma():
-    found = montecarlo.compare("latch", "schematic", "tt", 2.0, SPREAD)
+    found = offset_montecarlo.compare("latch", "schematic", "tt", 2.0, SPREAD)
     assert found.samples == len(SPREAD)
     assert found.mean_mv == pytest.approx(np.mean(SPREAD))
     assert found.sigma_mv == pytest.approx(np.std(SPREAD, ddof=1))
 
 
 def test_prediction_of_nan_is_a_miss():
-    assert montecarlo.compare("preamp", "schematic", "tt", math.nan, SPREAD).verdict == "miss"
+    assert offset_montecarlo.compare("preamp", "schematic", "tt", math.nan, SPREAD).verdict == "miss"
 
 
 def test_comparison_of_one_offset_fails():
     with pytest.raises(MonteCarloError, match="1 offsets"):
-        montecarlo.compare("preamp", "schematic", "tt", 1.0, [0.5])
+        offset_montecarlo.compare("preamp", "schematic", "tt", 1.0, [0.5])
 
 
 def test_each_circuit_is_held_to_its_own_prediction(monkeypatch):
@@ -76,12 +76,12 @@ def test_each_circuit_is_held_to_its_own_prediction(monkeypatch):
         for job in jobs:
             circuit, _, seed = job.name.split("_")
             value = offsets[circuit][(int(seed.removeprefix("seed")) - 1) % len(SPREAD)]
-            results.append(montecarlo.Result(job.name, {"offset_mv": value, "cm_v": 0.5}, 1.0))
+            results.append(montecarlo_runs.Result(job.name, {"offset_mv": value, "cm_v": 0.5}, 1.0))
         return results
 
-    monkeypatch.setattr(montecarlo, "run_all", fake_run_all)
+    monkeypatch.setattr(offset_montecarlo, "run_all", fake_run_all)
     sigma = float(np.std(SPREAD, ddof=1))
-    check = montecarlo.schematic_check(SIZES, TT, prediction(preamp_offset_mv=sigma, latch_offset_mv=sigma,
+    check = offset_montecarlo.schematic_check(SIZES, TT, prediction(preamp_offset_mv=sigma, latch_offset_mv=sigma,
                                                              offset_mv=2 * sigma), samples=20)
     verdicts = {c.circuit: c.verdict for c in check.comparisons}
     assert verdicts == {"preamp": "agrees", "latch": "miss", "comparator": "agrees"}
@@ -93,21 +93,21 @@ def test_each_circuit_is_held_to_its_own_prediction(monkeypatch):
 @pytest.mark.parametrize("samples", [19, 61, 0, 20.0, True])
 def test_sample_count_out_of_bounds_is_refused(samples):
     with pytest.raises(MonteCarloError, match="takes 20 to 60"):
-        montecarlo.jobs("preamp", SIZES, TT, samples)
+        offset_montecarlo.jobs("preamp", SIZES, TT, samples)
 
 
 @pytest.mark.parametrize("samples", [20, 60])
 def test_sample_count_at_the_bounds_is_accepted(samples):
-    made = montecarlo.jobs("comparator", SIZES, TT, samples)
+    made = offset_montecarlo.jobs("comparator", SIZES, TT, samples)
     assert [job.name for job in made] == [f"comparator_tt_seed{k}" for k in range(1, samples + 1)]
     for seed, job in enumerate(made, 1):
-        assert models.header(TT, True, seed) in job.deck
+        assert kit_header.header(TT, True, seed) in job.deck
         assert f".option seed={seed} \n" in job.deck
 
 
 def test_schematic_check_refuses_before_it_runs(tmp_path):
     with pytest.raises(MonteCarloError, match="takes 20 to 60"):
-        montecarlo.schematic_check(SIZES, TT, prediction(), samples=61, runs=tmp_path)
+        offset_montecarlo.schematic_check(SIZES, TT, prediction(), samples=61, runs=tmp_path)
     assert not any(tmp_path.iterdir())
 
 
@@ -118,15 +118,15 @@ def test_command_line_refuses_19_samples(capsys):
 
 def test_unknown_circuit_is_refused():
     with pytest.raises(MonteCarloError, match="choose one or more"):
-        montecarlo.check_circuits(["preamp", "dac"])
+        offset_montecarlo.check_circuits(["preamp", "dac"])
 
 
 # DECKS
 
 def test_comparator_deck_is_the_one_signoff_writes():
-    lines = montecarlo.comparator_deck(TT, 3).splitlines()
-    header = models.header(TT, True, 3).splitlines()
-    bench = decks.inlined(montecarlo.OFFSET_BENCH).splitlines()
+    lines = montecarlo_runs.comparator_deck(TT, 3, offset_montecarlo.OFFSET_BENCH).splitlines()
+    header = kit_header.header(TT, True, 3).splitlines()
+    bench = decks.inlined(offset_montecarlo.OFFSET_BENCH).splitlines()
     assert not any(line.lower().startswith(".include") for line in bench)
     assert lines[0] == "* run at tt, 1.8 V, 27 C"
     assert lines[1:1 + len(header)] == header
@@ -137,14 +137,14 @@ def test_comparator_deck_is_the_one_signoff_writes():
 def test_decks_carry_the_sizes_they_are_given():
     wider = dict(SIZES, devices=dict(SIZES["devices"]))
     wider["devices"]["input_pair"] = replace(SIZES["devices"]["input_pair"], w=16.0, fingers=8)
-    cells = montecarlo.jobs("preamp", wider, TT, 20)[0].cells
+    cells = offset_montecarlo.jobs("preamp", wider, TT, 20)[0].cells
     assert cells == netlist.render(wider, "plain", "comparator") != netlist.render(SIZES, "plain", "comparator")
 
 
 @pytest.mark.parametrize("vcm", [math.nan, 0.0, 1.8])
 def test_latch_common_mode_off_the_rails_is_refused(vcm):
     with pytest.raises(MonteCarloError, match="between the rails"):
-        montecarlo.latch_deck(SIZES, TT, 1, vcm)
+        offset_montecarlo.latch_deck(SIZES, TT, 1, vcm)
 
 
 # FAILED RUNS
@@ -157,20 +157,20 @@ def test_latch_common_mode_off_the_rails_is_refused(vcm):
 def test_a_failed_run_voids_the_check(tmp_path, case, message):
     jobs = [case_job("clean", "montecarlo_clean.sp"), case_job("bad", case)]
     with pytest.raises(MonteCarloError, match=message) as error:
-        montecarlo.run_all(jobs, runs=tmp_path, jobs_at_once=2)
+        montecarlo_runs.run_all(jobs, runs=tmp_path, jobs_at_once=2)
     assert "1 of 2 runs failed" in str(error.value)
     assert str(tmp_path / "bad") in str(error.value)
 
 
 def test_clean_stand_in_reads_back(tmp_path):
-    result = montecarlo.run(case_job("clean", "montecarlo_clean.sp"), runs=tmp_path)
+    result = montecarlo_runs.run(case_job("clean", "montecarlo_clean.sp"), runs=tmp_path)
     assert result.figures == {"offset_mv": 1.25}
-    assert (tmp_path / "clean" / ".spiceinit").read_text() == models.SPICEINIT
+    assert (tmp_path / "clean" / ".spiceinit").read_text() == kit_header.SPICEINIT
 
 
 def test_a_run_that_times_out_voids_the_check(tmp_path):
     with pytest.raises(MonteCarloError, match="did not finish in 2 s"):
-        montecarlo.run_all([case_job("endless", "montecarlo_endless.sp")], runs=tmp_path, jobs_at_once=1, timeout=2)
+        montecarlo_runs.run_all([case_job("endless", "montecarlo_endless.sp")], runs=tmp_path, jobs_at_once=1, timeout=2)
 
 
 # STAND-IN COMPARATOR IN THE OFFSET DECK
@@ -183,15 +183,15 @@ def stand_in(**params):
 
 @pytest.mark.parametrize("offset_mv", [3, -7])
 def test_comparator_deck_reads_back_the_stand_in(tmp_path, offset_mv):
-    job = montecarlo.jobs("comparator", SIZES, TT, 20, cells=stand_in(offset=f"{offset_mv}m"))[0]
-    result = montecarlo.run(job, runs=tmp_path)
+    job = offset_montecarlo.jobs("comparator", SIZES, TT, 20, cells=stand_in(offset=f"{offset_mv}m"))[0]
+    result = montecarlo_runs.run(job, runs=tmp_path)
     assert result.figures["offset_mv"] == pytest.approx(offset_mv, abs=OFFSET_STEP_MV / 2)
 
 
 def test_comparator_deck_without_decision_voids_the_check(tmp_path):
-    job = montecarlo.jobs("comparator", SIZES, TT, 20, cells=stand_in(dead=1))[0]
+    job = offset_montecarlo.jobs("comparator", SIZES, TT, 20, cells=stand_in(dead=1))[0]
     with pytest.raises(MonteCarloError, match="no decision at step"):
-        montecarlo.run_all([job], runs=tmp_path, jobs_at_once=1)
+        montecarlo_runs.run_all([job], runs=tmp_path, jobs_at_once=1)
 
 
 # KIT RUNS AT TT, SEED 1
@@ -206,12 +206,12 @@ def planted(job, volts):
 
 @pytest.fixture(scope="module")
 def kit_runs(tmp_path_factory):
-    preamp = montecarlo.jobs("preamp", SIZES, TT, 20)[0]
-    latch = montecarlo.jobs("latch", SIZES, TT, 20, vcm_latch=NOMINAL_PREAMP_CM_V)[0]
-    whole = montecarlo.jobs("comparator", SIZES, TT, 20)[0]
+    preamp = offset_montecarlo.jobs("preamp", SIZES, TT, 20)[0]
+    latch = offset_montecarlo.jobs("latch", SIZES, TT, 20, vcm_latch=NOMINAL_PREAMP_CM_V)[0]
+    whole = offset_montecarlo.jobs("comparator", SIZES, TT, 20)[0]
     jobs = [whole, preamp, planted(preamp, "1m"), planted(preamp, "-1m"), latch, planted(latch, "1m"),
             planted(latch, "-1m")]
-    results = montecarlo.run_all(jobs, runs=tmp_path_factory.mktemp("kit"), jobs_at_once=3)
+    results = montecarlo_runs.run_all(jobs, runs=tmp_path_factory.mktemp("kit"), jobs_at_once=3)
     return {job.name: result for job, result in zip(jobs, results)}
 
 
@@ -238,17 +238,17 @@ def test_planted_source_shifts_the_offset(kit_runs, circuit, tolerance_mv, volts
     ("preamp", "250m", r"measure\s+coarse"),
 ], ids=["latch_past_its_range", "preamp_past_its_sweep"])
 def test_offset_out_of_range_fails(tmp_path, circuit, volts, message):
-    job = planted(montecarlo.jobs(circuit, SIZES, TT, 20, vcm_latch=NOMINAL_PREAMP_CM_V)[0], volts)
+    job = planted(offset_montecarlo.jobs(circuit, SIZES, TT, 20, vcm_latch=NOMINAL_PREAMP_CM_V)[0], volts)
     with pytest.raises(MonteCarloError, match=message):
-        montecarlo.run(job, runs=tmp_path)
+        montecarlo_runs.run(job, runs=tmp_path)
 
 
 def test_latch_without_decision_fails(tmp_path):
-    job = montecarlo.jobs("latch", SIZES, TT, 20, vcm_latch=NOMINAL_PREAMP_CM_V)[0]
+    job = offset_montecarlo.jobs("latch", SIZES, TT, 20, vcm_latch=NOMINAL_PREAMP_CM_V)[0]
     clock = next(line for line in job.deck.splitlines() if line.startswith("Vclk "))
     held = Job(job.name, job.deck.replace(clock, "Vclk clk 0 {vdd}"), job.cells, job.figures)
     with pytest.raises(MonteCarloError, match="no decision at"):
-        montecarlo.run(held, runs=tmp_path)
+        montecarlo_runs.run(held, runs=tmp_path)
 
 
 # SIGN-OFF'S EXTRACTED SAMPLES
@@ -269,7 +269,7 @@ def signoff_run(folder, values="values.csv", report="report.json", samples=range
 
 
 def test_signoff_samples_give_the_run_own_sigma(tmp_path):
-    found = montecarlo.read_signoff(signoff_run(tmp_path), ["tt"])["tt"]
+    found = offset_montecarlo.read_signoff(signoff_run(tmp_path), ["tt"])["tt"]
     assert len(found.offsets_mv) == 30
     assert found.offsets_mv[:2] == (2.1313, 5.7627)
     assert found.sigma_mv == 2.4934123889571844
@@ -279,7 +279,7 @@ def test_signoff_samples_give_the_run_own_sigma(tmp_path):
 
 @pytest.mark.parametrize("predicted, verdict", [(2.49, "agrees"), (1.0, "miss"), (5.0, "miss")])
 def test_signoff_samples_against_a_prediction(tmp_path, predicted, verdict):
-    samples, comparisons = montecarlo.extracted_check({"tt": prediction(offset_mv=predicted)},
+    samples, comparisons = offset_montecarlo.extracted_check({"tt": prediction(offset_mv=predicted)},
                                                       signoff_run(tmp_path), ["tt"])
     assert [(c.corner, c.netlist, c.samples, c.verdict) for c in comparisons] == [("tt", "layout", 30, verdict)]
 
@@ -302,23 +302,23 @@ def test_signoff_samples_against_a_prediction(tmp_path, predicted, verdict):
 def test_bad_signoff_run_fails(tmp_path, change, message):
     run = signoff_run(tmp_path, **change)
     with pytest.raises(MonteCarloError, match=message):
-        montecarlo.read_signoff(run, ["tt"])
+        offset_montecarlo.read_signoff(run, ["tt"])
 
 
 def test_missing_signoff_folder_fails(tmp_path):
     with pytest.raises(MonteCarloError, match="no such sign-off run folder"):
-        montecarlo.read_signoff(tmp_path / "phase_frontend")
+        offset_montecarlo.read_signoff(tmp_path / "phase_frontend")
 
 
 def test_signoff_corner_without_samples_fails(tmp_path):
     with pytest.raises(MonteCarloError, match="ss_sample_1/run.log: no such run log"):
-        montecarlo.read_signoff(signoff_run(tmp_path), ["tt", "ss"])
+        offset_montecarlo.read_signoff(signoff_run(tmp_path), ["tt", "ss"])
 
 
 # COMMAND LINE
 
 def test_command_line_prints_the_extracted_table(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(comparator, "predict", lambda sizes, corner, wiring: prediction(corner=corner.name, offset_mv=2.49))
+    monkeypatch.setattr(comparator_model, "predict", lambda sizes, corner, wiring: prediction(corner=corner.name, offset_mv=2.49))
     assert montecarlo.main(["extracted", "--run", str(signoff_run(tmp_path)), "--corners", "tt"]) == 0
     out = capsys.readouterr().out
     assert "| comparator | layout | tt | 30 | 2.49 | 1.01 | 2.49 | " in out
@@ -329,6 +329,6 @@ def test_command_line_with_a_failed_prediction_fails(tmp_path, monkeypatch, caps
     def failed(sizes, corner, wiring):
         raise ValueError("the tail leaves the tables")
 
-    monkeypatch.setattr(comparator, "predict", failed)
+    monkeypatch.setattr(comparator_model, "predict", failed)
     assert montecarlo.main(["extracted", "--run", str(signoff_run(tmp_path)), "--corners", "tt"]) == 1
     assert "no prediction at tt: the tail leaves the tables" in capsys.readouterr().err

@@ -27,6 +27,10 @@ class Corner:
     temp: float
 
 
+# slow, cold and at low supply, outside the specification's corners; the DAC switches settle here too
+COLD_LOW = Corner("ss_cold_low", "ss", 1.62, -40.0)
+
+
 def corners(path=LIMITS):
     """The specification's corners, by name, in the order of the limits file."""
     try:

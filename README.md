@@ -15,6 +15,13 @@ On a fresh machine, from the project's root:
 
 `make help` prints every target with what it runs and how long it took, from the Make targets table of the CI budget note. The netlists and the GDS are file targets with their inputs as prerequisites, so `make netlists layout` rebuilds only what changed.
 
+`make sizing` runs both searches against the targets of `design/targets.toml`. Either search takes another file, and refuses a target looser than the specification's row that it names:
+
+    .venv/bin/python -m sizing.comparator search --targets my_targets.toml
+    .venv/bin/python -m sizing.capdac search --targets my_targets.toml
+
+With `--write` each writes its section of `design/sizes.toml` and its search record, whose first line then names the file.
+
 The loop alone, for any levels (ratios of the 20 units) and offset:
 
     .venv/bin/python -m sizing.phase_loop --levels 0.2,0.4,0.7,1 --offset-mv 5
@@ -27,7 +34,8 @@ prints `enob`, `sndr_db`, `sfdr_db`, the same at a quarter of the amplitude, and
 |---|---|
 | `design/sizes.toml` | every device size and the DAC's unit, the one source for netlists and layouts; the comparator and DAC searches each write their own section |
 | `sizing/cells.py` | the table of cells: each cell's ports, size tables and files, read by the writers, the layout, the tests and the `Makefile` |
-| `sizing/` | the Python package: sizes reader, netlist writers (Hdl21 and plain), device characterisation and table lookup, the comparator and DAC models and searches, the Monte-Carlo checks, the brute-force benchmarks, the behavioural phase loop |
+| `design/targets.toml` | the targets of the comparator and DAC searches, each with its unit, its reason and the row of the specification (or the project's own row) that it stands under, and the comparator's candidate grid |
+| `sizing/` | the Python package, in layers that `LAYERS` in `sizing/__init__.py` lists lowest first, each module importing only from its own layer or below: sizes and the table of cells; table lookup (`tables`); the kit's model header and corners (`kit_header`); decks; netlist writers (Hdl21 and plain); statistics, records and the ngspice runner (`runner`); the device characterisation that makes the tables; the comparator and DAC models and searches (`comparator_model`, `comparator_search`, `capdac_model`, `capdac_search`, `targets`) and the behavioural phase loop; the checks (Monte Carlo and brute-force benchmarks); the reports and the command lines (`comparator`, `capdac`, `montecarlo`, `characterise`) |
 | `data/` | generated device tables (gm/ID, mismatch, Pelgrom fit, MIM units, switches) and the records of the comparator and DAC searches, studies and benchmarks, committed |
 | `cells/` | generated schematic netlists (committed, never edited) |
 | `layout/` | Magic Tcl: a short script a cell (`comparator.tcl`, its plan tables), and the shared parts it sources: `rules.tcl` (units and design rules), `draw.tcl` (shapes, vias, rails, taps, labels and ports), `place.tcl` (placement and track packing, no Magic calls) and `mirrored_cell.tcl` (the build of a mirrored two-row cell); `sizes_tcl.py` writes each cell's sizes for Magic |

@@ -18,7 +18,7 @@ The tables hold fingers of 2 um at VSB = 0, so the model leaves out the narrow-w
 
 ## Targets
 
-Every target holds at its worst corner. The offset target is the sigma under which 30 samples stay under the specification's 5 mV with 95 % confidence. The decision time and the current keep margin to the specification's 40 ns and to the comparator's own 6 uA row.
+Every target, as `design/targets.toml` gives it, holds at its worst corner. The offset target is the sigma under which 30 samples stay under the specification's 5 mV with 95 % confidence. The decision time and the current keep margin to the specification's 40 ns and to the comparator's own 6 uA row.
 
 | Figure | Target | Meaning |
 |---|---|---|
@@ -65,7 +65,7 @@ The five candidates of least cost, the first of them chosen:
 | logic_n | nfet_01v8 | 0.42 | 0.15 | 1 |
 | logic_p | pfet_01v8 | 0.84 | 0.15 | 1 |
 
-IBIAS is 0.5 uA. The devices that the search does not size are fixed in `sizing/comparator.py`.
+IBIAS is 0.5 uA. The devices that the search does not size are fixed in `sizing/comparator_search.py`.
 
 ## Predictions
 
