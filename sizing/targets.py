@@ -151,6 +151,8 @@ def _grid(table, path):
         lengths, fingers = entry["lengths"], entry["fingers"]
         if not isinstance(lengths, list) or not lengths or not isinstance(fingers, list) or not fingers:
             raise TargetsError(f"{at}: lengths and fingers must be lists that are not empty")
+        if len(set(lengths)) != len(lengths) or len(set(fingers)) != len(fingers):
+            raise TargetsError(f"{at}: a length or finger count is given twice")
         for length in lengths:
             _number(length, f"{at} a length")
             if not any(math.isclose(length, table_length) for table_length in LENGTHS):

@@ -96,6 +96,8 @@ def test_limits_without_the_row_fail(tmp_path):
     ("lengths = [0.5, 1.0, 2.0]\nfingers = [2, 4, 6, 8]", "lengths = [0.7]\nfingers = [2, 4, 6, 8]",
      "a length of 0.7 um is not one of the tables'"),
     ("fingers = [1, 2]", "fingers = [1, 2.5]", "a finger count must be a whole number"),
+    ("fingers = [1, 2]", "fingers = [1, 2, 2]", "given twice"),
+    ("lengths = [1.0, 2.0, 4.0]", "lengths = [1.0, 2.0, 1.0]", "given twice"),
     ('[comparator.grid.tail]\ntype = "nfet_01v8"', '[comparator.grid.tail]\ntype = "nfet_01v8_lvt"', "type must be one of"),
     ("[comparator.grid.tail]", "[comparator.grid.spare]", "the comparator has no device spare"),
 ])
