@@ -124,7 +124,13 @@ def test_a_targets_file_without_a_part_fails(tmp_path, start, end, message):
 
 def test_a_grid_that_leaves_a_device_unsized_fails():
     grid = {name: entry for name, entry in targets.load().grid.items() if name != "tail"}
-    with pytest.raises(ModelError, match="tail in neither"):
+    with pytest.raises(ModelError, match="none in both, tail in neither"):
+        comparator_search.check_grid(grid)
+
+
+def test_a_grid_that_sizes_a_fixed_device_fails():
+    grid = {**targets.load().grid, "en_switch": ("nfet_01v8", 2.0, (0.15,), (2,))}
+    with pytest.raises(ModelError, match="en_switch in both, none in neither"):
         comparator_search.check_grid(grid)
 
 
