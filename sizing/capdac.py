@@ -14,13 +14,6 @@ from sizing.sizes import SizesError
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def search_command(path):
-    """The command of the search record, which names a targets file other than the committed one."""
-    if Path(path).resolve() == targets.DEFAULT.resolve():
-        return SEARCH_COMMAND
-    return f"{SEARCH_COMMAND} --targets {path}"
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m sizing.capdac")
     parser.add_argument("--data", default=str(tables.DATA), help="the folder of the tables")
@@ -48,7 +41,7 @@ def main(argv=None):
             if args.write:
                 kit = tomllib.loads(SIZES.read_text())["kit"]
                 sizes.write_section(SIZES, "cdac", section_text(chosen.design), kit)
-                write_record(evaluated, goals, SEARCH_RECORD, search_command(args.targets))
+                write_record(evaluated, goals, SEARCH_RECORD, targets.record_command(SEARCH_COMMAND, args.targets))
                 print(f"wrote [cdac] in {SIZES} and {SEARCH_RECORD}")
         else:
             REPORT.write_text(report(args.data))

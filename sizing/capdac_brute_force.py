@@ -296,12 +296,12 @@ def simulate(corners, terms, goals, units=capdac_search.UNIT_SIDES, runs=RUNS, j
                  for seed in SEEDS]
         for corner in settling:
             jobs.append(Job(f"bottom_{u:g}_{corner.name}", bottom_deck(u, corner), "",
-                                       residual_names(len(STEPS), capdac_search.SWITCH_WIDTHS)))
+                            residual_names(len(STEPS), capdac_search.SWITCH_WIDTHS)))
             input_ff = terms[corner.name][1] if corner.name in terms else largest_input
             top_ff, attenuation = top_plate(unit_ff[u], input_ff)
             jobs.append(Job(f"reset_{u:g}_{corner.name}",
-                                       reset_deck(top_ff, capdac_model.AMPLITUDE_V * attenuation, corner), "",
-                                       residual_names(2, capdac_search.SWITCH_WIDTHS)))
+                            reset_deck(top_ff, capdac_model.AMPLITUDE_V * attenuation, corner), "",
+                            residual_names(2, capdac_search.SWITCH_WIDTHS)))
     second = run_all(jobs, runs, jobs_at_once, timeout)
     wall = time.monotonic() - start
 
@@ -495,7 +495,8 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
     for unit in result["units"]:
-        widths = ", ".join(f"{name} {_width(b)}/{_width(r)}" for name, (b, r) in unit.corner_widths(result["goals"]).items())
+        widths = ", ".join(f"{name} {_width(b)}/{_width(r)}"
+                           for name, (b, r) in unit.corner_widths(result["goals"]).items())
         print(f"{unit.unit_um:g} um ({unit.unit_ff:.3f} fF): worst {unit.worst_pct:.3f} %, gate/reset {widths}; "
               f"{unit.reason or 'meets the target'}")
     print(f"tables: {result['tables_cpu_s']:.2f} s CPU, chose {_width(result['tables_unit_um'])} um")

@@ -159,8 +159,7 @@ def report(data=tables.DATA):
     design = read_design(SIZES)
     predictions, crossing = predict_design(design, corners, data, SIZES)
     record = read_record(SEARCH_RECORD)
-    levels_record = level_montecarlo.LEVELS_RECORD
-    levels_mc = level_montecarlo.read_levels_record() if levels_record.exists() else None
+    levels_mc = level_montecarlo.read_levels_record() if level_montecarlo.LEVELS_RECORD.exists() else None
     benchmark = benchmark_text() if BENCHMARK_RECORD.exists() else None
     return report_text(design, predictions, crossing, record, levels_mc, benchmark, targets.load().capdac,
                        targets.limit("dac_level"))

@@ -24,13 +24,6 @@ def corners(names):
     return [known[name] for name in names]
 
 
-def search_command(path):
-    """The command of the search record, which names a targets file other than the committed one."""
-    if Path(path).resolve() == targets.DEFAULT.resolve():
-        return SEARCH_COMMAND
-    return f"{SEARCH_COMMAND} --targets {path}"
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m sizing.comparator")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -76,7 +69,7 @@ def main(argv=None):
         if args.write:
             chosen = build_sizes(choice, goals.grid)
             sizes.write_section(SIZES, "comparator", section_text(chosen), chosen["kit"])
-            write_record(evaluated, goals.comparator, budgets(), SEARCH_RECORD, search_command(args.targets))
+            write_record(evaluated, goals.comparator, budgets(), SEARCH_RECORD, targets.record_command(SEARCH_COMMAND, args.targets))
             print(f"wrote design/sizes.toml and {SEARCH_RECORD.relative_to(ROOT)}")
     except (ModelError, SizesError, tables.TableError, targets.TargetsError, RuntimeError) as error:
         print(f"error: {error}", file=sys.stderr)

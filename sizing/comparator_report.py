@@ -112,7 +112,8 @@ def report_text(sized, corners, goals, budget, grid, record, benches, schematic_
         "",
         "## Targets",
         "",
-        "Every target, as `design/targets.toml` gives it, holds at its worst corner. The offset target is the sigma under which 30 samples stay under the "
+        "Every target, as `design/targets.toml` gives it, holds at its worst corner. The offset target is the sigma "
+        "under which 30 samples stay under the "
         "specification's 5 mV with 95 % confidence. The decision time and the current keep margin to the "
         "specification's 40 ns and to the comparator's own 6 uA row.",
         "",
@@ -201,8 +202,8 @@ def report():
     sized = sizes.load(ROOT / "design" / "sizes.toml", "comparator")
     corners = [kit_header.corners()[name] for name in ("tt", "ss", "ff")]
     committed = targets.load()
-    return report_text(sized, corners, committed.comparator, budgets(), committed.grid, read_record(committed.comparator),
-                       read_bench_record(), offset_montecarlo.read_record(offset_montecarlo.SCHEMATIC_RECORD),
+    return report_text(sized, corners, committed.comparator, budgets(), committed.grid,
+                       read_record(committed.comparator), read_bench_record(), offset_montecarlo.read_record(offset_montecarlo.SCHEMATIC_RECORD),
                        offset_montecarlo.read_record(offset_montecarlo.EXTRACTED_RECORD), read_benchmark())
 
 

@@ -6,7 +6,10 @@ from pathlib import Path
 import numpy as np
 
 from sizing import capdac_model, capdac_search, kit_header, records, stats
-from sizing.montecarlo_runs import CONFIDENCE, RUNS, TIMEOUT, Job, MonteCarloError, check_samples, read_comparisons, run_all
+from sizing.capdac_model import VCM
+from sizing.montecarlo_runs import (
+    CONFIDENCE, RUNS, TIMEOUT, Job, MonteCarloError, check_samples, read_comparisons, run_all,
+)
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -29,12 +32,12 @@ def levels_deck(unit_um, groups, corner, seed, load_ff):
     if not all(isinstance(v, (int, float)) and math.isfinite(v) and v > 0 for v in (unit_um, load_ff)):
         raise MonteCarloError(f"a unit of {unit_um!r} um and a load of {load_ff!r} fF cannot make a deck")
     lines = [f"* DAC levels at {corner.name}, seed {seed}", kit_header.header(corner, True, seed).rstrip("\n"),
-             f"Vcm cm 0 {capdac_model.VCM:g}"]
+             f"Vcm cm 0 {VCM:g}"]
     for side, sign in (("p", 1), ("n", -1)):
         for group, units in enumerate(groups, 1):
             at = group * LEVEL_STEP_NS
-            lines.append(f"V{side}{group} b{side}{group} 0 pwl(0 {capdac_model.VCM:g} {at:g}n {capdac_model.VCM:g} {at + 0.1:g}n "
-                         f"{capdac_model.VCM + sign * LEVEL_STEP_V / 2:g})")
+            lines.append(f"V{side}{group} b{side}{group} 0 pwl(0 {VCM:g} {at:g}n {VCM:g} {at + 0.1:g}n "
+                         f"{VCM + sign * LEVEL_STEP_V / 2:g})")
             lines += [f"X{side}{group}_{unit} top{side} b{side}{group} {MIM} w={unit_um:g} l={unit_um:g}"
                       for unit in range(units)]
         lines += [f"C{side} top{side} 0 {load_ff:g}f", f"R{side} top{side} cm 1e15"]

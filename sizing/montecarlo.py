@@ -33,8 +33,8 @@ def levels_main(args):
         print(f"{len(cpu)} runs, {sum(cpu):.1f} s CPU, {time.monotonic() - start:.1f} s wall")
         if args.write:
             command = f"python -m sizing.montecarlo levels --samples {args.samples} --write"
-            write_levels_record(LEVELS_RECORD, command, f"schematic DAC of design/sizes.toml at {records.describe_tree(MonteCarloError)}",
-                                comparisons)
+            source = f"schematic DAC of design/sizes.toml at {records.describe_tree(MonteCarloError)}"
+            write_levels_record(LEVELS_RECORD, command, source, comparisons)
     except (MonteCarloError, SizesError, capdac_model.CapdacError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -307,8 +307,8 @@ def read_signoff(run=SIGNOFF_RUN, corners=None):
         sigma, count, netlist = rows[corner]
         if count < 2:
             raise MonteCarloError(f"{run}: offset_sigma at {corner} is from {count} samples")
-        offsets = tuple(read_run_log(folder / f"{corner}_sample_{n}" / "run.log", ("offset_mv",), MonteCarloError)["offset_mv"]
-                        for n in range(1, count + 1))
+        logs = (folder / f"{corner}_sample_{n}" / "run.log" for n in range(1, count + 1))
+        offsets = tuple(read_run_log(log, ("offset_mv",), MonteCarloError)["offset_mv"] for log in logs)
         extra = folder / f"{corner}_sample_{count + 1}"
         if extra.exists():
             raise MonteCarloError(f"{extra}: a sample beyond the {count} of the values table")

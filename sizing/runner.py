@@ -102,9 +102,8 @@ def read_wrdata(path, error=RunError):
     return {name: data[:, column] for column, name in enumerate(names)}
 
 
-def read_figures(log, names, where, error=None):
+def read_figures(log, names, where, error=RunError):
     """Each named figure printed exactly once as `name = number`, finite."""
-    error = error or RunError
     found = {}
     for name in names:
         lines = re.findall(rf"(?m)^{re.escape(name)}\s*=(.*)$", log)
@@ -120,9 +119,8 @@ def read_figures(log, names, where, error=None):
     return found
 
 
-def read_run_log(path, names, error=None):
+def read_run_log(path, names, error=RunError):
     """The figures of a finished run's log; a log with an error line fails."""
-    error = error or RunError
     try:
         log = Path(path).read_text()
     except OSError:

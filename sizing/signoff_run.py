@@ -14,9 +14,8 @@ class SignoffRunError(RuntimeError):
     pass
 
 
-def read_values(path, error=None):
+def read_values(path, error=SignoffRunError):
     """The rows of a sign-off values table, each value a finite number."""
-    error = error or SignoffRunError
     try:
         with open(path, newline="") as handle:
             rows = list(csv.DictReader(handle))

@@ -193,6 +193,13 @@ def load(path=DEFAULT, specification=SPECIFICATION, own=OWN_ROWS):
     return Targets(str(path), sections["comparator"], _grid(data["comparator"]["grid"], path), sections["capdac"])
 
 
+def record_command(command, path):
+    """A search record's command, naming the targets file where it is not the committed one."""
+    if Path(path).resolve() == DEFAULT.resolve():
+        return command
+    return f"{command} --targets {path}"
+
+
 # JUDGING
 
 def worst(predictions, figure):

@@ -15,14 +15,16 @@ def subcircuit(text, name):
 
 
 def test_wiring_lands_in_the_subcircuit_that_holds_the_net():
-    text = brute_force.wired(render(comparator_search.build_sizes(CHOSEN, brute_force.GRID), "plain", "comparator"), {"pap": 20.0, "lat/xn": 11.5})
+    netlist = render(comparator_search.build_sizes(CHOSEN, brute_force.GRID), "plain", "comparator")
+    text = brute_force.wired(netlist, {"pap": 20.0, "lat/xn": 11.5})
     assert "cwire_pap pap VSS 20f" in subcircuit(text, "comparator")
     assert "cwire_xn xn vss 11.5f" in subcircuit(text, "latch")
     assert "cwire" not in subcircuit(text, "preamp")
 
 
 def test_wiring_without_its_subcircuit_fails():
-    text = render(comparator_search.build_sizes(CHOSEN, brute_force.GRID), "plain", "comparator").replace(".SUBCKT latch\n", ".SUBCKT other\n")
+    text = render(comparator_search.build_sizes(CHOSEN, brute_force.GRID), "plain", "comparator")
+    text = text.replace(".SUBCKT latch\n", ".SUBCKT other\n")
     with pytest.raises(brute_force.BruteForceError, match="no subcircuit latch"):
         brute_force.wired(text, {"lat/xn": 11.5})
 
@@ -59,7 +61,8 @@ def test_figures_follow_the_order_of_the_jobs():
     corners = CORNERS[:2]
     results = []
     for index, _ in enumerate(corners):
-        results += [montecarlo_runs.Result("", {"tau_ns": 5 + index}, 1), montecarlo_runs.Result("", {"supply_ua": 4}, 1),
+        results += [montecarlo_runs.Result("", {"tau_ns": 5 + index}, 1),
+                    montecarlo_runs.Result("", {"supply_ua": 4}, 1),
                     montecarlo_runs.Result("", {"decision_ns": 15}, 1)]
         results += [montecarlo_runs.Result("", {"offset_mv": (-1) ** k * (index + 1)}, 1)
                     for k in range(brute_force.SAMPLES)]

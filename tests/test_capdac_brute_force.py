@@ -173,8 +173,8 @@ def test_clean_record_reads_and_sums_up():
 
 
 def candidate(unit_um, worst_pct, reset_um, reason=""):
-    return capdac_search.Candidate(capdac_model.Design(unit_um, 0.42, reset_um), {"tt": SimpleNamespace(worst_pct=worst_pct)}, (),
-                            reason)
+    design = capdac_model.Design(unit_um, 0.42, reset_um)
+    return capdac_search.Candidate(design, {"tt": SimpleNamespace(worst_pct=worst_pct)}, (), reason)
 
 
 def test_record_round_trip(tmp_path):

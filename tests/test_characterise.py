@@ -9,7 +9,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sizing import characterisation, gmid_tables, kit_header, mim_tables, mismatch_tables, runner, stats, switch_tables, table_checks, tables
+from sizing import (
+    characterisation, gmid_tables, kit_header, mim_tables, mismatch_tables, runner, stats, switch_tables, table_checks,
+    tables,
+)
 from sizing.characterisation import CharacteriseError
 from sizing.sizes import SizesError
 

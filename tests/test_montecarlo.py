@@ -318,7 +318,10 @@ def test_signoff_corner_without_samples_fails(tmp_path):
 # COMMAND LINE
 
 def test_command_line_prints_the_extracted_table(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(comparator_model, "predict", lambda sizes, corner, wiring: prediction(corner=corner.name, offset_mv=2.49))
+    def predicted(sizes, corner, wiring):
+        return prediction(corner=corner.name, offset_mv=2.49)
+
+    monkeypatch.setattr(comparator_model, "predict", predicted)
     assert montecarlo.main(["extracted", "--run", str(signoff_run(tmp_path)), "--corners", "tt"]) == 0
     out = capsys.readouterr().out
     assert "| comparator | layout | tt | 30 | 2.49 | 1.01 | 2.49 | " in out

@@ -174,8 +174,9 @@ def test_a_missing_targets_file_fails_and_writes_nothing(sandbox, capsys):
 
 
 def test_a_record_of_another_targets_file_names_it(tmp_path):
-    assert comparator.search_command(targets.DEFAULT) == comparator_search.SEARCH_COMMAND
-    assert capdac.search_command(tmp_path / "t.toml") == f"{capdac_search.SEARCH_COMMAND} --targets {tmp_path / 't.toml'}"
+    assert targets.record_command(comparator_search.SEARCH_COMMAND, targets.DEFAULT) == comparator_search.SEARCH_COMMAND
+    other = tmp_path / "t.toml"
+    assert targets.record_command(capdac_search.SEARCH_COMMAND, other) == f"{capdac_search.SEARCH_COMMAND} --targets {other}"
 
 
 # THE SEARCHES ON THE COMMITTED FILE
