@@ -16,7 +16,7 @@ $(error no cells read from sizing/cells.py)
 endif
 NETLISTS := $(foreach cell,$(CELLS),cells/$(cell).spice)
 GDS := $(foreach cell,$(CELLS),build/layout/$(cell).gds)
-SCHEMATIC_INPUTS := design/sizes.toml sizing/cells.py sizing/schematic.py sizing/sizes.py sizing/decks.py
+SCHEMATIC_INPUTS := design/sizes.toml sizing/cells.py sizing/schematic.py sizing/sizes.py sizing/decks.py sizing/placement.py
 LAYOUT_SHARED := $(filter-out $(foreach cell,$(CELLS),layout/$(cell).tcl),$(wildcard layout/*.tcl))
 
 .PHONY: all help venvs netlists layout test signoff tables sizing study benchmark report clean

@@ -1,5 +1,5 @@
 set layout [file dirname [file normalize [info script]]]
-foreach part {rules place draw mirrored_cell} {
+foreach part {rules place draw rows mirrored_cell} {
     source [file join $layout $part.tcl]
 }
 set build [file join [pwd] build layout]

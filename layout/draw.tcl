@@ -145,12 +145,12 @@ proc fet_cell {type wu lu} {
         set w [format %.3f [units_to_um $wu]]
         set l [format %.3f [units_to_um $lu]]
         switch -- $type {
-            nfet_01v8 {
-                set fet_cells($key) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
+            nfet_01v8 - nfet_01v8_lvt {
+                set fet_cells($key) [magic::gencell_makecell sky130::sky130_fd_pr__$type \
                     w $w l $l nf 1 m 1 guard 0 topc 1 botc 0]
             }
-            pfet_01v8 {
-                set fet_cells($key) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
+            pfet_01v8 - pfet_01v8_lvt {
+                set fet_cells($key) [magic::gencell_makecell sky130::sky130_fd_pr__$type \
                     w $w l $l nf 1 m 1 guard 0 topc 0 botc 1]
             }
             default {

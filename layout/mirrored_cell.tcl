@@ -1,22 +1,11 @@
 # MIRRORED TWO-ROW CELL
 
-# Two mirrored device rows, nfets over the ground rail and pfets under the
-# power rail, with their metal3 tracks between the rows. The cell script sets
-# its plan and spacings as the globals named on the first four lines below,
-# and the sizes file sets device_sizes and device_table.
-proc build_mirrored_cell {cell sizes directory} {
+# Places both rows about the center line and assigns their tracks, from the
+# globals that build_mirrored_cell names.
+proc plan_mirrored_cell {} {
     global net_pairs nrow_plan prow_plan track_order
-    global input_ports output_ports power_rail ground_rail
-    global npitch ppitch ngap pgap side_gap twist_offset
-    global track_pitch track0 rail_height tap_gap edge
-    global device_sizes device_table
-    global pgate_pad metal1_pad_half_height metal3_pad_length metal3_space
-    global track_half_width metal2_pad_half_height metal2_half_width
-    global metal4_half_width metal4_end via1_size
-    global row_space nwell_margin nwell_overhang port_length
+    global input_ports output_ports npitch ppitch ngap pgap edge
 
-    # PLAN
-    source $sizes
     pair_nets $net_pairs
     check_plan [list $nrow_plan $prow_plan]
     set nplan [plan_row $nrow_plan $npitch]
@@ -33,21 +22,29 @@ proc build_mirrored_cell {cell sizes directory} {
     }
     set units [track_units $columns $center [concat $input_ports $output_ports]]
     lassign [pack_tracks $units [track_rank $units $track_order]] tracks ntracks
+    return [dict create nrow $nrow prow $prow tracks $tracks ntracks $ntracks width $width \
+        center $center nplan $nplan pplan $pplan]
+}
 
-    # ROW HEIGHTS
-    set wn 0
-    foreach f $nrow {set wn [expr {max($wn, [dict get $f wu])}]}
-    set wp 0
-    foreach f $prow {set wp [expr {max($wp, [dict get $f wu])}]}
-    set nbottom [expr {$rail_height + $tap_gap}]
-    set top_track [expr {$track0 + ($ntracks - 1) * $track_pitch}]
+# Two mirrored device rows, nfets over the ground rail and pfets under the
+# power rail, with their metal3 tracks between the rows. The cell script sets
+# its plan and spacings as the globals named on the first four lines below,
+# and the sizes file sets device_sizes and device_table.
+proc build_mirrored_cell {cell sizes directory} {
+    global net_pairs nrow_plan prow_plan track_order
+    global input_ports output_ports power_rail ground_rail
+    global npitch ppitch ngap pgap side_gap twist_offset
+    global track_pitch track0 rail_height tap_gap edge
+    global device_sizes device_table
+    global track_half_width metal2_pad_half_height metal2_half_width
+    global metal4_half_width metal4_end via1_size port_length
 
-    # The lowest pfet metal3 pad is a gate stack's.
-    set gate_reach [expr {$pgate_pad + $metal1_pad_half_height + $metal3_pad_length / 2}]
-    set ptop [expr {max($top_track + $track_half_width + $metal3_space + $gate_reach + $wp,
-        $nbottom + $wn + $wp + $row_space)}]
-    set ptap [expr {$ptop + $tap_gap}]
-    set height [expr {$ptap + $rail_height}]
+    # PLAN
+    source $sizes
+    set plan [plan_mirrored_cell]
+    foreach key {nrow prow tracks ntracks width center nplan pplan} {
+        set $key [dict get $plan $key]
+    }
 
     # NEW CELL
 
@@ -61,20 +58,11 @@ proc build_mirrored_cell {cell sizes directory} {
     units internal
     snap internal
 
-    # RAILS, TAPS AND WELL
-    tap_strip psubdiff psubdiffcont 0 $width 0 $rail_height
-    tap_strip nsubdiff nsubdiffcont 0 $width $ptap $rail_height
-    rect nwell 0 [expr {$ptop - $wp - $nwell_margin}] $width [expr {$height + $nwell_overhang}]
-
-    # DEVICES
-    set ncols {}
-    foreach f $nrow {
-        set ncols [concat $ncols [draw_nfet $f $nbottom $rail_height]]
-    }
-    set pcols {}
-    foreach f $prow {
-        set pcols [concat $pcols [draw_pfet $f $ptop $ptap]]
-    }
+    set drawn [draw_two_rows $nrow $prow $tracks $ntracks $width $center]
+    set height [dict get $drawn height]
+    set ptap [dict get $drawn ptap]
+    set top_track [dict get $drawn top_track]
+    set segments [dict get $drawn segments]
 
     # SHIELDS
 
@@ -94,34 +82,6 @@ proc build_mirrored_cell {cell sizes directory} {
         rail_stack $xp $yp
         rect metal4 [expr {$xp - $metal4_half_width}] $bottom_edge \
             [expr {$xp + $metal4_half_width}] [expr {$yp + $metal4_end}]
-    }
-
-    # TRACKS AND STUBS
-    set segments {}
-    foreach entry $tracks {
-        lassign $entry k rows twisted
-        set y1 [expr {$track0 + $k * $track_pitch}]
-        foreach row $rows {
-            set yt [expr {$track0 + $k * $track_pitch}]
-            foreach segment $row {
-                lassign $segment net lo hi
-                track $lo $hi $yt
-                dict lappend segments $net [list $lo $hi $yt]
-            }
-            incr k
-        }
-        if {$twisted} {
-            crossover [expr {$center - $twist_offset}] [expr {$center + $twist_offset}] \
-                $y1 [expr {$y1 + $track_pitch}]
-        }
-    }
-    foreach col $ncols {
-        lassign $col x y net
-        metal2_stub $x $y [track_at $segments $net $x]
-    }
-    foreach col $pcols {
-        lassign $col x y net
-        metal4_stub $x $y [track_at $segments $net $x]
     }
 
     # PORTS

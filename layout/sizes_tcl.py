@@ -5,27 +5,34 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sizing import cells, schematic  # noqa: E402
+from sizing import cells, placement, schematic  # noqa: E402
 from sizing import sizes as sizes_module  # noqa: E402
 
 
-def flat_devices(cell):
-    """Kit devices of the schematic as (name, size key, drain, gate, source), dotted hierarchy."""
-    found = schematic.flat_devices(cell, separator=".")
-    return [(name, key, *nets[:3]) for name, (key, nets) in found.items()]
+def flat_devices(cell, sizes):
+    """Transistors of the schematic as (name, size key, drain, gate, source), dotted hierarchy.
+    MIM units are drawn from the placement map instead."""
+    found = schematic.flat_devices(cell, separator=".", sizes=sizes)
+    return [(name, key, *nets[:3]) for name, (key, nets) in found.items() if key != schematic.UNIT]
 
 
 def render(sizes, cell):
+    devices = flat_devices(cell, sizes)
+    keys = list(sizes["devices"]) + sorted({key for _, key, *_ in devices} - set(sizes["devices"]))
     lines = ["set device_sizes {"]
-    for name, device in sizes["devices"].items():
+    for key in keys:
+        device = schematic.device_of(sizes, key)
         lines.append(
-            f"    {name} {{type {device.type} finger_w {device.finger_w:.3f} "
+            f"    {key} {{type {device.type} finger_w {device.finger_w:.3f} "
             f"l {device.l:.3f} fingers {device.fingers}}}"
         )
     lines += ["}", "set device_table {"]
-    for name, key, drain, gate, source in flat_devices(cell):
+    for name, key, drain, gate, source in devices:
         lines.append(f"    {name} {{{key} {{{drain} {gate} {source}}}}}")
     lines.append("}")
+    if "groups" in sizes:
+        units = placement.placement(sizes["groups"])
+        lines += [f"set unit_um {sizes['unit_um']:.3f}", f"set unit_map {{{placement.tcl_list(units)}}}"]
     return "\n".join(lines) + "\n"
 
 
@@ -41,7 +48,7 @@ def main(argv=None):
         parser.error("--out needs exactly one --cell")
     try:
         texts = {name: render(sizes_module.load(args.sizes, name), name) for name in names}
-    except sizes_module.SizesError as error:
+    except (sizes_module.SizesError, placement.PlacementError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, text in texts.items():

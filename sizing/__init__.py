@@ -3,7 +3,7 @@
 # LAYERS
 # Lowest first. A module imports from its own layer or below, at the top of the file.
 LAYERS = (
-    ("sizes", ("cells", "sizes")),
+    ("sizes", ("cells", "sizes", "placement")),
     ("tables", ("tables",)),
     ("kit header", ("kit_header",)),
     ("decks", ("decks",)),
@@ -13,7 +13,7 @@ LAYERS = (
     ("models and searches", ("phase_loop", "comparator_model", "capdac_model", "targets", "comparator_search",
                              "capdac_search")),
     ("checks", ("table_checks", "montecarlo_runs", "offset_montecarlo", "level_montecarlo", "comparator_benches",
-                "brute_force", "capdac_brute_force")),
+                "brute_force", "capdac_brute_force", "cdac_strays")),
     ("reports and command lines", ("plots", "comparator_report", "capdac_report", "comparator", "capdac",
                                    "montecarlo", "characterise")),
 )

@@ -4,8 +4,8 @@ import sys
 import tomllib
 from pathlib import Path
 
-from sizing import kit_header, sizes, tables, targets
-from sizing.capdac_model import SIZES, CapdacError, read_design
+from sizing import cdac_strays, kit_header, sizes, tables, targets
+from sizing.capdac_model import SIZES, CapdacError, load_tables, read_design
 from sizing.capdac_report import REPORT, prediction_table, report
 from sizing.capdac_search import SEARCH_COMMAND, SEARCH_RECORD, predict_design, search, section_text, write_record
 from sizing.comparator_model import ModelError
@@ -24,6 +24,11 @@ def main(argv=None):
     find.add_argument("--targets", default=str(targets.DEFAULT), help="the targets of the DAC search")
     find.add_argument("--write", action="store_true", help="write the [cdac] sizes and the search record")
     commands.add_parser("report", help=f"write {REPORT.relative_to(ROOT)}")
+    strays = commands.add_parser("strays", help="the levels from the extracted strays against the levels bench")
+    strays.add_argument("--netlist", default=str(cdac_strays.NETLIST), help="the extracted netlist of the DAC")
+    strays.add_argument("--run-log", default=str(cdac_strays.RUN_LOG), help="the levels bench's log at tt")
+    strays.add_argument("--write", action="store_true",
+                        help=f"keep the comparison in {cdac_strays.STRAYS_RECORD.name}")
     args = parser.parse_args(argv)
     corners = list(kit_header.corners().values())
     try:
@@ -43,6 +48,8 @@ def main(argv=None):
                 sizes.write_section(SIZES, "cdac", section_text(chosen.design), kit)
                 write_record(evaluated, goals, SEARCH_RECORD, targets.record_command(SEARCH_COMMAND, args.targets))
                 print(f"wrote [cdac] in {SIZES} and {SEARCH_RECORD}")
+        elif args.command == "strays":
+            return strays_check(args)
         else:
             REPORT.write_text(report(args.data))
             print(f"wrote {REPORT.relative_to(ROOT)}")
@@ -50,6 +57,26 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def strays_command(args):
+    command = cdac_strays.STRAYS_COMMAND
+    for option, given, default in (("--netlist", args.netlist, cdac_strays.NETLIST),
+                                   ("--run-log", args.run_log, cdac_strays.RUN_LOG)):
+        if Path(given).resolve() != Path(default).resolve():
+            command += f" {option} {given}"
+    return command
+
+
+def strays_check(args):
+    design = read_design()
+    mim, _, _ = load_tables(args.data)
+    result = cdac_strays.check(args.netlist, args.run_log, mim.mean_ff(design.unit_um, design.unit_um), design.groups)
+    print("\n".join(cdac_strays.table(result)))
+    if args.write:
+        cdac_strays.write_record(result, strays_command(args), cdac_strays.STRAYS_RECORD)
+        print(f"wrote {cdac_strays.shown(cdac_strays.STRAYS_RECORD)}")
+    return 1 if result.levels.verdict == "miss" else 0
 
 
 if __name__ == "__main__":

@@ -297,15 +297,18 @@ DEVICES = (  # name, kit device and length, width field of Design
 )
 
 
+# Minimum inverters make the complement of each select and of RST.
+INVERTER = (  # name, kit device, width and length
+    ("logic_n", "nfet_01v8", 0.42, 0.15),
+    ("logic_p", "pfet_01v8", 0.84, 0.15),
+)
+
+
 def read_design(path=SIZES):
     try:
         table = sizes.load(path, "cdac")
     except SizesError as error:
         raise CapdacError(str(error)) from None
-    unknown = set(table) - {"kit", "devices", "unit_um", "groups"}
-    unknown |= set(table["devices"]) - {name for name, _, _ in DEVICES}
-    if unknown:
-        raise CapdacError(f"{path}: unknown cdac entries {sorted(unknown)}")
     groups = table.get("groups")
     if not isinstance(groups, list):
         raise CapdacError(f"{path}: [cdac] groups must be a list of four unit counts")

@@ -6,9 +6,9 @@ import numpy as np
 
 from sizing import records, tables
 from sizing.capdac_model import (
-    CROSSING, DEVICES, GROUPS, SIZES, UNITS, WIRING_FF, CapdacError, Design, bottom_needs_tau_ns, check_strays,
-    check_unit, comparator_terms, levels, load_tables, predict, reset_needs_tau_ns, settle_ns, settling, top_plate_ff,
-    worst_resistance_kohm_um,
+    CROSSING, DEVICES, GROUPS, INVERTER, SIZES, UNITS, WIRING_FF, CapdacError, Design, bottom_needs_tau_ns,
+    check_strays, check_unit, comparator_terms, levels, load_tables, predict, reset_needs_tau_ns, settle_ns, settling,
+    top_plate_ff, worst_resistance_kohm_um,
 )
 from sizing.targets import worst
 
@@ -122,13 +122,15 @@ RECORD_COLUMNS = (
 def section_text(design):
     lines = [
         "[cdac]",
-        "# switch_n and switch_p are one unit's share of a group's gate; a group of k units has k of them.",
+        "# switch_n and switch_p are one unit's share of a group's gate; a group of k units has one gate k times as wide.",
         f"unit_um = {design.unit_um!r}",
         f"groups = [{', '.join(map(str, design.groups))}]",
     ]
     for name, (device, length), field in DEVICES:
         lines += ["", f"[cdac.{name}]", f'type = "{device}"', f"w = {getattr(design, field)!r}", f"l = {length!r}",
                   "fingers = 1"]
+    for name, device, width, length in INVERTER:
+        lines += ["", f"[cdac.{name}]", f'type = "{device}"', f"w = {width!r}", f"l = {length!r}", "fingers = 1"]
     return "\n".join(lines) + "\n"
 
 

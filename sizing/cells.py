@@ -9,7 +9,7 @@ class Cell:
     name: str
     ports: tuple  # in the order of the netlist and the sign-off configuration
     devices: tuple  # size tables of its section of design/sizes.toml
-    parameters: tuple  # numbers of that section, each positive (ibias_ua in uA)
+    parameters: tuple  # numbers or lists of numbers of that section, each positive (ibias_ua in uA)
 
     @property
     def netlist(self):
@@ -36,6 +36,14 @@ CELLS = {cell.name: cell for cell in (
          "latch_input", "latch_tail", "latch_ncross", "latch_pcross", "latch_reset",
          "logic_n", "logic_p"),
         ("ibias_ua",),
+    ),
+    Cell(
+        "cdac",
+        ("IP", "IN", "QP", "QN", "VCM")
+        + tuple(f"SEL_{group}_{select}" for group in range(1, 5) for select in ("VCM", "IPOS", "INEG", "QPOS", "QNEG"))
+        + ("RST", "TOPP", "TOPN", "VDD", "VSS"),
+        ("switch_n", "switch_p", "reset_n", "reset_p", "logic_n", "logic_p"),
+        ("unit_um", "groups"),
     ),
 )}
 

@@ -21,6 +21,12 @@ class Mos:
 
 
 @dataclass(frozen=True)
+class Mim:
+    w: float  # um, the kit's MIM on metal3, top plate first
+    l: float
+
+
+@dataclass(frozen=True)
 class Vdc:
     dc: str  # a .param name or a number, as written
 
@@ -40,7 +46,8 @@ class Module:
         self.instances.append((name, cell, list(nets)))
 
 
-PORTS = {Mos: ("d", "g", "s", "b"), Vdc: ("p", "n"), Idc: ("p", "n")}
+PORTS = {Mos: ("d", "g", "s", "b"), Mim: ("p", "n"), Vdc: ("p", "n"), Idc: ("p", "n")}
+MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 
 
 def _ordered(modules, top):
@@ -73,6 +80,9 @@ def plain(modules, top):
                     f"x{name}", connections, f"+ {KITS['sky130A'][cell.type]}",
                     f"+ w='{_number(cell.w)}' l='{_number(cell.l)}' " + MOS_PARAMS, "",
                 ]
+            elif isinstance(cell, Mim):
+                lines += [f"x{name}", connections, f"+ {MIM_MODEL}",
+                          f"+ w='{_number(cell.w)}' l='{_number(cell.l)}' mf='1' ", ""]
             elif isinstance(cell, Vdc):
                 lines += [f"v{name}", connections, f"+ dc '{cell.dc}' ", "+ ac '0' ", "* No parameters", "", ""]
             elif isinstance(cell, Idc):
@@ -86,10 +96,11 @@ def plain(modules, top):
 def hdl21(modules, top):
     import hdl21 as h
     import sky130_hdl21
-    from sky130_hdl21 import Sky130MosParams
-    from sky130_hdl21.primitives import NMOS_1p8V_STD, PMOS_1p8V_STD
+    from sky130_hdl21 import Sky130MimParams, Sky130MosParams
+    from sky130_hdl21.primitives import MIM_M3, NMOS_1p8V_LOW, NMOS_1p8V_STD, PMOS_1p8V_LOW, PMOS_1p8V_STD
 
-    primitives = {"nfet_01v8": NMOS_1p8V_STD, "pfet_01v8": PMOS_1p8V_STD}
+    primitives = {"nfet_01v8": NMOS_1p8V_STD, "pfet_01v8": PMOS_1p8V_STD,
+                  "nfet_01v8_lvt": NMOS_1p8V_LOW, "pfet_01v8_lvt": PMOS_1p8V_LOW}
     built = {}
     for module in _ordered(modules, top):
         hm = h.Module(name=module.name)
@@ -100,6 +111,8 @@ def hdl21(modules, top):
                     nets[net] = hm.add(h.Signal(name=net))
             if isinstance(cell, Mos):
                 generator, ports = primitives[cell.type](Sky130MosParams(w=cell.w, l=cell.l)), PORTS[Mos]
+            elif isinstance(cell, Mim):
+                generator, ports = MIM_M3(Sky130MimParams(w=cell.w, l=cell.l)), PORTS[Mim]
             elif isinstance(cell, Vdc):
                 generator, ports = h.Vdc(dc=h.Literal(cell.dc)), PORTS[Vdc]
             elif isinstance(cell, Idc):

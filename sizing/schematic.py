@@ -1,6 +1,8 @@
 """Each cell as a table of instances, netlisted by Hdl21 or by the plain writer and drawn by the layout."""
+import re
+
 from sizing import cells, decks
-from sizing.sizes import SizesError
+from sizing.sizes import Device, SizesError
 
 # Each instance is (name, cell, connections in port order). A cell is a key of
 # design/sizes.toml for a kit transistor (d g s b), or a subcircuit below.
@@ -59,19 +61,97 @@ COMPARATOR = GATES + [
     ]),
 ]
 
-TABLES = {"comparator": COMPARATOR}
+# CDAC
+
+SELECTS = ("VCM", "IPOS", "INEG", "QPOS", "QNEG")
+# the input that each select puts on the P and on the N side's bottom plates
+SELECTED = {"VCM": ("VCM", "VCM"), "IPOS": ("IP", "IN"), "INEG": ("IN", "IP"), "QPOS": ("QP", "QN"),
+            "QNEG": ("QN", "QP")}
+SIDES = (("p", "TOPP"), ("n", "TOPN"))
+UNIT = "unit"  # the MIM unit of [cdac], unit_um square
+SCALED = re.compile(r"^(\w+)_x(\d+)$")  # a device of [cdac] at that many times its width
 
 
-def table_of(cell):
+def cdac_table(groups):
+    """The DAC with the given units a group. A group's switches are one gate a select and side,
+    as wide as its units' shares together, so that every group settles with the same time constant."""
+    units = []
+    for group, count in enumerate(groups, 1):
+        for side, top in SIDES:
+            units += [(f"c{side}{group}_{index}", UNIT, f"{top} bot_{side}{group}") for index in range(count)]
+    switches = []
+    for group, count in enumerate(groups, 1):
+        for select in SELECTS:
+            name = f"{group}_{select.lower()}"
+            on, off = f"SEL_{group}_{select}", f"sel_{name}_b"
+            switches.append((f"inv_{name}", "cdac_inv", f"{on} {off} VDD VSS"))
+            for (side, _), source in zip(SIDES, SELECTED[select]):
+                switches += [
+                    (f"mn{side}_{name}", f"switch_n_x{count}", f"bot_{side}{group} {on} {source} VSS"),
+                    (f"mp{side}_{name}", f"switch_p_x{count}", f"bot_{side}{group} {off} {source} VDD"),
+                ]
+    reset = [("inv_rst", "cdac_inv", "RST rst_b VDD VSS")]
+    for side, top in SIDES:
+        reset += [(f"mn{side}_rst", "reset_n", f"{top} RST VCM VSS"),
+                  (f"mp{side}_rst", "reset_p", f"{top} rst_b VCM VDD")]
+    return [
+        ("cdac_inv", "a y vdd vss", [
+            ("mn", "logic_n", "y a vss vss"),
+            ("mp", "logic_p", "y a vdd vdd"),
+        ]),
+        ("cdac", " ".join(cells.CELLS["cdac"].ports), units + switches + reset),
+    ]
+
+
+TABLES = {"comparator": lambda sizes: COMPARATOR, "cdac": lambda sizes: cdac_table(cdac_groups(sizes))}
+
+
+def cdac_groups(sizes):
+    if sizes is None:
+        raise SizesError("the cdac's table follows its groups, so it needs the sizes")
+    groups = sizes.get("groups")
+    if not isinstance(groups, list) or len(groups) != 4 or any(
+            isinstance(g, bool) or not isinstance(g, int) or g < 1 for g in groups):
+        raise SizesError(f"[cdac] groups must be four whole unit counts, got {groups!r}")
+    return groups
+
+
+def table_of(cell, sizes=None):
     if cell not in TABLES:
         raise KeyError(f"no schematic of {cell!r}; there are {', '.join(TABLES)}")
-    return TABLES[cell]
+    return TABLES[cell](sizes)
 
 
-def flat_devices(cell, separator="/", table=None):
-    """Kit devices of a cell as {path: (size key, (drain, gate, source, bulk))}, nets named at
-    the top and inner nets by their path (lat/xn). `table` replaces the cell's own."""
-    table = table_of(cell) if table is None else table
+def size_key(key):
+    """The key of design/sizes.toml behind a key of a table."""
+    scaled = SCALED.match(key)
+    return scaled.group(1) if scaled else key
+
+
+def device_of(sizes, key):
+    """The size of a key of a table: a device of the sizes, one of them scaled, or the MIM unit."""
+    devices = sizes["devices"]
+    if key == UNIT:
+        if "unit_um" not in sizes:
+            raise SizesError(f"the sizes hold no unit_um for the {UNIT}")
+        return decks.Mim(sizes["unit_um"], sizes["unit_um"])
+    scaled = SCALED.match(key)
+    name, times = (scaled.group(1), int(scaled.group(2))) if scaled else (key, 1)
+    if name not in devices:
+        raise SizesError(f"the sizes hold no {name}")
+    device = devices[name]
+    if times == 1:
+        return device
+    if device.fingers != 1:
+        raise SizesError(f"{name} is scaled for a group, so it must be one finger")
+    return Device(key, device.type, device.w * times, device.l, 1)
+
+
+def flat_devices(cell, separator="/", table=None, sizes=None):
+    """Kit devices of a cell as {path: (size key, nets)}, nets named at the top and inner nets by
+    their path (lat/xn); a transistor's are (drain, gate, source, bulk) and a MIM's (top, bottom).
+    `table` replaces the cell's own."""
+    table = table_of(cell, sizes) if table is None else table
     modules_by_name = {name: (ports.split(), instances) for name, ports, instances in table}
     devices = {}
 
@@ -101,9 +181,8 @@ def device_keys(table):
 def modules(sizes, table):
     """The table as netlist modules. A device of several fingers is written as one instance a
     finger, as the layout draws and extracts it, so that the schematic runs on the same devices.
-    An instance may also name a subcircuit of any cell's table, for decks that wrap a part of one."""
-    devices = sizes["devices"]
-    subcircuits = {name for each in [table, *TABLES.values()] for name, _, _ in each}
+    An instance may also name a subcircuit of the comparator, for decks that wrap a part of it."""
+    subcircuits = {name for name, _, _ in [*table, *COMPARATOR]}
     built = []
     for name, ports, instances in table:
         module = decks.Module(name, ports.split())
@@ -111,9 +190,13 @@ def modules(sizes, table):
             if cell in subcircuits:
                 module.add(instance, cell, *nets.split())
                 continue
-            if cell not in devices:
-                raise SizesError(f"{name}/{instance}: the sizes hold no {cell}")
-            device = devices[cell]
+            try:
+                device = device_of(sizes, cell)
+            except SizesError as error:
+                raise SizesError(f"{name}/{instance}: {error}") from None
+            if isinstance(device, decks.Mim):
+                module.add(instance, device, *nets.split())
+                continue
             mos = decks.Mos(device.type, device.finger_w, device.l)
             if device.fingers == 1:
                 module.add(instance, mos, *nets.split())
@@ -125,4 +208,4 @@ def modules(sizes, table):
 
 
 def netlist(sizes, cell, writer="plain"):
-    return decks.render(modules(sizes, table_of(cell)), cell, writer)
+    return decks.render(modules(sizes, table_of(cell, sizes)), cell, writer)

@@ -373,7 +373,9 @@ def bench_text(bench):
 
 
 def test_every_bench_is_checked():
-    assert sorted(path.stem for path in BENCHES.glob("*.sp")) == sorted(BENCH_NAMES)
+    """The comparator's benches are checked here and the cdac's levels bench in its own tests."""
+    assert sorted(path.stem for path in BENCHES.glob("*.sp")) == sorted(BENCH_NAMES + ("levels",))
+    assert (ROOT / "tests" / "test_levels_bench.py").is_file()
 
 
 @pytest.mark.parametrize("bench", BENCH_NAMES)

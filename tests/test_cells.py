@@ -18,12 +18,14 @@ CELLS = list(cells.CELLS)
 @pytest.mark.parametrize("name", CELLS)
 def test_schematic_uses_exactly_the_devices_of_the_table(name):
     cell = cells.CELLS[name]
-    assert sorted(schematic.device_keys(schematic.table_of(name))) == sorted(cell.devices)
+    table = schematic.table_of(name, sizes.load(SIZES, name))
+    keys = {schematic.size_key(key) for key in schematic.device_keys(table)} - {schematic.UNIT}
+    assert sorted(keys) == sorted(cell.devices)
 
 
 @pytest.mark.parametrize("name", CELLS)
 def test_schematic_top_has_the_ports_of_the_table(name):
-    top = next(ports for module, ports, _ in schematic.table_of(name) if module == name)
+    top = next(ports for module, ports, _ in schematic.table_of(name, sizes.load(SIZES, name)) if module == name)
     assert tuple(top.split()) == cells.CELLS[name].ports
 
 
@@ -90,7 +92,7 @@ def test_committed_sections_read():
     assert set(comparator["devices"]) == set(cells.CELLS["comparator"].devices)
     assert comparator["ibias_ua"] == 0.5 and comparator["kit"] == "sky130A"
     cdac = sizes.load(SIZES, "cdac")
-    assert set(cdac["devices"]) == {"switch_n", "switch_p", "reset_n", "reset_p"}
+    assert set(cdac["devices"]) == set(cells.CELLS["cdac"].devices)
     assert cdac["devices"]["switch_p"].type == "pfet_01v8_lvt" and cdac["devices"]["switch_p"].l == 0.35
     assert (cdac["unit_um"], cdac["groups"]) == (2.0, [4, 4, 6, 6])
 

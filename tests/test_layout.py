@@ -225,3 +225,50 @@ def test_track_at_includes_both_ends(tmp_path, x, found):
         assert output(tmp_path, body) == ["60"]
     else:
         assert refusal(tmp_path, body) == f"no track of n at {x}"
+
+
+# PLAIN ROWS
+
+PLAIN = """
+source [file join {%s} layout/rows.tcl]
+set npitch 88
+set ppitch 140
+set edge 60
+set plan [plan_plain_cell $blocks $ports]
+foreach row {nrow prow} {
+    foreach f [dict get $plan $row] {
+        puts "$row [dict get $f name] [dict get $f index] [expr {[dict get $f x] + [dict get $f extent_left]}]"
+    }
+}
+puts "marks [dict get $plan marks]"
+foreach unit [dict get $plan units] {puts "track [lindex $unit 1 0 0]"}
+"""
+
+
+def plain_plan(tmp_path, blocks, ports="{}"):
+    lines = output(tmp_path, PLAIN % ROOT, blocks=blocks, ports=ports)
+    fingers = [line.split()[1:] for line in lines if line.split()[0] in ("nrow", "prow")]
+    marks = dict(zip(*[iter(lines[[line.split()[0] for line in lines].index("marks")].split()[1:])] * 2))
+    tracks = {line.split()[1]: (int(line.split()[2]), int(line.split()[3])) for line in lines if line.startswith("track")}
+    return [(name, int(index), int(left)) for name, index, left in fingers], marks, tracks
+
+
+@pytest.mark.parametrize("first", ["{{mb} {mt}}", "{{mt} {mb}}"])
+def test_plain_block_starts_both_rows_together(tmp_path, first):
+    fingers, _, _ = plain_plan(tmp_path, f"{first} {{{{ms}} {{ml1}}}}")
+    wide = max(left for name, index, left in fingers if name in ("mb", "mt"))
+    starts = {name: left for name, index, left in fingers if index == 0}
+    assert starts["ms"] == starts["ml1"] > wide
+
+
+def test_plain_gap_records_its_middle(tmp_path):
+    fingers, marks, _ = plain_plan(tmp_path, "{{{gap 240 g0} mb} {{gap 240 g0} mb}}")
+    assert marks == {"g0": str(60 + 120)}
+    assert all(left == 60 + 240 for name, index, left in fingers)
+
+
+def test_plain_port_track_reaches_the_left_edge(tmp_path):
+    _, _, ports = plain_plan(tmp_path, "{{{gap 400} mt} {{gap 400} ms}}", ports="{tail}")
+    _, _, plain = plain_plan(tmp_path, "{{{gap 400} mt} {{gap 400} ms}}")
+    assert ports["tail"][0] == 0
+    assert plain["tail"][0] > 400 and plain["tail"][1] == ports["tail"][1]

@@ -36,8 +36,9 @@ def test_hdl21_and_plain_writers_agree(tmp_path, cell):
     result = run_writer(sys.executable, "plain", SIZES, plain_out, cell)
     assert result.returncode == 0, result.stderr
     hdl21_devices, plain_devices = devices_of(hdl21_out, cell), devices_of(plain_out, cell)
-    devices = sizes.load(SIZES, cell)["devices"]
-    fingers = sum(devices[key].fingers for key, _ in schematic.flat_devices(cell).values())
+    sized = sizes.load(SIZES, cell)
+    fingers = sum(getattr(schematic.device_of(sized, key), "fingers", 1)
+                  for key, _ in schematic.flat_devices(cell, sizes=sized).values())
     assert len(hdl21_devices) == fingers
     assert hdl21_devices == plain_devices
     assert hdl21_out.read_text() == plain_out.read_text()
@@ -181,3 +182,72 @@ def test_reader_refuses_garbled_netlists(text, message):
 def test_writer_output_parses_back():
     subckts = spice.parse(schematic.netlist(sizes.load(SIZES, "comparator"), "comparator"))
     assert list(subckts) == ["preamp", "inv", "latch", "nand2", "nor2", "comparator"]
+
+
+# CDAC
+
+def cdac_devices():
+    return devices_of(ROOT / "cells" / "cdac.spice", "cdac")
+
+
+def test_every_mim_has_its_top_plate_first():
+    sized = sizes.load(SIZES, "cdac")
+    mims = {path: nets for path, (cell, nets, w, l) in cdac_devices().items()
+            if cell == "sky130_fd_pr__cap_mim_m3_1"}
+    assert len(mims) == 2 * sum(sized["groups"])
+    for side, top in (("p", "TOPP"), ("n", "TOPN")):
+        for group, units in enumerate(sized["groups"], 1):
+            found = [path for path, nets in mims.items() if nets == (top, f"bot_{side}{group}")]
+            assert len(found) == units, (side, group)
+
+
+def test_plus_i_puts_ip_on_the_p_side():
+    sources = {path: nets[2] for path, (cell, nets, w, l) in cdac_devices().items() if "fet" in cell}
+    for group in range(1, 5):
+        assert (sources[f"xmnp_{group}_ipos"], sources[f"xmnn_{group}_ipos"]) == ("IP", "IN")
+        assert (sources[f"xmnp_{group}_ineg"], sources[f"xmnn_{group}_ineg"]) == ("IN", "IP")
+        assert (sources[f"xmpp_{group}_qpos"], sources[f"xmpn_{group}_qpos"]) == ("QP", "QN")
+        assert (sources[f"xmpp_{group}_qneg"], sources[f"xmpn_{group}_qneg"]) == ("QN", "QP")
+        assert (sources[f"xmnp_{group}_vcm"], sources[f"xmnn_{group}_vcm"]) == ("VCM", "VCM")
+
+
+def test_group_switches_scale_with_their_units():
+    sized = sizes.load(SIZES, "cdac")
+    unit_w = sized["devices"]["switch_n"].w
+    found = cdac_devices()
+    for group, units in enumerate(sized["groups"], 1):
+        for select in ("vcm", "ipos", "ineg", "qpos", "qneg"):
+            for kind in ("mnp", "mnn", "mpp", "mpn"):
+                assert found[f"x{kind}_{group}_{select}"][2] == pytest.approx(units * unit_w)
+
+
+def test_complements_come_from_inverters_of_the_cell():
+    found = cdac_devices()
+    assert found["xinv_2_qpos/xmn"][1][:2] == ("sel_2_qpos_b", "SEL_2_QPOS")
+    assert found["xmpp_2_qpos"][1][1] == "sel_2_qpos_b" and found["xmnp_2_qpos"][1][1] == "SEL_2_QPOS"
+    assert found["xmpp_rst"][1] == ("TOPP", "rst_b", "VCM", "VDD")
+
+
+@pytest.mark.parametrize("groups, message", [
+    ([4, 4, 6], "four whole unit counts"),
+    ([4, 4, 6, 6.0], "four whole unit counts"),
+    ([4, 4, 0, 12], "four whole unit counts"),
+    (None, "four whole unit counts"),
+])
+def test_cdac_table_refuses_bad_groups(groups, message):
+    sized = sizes.load(SIZES, "cdac")
+    sized["groups"] = groups
+    with pytest.raises(sizes.SizesError, match=message):
+        schematic.table_of("cdac", sized)
+
+
+def test_cdac_table_needs_its_sizes():
+    with pytest.raises(sizes.SizesError, match="needs the sizes"):
+        schematic.table_of("cdac")
+
+
+def test_scaled_device_must_be_one_finger():
+    sized = sizes.load(SIZES, "cdac")
+    sized["devices"]["switch_n"] = sizes.Device("switch_n", "nfet_01v8_lvt", 0.84, 0.15, 2)
+    with pytest.raises(sizes.SizesError, match="must be one finger"):
+        schematic.device_of(sized, "switch_n_x4")

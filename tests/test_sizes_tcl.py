@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from sizing import schematic, sizes
+from sizing import placement, schematic, sizes
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -85,4 +85,37 @@ def test_sizes_without_a_device_fail(tmp_path):
     path.write_text(text[:start] + text[text.index("[comparator.logic_n]"):])
     done, out = write(tmp_path, path)
     assert done.returncode == 1 and "[comparator.latch_reset] is missing" in done.stderr
+    assert not out.exists()
+
+
+def test_cdac_map_and_unit_reach_tcl(tmp_path):
+    done, out = write(tmp_path, ROOT / "design/sizes.toml", "cdac")
+    assert done.returncode == 0, done.stderr
+    reader = tmp_path / "map.tcl"
+    reader.write_text("source [lindex $argv 0]\nputs $unit_um\nforeach site $unit_map {puts [join $site { }]}\n")
+    read = subprocess.run([shutil.which("tclsh"), str(reader), str(out)], capture_output=True, text=True)
+    assert read.returncode == 0, read.stderr
+    lines = read.stdout.splitlines()
+    sized = sizes.load(ROOT / "design/sizes.toml", "cdac")
+    assert float(lines[0]) == sized["unit_um"]
+    sites = [placement.Site(side, int(row), int(column), int(group))
+             for side, row, column, group in (line.split() for line in lines[1:])]
+    assert tuple(sites) == placement.placement(sized["groups"])
+
+
+def test_cdac_tcl_has_transistors_only_with_group_sizes(tmp_path):
+    done, out = write(tmp_path, ROOT / "design/sizes.toml", "cdac")
+    assert done.returncode == 0, done.stderr
+    lines = read_in_tcl(tmp_path, out)
+    read_sizes = {line[1]: line[2:] for line in lines if line[0] == "size"}
+    assert read_sizes["switch_p_x6"] == ["pfet_01v8_lvt", "2.520", "0.350", "1"]
+    keys = {line[2] for line in lines if line[0] == "device"}
+    assert schematic.UNIT not in keys and "switch_n_x4" in keys
+
+
+def test_cdac_with_an_odd_group_fails(tmp_path):
+    path = tmp_path / "sizes.toml"
+    path.write_text((ROOT / "design/sizes.toml").read_text().replace("groups = [4, 4, 6, 6]", "groups = [5, 3, 6, 6]"))
+    done, out = write(tmp_path, path, "cdac")
+    assert done.returncode == 1 and "odd number of units" in done.stderr
     assert not out.exists()
