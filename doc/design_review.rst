@@ -26,8 +26,9 @@ project covers the case yet; the part that will is named in ``signoff/pending``.
        and the atan2 code at 288 phases away from the bin edges with the
        ideal and the 4, 8, 14, 20 levels. A copy of the loop that left the
        unselected units on S gave ENOB 2.45 and failed 39 of the loop's
-       tests (a probe on a copy of the loop). Not yet: the cdac
-       select table.
+       tests (a probe on a copy of the loop). The cdac gives every group
+       of each side its own VCM select (``cells/cdac.spice``). Not yet: the
+       conversion and codes benches that drive the compare pattern.
    * - 2
      - The sign of I for cycle 3 was taken from B2, and only B4 and B5 were
        complemented in the second and fourth quadrants. Codes come out wrong
@@ -68,7 +69,10 @@ project covers the case yet; the part that will is named in ``signoff/pending``.
      - Levels are to be measured with EN low and top-plate steps of 20 mV
        or less, and checked at one point against the input ratio at which
        the comparator flips.
-     - Not yet (conversion bench).
+     - The cdac's ``levels`` bench steps the bottom plates by 30 mV, which
+       gives 19.8 mV of differential top-plate step at tt after extraction
+       (the cdac note). Not yet: the conversion bench with the comparator
+       in place, and the second method by the flip ratio.
    * - 6
      - The CI budget did not close: about 370 sign-off runs at about 10 s of
        CPU each, and 5 to 6 s of each only loads the models.
@@ -146,6 +150,9 @@ project covers the case yet; the part that will is named in ``signoff/pending``.
        sample with the combined models and 1.189 % with the older library
        for the chosen 2 x 2 um unit, and the 40-sample Monte Carlo of the
        schematic levels agrees with the predicted sigma of every level.
+       After extraction the cdac's worst level error over 30 samples is
+       0.137 to 0.142 % at tt, ss and ff (own row ``cdac_level``, the cdac
+       note).
    * - 12
      - Transmission gates of standard devices passing VCM stop conducting at
        ss, -40 C and 1.62 V, so the top plates keep the last cycle's charge.
@@ -156,8 +163,11 @@ project covers the case yet; the part that will is named in ``signoff/pending``.
      - The switch table: 1069 kohm um for the standard pair and 25.6 kohm
        um for the low-threshold pair at 0.9 V at that crossing. The DAC
        search sizes the gates there, and the benchmark's ngspice runs
-       settle them at every corner and at the crossing. Not yet: the
-       cdac's ``levels`` bench and the crossings study.
+       settle them at every corner and at the crossing. The cdac's
+       ``levels`` bench reads 0.0012 % or less of residual at 83.3 ns after
+       a full-scale step of group 4, at tt, ss and ff after extraction (own
+       row ``cdac_settle``). Not yet: the crossings study, which runs that
+       bench at ss, -40 C and 1.62 V.
    * - 13
      - With +I and -I swapped in every group, LVS is clean and the levels,
        the in-place offset and the loop all pass.
@@ -171,7 +181,9 @@ project covers the case yet; the part that will is named in ``signoff/pending``.
      - low
      - Runs are counted bench by bench, and one run of each new bench is
        timed on an extracted netlist before its part lands.
-     - Not yet (cdac); ``doc/budget.md`` will carry the count of runs.
+     - ``doc/budget.md``: the ``levels`` bench takes 3.2 s of CPU a run on
+       the extracted cdac, and the cdac adds 93 runs and 90 runs of its
+       fault to each sign-off.
 
 A first reading that a 2 x 2 um MIM unit fails the level row took the older
 library's 2.8 % um term for the kit's mismatch. Sign-off simulates the

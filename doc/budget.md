@@ -1,6 +1,6 @@
 # CI budget
 
-CI runs on two cores at least, and `.ci/run` stops with a failure after one hour. The sign-off dominates it: every comparator bench runs at three corners, the offset bench at 30 mismatch samples a corner, and the planted fault repeats the offset row.
+CI runs on two cores at least, and `.ci/run` stops with a failure after one hour. The sign-off dominates it: every bench runs at three corners, the comparator's offset bench and the cdac's levels bench at 30 mismatch samples a corner, and each planted fault repeats its row.
 
 ## Make targets
 
@@ -9,10 +9,10 @@ CI runs on two cores at least, and `.ci/run` stops with a failure after one hour
 | Target | What it runs | Time | Run |
 |---|---|---|---|
 | `make venvs` | `.venv` (the tool and pytest) and `.venv-hdl21` (Hdl21 and its SKY130 PDK package), from PyPI | 35 s | both venvs created anew from PyPI, on the shared-parts change after commit a015407 |
-| `make netlists` | `cells/NAME.spice` of every cell of `sizing/cells.py`, from `design/sizes.toml` | 2.3 s | `make -B netlists`, same change |
-| `make layout` | `build/layout/NAME.gds` of every cell, from `design/sizes.toml` and the scripts in `layout/` | 1.3 s | `make layout` on an empty `build/`, same change |
+| `make netlists` | `cells/NAME.spice` of every cell of `sizing/cells.py`, from `design/sizes.toml` | 2.1 s | `make -B netlists`, both cells, at commit c03a6c7 |
+| `make layout` | `build/layout/NAME.gds` of every cell, from `design/sizes.toml` and the scripts in `layout/` | 2.3 s | `make layout` on an empty `build/layout/`, the comparator and the cdac, at commit c03a6c7 |
 | `make test` | the unit tests, with the 20-sample prediction checks at tt and one run of the comparator search | 110 s | 793 tests and 14 listed misses in 110 s of pytest, in `.ci/run` at commit a83f87d |
-| `make signoff` | `signoff run signoff/phase_frontend.toml`: DRC, LVS, extraction, every row at three corners and the planted fault | 120 s | `signoff run` at commit 71ad1a3, all 8 cores (843 s of user CPU) |
+| `make signoff` | `signoff run signoff/phase_frontend.toml`: DRC, LVS, extraction, every row at three corners and the planted faults | 245 s | `signoff run` at commit c03a6c7, all 8 cores (specification 115 s, faults 118 s) |
 | `make tables` | the device, MIM and switch tables under `data/` and their figures under `doc/figures/` | 189 s and about 75 s | the device tables as the Device tables note gives, and the MIM tables with three runs at once |
 | `make sizing` | the comparator and DAC searches against `design/targets.toml`, their sections of `design/sizes.toml`, their records under `data/` and their reports | 9.7 s | on the tree of commit a83f87d, all 8 cores (47 s of user CPU) |
 | `make study` | the 60-sample Monte Carlo of the preamplifier, the latch and the comparator at tt, ss and ff, the predictions against the last sign-off, and 40 samples of the DAC levels at tt | 460 s and 3 s | seven runs at once at commit e7c814e; the levels six at once at commit a7561ab |
@@ -33,9 +33,11 @@ Each figure is the CPU (user and system) of one `ngspice -b run.sp` on a deck th
 | `current` | one transient of 1 us | 1.54 | 3 | 5 |
 | `kickback` | 2 transients of 333 ns | 1.12 | 3 | 3 |
 | fault `input_pair_minimum`, offset row | 10 transients of 333 ns | 4.00 | 90 | 360 |
-| Sum | | | 195 | 845 |
+| `levels` (cdac) | one transient of 833 ns | 3.2 | 93 | 298 |
+| fault `level_14_to_12`, cdac level row | one transient of 833 ns | 3.5 | 90 | 315 |
+| Sum | | | 378 | 1458 |
 
-The whole `signoff run` at commit 71ad1a3 took 120 s on 8 cores, with 843 s of user CPU, close to the sum above. On two cores the simulation alone comes to about 7 minutes.
+The comparator's rows were timed at commit 71ad1a3 and the cdac's at commit c03a6c7, in the same way (first pass 3.3 s, second 3.2 s for `levels`; 3.5 s both passes for the fault). The cdac adds 93 runs of `levels` (30 samples and the nominal run at each corner) and 90 runs of its fault, whose build remakes the netlists and both layouts. The whole `signoff run` at commit 71ad1a3 took 120 s on 8 cores, with 843 s of user CPU, close to the comparator's share of the sum above. At commit c03a6c7 it took about 245 s on 8 cores (specification 115 s, faults 118 s, the rest under 15 s). On two cores the simulation alone comes to about 12 minutes.
 
 ## Whole CI run
 
