@@ -118,7 +118,7 @@ proc build_reset_cell {name} {
     return [dict merge $plan $drawn]
 }
 
-# Flip a cell's track heights for a placement upside down at y0 (its top).
+# Track segments of a cell placed at x0 and y0, or hanging from y0 upside down.
 proc placed_segments {segments x0 y0 flip} {
     set placed {}
     dict for {net list} $segments {
@@ -175,11 +175,10 @@ proc drop_offset {row side} {
 }
 
 proc build_cdac {directory} {
-    global unit_um unit_map unit_side units_per_um bay_wires wire_pitch edge
+    global unit_um unit_map unit_side bay_wires wire_pitch edge
     global track_half_width track_pitch rail_height port_length selects
     global plate_drop plate_tab capm_clear center_gap side_space topp_rise
     global via2_size via3_size metal2_half_width metal2_pad_half_height metal4_half_width metal4_end
-    global device_table
 
     file mkdir $directory
     foreach file [glob -nocomplain -directory $directory *.mag] {
@@ -253,13 +252,15 @@ proc build_cdac {directory} {
     # ARRAYS
     set bay_end [expr {$edge + [llength $bay_wires] * $wire_pitch}]
     set center [expr {$width / 2}]
-    set least_pitch [expr {$unit_side + 2 * $plate_tab + $capm_clear}]
-    set pitch_x [expr {max($least_pitch, 2 * (($center - $center_gap / 2 - $bay_end - $side_space) / 14 / 2))}]
+    set pitch_x [expr {$unit_side + 2 * $plate_tab + $capm_clear}]
     set pitch_y [expr {$unit_side + $plate_drop + $capm_clear}]
     set half [expr {$unit_side / 2}]
     set row0 [expr {$bus_top + $capm_clear + $half + 40}]
     set columns 7
     set rows 6
+    if {$center - $center_gap / 2 - $columns * $pitch_x < $bay_end + $side_space} {
+        error "the arrays reach the left bay"
+    }
 
     set site_x {}
     foreach site $unit_map {

@@ -28,14 +28,11 @@ proc plan_mirrored_cell {} {
 
 # Two mirrored device rows, nfets over the ground rail and pfets under the
 # power rail, with their metal3 tracks between the rows. The cell script sets
-# its plan and spacings as the globals named on the first four lines below,
-# and the sizes file sets device_sizes and device_table.
+# its plan and spacings as the globals that plan_mirrored_cell and
+# draw_two_rows name, and the sizes file sets device_sizes and device_table.
 proc build_mirrored_cell {cell sizes directory} {
-    global net_pairs nrow_plan prow_plan track_order
     global input_ports output_ports power_rail ground_rail
-    global npitch ppitch ngap pgap side_gap twist_offset
-    global track_pitch track0 rail_height tap_gap edge
-    global device_sizes device_table
+    global ngap pgap track0 rail_height device_sizes device_table
     global track_half_width metal2_pad_half_height metal2_half_width
     global metal4_half_width metal4_end via1_size port_length
 

@@ -247,10 +247,12 @@ foreach unit [dict get $plan units] {puts "track [lindex $unit 1 0 0]"}
 
 def plain_plan(tmp_path, blocks, ports="{}"):
     lines = output(tmp_path, PLAIN % ROOT, blocks=blocks, ports=ports)
-    fingers = [line.split()[1:] for line in lines if line.split()[0] in ("nrow", "prow")]
-    marks = dict(zip(*[iter(lines[[line.split()[0] for line in lines].index("marks")].split()[1:])] * 2))
-    tracks = {line.split()[1]: (int(line.split()[2]), int(line.split()[3])) for line in lines if line.startswith("track")}
-    return [(name, int(index), int(left)) for name, index, left in fingers], marks, tracks
+    words = [line.split() for line in lines]
+    fingers = [(name, int(index), int(left)) for kind, name, index, left in
+               (entry for entry in words if entry[0] in ("nrow", "prow"))]
+    marks = next(entry[1:] for entry in words if entry[0] == "marks")
+    tracks = {entry[1]: (int(entry[2]), int(entry[3])) for entry in words if entry[0] == "track"}
+    return fingers, dict(zip(marks[::2], marks[1::2])), tracks
 
 
 @pytest.mark.parametrize("first", ["{{mb} {mt}}", "{{mt} {mb}}"])

@@ -11,7 +11,7 @@ CI runs on two cores at least, and `.ci/run` stops with a failure after one hour
 | `make venvs` | `.venv` (the tool and pytest) and `.venv-hdl21` (Hdl21 and its SKY130 PDK package), from PyPI | 35 s | both venvs created anew from PyPI, on the shared-parts change after commit a015407 |
 | `make netlists` | `cells/NAME.spice` of every cell of `sizing/cells.py`, from `design/sizes.toml` | 2.1 s | `make -B netlists`, both cells, at commit c03a6c7 |
 | `make layout` | `build/layout/NAME.gds` of every cell, from `design/sizes.toml` and the scripts in `layout/` | 2.3 s | `make layout` on an empty `build/layout/`, the comparator and the cdac, at commit c03a6c7 |
-| `make test` | the unit tests, with the 20-sample prediction checks at tt and one run of the comparator search | 110 s | 793 tests and 14 listed misses in 110 s of pytest, in `.ci/run` at commit a83f87d |
+| `make test` | the unit tests, with the 20-sample prediction checks at tt and one run of the comparator search | 117 s | 934 tests and 14 listed misses in 117 s of pytest, in `.ci/run` at commit a60d7df |
 | `make signoff` | `signoff run signoff/phase_frontend.toml`: DRC, LVS, extraction, every row at three corners and the planted faults | 245 s | `signoff run` at commit c03a6c7, all 8 cores (specification 115 s, faults 118 s) |
 | `make tables` | the device, MIM and switch tables under `data/` and their figures under `doc/figures/` | 189 s and about 75 s | the device tables as the Device tables note gives, and the MIM tables with three runs at once |
 | `make sizing` | the comparator and DAC searches against `design/targets.toml`, their sections of `design/sizes.toml`, their records under `data/` and their reports | 9.7 s | on the tree of commit a83f87d, all 8 cores (47 s of user CPU) |
@@ -41,4 +41,4 @@ The comparator's rows were timed at commit 71ad1a3 and the cdac's at commit c03a
 
 ## Whole CI run
 
-`.ci/run` on a clean clone at commit a83f87d, with an empty HOME, took 270 s on this 8-core machine: both venvs from PyPI, the netlists, the layout, `make test` (793 tests and 14 listed misses in 110 s), the specification (66 s) and the fault (53 s). The comparator search that `tests/test_targets.py` runs once takes 42 s of CPU in one process (`python -m sizing.comparator search --jobs 1`, 1296 candidates, on the tree of commit a83f87d).
+`.ci/run` on a clean clone at commit a60d7df, with an empty HOME, took 373 s on this 8-core machine: both venvs from PyPI, the netlists, the layout of both cells, `make test` (934 tests and 14 listed misses in 117 s), the specification (102 s), the two faults (107 s) and the check of the cdac's levels against its strays. The same run at commit a83f87d, before the cdac, took 270 s. The comparator search that `tests/test_targets.py` runs once takes 42 s of CPU in one process (`python -m sizing.comparator search --jobs 1`, 1296 candidates, on the tree of commit a83f87d).
