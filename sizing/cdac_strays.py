@@ -8,7 +8,6 @@ import numpy as np
 
 from sizing import capdac_model, records, signoff_run
 from sizing.capdac_model import GROUPS, SIDES, TOPS, UNITS, CapdacError
-from sizing.level_montecarlo import level_names
 from sizing.runner import read_run_log
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -115,9 +114,13 @@ def predict_levels(strays, unit_ff, groups=GROUPS):
     return tuple(float(x) for x in found)
 
 
-def read_levels(path, groups=GROUPS):
-    figures = read_run_log(path, level_names(groups), StraysError)
-    return tuple(figures[name] for name in level_names(groups))
+# The bench names its levels after the nominal 4, 8, 14 and 20 units, whatever the design's groups.
+BENCH_LEVELS = ("level_4", "level_8", "level_14", "level_20")
+
+
+def read_levels(path):
+    figures = read_run_log(path, BENCH_LEVELS, StraysError)
+    return tuple(figures[name] for name in BENCH_LEVELS)
 
 
 # COMPARISON
@@ -166,7 +169,7 @@ class StraysCheck:
 
 def check(netlist, run_log, unit_ff, groups=GROUPS, tolerance=TOLERANCE):
     strays = read_strays(netlist)
-    measured = read_levels(run_log, groups)
+    measured = read_levels(run_log)
     predicted = predict_levels(strays, unit_ff, groups)
     return StraysCheck(str(netlist), str(run_log), float(unit_ff), tuple(groups), strays,
                        compare(predicted, measured, groups, tolerance))

@@ -116,22 +116,22 @@ def test_unit_must_be_a_capacitance(unit_ff):
 # RUN LOG
 
 def test_levels_of_a_log():
-    assert cdac_strays.read_levels(LAYOUT_LOG, GROUPS) == (0.199955, 0.39986, 0.700117, 1.0)
+    assert cdac_strays.read_levels(LAYOUT_LOG) == (0.199955, 0.39986, 0.700117, 1.0)
 
 
 def test_log_missing_a_level_fails():
     with pytest.raises(StraysError, match="0 level_14 lines"):
-        cdac_strays.read_levels(case("cdac_levels_missing.log"), GROUPS)
+        cdac_strays.read_levels(case("cdac_levels_missing.log"))
 
 
 def test_log_with_a_garbled_level_fails():
     with pytest.raises(StraysError, match="cannot read level_8"):
-        cdac_strays.read_levels(case("cdac_levels_garbled.log"), GROUPS)
+        cdac_strays.read_levels(case("cdac_levels_garbled.log"))
 
 
 def test_missing_log_fails(tmp_path):
     with pytest.raises(StraysError, match="no such run log"):
-        cdac_strays.read_levels(tmp_path / "run.log", GROUPS)
+        cdac_strays.read_levels(tmp_path / "run.log")
 
 
 # COMPARISON
@@ -182,7 +182,7 @@ def test_levels_that_are_not_numbers_fail():
 
 def against_layout_log(strays):
     predicted = cdac_strays.predict_levels(strays, LAYOUT_UNIT_FF, GROUPS)
-    return cdac_strays.compare(predicted, cdac_strays.read_levels(LAYOUT_LOG, GROUPS), GROUPS)
+    return cdac_strays.compare(predicted, cdac_strays.read_levels(LAYOUT_LOG), GROUPS)
 
 
 def test_right_strays_agree():
@@ -262,3 +262,14 @@ def test_command_writes_no_record_from_files_of_different_runs(layout_design, tm
     monkeypatch.setattr(cdac_strays, "STRAYS_RECORD", record)
     assert capdac.main(["strays", "--netlist", str(LAYOUT), "--run-log", str(LAYOUT_LOG), "--write"]) == 1
     assert not record.exists()
+
+
+def test_levels_of_other_groups_are_read_by_the_bench_names(tmp_path):
+    # The planted fault's groups 4, 4, 4, 8: the bench still prints level_14, which reads 12 of 20.
+    log = tmp_path / "run.log"
+    log.write_text("level_4 = 0.2\nlevel_8 = 0.4\nlevel_14 = 0.6\nlevel_20 = 1\n")
+    found = cdac_strays.read_levels(log)
+    assert found == (0.2, 0.4, 0.6, 1.0)
+    strays = cdac_strays.read_strays(case("cdac_strays_hand.spice"))
+    predicted = cdac_strays.predict_levels(strays, 9.24, (4, 4, 4, 8))
+    assert predicted[2] == pytest.approx(0.6, rel=0.05)
