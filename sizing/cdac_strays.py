@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sizing import capdac_model, records, signoff_run
+from sizing import capdac_model, records, signoff_run, spice
 from sizing.capdac_model import GROUPS, SIDES, TOPS, UNITS, CapdacError
 from sizing.runner import read_run_log
 
@@ -50,16 +50,11 @@ def spice_lines(path):
         text = Path(path).read_text()
     except OSError as failure:
         raise StraysError(f"{path}: cannot read the extracted netlist ({failure.strerror})") from None
-    cards = []
-    for number, line in enumerate(text.splitlines(), 1):
-        line = re.split(r"\s\$|;", line, maxsplit=1)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and cards:
-            cards[-1] = (cards[-1][0], cards[-1][1] + " " + line[1:].strip())
-        else:
-            cards.append((number, line))
-    return cards
+    text = "\n".join(re.split(r"\s\$|;", line, maxsplit=1)[0] for line in text.splitlines())
+    try:
+        return spice.logical_lines(text)
+    except spice.SpiceError as error:
+        raise StraysError(f"{path}: {error}") from None
 
 
 def stray_key(first, second):

@@ -28,6 +28,8 @@ class Cell:
         return f"build/layout/{self.name}.gds"
 
 
+SELECTS = ("VCM", "IPOS", "INEG", "QPOS", "QNEG")  # the cdac's selects of one group
+
 CELLS = {cell.name: cell for cell in (
     Cell(
         "comparator",
@@ -40,7 +42,7 @@ CELLS = {cell.name: cell for cell in (
     Cell(
         "cdac",
         ("IP", "IN", "QP", "QN", "VCM")
-        + tuple(f"SEL_{group}_{select}" for group in range(1, 5) for select in ("VCM", "IPOS", "INEG", "QPOS", "QNEG"))
+        + tuple(f"SEL_{group}_{select}" for group in range(1, 5) for select in SELECTS)
         + ("RST", "TOPP", "TOPN", "VDD", "VSS"),
         ("switch_n", "switch_p", "reset_n", "reset_p", "logic_n", "logic_p"),
         ("unit_um", "groups"),

@@ -33,7 +33,9 @@ def check_shape(rows, columns):
                              "would be its own point image")
 
 
-def check_groups(groups, rows, columns):
+def check_groups(groups, rows=4, columns=5):
+    if not isinstance(groups, (list, tuple)):
+        raise PlacementError(f"the groups must be a list of unit counts, got {groups!r}")
     groups = list(groups)
     if len(groups) != GROUPS:
         raise PlacementError(f"a side has exactly {GROUPS} groups, got {len(groups)} ({groups})")

@@ -1,7 +1,7 @@
 """Each cell as a table of instances, netlisted by Hdl21 or by the plain writer and drawn by the layout."""
 import re
 
-from sizing import cells, decks
+from sizing import cells, decks, placement
 from sizing.sizes import Device, SizesError
 
 # Each instance is (name, cell, connections in port order). A cell is a key of
@@ -63,7 +63,6 @@ COMPARATOR = GATES + [
 
 # CDAC
 
-SELECTS = ("VCM", "IPOS", "INEG", "QPOS", "QNEG")
 # the input that each select puts on the P and on the N side's bottom plates
 SELECTED = {"VCM": ("VCM", "VCM"), "IPOS": ("IP", "IN"), "INEG": ("IN", "IP"), "QPOS": ("QP", "QN"),
             "QNEG": ("QN", "QP")}
@@ -81,7 +80,7 @@ def cdac_table(groups):
             units += [(f"c{side}{group}_{index}", UNIT, f"{top} bot_{side}{group}") for index in range(count)]
     switches = []
     for group, count in enumerate(groups, 1):
-        for select in SELECTS:
+        for select in cells.SELECTS:
             name = f"{group}_{select.lower()}"
             on, off = f"SEL_{group}_{select}", f"sel_{name}_b"
             switches.append((f"inv_{name}", "cdac_inv", f"{on} {off} VDD VSS"))
@@ -109,11 +108,10 @@ TABLES = {"comparator": lambda sizes: COMPARATOR, "cdac": lambda sizes: cdac_tab
 def cdac_groups(sizes):
     if sizes is None:
         raise SizesError("the cdac's table follows its groups, so it needs the sizes")
-    groups = sizes.get("groups")
-    if not isinstance(groups, list) or len(groups) != 4 or any(
-            isinstance(g, bool) or not isinstance(g, int) or g < 1 for g in groups):
-        raise SizesError(f"[cdac] groups must be four whole unit counts, got {groups!r}")
-    return groups
+    try:
+        return placement.check_groups(sizes.get("groups"))
+    except placement.PlacementError as error:
+        raise SizesError(f"[cdac] {error}") from None
 
 
 def table_of(cell, sizes=None):

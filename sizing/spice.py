@@ -25,7 +25,8 @@ class Subckt:
     instances: list = field(default_factory=list)
 
 
-def _logical_lines(text):
+def logical_lines(text):
+    """(line number, card) of every card, continuation lines joined and comment lines dropped."""
     lines = []
     for number, raw in enumerate(text.splitlines(), 1):
         line = raw.strip()
@@ -53,7 +54,7 @@ def _params(tokens, number):
 def parse(text):
     subckts = {}
     current = None
-    for number, line in _logical_lines(text):
+    for number, line in logical_lines(text):
         # quoted expressions hold spaces
         line = re.sub(r"\s*=\s*", "=", line)
         if line.count("'") % 2:

@@ -53,14 +53,15 @@ class Run:
         return self.returncode != 0 or bool(self.errors)
 
 
-def run_bench(folder, bench, comparator=STAND_IN, text=None, **params):
-    """Runs the bench in `folder`, with its includes read in as sign-off reads them, or runs `text` as the bench."""
+def run_bench(folder, bench, comparator=STAND_IN, text=None, *, prefix="cmp_", **params):
+    """Runs the bench in `folder` against a stand-in cell, with its includes read in as sign-off reads them,
+    or runs `text` as the bench. `params` set the stand-in's parameters, named with `prefix`."""
     assert shutil.which("ngspice"), "ngspice is not on the PATH"
     body = (text or decks.inlined(BENCHES / f"{bench}.sp")).splitlines()[1:]
     deck = [f"* {bench} bench, {Path(comparator).stem}", ".param vdd=1.8", f'.include "{comparator}"']
     # ngspice keeps the last .param of a name, so these override the stand-in's defaults.
     if params:
-        deck.append(".param " + " ".join(f"cmp_{name}={value}" for name, value in params.items()))
+        deck.append(".param " + " ".join(f"{prefix}{name}={value}" for name, value in params.items()))
     (folder / "run.sp").write_text("\n".join(deck + body) + "\n")
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
     (folder / "run.log").write_text(done.stdout + done.stderr)

@@ -1,7 +1,5 @@
 import math
 import re
-import shutil
-import subprocess
 import tomllib
 from pathlib import Path
 
@@ -9,7 +7,7 @@ import numpy as np
 import pytest
 
 from sizing import decks
-from test_benches import Run, assert_clean, assert_voided
+from test_benches import assert_clean, assert_voided, run_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "levels.sp"
@@ -37,16 +35,7 @@ def spec_limit(name):
 
 def run_levels(folder, stand_in=STAND_IN, text=None, **params):
     """Runs the levels bench in `folder` against a cdac stand-in, `params` overriding its cdac_ parameters."""
-    assert shutil.which("ngspice"), "ngspice is not on the PATH"
-    body = (text or decks.inlined(BENCH)).splitlines()[1:]
-    deck = [f"* levels bench, {Path(stand_in).stem}", ".param vdd=1.8", f'.include "{stand_in}"']
-    # ngspice keeps the last .param of a name
-    if params:
-        deck.append(".param " + " ".join(f"cdac_{name}={value}" for name, value in params.items()))
-    (folder / "run.sp").write_text("\n".join(deck + body) + "\n")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    return Run(done.returncode, done.stdout + done.stderr)
+    return run_bench(folder, "levels", stand_in, text, prefix="cdac_", **params)
 
 
 def stand_in_changed(folder, old, new, count=1):

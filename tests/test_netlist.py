@@ -229,10 +229,12 @@ def test_complements_come_from_inverters_of_the_cell():
 
 
 @pytest.mark.parametrize("groups, message", [
-    ([4, 4, 6], "four whole unit counts"),
-    ([4, 4, 6, 6.0], "four whole unit counts"),
-    ([4, 4, 0, 12], "four whole unit counts"),
-    (None, "four whole unit counts"),
+    ([4, 4, 6], "exactly 4 groups"),
+    ([4, 4, 6, 6.0], "whole number of units"),
+    ([4, 4, 0, 12], "at least one unit"),
+    ([5, 3, 6, 6], "odd number of units"),
+    ([4, 4, 6, 8], "sum to 22 units"),
+    (None, "list of unit counts"),
 ])
 def test_cdac_table_refuses_bad_groups(groups, message):
     sized = sizes.load(SIZES, "cdac")
