@@ -17,6 +17,13 @@ def flat_devices(cell, sizes):
 
 
 def render(sizes, cell):
+    """The Tcl that sets a cell's sizes; for a cell made of parts, each part's as a script in
+    part_sizes, which its layout evaluates before drawing that part."""
+    if "parts" in sizes:
+        lines = ["set part_sizes {}"]
+        for part, part_sizes in sizes["parts"].items():
+            lines += [f"dict set part_sizes {part} {{", render(part_sizes, part).rstrip("\n"), "}"]
+        return "\n".join(lines) + "\n"
     devices = flat_devices(cell, sizes)
     keys = list(sizes["devices"]) + sorted({key for _, key, *_ in devices} - set(sizes["devices"]))
     lines = ["set device_sizes {"]

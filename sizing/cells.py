@@ -10,6 +10,7 @@ class Cell:
     ports: tuple  # in the order of the netlist and the sign-off configuration
     devices: tuple  # size tables of its section of design/sizes.toml
     parameters: tuple  # numbers or lists of numbers of that section, each positive (ibias_ua in uA)
+    parts: tuple = ()  # cells placed whole inside it, each with its own section; such a cell has none
 
     @property
     def netlist(self):
@@ -46,6 +47,15 @@ CELLS = {cell.name: cell for cell in (
         + ("RST", "TOPP", "TOPN", "VDD", "VSS"),
         ("switch_n", "switch_p", "reset_n", "reset_p", "logic_n", "logic_p"),
         ("unit_um", "groups"),
+    ),
+    Cell(
+        "phase_frontend",
+        ("IP", "IN", "QP", "QN", "VCM")
+        + tuple(f"SEL_{group}_{select}" for group in range(1, 5) for select in SELECTS)
+        + ("RST", "CLK", "EN", "IBIAS", "OUTP", "OUTN", "VDD", "VSS"),
+        (),
+        (),
+        ("comparator", "cdac"),
     ),
 )}
 

@@ -102,7 +102,23 @@ def cdac_table(groups):
     ]
 
 
-TABLES = {"comparator": lambda sizes: COMPARATOR, "cdac": lambda sizes: cdac_table(cdac_groups(sizes))}
+# FRONT END
+
+# The comparator's inputs on the top plates, which stay nets of the front end.
+COMPARATOR_NETS = {"INP": "TOPP", "INN": "TOPN"}
+
+
+def frontend_table():
+    connections = {
+        "comparator": " ".join(COMPARATOR_NETS.get(port, port) for port in cells.CELLS["comparator"].ports),
+        "cdac": " ".join(cells.CELLS["cdac"].ports),
+    }
+    instances = [(part, part, connections[part]) for part in cells.CELLS["phase_frontend"].parts]
+    return [("phase_frontend", " ".join(cells.CELLS["phase_frontend"].ports), instances)]
+
+
+TABLES = {"comparator": lambda sizes: COMPARATOR, "cdac": lambda sizes: cdac_table(cdac_groups(sizes)),
+          "phase_frontend": lambda sizes: frontend_table()}
 
 
 def cdac_groups(sizes):
@@ -145,10 +161,24 @@ def device_of(sizes, key):
     return Device(key, device.type, device.w * times, device.l, 1)
 
 
+def parts_of(cell):
+    return cells.CELLS[cell].parts if cell in cells.CELLS else ()
+
+
 def flat_devices(cell, separator="/", table=None, sizes=None):
     """Kit devices of a cell as {path: (size key, nets)}, nets named at the top and inner nets by
     their path (lat/xn); a transistor's are (drain, gate, source, bulk) and a MIM's (top, bottom).
-    `table` replaces the cell's own."""
+    `table` replaces the cell's own. The devices of a cell made of parts keep their part's size keys,
+    which only that part's section resolves."""
+    if parts_of(cell) and table is None:
+        devices = {}
+        for instance, part, nets in table_of(cell)[0][2]:
+            binding = dict(zip(cells.CELLS[part].ports, nets.split()))
+            inner = flat_devices(part, separator, sizes=None if sizes is None else sizes["parts"][part])
+            for path, (key, found) in inner.items():
+                named = tuple(binding.get(net, f"{instance}{separator}{net}") for net in found)
+                devices[f"{instance}{separator}{path}"] = (key, named)
+        return devices
     table = table_of(cell, sizes) if table is None else table
     modules_by_name = {name: (ports.split(), instances) for name, ports, instances in table}
     devices = {}
@@ -205,5 +235,19 @@ def modules(sizes, table):
     return built
 
 
+def cell_modules(sizes, cell):
+    """Netlist modules of a cell, a cell made of parts after every part's own."""
+    if not parts_of(cell):
+        return modules(sizes, table_of(cell, sizes))
+    built = []
+    for part in parts_of(cell):
+        built += cell_modules(sizes["parts"][part], part)
+    name, ports, instances = table_of(cell)[0]
+    top = decks.Module(name, ports.split())
+    for instance, part, nets in instances:
+        top.add(instance, part, *nets.split())
+    return built + [top]
+
+
 def netlist(sizes, cell, writer="plain"):
-    return decks.render(modules(sizes, table_of(cell, sizes)), cell, writer)
+    return decks.render(cell_modules(sizes, cell), cell, writer)

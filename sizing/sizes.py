@@ -153,7 +153,8 @@ def section(name, table, where):
 
 
 def load(path, cell):
-    """One cell's section of a sizes file, as {"kit", "devices", and its parameters}."""
+    """One cell's section of a sizes file, as {"kit", "devices", and its parameters}. A cell made of
+    parts has no section of its own and reads as {"kit", "devices": {}, "parts": {part: its section}}."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -165,6 +166,15 @@ def load(path, cell):
         raise SizesError(f"{path}: not valid TOML ({error})") from None
     kit = data.get("kit")
     check_kit(kit)
+    parts = cells.CELLS[cell].parts if cell in cells.CELLS else ()
+    if parts:
+        if cell in data:
+            raise SizesError(f"{path}: [{cell}] is made of {', '.join(parts)}, whose sections give its sizes")
+        return {"kit": kit, "devices": {}, "parts": {part: section_of(data, part, kit, path) for part in parts}}
+    return section_of(data, cell, kit, path)
+
+
+def section_of(data, cell, kit, path):
     table = data.get(cell)
     if not isinstance(table, dict):
         raise SizesError(f"{path}: no [{cell}] table")

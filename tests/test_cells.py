@@ -20,7 +20,7 @@ def test_schematic_uses_exactly_the_devices_of_the_table(name):
     cell = cells.CELLS[name]
     table = schematic.table_of(name, sizes.load(SIZES, name))
     keys = {schematic.size_key(key) for key in schematic.device_keys(table)} - {schematic.UNIT}
-    assert sorted(keys) == sorted(cell.devices)
+    assert sorted(keys) == sorted(cell.devices + cell.parts)
 
 
 @pytest.mark.parametrize("name", CELLS)
@@ -135,3 +135,44 @@ def test_writer_refuses_sizes_without_a_device_the_schematic_uses():
     del sized["devices"]["latch_reset"]
     with pytest.raises(sizes.SizesError, match="latch/mr1: the sizes hold no latch_reset"):
         schematic.netlist(sized, "comparator")
+
+
+# FRONT END
+
+def test_frontend_ports_are_those_of_its_parts_but_the_top_plates():
+    parts = [cells.CELLS[part].ports for part in cells.CELLS["phase_frontend"].parts]
+    union = {port for ports in parts for port in ports} - {"INP", "INN", "TOPP", "TOPN"}
+    assert set(cells.CELLS["phase_frontend"].ports) == union
+    assert len(cells.CELLS["phase_frontend"].ports) == len(union)
+
+
+def test_frontend_puts_the_comparator_inputs_on_the_top_plates():
+    devices = schematic.flat_devices("phase_frontend", sizes=sizes.load(SIZES, "phase_frontend"))
+    assert devices["comparator/pre/m1"][1][1] == "TOPP"
+    assert devices["comparator/pre/m2"][1][1] == "TOPN"
+    tops = {nets[0] for key, nets in devices.values() if key == schematic.UNIT}
+    assert tops == {"TOPP", "TOPN"}
+    assert devices["cdac/mnp_rst"][1][0] == "TOPP" and devices["cdac/mnn_rst"][1][0] == "TOPN"
+
+
+def test_frontend_holds_every_device_of_its_parts():
+    sized = sizes.load(SIZES, "phase_frontend")
+    whole = schematic.flat_devices("phase_frontend", sizes=sized)
+    for part in cells.CELLS["phase_frontend"].parts:
+        alone = schematic.flat_devices(part, sizes=sized["parts"][part])
+        assert {path for path in whole if path.startswith(f"{part}/")} == {f"{part}/{path}" for path in alone}
+
+
+def test_frontend_takes_its_sizes_from_its_parts(tmp_path):
+    text = SIZES.read_text()
+    sized = sizes.load(SIZES, "phase_frontend")
+    assert sized["parts"]["cdac"]["groups"] == [4, 4, 6, 6]
+    assert sized["parts"]["comparator"]["ibias_ua"] == 0.5
+    own = tmp_path / "own.toml"
+    own.write_text(text + "\n[phase_frontend]\nspare = 1\n")
+    with pytest.raises(sizes.SizesError, match=r"\[phase_frontend\] is made of comparator, cdac"):
+        sizes.load(own, "phase_frontend")
+    without = tmp_path / "without.toml"
+    without.write_text('kit = "sky130A"\n\n' + sizes.sections(text)["comparator"])
+    with pytest.raises(sizes.SizesError, match=r"no \[cdac\] table"):
+        sizes.load(without, "phase_frontend")

@@ -25,6 +25,14 @@ def devices_of(path, cell="comparator"):
     return spice.flatten(spice.parse(Path(path).read_text()), cell)
 
 
+def finger_count(cell, sized):
+    """Fingers of the cell's kit devices, a cell made of parts counted part by part."""
+    if "parts" in sized:
+        return sum(finger_count(part, part_sizes) for part, part_sizes in sized["parts"].items())
+    return sum(getattr(schematic.device_of(sized, key), "fingers", 1)
+               for key, _ in schematic.flat_devices(cell, sizes=sized).values())
+
+
 # WRITERS
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -36,10 +44,7 @@ def test_hdl21_and_plain_writers_agree(tmp_path, cell):
     result = run_writer(sys.executable, "plain", SIZES, plain_out, cell)
     assert result.returncode == 0, result.stderr
     hdl21_devices, plain_devices = devices_of(hdl21_out, cell), devices_of(plain_out, cell)
-    sized = sizes.load(SIZES, cell)
-    fingers = sum(getattr(schematic.device_of(sized, key), "fingers", 1)
-                  for key, _ in schematic.flat_devices(cell, sizes=sized).values())
-    assert len(hdl21_devices) == fingers
+    assert len(hdl21_devices) == finger_count(cell, sizes.load(SIZES, cell))
     assert hdl21_devices == plain_devices
     assert hdl21_out.read_text() == plain_out.read_text()
 
