@@ -18,12 +18,16 @@ proc span {layer x1 x2 y half_width half_height} {
         [expr {max($x1, $x2) + $half_width}] [expr {$y + $half_height}]
 }
 
+# Each port is also kept in cell_ports under its cell, so that a cell that
+# places this one can label the same shapes as its own ports.
 proc port_label {name layer class use x1 y1 x2 y2} {
+    global cell_ports
     box values $x1 $y1 $x2 $y2
     label $name center $layer
     port make
     port $name class $class
     port $name use $use
+    dict lappend cell_ports [cellname list self] [list $name $layer $class $use $x1 $y1 $x2 $y2]
 }
 
 # VIAS

@@ -27,29 +27,24 @@ proc plan_mirrored_cell {} {
 }
 
 # Two mirrored device rows, nfets over the ground rail and pfets under the
-# power rail, with their metal3 tracks between the rows. The cell script sets
-# its plan and spacings as the globals that plan_mirrored_cell and
-# draw_two_rows name, and the sizes file sets device_sizes and device_table.
-proc build_mirrored_cell {cell sizes directory} {
+# power rail, with their metal3 tracks between the rows, drawn as a new cell
+# in the current directory. The cell's builder sets its plan and spacings as
+# the globals that plan_mirrored_cell and draw_two_rows name, and its sizes
+# set device_sizes and device_table. Returns the plan with the drawn height,
+# pfet tap and track segments.
+proc draw_mirrored_cell {cell} {
     global input_ports output_ports power_rail ground_rail
-    global ngap pgap track0 rail_height device_sizes device_table
+    global ngap pgap track0 rail_height
     global track_half_width metal2_pad_half_height metal2_half_width
     global metal4_half_width metal4_end via1_size port_length
 
     # PLAN
-    source $sizes
     set plan [plan_mirrored_cell]
     foreach key {nrow prow tracks ntracks width center nplan pplan} {
         set $key [dict get $plan $key]
     }
 
     # NEW CELL
-
-    # Remove every .mag file in the directory first, or Magic loads the old copy.
-    foreach file [glob -nocomplain -directory $directory *.mag] {
-        file delete $file
-    }
-    cd $directory
     load $cell
     catch {cellname delete (UNNAMED)}
     units internal
@@ -97,17 +92,5 @@ proc build_mirrored_cell {cell sizes directory} {
 
     puts "$cell: [format %.2f [units_to_um $width]] x [format %.2f [units_to_um $height]] um,\
         [llength $nrow] nfet and [llength $prow] pfet fingers, $ntracks tracks"
-
-    # CHECK AND WRITE
-    select top cell
-    drc check
-    drc catchup
-    puts "$cell: Magic DRC count [drc list count total]"
-
-    writeall force
-    file delete -force $cell.gds
-    gds write $cell.gds
-    if {![file exists $cell.gds]} {
-        error "no GDS was written"
-    }
+    return [dict merge $plan $drawn]
 }

@@ -1,8 +1,13 @@
+import json
+import os
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
+
+from sizing import cells
 
 ROOT = Path(__file__).resolve().parent.parent
 DEVICES = ROOT / "tests" / "cases" / "layout_devices.tcl"
@@ -274,3 +279,141 @@ def test_plain_port_track_reaches_the_left_edge(tmp_path):
     _, _, plain = plain_plan(tmp_path, "{{{gap 400} mt} {{gap 400} ms}}")
     assert ports["tail"][0] == 0
     assert plain["tail"][0] > 400 and plain["tail"][1] == ports["tail"][1]
+
+
+# DRAWN CELLS
+
+MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
+
+# Run by the Python that has KLayout's module. Prints the top cell's labels,
+# each with whether a pin shape of its layer lies under it, and for a front
+# end the metal4 and metal3 of each top plate, as reached from its label.
+GDS_READER = """
+import json
+import sys
+
+import klayout.db as db
+
+LABEL, PIN, DRAWING, CUT = 5, 16, 20, 44
+METAL3, METAL4, CAPM = 70, 71, 89
+
+path, shift = sys.argv[1], int(sys.argv[2])
+layout = db.Layout()
+layout.read(path)
+if not layout.top_cells():
+    sys.exit("no cell in " + path)
+top = layout.top_cell()
+
+labels = []
+for index in layout.layer_indexes():
+    info = layout.get_info(index)
+    if info.datatype != LABEL:
+        continue
+    pin = layout.find_layer(info.layer, PIN)
+    pins = db.Region(top.shapes(pin)) if pin is not None else db.Region()
+    for shape in top.shapes(index).each(db.Shapes.STexts):
+        point = shape.text.trans.disp
+        spot = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+        labels.append([shape.text.string, info.layer, not pins.interacting(spot).is_empty(), point.x, point.y])
+
+
+def region(layer, datatype):
+    return db.Region(top.begin_shapes_rec(layout.layer(layer, datatype))).merged()
+
+
+# A top plate's metal4 is the merged piece under its label, and its metal3 what
+# the via3 off the MIM's top plate join to it.
+metal4, metal3 = region(METAL4, DRAWING), region(METAL3, DRAWING)
+cuts = db.Region(top.begin_shapes_rec(layout.layer(METAL3, CUT))).not_interacting(region(CAPM, CUT))
+wires = {}
+for name, layer, port, x, y in labels:
+    if name in ("TOPP", "TOPN") and layer == METAL4:
+        plate = metal4.interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1)))
+        wires[name] = (plate, metal3.interacting(cuts.interacting(plate)))
+mirrored = None
+if len(wires) == 2:
+    box = top.bbox()
+    image = db.Trans(db.Trans.M90, db.Vector(box.left + box.right + 2 * shift, 0))
+    mirrored = {}
+    for kind, index in (("metal4", 0), ("metal3", 1)):
+        p, n = wires["TOPP"][index], wires["TOPN"][index]
+        mirrored[kind] = [p.count(), n.count(), (p.transformed(image) ^ n).is_empty()]
+print(json.dumps({"labels": labels, "mirrored": mirrored}))
+"""
+
+
+def read_gds(path, shift=0):
+    python = os.environ.get("PYTHON_EXE")
+    if not python:
+        pytest.fail("PYTHON_EXE, the Python with KLayout's module, is not set")
+    return subprocess.run([python, "-c", GDS_READER, str(path), str(shift)],
+                          capture_output=True, text=True, timeout=120)
+
+
+def gds_contents(path, shift=0):
+    done = read_gds(path, shift)
+    assert done.returncode == 0, done.stderr
+    return json.loads(done.stdout)
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    """Every cell of the table built from the layout scripts in a scratch copy, as make does."""
+    magic = shutil.which("magic")
+    if magic is None:
+        pytest.fail("magic is not on PATH")
+    if not MAGICRC.is_file():
+        pytest.fail(f"no Magic start-up file {MAGICRC}")
+    root = tmp_path_factory.mktemp("project")
+    shutil.copytree(ROOT / "layout", root / "layout")
+    runs = {}
+    for name, cell in cells.CELLS.items():
+        sizes = subprocess.run([sys.executable, "layout/sizes_tcl.py", "--cell", name,
+                                "--sizes", str(ROOT / "design/sizes.toml"), "--out", str(root / cell.layout_sizes)],
+                               cwd=ROOT, capture_output=True, text=True)
+        assert sizes.returncode == 0, sizes.stderr
+        runs[name] = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(MAGICRC), cell.layout_script],
+                                    cwd=root, capture_output=True, text=True, timeout=600)
+    return root, runs
+
+
+@pytest.mark.parametrize("name", list(cells.CELLS))
+def test_gds_builds_clean_in_magic(built, name):
+    root, runs = built
+    assert runs[name].returncode == 0, runs[name].stderr
+    assert f"{name}: Magic DRC count 0" in runs[name].stdout.splitlines()
+    assert (root / cells.CELLS[name].gds).is_file()
+
+
+@pytest.mark.parametrize("name", list(cells.CELLS))
+def test_every_port_labelled_once_in_the_top_cell(built, name):
+    root, _ = built
+    ports = [label[0] for label in gds_contents(root / cells.CELLS[name].gds)["labels"] if label[2]]
+    assert sorted(ports) == sorted(cells.CELLS[name].ports)
+
+
+def test_top_plates_are_labelled_in_the_front_end_but_not_ports(built):
+    root, _ = built
+    labels = gds_contents(root / cells.CELLS["phase_frontend"].gds)["labels"]
+    plain = sorted((name, layer) for name, layer, port, x, y in labels if not port)
+    assert plain == [("TOPN", 71), ("TOPP", 71)]
+
+
+def test_top_plate_wires_are_mirror_images(built):
+    root, _ = built
+    mirrored = gds_contents(root / cells.CELLS["phase_frontend"].gds)["mirrored"]
+    assert mirrored == {"metal4": [1, 1, True], "metal3": [2, 2, True]}
+
+
+def test_mirror_about_an_axis_one_grid_off_is_refused(built):
+    root, _ = built
+    mirrored = gds_contents(root / cells.CELLS["phase_frontend"].gds, shift=5)["mirrored"]
+    assert mirrored["metal4"][2] is False and mirrored["metal3"][2] is False
+
+
+@pytest.mark.parametrize("text", [None, "not a layout\n"])
+def test_gds_reader_fails_on_a_missing_or_garbled_file(tmp_path, text):
+    path = tmp_path / "cell.gds"
+    if text is not None:
+        path.write_text(text)
+    assert read_gds(path).returncode != 0

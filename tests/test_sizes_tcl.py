@@ -119,3 +119,59 @@ def test_cdac_with_an_odd_group_fails(tmp_path):
     done, out = write(tmp_path, path, "cdac")
     assert done.returncode == 1 and "odd number of units" in done.stderr
     assert not out.exists()
+
+
+# Evaluates each part's script of a cell made of parts, as its layout does
+# before drawing that part, and prints what it set.
+PART_READER = """
+source [lindex $argv 0]
+dict for {part script} $part_sizes {
+    foreach name {device_sizes device_table unit_um unit_map} {unset -nocomplain $name}
+    uplevel #0 $script
+    foreach name {device_sizes device_table unit_um unit_map} {
+        if {[info exists $name]} {puts "[list $part $name] [join [set $name]]"}
+    }
+}
+"""
+
+OWN_READER = """
+source [lindex $argv 0]
+foreach name {device_sizes device_table unit_um unit_map} {
+    if {[info exists $name]} {puts "[list [lindex $argv 1] $name] [join [set $name]]"}
+}
+"""
+
+
+def tcl_lines(tmp_path, reader, *args):
+    script = tmp_path / "parts.tcl"
+    script.write_text(reader)
+    done = subprocess.run([shutil.which("tclsh"), str(script), *map(str, args)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    return done.stdout.splitlines()
+
+
+def test_front_end_parts_set_what_each_part_sets_alone(tmp_path):
+    done, out = write(tmp_path, ROOT / "design/sizes.toml", "phase_frontend")
+    assert done.returncode == 0, done.stderr
+    assert shutil.which("tclsh"), "tclsh is not on the PATH"
+    parts = tcl_lines(tmp_path, PART_READER, out)
+    alone = []
+    for part in ("comparator", "cdac"):
+        own = tmp_path / f"{part}_sizes.tcl"
+        made = subprocess.run([sys.executable, str(SCRIPT), "--cell", part, "--out", str(own)],
+                              cwd=ROOT, capture_output=True, text=True)
+        assert made.returncode == 0, made.stderr
+        alone += tcl_lines(tmp_path, OWN_READER, own, part)
+    assert parts == alone
+    assert [line.split()[:2] for line in parts] == [
+        ["comparator", "device_sizes"], ["comparator", "device_table"],
+        ["cdac", "device_sizes"], ["cdac", "device_table"], ["cdac", "unit_um"], ["cdac", "unit_map"]]
+
+
+def test_front_end_without_a_part_section_fails(tmp_path):
+    text = (ROOT / "design/sizes.toml").read_text()
+    path = tmp_path / "sizes.toml"
+    path.write_text(text[:text.index("\n[cdac]\n")])
+    done, out = write(tmp_path, path, "phase_frontend")
+    assert done.returncode == 1 and "no [cdac] table" in done.stderr
+    assert not out.exists()
