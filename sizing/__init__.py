@@ -11,9 +11,9 @@ LAYERS = (
     ("statistics, records and runs", ("stats", "records", "runner", "signoff_run")),
     ("characterisation", ("characterisation", "gmid_tables", "mismatch_tables", "mim_tables", "switch_tables")),
     ("models and searches", ("phase_loop", "comparator_model", "capdac_model", "targets", "comparator_search",
-                             "capdac_search")),
+                             "capdac_search", "select_patterns")),
     ("checks", ("table_checks", "montecarlo_runs", "offset_montecarlo", "level_montecarlo", "comparator_benches",
-                "brute_force", "capdac_brute_force", "cdac_strays")),
+                "brute_force", "capdac_brute_force", "cdac_strays", "conversion_bench", "flip_ratio")),
     ("reports and command lines", ("plots", "comparator_report", "capdac_report", "comparator", "capdac",
                                    "montecarlo", "characterise")),
 )

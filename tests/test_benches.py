@@ -373,13 +373,21 @@ def bench_text(bench):
     return decks.inlined(BENCHES / f"{bench}.sp")
 
 
+# Benches tested in files of their own, the decks and the conversion command
+OWN_TESTS = {"levels": "test_levels_bench.py", "codes": "test_codes_bench.py", "supply": "test_supply_bench.py"}
+FRONTEND_DECKS = ("codes", "supply")
+
+
 def test_every_bench_is_checked():
-    """The comparator's benches are checked here and the cdac's levels bench in its own tests."""
-    assert sorted(path.stem for path in BENCHES.glob("*.sp")) == sorted(BENCH_NAMES + ("levels",))
-    assert (ROOT / "tests" / "test_levels_bench.py").is_file()
+    """The comparator's benches are checked here, and the others in their own tests."""
+    assert sorted(path.stem for path in BENCHES.glob("*.sp")) == sorted(BENCH_NAMES + tuple(OWN_TESTS))
+    for name in OWN_TESTS.values():
+        assert (ROOT / "tests" / name).is_file(), name
+    assert sorted(path.stem for path in BENCHES.glob("*.py")) == ["conversion"]
+    assert (ROOT / "tests" / "test_conversion_bench.py").is_file()
 
 
-@pytest.mark.parametrize("bench", BENCH_NAMES)
+@pytest.mark.parametrize("bench", BENCH_NAMES + FRONTEND_DECKS)
 def test_bench_biases_the_comparator_as_sized(bench):
     ibias = sizes.load(SIZES, "comparator")["ibias_ua"]
     sources = [line.split() for line in bench_text(bench).splitlines() if line.lower().startswith("ibias ")]
@@ -395,7 +403,7 @@ def test_no_multiplier_on_own_cells_in_bench(bench):
             assert not re.search(r"\bm\s*=", line, re.I), line
 
 
-@pytest.mark.parametrize("bench", BENCH_NAMES)
+@pytest.mark.parametrize("bench", BENCH_NAMES + FRONTEND_DECKS)
 def test_bench_runs_one_thread(bench):
     control = re.search(r"(?ms)^\.control$(.*?)^\.endc$", (BENCHES / f"{bench}.sp").read_text())
     assert control and "set num_threads=1" in control[1].splitlines()

@@ -39,7 +39,7 @@ prints `enob`, `sndr_db`, `sfdr_db`, the same at a quarter of the amplitude, and
 | `sizing/` | the Python package, in layers that `LAYERS` in `sizing/__init__.py` lists lowest first, each module importing only from its own layer or below: sizes and the table of cells; table lookup (`tables`); the kit's model header and corners (`kit_header`); decks; netlist writers (Hdl21 and plain); statistics, records and the ngspice runner (`runner`); the device characterisation that makes the tables; the comparator and DAC models and searches (`comparator_model`, `comparator_search`, `capdac_model`, `capdac_search`, `targets`) and the behavioural phase loop; the checks (Monte Carlo and brute-force benchmarks, and the cdac's levels from its extracted strays, `cdac_strays`); the reports and the command lines (`comparator`, `capdac`, `montecarlo`, `characterise`) |
 | `data/` | generated device tables (gm/ID, mismatch, Pelgrom fit, MIM units, switches) and the records of the comparator and DAC searches, studies and benchmarks, committed |
 | `cells/` | generated schematic netlists (committed, never edited) |
-| `layout/` | Magic Tcl: a script a cell (`comparator.tcl`, `cdac.tcl`), and the shared parts they source: `rules.tcl` (units and design rules), `draw.tcl` (shapes, vias, rails, taps, labels, ports and the kit's transistors), `place.tcl` (placement and track packing, no Magic calls), `rows.tcl` (two placed device rows with their tracks, and plain rows planned in blocks) and `mirrored_cell.tcl` (the plan and build of a mirrored two-row cell); `sizes_tcl.py` writes each cell's sizes, and the cdac's placement map, for Magic |
+| `layout/` | Magic Tcl: a script a cell that writes its GDS (`comparator.tcl`, `cdac.tcl`, `phase_frontend.tcl`), and the shared parts they source: `rules.tcl` (units and design rules), `draw.tcl` (shapes, vias, rails, taps, labels, ports and the kit's transistors), `place.tcl` (placement and track packing, no Magic calls), `rows.tcl` (two placed device rows with their tracks, and plain rows planned in blocks), `mirrored_cell.tcl` (the plan and drawing of a mirrored two-row cell), `comparator_cell.tcl` and `cdac_cell.tcl` (each cell's drawing, which the front end draws again as its parts) and `write.tcl` (the build folder, Magic's DRC and the GDS); `sizes_tcl.py` writes each cell's sizes, and the cdac's placement map, for Magic |
 | `benches/` | ngspice testbenches that sign-off runs (`NAME.sp`), and the parts they include: `supplies.inc`, `bitcycle.inc` (the bit-cycle timing, clock, top reset and DAC capacitors), `far_plate_step.inc` (the far plates and the measured cycle's times) `trip_search.inc` (the trip-point search of `offset`, `decision` and `wakeup`) and `timed_decisions.inc` (the decisions at 1 mV either side of the trip point, for `decision` and `wakeup`); `levels.sp` is the cdac's |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, test cases and planted faults |

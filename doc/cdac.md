@@ -25,7 +25,7 @@ A group of k units has one gate of k times the unit's share for each select and 
 
 ## Layout
 
-`layout/cdac.tcl` draws the cell in Magic from the sizes and the placement map. The cell is 79.5 x 59.0 um (4716 um2).
+`layout/cdac_cell.tcl` draws the cell in Magic from the sizes and the placement map, and `layout/cdac.tcl` writes it alone. The front end draws the same cell as a part of its own (the phase_frontend note). The cell is 79.5 x 59.0 um (4716 um2).
 
 We chose two arrays, one a side, mirrored about the cell's centre line. Each top plate is then one metal4 net over its own array, and no bottom plate of the other side runs under or beside it. A common array of both sides would match the P and N units more closely, but a level is a ratio within each side, and a gain difference between the sides does not move it.
 
