@@ -27,8 +27,12 @@ project covers the case yet; the part that will is named in ``signoff/pending``.
        ideal and the 4, 8, 14, 20 levels. A copy of the loop that left the
        unselected units on S gave ENOB 2.45 and failed 39 of the loop's
        tests (a probe on a copy of the loop). The cdac gives every group
-       of each side its own VCM select (``cells/cdac.spice``). Not yet: the
-       conversion and codes benches that drive the compare pattern.
+       of each side its own VCM select (``cells/cdac.spice``). The
+       ``codes`` bench drives the compare pattern of every cycle with each
+       unselected group on VCM, and reads no wrong decision in ten
+       conversions of the extracted front end, 30 degrees among them, at
+       tt, ss and ff (own row ``wrong_decisions``, the phase_frontend
+       note).
    * - 2
      - The sign of I for cycle 3 was taken from B2, and only B4 and B5 were
        complemented in the second and fourth quadrants. Codes come out wrong
@@ -41,7 +45,10 @@ project covers the case yet; the part that will is named in ``signoff/pending``.
        and ENOB 4.968 with the ideal levels and 4.939 with 4, 8, 14, 20
        (the Behavioural phase loop note). A copy of the loop that took the
        sign of I from B2 and complemented only B4 and B5 gave ENOB 1.44 and
-       failed 42 of the loop's tests.
+       failed 42 of the loop's tests. The ``codes`` bench takes its select
+       patterns and expected decisions from the same equations and checks
+       every raw decision of one phase in each octant, 10 and 30 degrees,
+       on the extracted front end at tt, ss and ff.
    * - 3
      - Latch outputs that are precharged high and fed straight to the AND
        gates make S = R = 1 just after CLK falls. Both SR outputs drop, the
@@ -71,8 +78,14 @@ project covers the case yet; the part that will is named in ``signoff/pending``.
        the comparator flips.
      - The cdac's ``levels`` bench steps the bottom plates by 30 mV, which
        gives 19.8 mV of differential top-plate step at tt after extraction
-       (the cdac note). Not yet: the conversion bench with the comparator
-       in place, and the second method by the flip ratio.
+       (the cdac note). The front end's ``conversion`` bench measures the
+       levels with the comparator in place, EN low and CLK held high, with
+       13.5 mV of top-plate step: 0.03 to 0.04 % off without mismatch and
+       0.172 % at the worst of 30 samples a corner (row ``dac_level``).
+       ``python -m sizing.flip_ratio``, run in CI after the sign-off,
+       finds group 1's level from the input ratio at which the comparator
+       flips, at tt: 0.199951 against the bench's 0.199950 in the sign-off
+       run on the tree of commit f075c9d.
    * - 6
      - The CI budget did not close: about 370 sign-off runs at about 10 s of
        CPU each, and 5 to 6 s of each only loads the models.
@@ -120,7 +133,12 @@ project covers the case yet; the part that will is named in ``signoff/pending``.
      - Full conversions of the extracted front end in the bit-cycle timing,
        at least one phase per octant, decoded with the bit equations, must
        fail on any wrong code.
-     - Not yet (front end); listed as ``unbuilt:octant_codes``.
+     - The ``codes`` bench: ten conversions, one phase per octant and 10
+       and 30 degrees, every raw decision read from OUTP and OUTN against
+       the bit equations; own row ``wrong_decisions`` at zero at tt, ss and
+       ff. Its tests on a stand-in: a copy with group 3's QNEG select wired
+       like QPOS gives a wrong cycle 3 at I = +0.4 V and Q = -0.5 V, and a
+       DAC that settles too late gives wrong decisions.
    * - 10
      - EN had no place in the timing. Raised at the start of a conversion, a
        mirror whose gate was discharged takes tens of nanoseconds to come
@@ -174,7 +192,10 @@ project covers the case yet; the part that will is named in ``signoff/pending``.
      - high
      - An own row holds ``codes.wrong_decisions`` at zero, and a planted
        fault swaps the selects.
-     - Not yet (front end); listed as ``unbuilt:octant_codes``.
+     - The fault ``i_sign_swapped`` swaps +I and -I in the cdac generator,
+       so netlist and layout agree and LVS is clean. In the sign-off run on
+       the tree of commit f075c9d it gave 27 wrong decisions of 50 at tt,
+       ss and ff and failed ``wrong_decisions``.
    * - 14
      - The CI budget counted the conversion runs but not the cdac's
        ``levels`` runs and their fault.

@@ -2,7 +2,7 @@
 
 This project holds the front end of a single-comparator, IQ-assisted binary-search phase ADC on SKY130 (`sky130A`), and the Python sizing tool `sizing` that sizes its comparator and DAC from tables measured on the kit's transistor and MIM models. Every cell is drawn in Magic, checked in DRC and LVS, and signed off on its extracted netlist over the tt, ss and ff corners and over mismatch.
 
-The comparator is built: a static preamplifier with a PMOS-input StrongARM latch, AND gates and a NOR SR latch. Its sizes come from the sizing tool's comparator model and search (the Comparator sizing note), which stand on the device tables (the Device tables note), and every offset prediction is checked against ngspice Monte Carlo runs. The DAC's unit capacitor and switches are sized by the tool's DAC model and search (the DAC unit capacitor sizing note), from MIM and switch tables, and its level predictions are checked against ngspice Monte Carlo runs of the schematic levels. The behavioural loop of the five comparisons gives the phase ENOB from given DAC levels and offset (the Behavioural phase loop note). The DAC cell (the cdac note) is built and signed off on its own, with its `levels` bench, two rows of the project's own and a planted level fault. The assembled front end is not built yet, and `signoff/pending` lists it with its benches.
+The comparator is built: a static preamplifier with a PMOS-input StrongARM latch, AND gates and a NOR SR latch. Its sizes come from the sizing tool's comparator model and search (the Comparator sizing note), which stand on the device tables (the Device tables note), and every offset prediction is checked against ngspice Monte Carlo runs. The DAC's unit capacitor and switches are sized by the tool's DAC model and search (the DAC unit capacitor sizing note), from MIM and switch tables, and its level predictions are checked against ngspice Monte Carlo runs of the schematic levels. The behavioural loop of the five comparisons gives the phase ENOB from given DAC levels and offset (the Behavioural phase loop note). The DAC cell (the cdac note) is built and signed off on its own, with its `levels` bench and two rows of the project's own. The front end (the phase_frontend note) places the comparator on the DAC's top plates and is signed off whole against the supply, level, ENOB and area rows, with full conversions decoded in every octant, a planted level fault and a planted sign fault. The corner study and the later release's parts are still listed in `signoff/pending`.
 
 ## Set-up and use
 
@@ -11,7 +11,7 @@ On a fresh machine, from the project's root:
     make         # venvs, netlists, layout and a whole sign-off run
     make test    # venvs, netlists and the unit tests
 
-`make` ends with `signoff run signoff/phase_frontend.toml`. The sign-off's last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. CI runs `.ci/run`, which installs what it needs, builds every view from source, runs `make test` (which holds the 20-sample Monte Carlo check of the predictions at tt) and the sign-off, compares the cdac's levels with those predicted from its extracted strays (`python -m sizing.capdac strays`), and prints the prediction check and `signoff/pending`.
+`make` ends with `signoff run signoff/phase_frontend.toml`. The sign-off's last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. CI runs `.ci/run`, which installs what it needs, builds every view from source, runs `make test` (which holds the 20-sample Monte Carlo check of the predictions at tt) and the sign-off, compares the cdac's levels with those predicted from its extracted strays (`python -m sizing.capdac strays`) and the front end's 4-unit level with the input ratio at which its comparator flips (`python -m sizing.flip_ratio`), and prints the prediction check and `signoff/pending`.
 
 `make help` prints every target with what it runs and how long it took, from the Make targets table of the CI budget note. The netlists and the GDS are file targets with their inputs as prerequisites, so `make netlists layout` rebuilds only what changed.
 
@@ -36,11 +36,11 @@ prints `enob`, `sndr_db`, `sfdr_db`, the same at a quarter of the amplitude, and
 | `sizing/cells.py` | the table of cells: each cell's ports, size tables and files, read by the writers, the layout, the tests and the `Makefile` |
 | `sizing/placement.py` | the cdac's placement map: each unit's site, side and group, or a dummy |
 | `design/targets.toml` | the targets of the comparator and DAC searches, each with its unit, its reason and the row of the specification (or the project's own row) that it stands under, and the comparator's candidate grid |
-| `sizing/` | the Python package, in layers that `LAYERS` in `sizing/__init__.py` lists lowest first, each module importing only from its own layer or below: sizes and the table of cells; table lookup (`tables`); the kit's model header and corners (`kit_header`); decks; netlist writers (Hdl21 and plain); statistics, records and the ngspice runner (`runner`); the device characterisation that makes the tables; the comparator and DAC models and searches (`comparator_model`, `comparator_search`, `capdac_model`, `capdac_search`, `targets`) and the behavioural phase loop; the checks (Monte Carlo and brute-force benchmarks, and the cdac's levels from its extracted strays, `cdac_strays`); the reports and the command lines (`comparator`, `capdac`, `montecarlo`, `characterise`) |
+| `sizing/` | the Python package, in layers that `LAYERS` in `sizing/__init__.py` lists lowest first, each module importing only from its own layer or below: sizes and the table of cells; table lookup (`tables`); the kit's model header and corners (`kit_header`); decks; netlist writers (Hdl21 and plain); statistics, records and the ngspice runner (`runner`); the device characterisation that makes the tables; the comparator and DAC models and searches (`comparator_model`, `comparator_search`, `capdac_model`, `capdac_search`, `targets`), the behavioural phase loop and the select patterns of full conversions (`select_patterns`); the checks (Monte Carlo and brute-force benchmarks, the cdac's levels from its extracted strays, `cdac_strays`, the front end's conversion bench, `conversion_bench`, and the level from the flip ratio, `flip_ratio`); the reports and the command lines (`comparator`, `capdac`, `montecarlo`, `characterise`) |
 | `data/` | generated device tables (gm/ID, mismatch, Pelgrom fit, MIM units, switches) and the records of the comparator and DAC searches, studies and benchmarks, committed |
 | `cells/` | generated schematic netlists (committed, never edited) |
 | `layout/` | Magic Tcl: a script a cell that writes its GDS (`comparator.tcl`, `cdac.tcl`, `phase_frontend.tcl`), and the shared parts they source: `rules.tcl` (units and design rules), `draw.tcl` (shapes, vias, rails, taps, labels, ports and the kit's transistors), `place.tcl` (placement and track packing, no Magic calls), `rows.tcl` (two placed device rows with their tracks, and plain rows planned in blocks), `mirrored_cell.tcl` (the plan and drawing of a mirrored two-row cell), `comparator_cell.tcl` and `cdac_cell.tcl` (each cell's drawing, which the front end draws again as its parts) and `write.tcl` (the build folder, Magic's DRC and the GDS); `sizes_tcl.py` writes each cell's sizes, and the cdac's placement map, for Magic |
-| `benches/` | ngspice testbenches that sign-off runs (`NAME.sp`), and the parts they include: `supplies.inc`, `bitcycle.inc` (the bit-cycle timing, clock, top reset and DAC capacitors), `far_plate_step.inc` (the far plates and the measured cycle's times) `trip_search.inc` (the trip-point search of `offset`, `decision` and `wakeup`) and `timed_decisions.inc` (the decisions at 1 mV either side of the trip point, for `decision` and `wakeup`); `levels.sp` is the cdac's |
+| `benches/` | ngspice testbenches that sign-off runs (`NAME.sp`, and `conversion.py`, the front end's command bench), and the parts they include: `supplies.inc`, `clock.inc` (the bit-cycle timing, clock and top reset), `bitcycle.inc` (the clock with the DAC capacitors that the comparator alone sees), `far_plate_step.inc` (the far plates and the measured cycle's times) `trip_search.inc` (the trip-point search of `offset`, `decision` and `wakeup`) and `timed_decisions.inc` (the decisions at 1 mV either side of the trip point, for `decision` and `wakeup`); `levels.sp` is the cdac's; `codes.sp` and `supply.sp` are the front end's, with the select patterns that `python -m sizing.select_patterns` writes (`codes_stimulus.inc`, `codes_expected.inc`, `supply_stimulus.inc`, generated and committed) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, test cases and planted faults |
 | `doc/` | design notes, the design review table and the CI budget |

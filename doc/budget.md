@@ -1,6 +1,6 @@
 # CI budget
 
-CI runs on two cores at least, and `.ci/run` stops with a failure after one hour. The sign-off dominates it: every bench runs at three corners, the comparator's offset bench and the cdac's levels bench at 30 mismatch samples a corner, and each planted fault repeats its row.
+CI runs on two cores at least, and `.ci/run` stops with a failure after one hour. The sign-off dominates it: every bench runs at three corners, the comparator's offset bench, the cdac's levels bench and the front end's conversion bench at 30 mismatch samples a corner, and each planted fault repeats its row.
 
 ## Make targets
 
@@ -9,10 +9,10 @@ CI runs on two cores at least, and `.ci/run` stops with a failure after one hour
 | Target | What it runs | Time | Run |
 |---|---|---|---|
 | `make venvs` | `.venv` (the tool and pytest) and `.venv-hdl21` (Hdl21 and its SKY130 PDK package), from PyPI | 35 s | both venvs created anew from PyPI, on the shared-parts change after commit a015407 |
-| `make netlists` | `cells/NAME.spice` of every cell of `sizing/cells.py`, from `design/sizes.toml` | 2.1 s | `make -B netlists`, both cells, at commit c03a6c7 |
-| `make layout` | `build/layout/NAME.gds` of every cell, from `design/sizes.toml` and the scripts in `layout/` | 2.3 s | `make layout` on an empty `build/layout/`, the comparator and the cdac, at commit c03a6c7 |
-| `make test` | the unit tests, with the 20-sample prediction checks at tt and one run of the comparator search | 117 s | 934 tests and 14 listed misses in 117 s of pytest, in `.ci/run` at commit a60d7df |
-| `make signoff` | `signoff run signoff/phase_frontend.toml`: DRC, LVS, extraction, every row at three corners and the planted faults | 245 s | `signoff run` at commit c03a6c7, all 8 cores (specification 115 s, faults 118 s) |
+| `make netlists` | `cells/NAME.spice` of every cell of `sizing/cells.py`, from `design/sizes.toml` | 4.5 s | `make -B netlists`, the three cells with the Hdl21 writer, at commit f075c9d |
+| `make layout` | `build/layout/NAME.gds` of every cell, from `design/sizes.toml` and the scripts in `layout/` | 4.8 s | `make layout` on an empty `build/layout/`, the comparator, the cdac and the front end, at commit f075c9d |
+| `make test` | the unit tests, with the 20-sample prediction checks at tt and one run of the comparator search | 178 s | 1105 tests and 14 listed misses in 167 s of pytest, at commit f075c9d |
+| `make signoff` | `signoff run signoff/phase_frontend.toml`: DRC, LVS, extraction, every row at three corners and the planted faults | 1479 s | `signoff run` at commit f075c9d, all 8 cores (specification 415 s, faults 1064 s) |
 | `make tables` | the device, MIM and switch tables under `data/` and their figures under `doc/figures/` | 189 s and about 75 s | the device tables as the Device tables note gives, and the MIM tables with three runs at once |
 | `make sizing` | the comparator and DAC searches against `design/targets.toml`, their sections of `design/sizes.toml`, their records under `data/` and their reports | 9.7 s | on the tree of commit a83f87d, all 8 cores (47 s of user CPU) |
 | `make study` | the 60-sample Monte Carlo of the preamplifier, the latch and the comparator at tt, ss and ff, the predictions against the last sign-off, and 40 samples of the DAC levels at tt | 460 s and 3 s | seven runs at once at commit e7c814e; the levels six at once at commit a7561ab |
@@ -22,7 +22,7 @@ CI runs on two cores at least, and `.ci/run` stops with a failure after one hour
 
 ## CPU of the sign-off
 
-Each figure is the CPU (user and system) of one `ngspice -b run.sp` on a deck that `signoff run` left under `build/signoff/phase_frontend/` at commit 71ad1a3 (extracted netlist, corner tt, sample 1 where there are samples), copied with the sign-off's `.spiceinit` and timed alone with `/usr/bin/time` on this machine. A second pass came within 0.12 s of every figure, and every copy printed the figures of the sign-off's own log. The totals take every corner and sample at the cost of tt sample 1. The benches, netlists and layout are the same at commit a83f87d.
+Each figure is the CPU (user and system) of one `ngspice -b` run on a deck that `signoff run` left under `build/signoff/phase_frontend/` (extracted netlist, corner tt, sample 1 where there are samples), copied with the sign-off's `.spiceinit` and timed alone with `/usr/bin/time` on this machine. The comparator's rows were timed at commit 71ad1a3, the cdac's at commit c03a6c7 and the front end's at commit f075c9d, in the same way (for `conversion`, the nominal run at tt; the bench adds about 1 s of Python for the loop). The totals take every corner and sample at the cost of that one run.
 
 | Bench | Analyses | CPU of one run (s) | Runs | CPU in all (s) |
 |---|---|---|---|---|
@@ -34,10 +34,16 @@ Each figure is the CPU (user and system) of one `ngspice -b run.sp` on a deck th
 | `kickback` | 2 transients of 333 ns | 1.12 | 3 | 3 |
 | fault `input_pair_minimum`, offset row | 10 transients of 333 ns | 4.00 | 90 | 360 |
 | `levels` (cdac) | one transient of 833 ns | 3.2 | 93 | 298 |
-| fault `level_14_to_12`, cdac level row | one transient of 833 ns | 3.5 | 90 | 315 |
-| Sum | | | 378 | 1458 |
+| `conversion` (front end) | one transient of 585 ns, 9 of 333 ns | 20.9 | 93 | 1944 |
+| `codes` (front end) | one transient of 8.33 us | 30.1 | 3 | 90 |
+| `supply` (front end) | one transient of 2 us | 12.9 | 3 | 39 |
+| fault `level_14_to_12`, front end's level row | as `conversion` | 20.9 | 90 | 1881 |
+| fault `i_sign_swapped`, codes row | as `codes` | 30.1 | 3 | 90 |
+| Sum | | | 480 | 5188 |
 
-The comparator's rows were timed at commit 71ad1a3 and the cdac's at commit c03a6c7, in the same way (first pass 3.3 s, second 3.2 s for `levels`; 3.5 s both passes for the fault). The cdac adds 93 runs of `levels` (30 samples and the nominal run at each corner) and 90 runs of its fault, whose build remakes the netlists and both layouts. The whole `signoff run` at commit 71ad1a3 took 120 s on 8 cores, with 843 s of user CPU, close to the comparator's share of the sum above. At commit c03a6c7 it took about 245 s on 8 cores (specification 115 s, faults 118 s, the rest under 15 s). On two cores the simulation alone comes to about 12 minutes.
+The `conversion` bench runs 30 samples at each corner for the `dac_level` and `enob` rows, and the nominal run at each corner for the project's `offset_in_place` row, which also gives the flip-ratio check its nominal levels. The level fault moved from the cdac's own row (90 `levels` runs, 315 s) to `dac_level`, which costs it 90 conversion runs. The 93 `conversion` runs of the sign-off run at commit f075c9d printed 19.9 to 26.4 s of ngspice CPU each, 2005 s in all, with eight runs at once.
+
+At commit f075c9d the whole `signoff run` took 24 min 39 s on this machine's 8 cores, with 5750 s of user CPU: the specification 415 s, and the faults 1064 s, almost all of it the level fault's 90 conversion runs, which sign-off ran two or three at a time once the other two faults were done. On two cores the same CPU comes to about 48 minutes of sign-off alone.
 
 ## Whole CI run
 
