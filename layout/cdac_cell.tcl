@@ -190,10 +190,7 @@ proc draw_cdac {} {
     set width [dict get $upper width]
     set marks [dict get $upper marks]
 
-    load cdac
-    catch {cellname delete (UNNAMED)}
-    units internal
-    snap internal
+    open_cell cdac
 
     # The lower cell stands upright, and the upper one hangs upside down from
     # it with the two power rails on top of each other.

@@ -45,10 +45,7 @@ proc draw_mirrored_cell {cell} {
     }
 
     # NEW CELL
-    load $cell
-    catch {cellname delete (UNNAMED)}
-    units internal
-    snap internal
+    open_cell $cell
 
     set drawn [draw_two_rows $nrow $prow $tracks $ntracks $width $center]
     set height [dict get $drawn height]

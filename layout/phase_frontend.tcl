@@ -23,10 +23,7 @@ proc build_frontend {comparator cdac} {
     set width [dict get $cdac width]
     set center [dict get $cdac center]
 
-    load phase_frontend
-    catch {cellname delete (UNNAMED)}
-    units internal
-    snap internal
+    open_cell phase_frontend
 
     # PLACEMENT
 

@@ -10,6 +10,15 @@ proc open_directory {directory} {
     cd $directory
 }
 
+# Loads a cell to draw into, in internal units, and drops Magic's empty
+# start-up cell.
+proc open_cell {cell} {
+    load $cell
+    catch {cellname delete (UNNAMED)}
+    units internal
+    snap internal
+}
+
 # Checks a drawn cell with its subcells in Magic's rules, saves every cell of
 # the session as .mag in the current directory and writes the cell's GDS.
 proc write_cell {cell gds} {
