@@ -203,8 +203,12 @@ project covers the case yet; the part that will is named in ``signoff/pending``.
      - Runs are counted bench by bench, and one run of each new bench is
        timed on an extracted netlist before its part lands.
      - ``doc/budget.md``: the ``levels`` bench takes 3.2 s of CPU a run on
-       the extracted cdac, and the cdac adds 93 runs and 90 runs of its
-       fault to each sign-off.
+       the extracted cdac, and the cdac adds 93 runs to each sign-off. The
+       front end's ``conversion`` bench takes 20.9 s a run, with 93 runs and
+       90 more for the level fault, which moved to the front end's level
+       row; ``codes`` takes 30.1 s and ``supply`` 12.9 s, three runs each
+       and three more of ``codes`` for the sign fault. The whole CI run at
+       commit 3142674 took 1841 s on eight cores.
 
 A first reading that a 2 x 2 um MIM unit fails the level row took the older
 library's 2.8 % um term for the kit's mismatch. Sign-off simulates the

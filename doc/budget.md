@@ -47,4 +47,6 @@ At commit f075c9d the whole `signoff run` took 24 min 39 s on this machine's 8 c
 
 ## Whole CI run
 
-`.ci/run` on a clean clone at commit a60d7df, with an empty HOME, took 373 s on this 8-core machine: both venvs from PyPI, the netlists, the layout of both cells, `make test` (934 tests and 14 listed misses in 117 s), the specification (102 s), the two faults (107 s) and the check of the cdac's levels against its strays. The same run at commit a83f87d, before the cdac, took 270 s. The comparator search that `tests/test_targets.py` runs once takes 42 s of CPU in one process (`python -m sizing.comparator search --jobs 1`, 1296 candidates, on the tree of commit a83f87d).
+`.ci/run` on a clean clone at commit 3142674, with an empty HOME, took 1841 s on this 8-core machine: both venvs from PyPI, the netlists and the layout of the three cells, `make test` (1105 tests and 14 listed misses in 202 s), the specification (459 s), the three faults (1082 s), the check of the cdac's levels against its strays and the flip-ratio check of the front end's 4-unit level. By the CPU that the sign-off (5750 s of user CPU at commit f075c9d) and `make test` (523 s) took here, the same run would need about 53 minutes on two cores, inside the one-hour time-out but over the 40 minutes that the plan aimed at; it was not run on two cores. The level fault's 90 conversion runs are the largest single item.
+
+The same run at commit a60d7df, before the front end, took 373 s: both venvs from PyPI, the netlists, the layout of both cells, `make test` (934 tests and 14 listed misses in 117 s), the specification (102 s), the two faults (107 s) and the check of the cdac's levels against its strays. The same run at commit a83f87d, before the cdac, took 270 s. The comparator search that `tests/test_targets.py` runs once takes 42 s of CPU in one process (`python -m sizing.comparator search --jobs 1`, 1296 candidates, on the tree of commit a83f87d).
