@@ -70,43 +70,10 @@ Xdut ip in qp qn vcm
 set num_threads=1
 tran 0.25n $&t_stop
 
-* STEPS
-* The top plates are read 1 ns before the compare pattern and where CLK would
-* fall, in every cycle. Each plate must carry at least a quarter of the
-* differential step, because a top plate left open still gives levels from the
-* other side.
-let steps = vector(5)
-let cycle = 0
-repeat 5
-  let number = cycle + 1
-  let t_before = cycle * tbit + 59n
-  let t_read = cycle * tbit + 83.3n
-  let p_before = -1000
-  let p_after = -1000
-  let n_before = -1000
-  let n_after = -1000
-  meas tran p_before find v(topp) at=$&t_before
-  meas tran p_after find v(topp) at=$&t_read
-  meas tran n_before find v(topn) at=$&t_before
-  meas tran n_after find v(topn) at=$&t_read
-  if p_before = -1000 or p_after = -1000 or n_before = -1000 or n_after = -1000
-    echo error: a measure of the top plates failed in cycle $&number
-    quit 1
-  end
-  let step_p = p_after - p_before
-  let step_n = n_before - n_after
-  let step = step_p + step_n
-  if step <= 0
-    echo error: no rising step of v(topp) - v(topn) in cycle $&number
-    quit 1
-  end
-  if step_p < step / 4 or step_n < step / 4
-    echo error: TOPP or TOPN does not follow its bottom plates in cycle $&number
-    quit 1
-  end
-  let steps[cycle] = step
-  let cycle = cycle + 1
-end
+let top_p = v(topp)
+let top_n = v(topn)
+let level_cycles = 5
+.include level_steps.inc
 
 * LEVELS
 compose units values 4 8 14 20

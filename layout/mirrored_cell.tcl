@@ -1,7 +1,7 @@
 # MIRRORED TWO-ROW CELL
 
 # Places both rows about the center line and assigns their tracks, from the
-# globals that build_mirrored_cell names.
+# globals that the cell's builder sets.
 proc plan_mirrored_cell {} {
     global net_pairs nrow_plan prow_plan track_order
     global input_ports output_ports npitch ppitch ngap pgap edge

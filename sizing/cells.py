@@ -60,6 +60,12 @@ CELLS = {cell.name: cell for cell in (
 )}
 
 
+
+def parts_of(name):
+    """The cells placed whole inside a cell of the table, none for any other name."""
+    return CELLS[name].parts if name in CELLS else ()
+
+
 # MAKE
 
 FIELDS = ("netlist", "layout_script", "layout_sizes", "gds")

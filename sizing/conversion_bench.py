@@ -1,13 +1,11 @@
 """Conversion bench of the front end: the DAC levels and the offset in place, then the behavioural loop."""
 import dataclasses
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
-from sizing import decks, kit_header, phase_loop
-from sizing.runner import ERROR, read_figures
+from sizing import decks, phase_loop
+from sizing.runner import read_figures, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -28,8 +26,6 @@ LEVELS = tuple(f"level_{units}" for units in NOMINAL_UNITS)
 SIDE_LEVELS = tuple(f"level_{side}_{units}" for side in "pn" for units in NOMINAL_UNITS)
 LOG_FIGURES = LEVELS + SIDE_LEVELS + ("top_step_mv", "offset_mv")
 
-# ngspice only warns when a control line names a vector or file that is not there, and goes on
-CONTROL_WARNING = re.compile(r"(?mi)^.*\b(no such vector|is not available|no such file)\b.*$")
 
 
 class BenchError(RuntimeError):
@@ -61,6 +57,7 @@ def level_selects(group):
 
 def deck_text(header, netlist, title="conversion bench of phase_frontend", benches=BENCHES):
     clock = decks.inlined(Path(benches) / "clock.inc").rstrip("\n")
+    steps = decks.inlined(Path(benches) / "level_steps.inc").rstrip("\n")
     cells = []
     for group in range(1, 5):
         vcm, ipos = level_selects(group)
@@ -185,46 +182,10 @@ alterparam levels = 1
 reset
 tran 0.25n $&t_levels
 
-* STEPS
-* The top plates are read 1 ns before the selects switch and where CLK would
-* fall. Each plate must carry at least a quarter of the differential step,
-* because a top plate left open still gives levels from the other side.
-let steps = vector(4)
-let steps_p = vector(4)
-let steps_n = vector(4)
-let cycle = 0
-repeat 4
-  let number = cycle + 1
-  let t_before = cycle * tbit + 59n
-  let t_after = cycle * tbit + 83.3n
-  let p_before = -1000
-  let p_after = -1000
-  let n_before = -1000
-  let n_after = -1000
-  meas tran p_before find v(xdut.topp) at=$&t_before
-  meas tran p_after find v(xdut.topp) at=$&t_after
-  meas tran n_before find v(xdut.topn) at=$&t_before
-  meas tran n_after find v(xdut.topn) at=$&t_after
-  if p_before = -1000 or p_after = -1000 or n_before = -1000 or n_after = -1000
-    echo error: a measure of the top plates failed in level cycle $&number
-    quit 1
-  end
-  let step_p = p_after - p_before
-  let step_n = n_before - n_after
-  let step = step_p + step_n
-  if step <= 0
-    echo error: no rising step of v(xdut.topp) - v(xdut.topn) in level cycle $&number
-    quit 1
-  end
-  if step_p < step / 4 or step_n < step / 4
-    echo error: TOPP or TOPN does not follow its bottom plates in level cycle $&number
-    quit 1
-  end
-  let steps[cycle] = step
-  let steps_p[cycle] = step_p
-  let steps_n[cycle] = step_n
-  let cycle = cycle + 1
-end
+let top_p = v(xdut.topp)
+let top_n = v(xdut.topn)
+let level_cycles = {len(NOMINAL_UNITS)}
+{steps}
 let top_step = 1000 * steps[3]
 if top_step > {STEP_LIMIT_MV}
   echo error: the top-plate step of all 20 units is $&top_step mV above {STEP_LIMIT_MV} mV
@@ -245,24 +206,9 @@ echo top_step_mv = $&top_step
 # RUN
 
 def run(folder, text):
-    """Runs the deck in `folder` beside what is there already; (log, CPU seconds of ngspice). The run has
+    """Runs the deck in `folder` beside what sign-off put there; (log, CPU seconds of ngspice). The run has
     no time-out of its own, since sign-off limits every command."""
-    folder = Path(folder)
-    (folder / DECK).write_text(text)
-    (folder / ".spiceinit").write_text(kit_header.SPICEINIT)
-    before = os.times()
-    try:
-        done = subprocess.run(["ngspice", "-b", DECK], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                              text=True)
-    except OSError:
-        raise BenchError("ngspice is not on the PATH") from None
-    after = os.times()
-    (folder / LOG).write_text(done.stdout)
-    first = ERROR.search(done.stdout) or CONTROL_WARNING.search(done.stdout)
-    if done.returncode != 0 or first:
-        line = first.group(0).strip() if first else "no error line"
-        raise BenchError(f"ngspice failed (exit {done.returncode}): {line}; see {folder / LOG}")
-    return done.stdout, after.children_user + after.children_system - before.children_user - before.children_system
+    return run_deck(folder, {DECK: text}, timeout=None, error=BenchError, deck=DECK, fresh=False)
 
 
 # FIGURES

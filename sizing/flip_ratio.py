@@ -2,12 +2,11 @@
 import argparse
 import dataclasses
 import math
-import re
 import sys
 from pathlib import Path
 
 from sizing import decks, kit_header, records, signoff_run
-from sizing.runner import RunError, read_run_log, run_deck
+from sizing.runner import read_run_log, run_deck
 from sizing.sizes import SizesError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,8 +26,6 @@ SEARCH_STEPS = 12
 # The two methods agreed to 2e-5 of the level on the first extracted front end at tt, and the searches
 # read the ratio to 3e-4 of it. Twice the level, half of it or group 3's six units in group 1 miss by far.
 TOLERANCE = 0.0025  # of the level
-
-CONTROL_WARNING = re.compile(r"(?mi)^.*\b(no such vector|is not available|no such file)\b.*$")
 
 
 class FlipError(RuntimeError):
@@ -145,13 +142,7 @@ def simulate(header, netlist, folder=FOLDER):
     netlist = Path(netlist)
     if not netlist.is_file():
         raise FlipError(f"{netlist}: no such netlist of the front end")
-    try:
-        log, cpu = run_deck(folder, {"run.sp": deck_text(header, netlist.resolve())}, error=FlipError)
-    except RunError as error:
-        raise FlipError(str(error)) from None
-    warning = CONTROL_WARNING.search(log)
-    if warning:
-        raise FlipError(f"{folder}: ngspice could not run a control line: {warning.group(0).strip()}")
+    _, cpu = run_deck(folder, {"run.sp": deck_text(header, netlist.resolve())}, error=FlipError)
     figures = read_run_log(Path(folder) / "run.log", ("ratio_positive", "ratio_negative"), FlipError)
     return Flip(figures["ratio_positive"], figures["ratio_negative"]), cpu
 

@@ -34,30 +34,37 @@ def ngspice_version():
 # RUNS
 
 ERROR = re.compile(r"(?mi)^.*\b(error|aborted|singular matrix|timestep too small)\b.*$")
+# ngspice only warns when a control line names a vector or file that is not there, and goes on
+CONTROL_WARNING = re.compile(r"(?mi)^.*\b(no such vector|is not available|no such file)\b.*$")
 
 
-def run_deck(folder, files, timeout=1800, error=RunError):
-    """Run `run.sp` of `files` (name: text) in a fresh folder, one ngspice thread; (log, CPU seconds).
-    An error line in the log, a non-zero exit or a time-out fails."""
+def run_deck(folder, files, timeout=1800, error=RunError, deck="run.sp", fresh=True):
+    """Run `deck` of `files` (name: text) in `folder`, one ngspice thread, and keep its log beside it as
+    NAME.log; (log, CPU seconds). The folder is made afresh unless `fresh` is false, which keeps what is
+    there. An error line or a control line that ngspice could not run, a non-zero exit or a time-out
+    (none when `timeout` is None) fails."""
     folder = Path(folder)
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
+    if fresh:
+        shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True, exist_ok=True)
     for name, text in files.items():
         (folder / name).write_text(text)
     (folder / ".spiceinit").write_text(kit_header.SPICEINIT)
+    log_path = folder / Path(deck).with_suffix(".log").name
     before = os.times()
     try:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=subprocess.PIPE,
+        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=subprocess.PIPE,
                               stderr=subprocess.STDOUT, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
         raise error(f"{folder}: ngspice did not finish in {timeout:g} s") from None
     except OSError:
         raise error("ngspice is not on the PATH") from None
     after = os.times()
-    (folder / "run.log").write_text(done.stdout)
-    first = ERROR.search(done.stdout)
+    log_path.write_text(done.stdout)
+    first = ERROR.search(done.stdout) or CONTROL_WARNING.search(done.stdout)
     if done.returncode != 0 or first:
-        raise error(f"{folder}: ngspice failed (exit {done.returncode}): {first.group(0) if first else ''}")
+        line = first.group(0).strip() if first else ""
+        raise error(f"{folder}: ngspice failed (exit {done.returncode}): {line}; see {log_path}")
     return done.stdout, after.children_user + after.children_system - before.children_user - before.children_system
 
 

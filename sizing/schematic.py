@@ -161,16 +161,12 @@ def device_of(sizes, key):
     return Device(key, device.type, device.w * times, device.l, 1)
 
 
-def parts_of(cell):
-    return cells.CELLS[cell].parts if cell in cells.CELLS else ()
-
-
 def flat_devices(cell, separator="/", table=None, sizes=None):
     """Kit devices of a cell as {path: (size key, nets)}, nets named at the top and inner nets by
     their path (lat/xn); a transistor's are (drain, gate, source, bulk) and a MIM's (top, bottom).
     `table` replaces the cell's own. The devices of a cell made of parts keep their part's size keys,
     which only that part's section resolves."""
-    if parts_of(cell) and table is None:
+    if cells.parts_of(cell) and table is None:
         devices = {}
         for instance, part, nets in table_of(cell)[0][2]:
             binding = dict(zip(cells.CELLS[part].ports, nets.split()))
@@ -237,10 +233,10 @@ def modules(sizes, table):
 
 def cell_modules(sizes, cell):
     """Netlist modules of a cell, a cell made of parts after every part's own."""
-    if not parts_of(cell):
+    if not cells.parts_of(cell):
         return modules(sizes, table_of(cell, sizes))
     built = []
-    for part in parts_of(cell):
+    for part in cells.parts_of(cell):
         built += cell_modules(sizes["parts"][part], part)
     name, ports, instances = table_of(cell)[0]
     top = decks.Module(name, ports.split())

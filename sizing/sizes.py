@@ -166,7 +166,7 @@ def load(path, cell):
         raise SizesError(f"{path}: not valid TOML ({error})") from None
     kit = data.get("kit")
     check_kit(kit)
-    parts = cells.CELLS[cell].parts if cell in cells.CELLS else ()
+    parts = cells.parts_of(cell)
     if parts:
         if cell in data:
             raise SizesError(f"{path}: [{cell}] is made of {', '.join(parts)}, whose sections give its sizes")

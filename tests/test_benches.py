@@ -387,6 +387,16 @@ def test_every_bench_is_checked():
     assert (ROOT / "tests" / "test_conversion_bench.py").is_file()
 
 
+@pytest.mark.parametrize("bench", FRONTEND_DECKS)
+def test_front_end_deck_fails_without_the_front_end(tmp_path, bench):
+    empty = tmp_path / "empty.sp"
+    empty.write_text("* no front end\n")
+    run = run_bench(tmp_path, bench, empty)
+    assert run.returncode != 0
+    assert any("unknown subckt" in line for line in run.errors), run.errors
+    assert not run.figures
+
+
 @pytest.mark.parametrize("bench", BENCH_NAMES + FRONTEND_DECKS)
 def test_bench_biases_the_comparator_as_sized(bench):
     ibias = sizes.load(SIZES, "comparator")["ibias_ua"]

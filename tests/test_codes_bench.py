@@ -211,15 +211,6 @@ def test_failed_measure_voids_the_run(tmp_path):
     assert_voided(run, "a measure of the outputs failed in comparison cycle 25", "wrong_decisions")
 
 
-def test_fails_without_the_front_end(tmp_path):
-    empty = tmp_path / "empty.sp"
-    empty.write_text("* no front end\n")
-    run = run_codes(tmp_path, empty)
-    assert run.returncode != 0
-    assert any("unknown subckt" in line for line in run.errors), run.errors
-    assert not run.figures
-
-
 # Outputs read before CLK falls still hold the decision of the cycle before.
 def test_reading_the_cycle_before_is_caught(tmp_path):
     text = decks.inlined(BENCHES / "codes.sp")
@@ -229,9 +220,3 @@ def test_reading_the_cycle_before_is_caught(tmp_path):
     assert_clean(run, "wrong_decisions")
     assert run.figures["wrong_decisions"] > 0
 
-
-# BENCH TEXT
-
-def test_bench_runs_one_thread():
-    control = re.search(r"(?ms)^\.control$(.*?)^\.endc$", (BENCHES / "codes.sp").read_text())
-    assert control and "set num_threads=1" in control[1].splitlines()

@@ -250,6 +250,14 @@ def test_run_fails_on_an_ngspice_error(tmp_path):
         run_text(tmp_path, "broken", text, ())
 
 
+@pytest.mark.parametrize("line", ["meas op current find i(nosuch)", "let x = nosuch + 1", "print nosuch"],
+                         ids=["measure", "let", "print"])
+def test_run_fails_on_a_control_line_that_ngspice_skips(tmp_path, line):
+    text = f"* deck with a control line on a missing vector\nr1 a 0 1k\nv1 a 0 1\n.control\nop\n{line}\n.endc\n.end\n"
+    with pytest.raises(characterisation.CharacteriseError, match="ngspice failed"):
+        run_text(tmp_path, "skipped", text, ())
+
+
 def test_run_fails_without_its_output(tmp_path):
     text = "* deck that writes nothing\nr1 a 0 1k\nv1 a 0 1\n.control\nop\n.endc\n.end\n"
     with pytest.raises(characterisation.CharacteriseError, match="wrote no such file"):

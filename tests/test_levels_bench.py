@@ -169,14 +169,14 @@ def test_fails_with_topp_open(tmp_path):
 # The N side given IP as well, so the top plates move together.
 def test_fails_without_differential_step(tmp_path):
     stand_in = stand_in_changed(tmp_path, "VCM IN IP QN QP", "VCM IP IN QP QN", count=4)
-    assert_voided(run_levels(tmp_path, stand_in), "no rising step of v(topp) - v(topn)", *FIGURES)
+    assert_voided(run_levels(tmp_path, stand_in), "no rising step of TOPP - TOPN in level cycle", *FIGURES)
 
 
 def test_fails_on_a_failed_measure(tmp_path):
     text = decks.inlined(BENCH)
     assert text.count("tran 0.25n $&t_stop\n") == 1
     run = run_levels(tmp_path, text=text.replace("tran 0.25n $&t_stop\n", "tran 0.25n 700n\n"))
-    assert_voided(run, "a measure of the top plates failed in cycle 5", *FIGURES)
+    assert_voided(run, "a measure of the top plates failed in level cycle 5", *FIGURES)
 
 
 # BENCH TEXT

@@ -1,4 +1,3 @@
-import re
 import shutil
 from pathlib import Path
 
@@ -91,24 +90,3 @@ def test_fails_on_a_stimulus_of_one_conversion(tmp_path):
     run = run_supply(tmp_path, text=decks.inlined(copy / "supply.sp"))
     assert_voided(run, "less than two conversions", "supply_ua")
 
-
-def test_fails_without_the_front_end(tmp_path):
-    empty = tmp_path / "empty.sp"
-    empty.write_text("* no front end\n")
-    run = run_supply(tmp_path, empty)
-    assert run.returncode != 0
-    assert any("unknown subckt" in line for line in run.errors), run.errors
-    assert not run.figures
-
-
-# BENCH TEXT
-
-def test_bench_runs_one_thread():
-    control = re.search(r"(?ms)^\.control$(.*?)^\.endc$", (BENCHES / "supply.sp").read_text())
-    assert control and "set num_threads=1" in control[1].splitlines()
-
-
-def test_bench_biases_the_comparator_from_vdd():
-    sources = [line.split() for line in decks.inlined(BENCHES / "supply.sp").splitlines()
-               if line.lower().startswith("ibias ")]
-    assert sources == [["Ibias", "vdd", "ibias", f"{IBIAS_UA:g}u"]]

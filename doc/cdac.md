@@ -89,6 +89,6 @@ From the sign-off run on the tree of commit c03a6c7 (`signoff run signoff/phase_
 
 The DAC search expected a worst sample of 0.357 % at its worst corner, with a stray allowance of 0.2 fF on group 1 alone. Without strays the same model gives 0.160 % as the expected worst of 30 samples (95th percentile 0.217 %, `capdac_model.worst_sample_pct`), against 0.137 to 0.142 % measured. The search's area estimate before layout was 1808 um2, and the cell as drawn is 4716 um2. The two arrays take 1378 um2 of it (6 x 7 sites of 4.0 x 4.1 um each). The rest is mostly the switch cells, whose slices are set by the pitch of the metal4 stubs rather than by the gates.
 
-The planted fault `level_14_to_12` makes the groups 4, 4, 4 and 8. It remakes the netlists and the layout, reads a `level_error_pct` of 14.3 % at tt sample 1, and fails `spec:cdac_level` in the same run.
+The planted fault `level_14_to_12` makes the groups 4, 4, 4 and 8. It remakes the netlists and the layout, reads a `level_error_pct` of 14.3 % at tt sample 1, and fails `spec:cdac_level` in the same run. Since the front end landed, the fault is aimed at the front end's `dac_level` row instead (the phase_frontend note).
 
 Not run: the crossings of the operating range (ss at -40 C and 1.62 V, where the switches are weakest, and the MIM's own corners), which wait for the corner study. Sign-off simulated typical capacitors at every corner.

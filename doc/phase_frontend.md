@@ -43,7 +43,7 @@ EN must be high from the start of the first comparison cycle (the comparator's `
 - The grounds of the two parts are joined by two metal2 straps from the comparator's rail to the top reset's, and the power by metal1 around both outer ends.
 - Each port is painted and labelled again in the top cell over the part's own port shape.
 
-After extraction the top plates see 46.66 fF (TOPP) and 46.68 fF (TOPN) of wiring and device capacitance to other nets besides their units, of which the top cell adds 2.8 fF a side. The largest terms are VSS (11.95 and 12.10 fF), IBIAS (4.04 fF), the preamplifier's tail (3.3 fF), each group's own bottom plates (in proportion to its units, as in the cdac alone) and the other top plate (7.7 fF, mostly through the comparator). VCM and VDD differ by 0.07 to 0.09 fF between the sides, which nearly cancels in the totals.
+After extraction (`signoff extract signoff/phase_frontend.toml phase_frontend` on the layout of commit d0850a2, which the later commits do not change) the top plates see 46.66 fF (TOPP) and 46.68 fF (TOPN) of wiring and device capacitance to other nets besides their units, of which the top cell adds 2.8 fF a side. The largest terms are VSS (11.95 and 12.10 fF), IBIAS (4.04 fF), the preamplifier's tail (3.3 fF), each group's own bottom plates (in proportion to its units, as in the cdac alone) and the other top plate (7.7 fF, mostly through the comparator). VCM and VDD differ by 0.07 to 0.09 fF between the sides, which nearly cancels in the totals.
 
 ## Benches
 
