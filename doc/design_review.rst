@@ -164,9 +164,10 @@ project covers the case yet; the part that will is named in ``signoff/pending``.
      - The sizing tool sizes against the combined models and reports the
        expected worst sample of 30 under the older library beside it.
      - The MIM tables of both models (0.218 and 1.478 % at 2 x 2 um, 1000
-       units a size). The DAC sizing note gives 0.357 % expected worst
-       sample with the combined models and 1.189 % with the older library
-       for the chosen 2 x 2 um unit, and the 40-sample Monte Carlo of the
+       units a size). The DAC sizing note gives 0.167 % expected worst
+       sample with the combined models and 1.020 % with the older library
+       for the chosen 2 x 2 um unit, with the strays fitted to the
+       extracted cdac, and the 40-sample Monte Carlo of the
        schematic levels agrees with the predicted sigma of every level.
        After extraction the cdac's worst level error over 30 samples is
        0.137 to 0.142 % at tt, ss and ff (own row ``cdac_level``, the cdac

@@ -10,7 +10,7 @@ LAYERS = (
     ("netlists", ("schematic", "netlist", "spice")),
     ("statistics, records and runs", ("stats", "records", "runner", "signoff_run")),
     ("characterisation", ("characterisation", "gmid_tables", "mismatch_tables", "mim_tables", "switch_tables")),
-    ("models and searches", ("phase_loop", "comparator_model", "capdac_model", "targets", "comparator_search",
+    ("models and searches", ("phase_loop", "comparator_coupling", "comparator_model", "capdac_model", "targets", "comparator_search",
                              "capdac_search", "select_patterns")),
     ("checks", ("table_checks", "montecarlo_runs", "offset_montecarlo", "level_montecarlo", "comparator_benches",
                 "brute_force", "capdac_brute_force", "cdac_strays", "conversion_bench", "flip_ratio")),

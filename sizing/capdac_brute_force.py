@@ -61,8 +61,8 @@ def stray_lines(strays):
 
 def level_deck(unit_um, seed, load_ff, strays=None):
     """The Monte Carlo's levels deck at tt, with the strays as capacitors from a group's bottom
-    plates to a top plate."""
-    strays = capdac_search.ALLOWANCE if strays is None else strays
+    plates to a top plate, by default those of the stray model."""
+    strays = capdac_model.strays_for(unit_um, GROUPS) if strays is None else strays
     corner = kit_header.corners()[LEVEL_CORNER]
     try:
         text = level_montecarlo.levels_deck(unit_um, GROUPS, corner, seed, load_ff)
@@ -265,9 +265,9 @@ def settling_corners(corners):
     return list(corners) + [capdac_model.CROSSING]
 
 
-def top_plate(unit_ff, input_ff, strays=None):
+def top_plate(unit_um, unit_ff, input_ff, strays=None):
     """(top plate load a side in fF, attenuation), as the search reckons them."""
-    strays = capdac_search.ALLOWANCE if strays is None else strays
+    strays = capdac_model.strays_for(unit_um, GROUPS) if strays is None else strays
     ones = np.full(capdac_model.UNITS, unit_ff)
     _, attenuation = capdac_model.levels(ones, ones, GROUPS, strays, capdac_model.WIRING_FF, input_ff)
     top_ff = capdac_model.top_plate_ff(unit_ff, strays, capdac_model.WIRING_FF, input_ff)
@@ -298,7 +298,7 @@ def simulate(corners, terms, goals, units=capdac_search.UNIT_SIDES, runs=RUNS, j
             jobs.append(Job(f"bottom_{u:g}_{corner.name}", bottom_deck(u, corner), "",
                             residual_names(len(STEPS), capdac_search.SWITCH_WIDTHS)))
             input_ff = terms[corner.name][1] if corner.name in terms else largest_input
-            top_ff, attenuation = top_plate(unit_ff[u], input_ff)
+            top_ff, attenuation = top_plate(u, unit_ff[u], input_ff)
             jobs.append(Job(f"reset_{u:g}_{corner.name}",
                             reset_deck(top_ff, capdac_model.AMPLITUDE_V * attenuation, corner), "",
                             residual_names(2, capdac_search.SWITCH_WIDTHS)))
@@ -451,7 +451,8 @@ def summary(path=RECORD):
         f"We sized the DAC a second time without the tables, by ngspice runs of every unit side of the search "
         f"({units} um) and every gate width of its grid (`{COMMAND}`, record in `data/capdac_benchmark.csv`, "
         f"{meta['source']}). A unit's level error is the worst of 30 mismatch samples ({meta['samples']}) of the "
-        "levels deck with the stray allowance as capacitors, at tt because the kit's MIM has no process corner. "
+        "levels deck with the stray model's strays of each group as capacitors, at tt because the kit's MIM has no "
+        "process corner. "
         "The tables give the expected worst sample of 30 instead, so the two methods' level errors differ by the "
         "spread of one draw. The gate widths are the least of the grid that settle a unit's bottom plate within "
         f"0.1 % by 23.3 ns and the top reset within 0.1 mV by 55 ns at {meta['corners']} ({crossing.name} is "

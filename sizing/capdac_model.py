@@ -1,11 +1,14 @@
-"""DAC predictions from the MIM and switch tables: levels, mismatch, settling, area and current."""
+"""DAC predictions from the MIM and switch tables, the stray model and the layout rules: levels, mismatch,
+settling, area and current."""
 import dataclasses
+import functools
 import math
+import re
 from pathlib import Path
 
 import numpy as np
 
-from sizing import comparator_model, kit_header, phase_loop, sizes, tables
+from sizing import comparator_model, kit_header, phase_loop, placement, records, sizes, tables
 from sizing.sizes import SizesError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -31,11 +34,10 @@ SWITCH_N = ("nfet_01v8_lvt", 0.15)
 SWITCH_P = ("pfet_01v8_lvt", 0.35)
 CROSSING = kit_header.COLD_LOW
 
-# LAYOUT ESTIMATE
-MIM_PITCH_UM = 0.14 + 1.34  # metal3 around the MIM, and MIM to the next unit's metal3 (capm.3, capm.11)
-ARRAY_SITES = (4 + 2) * (5 + 2)  # 4 x 5 units and a ring of dummies, a side
-DEVICE_MARGIN_UM = 1.0  # diffusion, contacts and spacing around each finger
-SWITCH_SELECTS = 5  # VCM, +I, -I, +Q, -Q
+# LAYOUT
+LAYOUT = ROOT / "layout"
+RULE_FILES = ("rules.tcl", "cdac_cell.tcl")
+STRAY_MODEL = ROOT / "data" / "cdac_stray_model.csv"
 
 # EXPECTED WORST SAMPLE
 WIRING_FF = 20.0  # top-plate wire a side, before layout
@@ -139,6 +141,98 @@ def worst_sample_pct(unit_ff, sigma_unit_pct, groups, strays, wiring_ff, input_f
     return float(worst.mean()), float(np.percentile(worst, 95))
 
 
+# STRAY MODEL
+
+STRAY_COLUMNS = ("plate", "part", "value_ff")
+STRAY_PARTS = (  # plate, part
+    ("own", "unit"),
+    ("own", "ring_row_unit"),
+    ("own", "group"),
+    ("other", "unit"),
+    ("other", "group"),
+)
+STRAY_META = ("cell", "source", "netlist", "unit_um", "scaling")
+STRAY_CELL = "cdac"
+
+
+@dataclasses.dataclass(frozen=True)
+class StrayModel:
+    unit_um: float  # the unit it was fitted at
+    parts: dict  # (plate, part): fF
+    source: str = ""
+
+    def __post_init__(self):
+        if set(self.parts) != set(STRAY_PARTS):
+            raise CapdacError(f"a stray model holds the parts {', '.join(map('/'.join, STRAY_PARTS))}")
+
+
+def read_stray_model(path=None):
+    path = STRAY_MODEL if path is None else Path(path)
+    _, meta, rows = records.read(path, STRAY_COLUMNS, STRAY_META, CapdacError)
+    if meta["cell"] != STRAY_CELL:
+        raise CapdacError(f"{path}: a stray model of the cell {meta['cell']}, not of {STRAY_CELL}")
+    try:
+        unit_um = float(meta["unit_um"])
+    except ValueError:
+        raise CapdacError(f"{path}: cannot read the unit {meta['unit_um']!r}") from None
+    check_unit(unit_um)
+    parts = {}
+    for row in rows:
+        key = (row[0], row[1])
+        if key not in STRAY_PARTS:
+            raise CapdacError(f"{path}: {'/'.join(key)} is not a part of the stray model")
+        if key in parts:
+            raise CapdacError(f"{path}: {'/'.join(key)} is given twice")
+        try:
+            value = float(row[2])
+        except ValueError:
+            raise CapdacError(f"{path}: cannot read {','.join(row)!r}") from None
+        if not math.isfinite(value):
+            raise CapdacError(f"{path}: {'/'.join(key)} is {value}")
+        parts[key] = value
+    missing = [key for key in STRAY_PARTS if key not in parts]
+    if missing:
+        raise CapdacError(f"{path}: no {', '.join('/'.join(key) for key in missing)} in the stray model")
+    return StrayModel(unit_um, parts, meta["source"])
+
+
+@functools.lru_cache(maxsize=None)
+def group_units(groups):
+    """(units, units on the first or last active row) of each side and group of the placement map.
+    The rows next to the dummy ring have no top-plate strip beyond them."""
+    try:
+        sites = placement.placement(list(groups))
+    except placement.PlacementError as error:
+        raise CapdacError(str(error)) from None
+    active = [site.row for site in sites if site.group]
+    edge_rows = (min(active), max(active))
+    found = {}
+    for side in SIDES:
+        for group in range(1, len(groups) + 1):
+            members = [site for site in sites if site.side == side and site.group == group]
+            found[(side, group)] = (len(members), sum(site.row in edge_rows for site in members))
+    return found
+
+
+def strays_for(unit_um, groups=GROUPS, model=None):
+    """Every group's stray to both top plates, as (side, group, top plate): fF.
+
+    The parts of a unit scale with its bottom plate's metal3 area, the part of a group does not."""
+    model = read_stray_model() if model is None else model
+    groups = check_groups(groups)
+    scale = plate_area_um2(unit_um) / plate_area_um2(model.unit_um)
+    parts = model.parts
+    strays = {}
+    for (side, group), (units, edge) in group_units(groups).items():
+        top, other = ("TOPP", "TOPN") if side == "P" else ("TOPN", "TOPP")
+        strays[(side, group, top)] = (scale * (parts[("own", "unit")] * units + parts[("own", "ring_row_unit")] * edge)
+                                      + parts[("own", "group")])
+        # The fitted part to the other plate falls just below zero for the smallest groups, where the
+        # extraction finds no coupling, so it is held at zero.
+        strays[(side, group, other)] = max(0.0, scale * parts[("other", "unit")] * units + parts[("other", "group")])
+    return check_strays(strays)
+
+
 # SWITCHES
 
 def reset_needs_tau_ns(attenuation, residual_mv):
@@ -209,19 +303,174 @@ class Prediction:
     iq_ua: float
 
 
-def area_um2(design):
+# AREA
+
+RULE_NUMBERS = (
+    "units_per_um", "sd_offset", "diff_overhang", "block_margin", "metal1_pad_height", "metal3_width",
+    "metal3_pad_length", "metal3_space", "pgate_pad", "row_space", "nwell_overhang", "npitch", "ppitch",
+    "track_pitch", "track0", "rail_height", "tap_gap", "edge", "lvt_gap", "drop_gap", "wire_pitch", "plate_rim",
+    "plate_tab", "plate_drop", "capm_clear", "center_gap", "side_space", "topp_rise", "columns", "rows",
+)
+RULE_LISTS = ("bay_wires", "selects", "bus_nets")
+TCL_NUMBER = re.compile(r"\s*set (\w+) (-?\d+)\s*(?:;#.*)?")
+TCL_LIST = re.compile(r"\s*set (\w+) \{([\w ]*)\}\s*(?:;#.*)?")
+
+# Offsets that draw_cdac writes as numbers inside its expressions, in Magic units
+BUS_GAP = 100  # upper switch cell to the lowest bus track
+ARRAY_MARGIN = 40  # bus to the first row's capm, and the last row's capm to the array top
+RESET_RISE = 400  # top-plate jogs to the reset cell
+# Magic draws the select implant of the ground tap 0.125 um below the cell's origin.
+TAP_IMPLANT = 25
+# Tracks a switch cell packs: a row of bottom plates a side, one of selects and one of their
+# complements, and each of the five inputs, which reach the bay. The reset cell packs four.
+SWITCH_TRACKS = 2 + 2 + 5
+RESET_TRACKS = 4
+SWITCH_CELLS = ((1, 2), (3, 4))  # groups of the upper and the lower cell
+
+
+@functools.lru_cache(maxsize=None)
+def layout_rules(folder=LAYOUT):
+    """The numbers and lists of the cdac's layout scripts that the area needs."""
+    found = {}
+    for name in RULE_FILES:
+        path = Path(folder) / name
+        try:
+            text = path.read_text()
+        except OSError as failure:
+            raise CapdacError(f"{path}: cannot read the layout rules ({failure.strerror})") from None
+        for line in text.splitlines():
+            number, listed = TCL_NUMBER.fullmatch(line), TCL_LIST.fullmatch(line)
+            if number and number.group(1) in RULE_NUMBERS:
+                key, value = number.group(1), int(number.group(2))
+            elif listed and listed.group(1) in RULE_LISTS:
+                key, value = listed.group(1), tuple(listed.group(2).split())
+            else:
+                continue
+            if found.setdefault(key, value) != value:
+                raise CapdacError(f"{path}: {key} is set to {value} and to {found[key]}")
+    missing = [key for key in RULE_NUMBERS + RULE_LISTS if key not in found]
+    if missing:
+        raise CapdacError(f"{folder}: the layout scripts do not set {', '.join(missing)}")
+    found["track_half_width"] = found["metal3_width"] // 2
+    found["metal1_pad_half_height"] = found["metal1_pad_height"] // 2
+    return found
+
+
+def to_units(value_um, rules):
+    return int(round(value_um * rules["units_per_um"]))
+
+
+def finger_width(length_um, pitch, left_signal, right_signal, rules):
+    """Width of a one-finger device in a plain row, as the placer reserves it (plan_finger)."""
+    half_length = to_units(length_um, rules) // 2
+    left, right = -(half_length + rules["sd_offset"]), half_length + rules["sd_offset"]
+    columns = []
+    if left_signal:
+        columns.append(left)
+    if right_signal:
+        if left_signal and right - left < pitch:
+            right = left + pitch
+        columns.append(right)
+    candidates = [0] + ([left] if not left_signal else []) + ([right] if not right_signal else [])
+    gate = next((c for c in candidates if all(abs(x - c) >= pitch for x in columns)), None)
+    if gate is None:
+        gate = min(columns) - pitch
+    every = columns + [gate]
+    diffusion = half_length + rules["diff_overhang"]
+    extent_left = min(-diffusion - rules["block_margin"], min(every) - pitch // 2)
+    extent_right = max(diffusion + rules["block_margin"], max(every) + pitch // 2)
+    return extent_right - extent_left
+
+
+def slice_width(rules):
+    """One group and select: the P and N sides' gates and the select's inverter, in either row."""
+    nfet = 2 * finger_width(SWITCH_N[1], rules["npitch"], True, True, rules) + finger_width(
+        INVERTER[0][3], rules["npitch"], False, True, rules)
+    pfet = 2 * finger_width(SWITCH_P[1], rules["ppitch"], True, True, rules) + finger_width(
+        INVERTER[1][3], rules["ppitch"], False, True, rules)
+    return max(nfet, pfet) + rules["lvt_gap"] + rules["drop_gap"]
+
+
+def row_cell_height(nfet_um, pfet_um, tracks, rules):
+    """Two device rows with their tracks between, as draw_two_rows stacks them."""
+    wn, wp = to_units(nfet_um, rules), to_units(pfet_um, rules)
+    gate_reach = rules["pgate_pad"] + rules["metal1_pad_half_height"] + rules["metal3_pad_length"] // 2
+    top_track = rules["track0"] + (tracks - 1) * rules["track_pitch"]
+    pfet_top = max(top_track + rules["track_half_width"] + rules["metal3_space"] + gate_reach + wp,
+                   rules["rail_height"] + rules["tap_gap"] + wn + wp + rules["row_space"])
+    return pfet_top + rules["tap_gap"] + rules["rail_height"]
+
+
+@dataclasses.dataclass(frozen=True)
+class Area:
+    width_um: float
+    height_um: float
+    slice_um: float  # one group and select of a switch cell
+    switch_width_um: float  # bay, slices and edges
+    array_width_um: float  # both arrays, the gap and the bay, for the cell to hold them
+    switch_heights_um: tuple  # upper and lower switch cells
+    bus_um: float  # upper switch cell to the first row's capm
+    array_um: float  # first row's capm to the array top, dummy rows included
+    reset_um: float  # array top to the cell's top, the reset cell included
+
+    @property
+    def area_um2(self):
+        return self.width_um * self.height_um
+
+    @property
+    def arrays_fit(self):
+        """The cdac script refuses a unit whose arrays reach the bay, rather than widen the cell."""
+        return self.array_width_um <= self.switch_width_um
+
+
+def cdac_area(design, folder=LAYOUT):
+    """The drawn cdac's bounding box from its parts, in the order draw_cdac places them."""
+    rules = layout_rules(folder)
     groups = check_groups(design.groups)
-    pitch = design.unit_um + MIM_PITCH_UM
-    arrays = 2 * ARRAY_SITES * pitch**2
+    side = to_units(check_unit(design.unit_um), rules)
+    half = side // 2
+    um = 1 / rules["units_per_um"]
 
-    def device(w, l):
-        return (w + DEVICE_MARGIN_UM) * (l + DEVICE_MARGIN_UM)
+    # WIDTH
+    bay = len(rules["bay_wires"]) * rules["wire_pitch"]
+    slices = max(len(cell) for cell in SWITCH_CELLS) * len(rules["selects"])
+    switch_width = 2 * rules["edge"] + bay + slices * slice_width(rules)
+    pitch_x = side + 2 * rules["plate_tab"] + rules["capm_clear"]
+    array_width = 2 * (rules["edge"] + bay + rules["side_space"] + rules["columns"] * pitch_x) + rules["center_gap"]
+    width = max(switch_width, array_width)
 
-    gate = device(design.switch_um, SWITCH_N[1]) + device(design.switch_um, SWITCH_P[1])
-    switches = 2 * SWITCH_SELECTS * sum(groups) * gate
-    reset = 2 * (device(design.reset_um, SWITCH_N[1]) + device(design.reset_um, SWITCH_P[1]))
-    inverters = (SWITCH_SELECTS * len(groups) + 1) * 2 * device(0.42, 0.15)
-    return arrays + switches + reset + inverters
+    # HEIGHT
+    heights = []
+    for cell in SWITCH_CELLS:
+        gate_um = max(groups[g - 1] for g in cell) * design.switch_um
+        heights.append(row_cell_height(max(gate_um, INVERTER[0][2]), max(gate_um, INVERTER[1][2]), SWITCH_TRACKS,
+                                       rules))
+    upper_top = heights[1] - rules["rail_height"] + heights[0]
+    bus_top = (upper_top + BUS_GAP + (len(rules["bus_nets"]) - 1) * rules["track_pitch"]
+               + rules["track_half_width"])
+    row0 = bus_top + rules["capm_clear"] + half + ARRAY_MARGIN
+    pitch_y = side + rules["plate_drop"] + rules["capm_clear"]
+    array_top = row0 + (rules["rows"] - 1) * pitch_y + half + ARRAY_MARGIN
+    reset = row_cell_height(max(design.reset_um, INVERTER[0][2]), max(design.reset_um, INVERTER[1][2]),
+                            RESET_TRACKS, rules)
+    top = array_top + rules["topp_rise"] + RESET_RISE + reset + rules["nwell_overhang"]
+    return Area(width * um, (top + TAP_IMPLANT) * um, slice_width(rules) * um, switch_width * um, array_width * um,
+                tuple(h * um for h in heights), (row0 - half - upper_top) * um, (array_top - row0 + half) * um,
+                (top - array_top) * um)
+
+
+def area_um2(design):
+    return cdac_area(design).area_um2
+
+
+def plate_area_um2(side_um, folder=LAYOUT):
+    """Metal3 of one unit's bottom plate: the capm with its rim, and the tab below where its drop lands."""
+    rules = layout_rules(folder)
+    side = to_units(check_unit(side_um), rules)
+    rim, tab, drop = rules["plate_rim"], rules["plate_tab"], rules["plate_drop"]
+    square = (side + 2 * rim) ** 2
+    below = (side + 2 * tab) * drop - (side + 2 * min(rim, tab)) * min(rim, drop)
+    return (square + below) / rules["units_per_um"] ** 2
 
 
 def predict(design, corner, mim, mim_legacy, switch, offset_mv, input_ff, strays=None, wiring_ff=WIRING_FF):

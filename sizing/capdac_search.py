@@ -7,8 +7,8 @@ import numpy as np
 from sizing import records, tables
 from sizing.capdac_model import (
     CROSSING, DEVICES, GROUPS, INVERTER, SIZES, UNITS, WIRING_FF, CapdacError, Design, bottom_needs_tau_ns,
-    check_strays, check_unit, comparator_terms, levels, load_tables, predict, reset_needs_tau_ns, settle_ns, settling,
-    top_plate_ff, worst_resistance_kohm_um,
+    check_strays, check_unit, comparator_terms, levels, load_tables, predict, read_stray_model, reset_needs_tau_ns,
+    settle_ns, settling, strays_for, top_plate_ff, worst_resistance_kohm_um,
 )
 from sizing.targets import worst
 
@@ -18,8 +18,6 @@ SEARCH_RECORD = ROOT / "data" / "capdac_search.csv"
 
 UNIT_SIDES = (2.0, 3.0, 4.0, 6.0, 8.0)
 SWITCH_WIDTHS = (0.42, 0.5, 0.6, 0.8, 1.0, 1.2, 1.5, 2.0, 2.5, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0, 12.0, 16.0, 20.0)  # um
-# A routing allowance where a stray moves a level most: the P side's group 1 wiring to TOPP
-ALLOWANCE = {("P", 1, "TOPP"): 0.2}
 
 
 # SWITCHES
@@ -71,8 +69,10 @@ def predict_all(design, corners, mim, mim_legacy, switch, terms, strays, wiring_
     return predictions, crossing
 
 
-def evaluate(unit_um, corners, mim, mim_legacy, switch, terms, goals, strays=None, wiring_ff=WIRING_FF):
-    strays = ALLOWANCE if strays is None else strays
+def evaluate(unit_um, corners, mim, mim_legacy, switch, terms, goals, strays=None, wiring_ff=WIRING_FF,
+             stray_model=None):
+    """One unit side; its strays come from the stray model unless given."""
+    strays = strays_for(check_unit(unit_um), GROUPS, stray_model) if strays is None else strays
     target = goals["worst_pct"].value
     unit_ff = mim.mean_ff(check_unit(unit_um), unit_um)
     try:
@@ -97,17 +97,21 @@ def pick(candidates):
     return min(feasible, key=lambda c: (c.design.unit_um, c.design.switch_um, c.design.reset_um))
 
 
-def search(corners, goals, units=UNIT_SIDES, sizes_path=SIZES, data=tables.DATA, strays=None):
+def search(corners, goals, units=UNIT_SIDES, sizes_path=SIZES, data=tables.DATA, strays=None, stray_path=None):
+    model = read_stray_model(stray_path) if strays is None else None
     mim, mim_legacy, switch = load_tables(data)
     terms = comparator_terms(corners, sizes_path, data)
-    evaluated = [evaluate(unit, corners, mim, mim_legacy, switch, terms, goals, strays) for unit in units]
+    evaluated = [evaluate(unit, corners, mim, mim_legacy, switch, terms, goals, strays, stray_model=model)
+                 for unit in units]
     return pick(evaluated), evaluated
 
 
-def predict_design(design, corners, data=tables.DATA, sizes_path=SIZES, strays=None):
+def predict_design(design, corners, data=tables.DATA, sizes_path=SIZES, strays=None, stray_path=None):
+    if strays is None:
+        strays = strays_for(design.unit_um, design.groups, read_stray_model(stray_path))
     mim, mim_legacy, switch = load_tables(data)
     terms = comparator_terms(corners, sizes_path, data)
-    return predict_all(design, corners, mim, mim_legacy, switch, terms, ALLOWANCE if strays is None else strays)
+    return predict_all(design, corners, mim, mim_legacy, switch, terms, strays)
 
 
 # SIZES AND RECORD
@@ -151,13 +155,15 @@ def record_row(candidate):
             + [f"{values[name]:.6g}" for name in RECORD_COLUMNS[3:]])
 
 
-def write_record(evaluated, goals, path=SEARCH_RECORD, command=SEARCH_COMMAND):
-    records.write(path, command, {"target_pct": f"{goals['worst_pct'].value:g}", "allowance": allowance_text()},
-                  RECORD_COLUMNS, [record_row(c) for c in sorted(evaluated, key=lambda c: c.design.unit_um)])
+def write_record(evaluated, goals, path=SEARCH_RECORD, command=SEARCH_COMMAND, model=None):
+    model = read_stray_model() if model is None else model
+    meta = {"target_pct": f"{goals['worst_pct'].value:g}", "strays": strays_text(model)}
+    records.write(path, command, meta, RECORD_COLUMNS,
+                  [record_row(c) for c in sorted(evaluated, key=lambda c: c.design.unit_um)])
 
 
 def read_record(path=SEARCH_RECORD):
-    _, meta, rows = records.read(path, RECORD_COLUMNS, ("target_pct", "allowance"), CapdacError)
+    _, meta, rows = records.read(path, RECORD_COLUMNS, ("target_pct", "strays"), CapdacError)
     found = []
     for row in rows:
         if row[1] not in ("yes", "no"):
@@ -170,7 +176,6 @@ def read_record(path=SEARCH_RECORD):
     return meta, found
 
 
-def allowance_text(strays=None):
-    strays = ALLOWANCE if strays is None else strays
-    return "; ".join(f"{value:g} fF from the {side} side's group {group} wiring to {top}"
-                     for (side, group, top), value in sorted(strays.items())) or "none"
+def strays_text(model):
+    return (f"the stray model fitted at {model.unit_um:g} um units on {model.source}, its unit parts scaled with "
+            "the bottom plate's metal3 area")

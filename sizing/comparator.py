@@ -3,8 +3,9 @@ import argparse
 import sys
 from pathlib import Path
 
-from sizing import kit_header, signoff_run, sizes, tables, targets
-from sizing.comparator_benches import BENCH_RECORD, COMPARED, measured, write_bench_record
+from sizing import comparator_coupling, kit_header, signoff_run, sizes, tables, targets
+from sizing.comparator_benches import BARS, BENCH_RECORD, COMPARED, judged, measured, write_bench_record
+from sizing.comparator_coupling import COUPLING_RECORD, CouplingError
 from sizing.comparator_model import WIRING_FF, ModelError, predict
 from sizing.comparator_report import REPORT, prediction_table, report
 from sizing.comparator_search import (
@@ -37,6 +38,9 @@ def main(argv=None):
     bench = commands.add_parser("measured", help="the predictions against a finished sign-off run")
     bench.add_argument("--run", default=str(signoff_run.SIGNOFF_RUN))
     bench.add_argument("--write", action="store_true", help=f"keep them in {BENCH_RECORD.name}")
+    couple = commands.add_parser("coupling", help="the extracted couplings onto the inputs and the preamplifier outputs")
+    couple.add_argument("--run", default=str(signoff_run.SIGNOFF_RUN))
+    couple.add_argument("--write", action="store_true", help=f"keep them in {COUPLING_RECORD.name}")
     commands.add_parser("report", help=f"write {REPORT.relative_to(ROOT)} from the sizes and the records")
     args = parser.parse_args(argv)
     try:
@@ -45,6 +49,16 @@ def main(argv=None):
             REPORT.write_text(report())
             print(f"wrote {REPORT.relative_to(ROOT)}")
             return 0
+        if args.command == "coupling":
+            netlist = Path(args.run) / "netlists" / f"{comparator_coupling.CELL}.spice"
+            couplings = comparator_coupling.read_netlist(netlist)
+            for (net, other), value in sorted(couplings.items()):
+                print(f"{net:<5}{other:<20}{value:>10.4f} fF")
+            if args.write:
+                source = signoff_run.describe_signoff_run(args.run, CouplingError)
+                comparator_coupling.write_record(couplings, netlist, source)
+                print(f"wrote {COUPLING_RECORD.relative_to(ROOT)}")
+            return 0
         if args.command == "measured":
             sized = sizes.load(SIZES, "comparator")
             figures = measured(args.run, [c.name for c in chosen_corners])
@@ -52,6 +66,9 @@ def main(argv=None):
             for label, name, unit in COMPARED:
                 print(f"{label}: " + ", ".join(f"{c} {getattr(predictions[c], name):.3g} against {figures[c][name]:.3g}"
                                                for c in figures))
+            for name, corner, predicted, found, said in judged(predictions, figures):
+                print(f"{name} at {corner}: {predicted:.4g} against {found:.4g}, {predicted / found - 1:+.1%} "
+                      f"(bar {BARS[name]:.0%}): {said}")
             if args.write:
                 write_bench_record(predictions, figures, signoff_run.describe_signoff_run(args.run, ModelError))
             return 0
@@ -71,7 +88,7 @@ def main(argv=None):
             sizes.write_section(SIZES, "comparator", section_text(chosen), chosen["kit"])
             write_record(evaluated, goals.comparator, budgets(), SEARCH_RECORD, targets.record_command(SEARCH_COMMAND, args.targets))
             print(f"wrote design/sizes.toml and {SEARCH_RECORD.relative_to(ROOT)}")
-    except (ModelError, SizesError, tables.TableError, targets.TargetsError, RuntimeError) as error:
+    except (ModelError, CouplingError, SizesError, tables.TableError, targets.TargetsError, RuntimeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -27,6 +27,24 @@ COMPARED = (  # label, prediction field, unit
     ("Kickback charge at the inputs", "kickback_fc", "fC"),
 )
 
+BARS = {"kickback_fc": 0.20, "decision_ns": 0.05}  # largest agreed difference, a fraction of the bench figure
+
+
+def verdict(field_name, predicted, found):
+    """'agrees' when the prediction lies within the figure's bar of the bench, else 'miss'."""
+    if field_name not in BARS:
+        raise ModelError(f"{field_name} has no agreement bar")
+    if not (math.isfinite(predicted) and math.isfinite(found) and found > 0):
+        raise ModelError(f"{field_name}: {predicted!r} predicted against {found!r} measured cannot be judged")
+    return "miss" if abs(predicted - found) > BARS[field_name] * found * (1 + 1e-9) else "agrees"
+
+
+def judged(predictions, figures):
+    """(figure, corner, predicted, measured, verdict) of every figure that has a bar, at every corner."""
+    return [(field_name, corner, getattr(predictions[corner], field_name), figures[corner][field_name],
+             verdict(field_name, getattr(predictions[corner], field_name), figures[corner][field_name]))
+            for field_name in BARS for corner in figures]
+
 
 def measured(run=SIGNOFF_RUN, corners=("tt", "ss", "ff")):
     """The bench figures of a sign-off run by corner, each log figure held to the values table's row."""

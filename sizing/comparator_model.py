@@ -3,7 +3,9 @@ import functools
 import math
 from dataclasses import dataclass, field
 
-from sizing import cells, schematic, tables
+import numpy as np
+
+from sizing import cells, comparator_coupling, schematic, tables
 from sizing.mismatch_tables import DENSITIES
 from sizing.sizes import SizesError
 
@@ -30,8 +32,85 @@ LATCH_RESET_UA_UM = 1e-5
 # constant-current threshold, per square
 THRESHOLD_UA = {"nfet_01v8": 0.1, "pfet_01v8": 0.04}
 
+# KICKBACK AT THE DECISION
+# Steps from the start of the kickback bench's window to the decision, in VDD, of the
+# extracted nets when OUTP wins; the mirror image holds when OUTN wins. The losing x
+# node has reached the latch tail and its output is back at VSS, the winning x node
+# and output sit at the gates' threshold, and the gates' outputs are halfway.
+GATE = "gate"  # the NAND's input threshold
+DECISION_STEPS = {
+    "high": {"CLK": -1.0, "clkb": 1.0, "xlat_xn": 1.0, "xlat_xp": GATE, "latp": GATE, "latn": 0.0,
+             "setb": -0.5, "set": 0.5},
+    "low": {"CLK": -1.0, "clkb": 1.0, "xlat_xp": 1.0, "xlat_xn": GATE, "latn": GATE, "latp": 0.0,
+            "resetb": -0.5, "reset": 0.5},
+}
+PREAMP_SIDES = {"high": ("pap", "pan"), "low": ("pan", "pap")}  # (output pushed up, output pulled down)
+
+
 class ModelError(ValueError):
     pass
+
+
+@functools.lru_cache(maxsize=None)
+def layout_coupling(path=comparator_coupling.COUPLING_RECORD):
+    return comparator_coupling.read_record(path)[1]
+
+
+def coupled_charge(couplings, net, steps, reference):
+    """Charge (fC) that nets stepping by steps (V) put on net, less what they put on reference."""
+    return sum((comparator_coupling.coupling(couplings, net, other)
+                - comparator_coupling.coupling(couplings, reference, other)) * step
+               for other, step in steps.items() if other not in (net, reference))
+
+
+def decision_steps(sense, vdd, v_gate):
+    return {net: (v_gate if share == GATE else share * vdd) for net, share in DECISION_STEPS[sense].items()}
+
+
+def kickback_charge(couplings, sense, vdd, v_gate, preamp_step, cgd_pair):
+    """Differential charge (fC) at the inputs at the decision of one sense. preamp_step (V) is
+    the split of the preamplifier outputs, which reaches each input through its half of the
+    pair's gate-drain capacitance cgd_pair (fF) and the wiring."""
+    up, down = PREAMP_SIDES[sense]
+    steps = decision_steps(sense, vdd, v_gate)
+    steps.update({up: preamp_step / 2, down: -preamp_step / 2})
+    # INP's half of the pair drains to pan, INN's to pap
+    device = cgd_pair * (steps["pan"] - steps["pap"])
+    return coupled_charge(couplings, "INP", steps, "INN") + device
+
+
+def worst_kickback(charges):
+    """(sense, charge) of the larger magnitude."""
+    if not charges:
+        raise ModelError("no kickback charges to compare")
+    return max(charges.items(), key=lambda item: abs(item[1]))
+
+
+def gate_threshold(n, p, logic_n, logic_p, vdd):
+    """Input voltage at which the NAND's two series NMOS match its PMOS with the output at VDD/2."""
+    return _solve(lambda v: n.current(logic_n, v, vdd / 2) / 2 - p.current(logic_p, vdd - v, vdd / 2),
+                  0.05 * vdd, 0.95 * vdd)
+
+
+def triode_gate_charge(look, dev, vsg, vds_saturated):
+    """Gate charge (fC) that a device gives up when its drain leaves the source for saturation, from cgg
+    at vds = 0 (straight on from the table's two least vds) less cgg at vds_saturated, over the gate swing."""
+    first, second = (float(v) for v in look.table.axes[1][:2])
+    low = look.table.curve("cgg_w_ff_um", dev.l, first)
+    next_up = look.table.curve("cgg_w_ff_um", dev.l, second)
+    high = look.table.curve("cgg_w_ff_um", dev.l, look._vds(vds_saturated))
+    gates = look.table.axes[2]
+    excess = [float(a + (a - b) * first / (second - first) - c) for a, b, c in zip(low, next_up, high)]
+    charge = 0.0
+    for index in range(1, len(gates)):
+        top = min(float(gates[index]), vsg)
+        bottom = float(gates[index - 1])
+        if top <= bottom:
+            break
+        weight = (top - bottom) / (float(gates[index]) - bottom)
+        end = excess[index - 1] + weight * (excess[index] - excess[index - 1])
+        charge += (top - bottom) * (excess[index - 1] + end) / 2
+    return dev.w * charge
 
 
 @dataclass(frozen=True)
@@ -180,12 +259,83 @@ def _rss(*terms):
     return math.sqrt(sum(t * t for t in terms))
 
 
-def offset_sigma(pair_mv, load_mv, latch_mv, settled_gain):
+def offset_sigma(pair_mv, load_mv, latch_mv, settled_gain, in_place_gain=None):
     """Input-referred sigma: the pair, the loads already referred to the input, and the latch
-    divided by the gain that the preamplifier reaches by CLK falling."""
-    if settled_gain <= 0:
-        raise ModelError(f"the preamplifier gain must be positive, got {settled_gain:g}")
-    return _rss(pair_mv, load_mv, latch_mv / settled_gain)
+    divided by the gain that the preamplifier reaches by CLK falling. With the gain that the
+    latch sees in place, the latch and the loads' share at CLK falling are divided by it."""
+    in_place_gain = settled_gain if in_place_gain is None else in_place_gain
+    if settled_gain <= 0 or in_place_gain <= 0:
+        raise ModelError(f"the preamplifier gain must be positive, got {settled_gain:g} settled and "
+                         f"{in_place_gain:g} in place")
+    return _rss(pair_mv, load_mv * settled_gain / in_place_gain, latch_mv / in_place_gain)
+
+
+def latch_in_place_sigma(load_mv, latch_mv, settled_gain, in_place_gain):
+    """Sigma of the latch inputs' difference at CLK falling at the trip point: the latch's own
+    offset scaled by the gains' ratio, and what the loads leave of theirs."""
+    ratio = settled_gain / in_place_gain
+    return _rss(latch_mv * ratio, load_mv * settled_gain * (1 - ratio))
+
+
+# LATCH IN PLACE
+# When CLK falls the latch tail rises from where the reset left it, and the latch input's
+# gate takes charge from the preamplifier outputs. They are lifted, and their difference,
+# with the latch's own threshold offset at the same gates, is shared onto the larger gate
+# capacitance. The lift cuts the diode loads' current, and while they recover the input
+# pair's current difference builds the outputs' difference faster than the settled gain.
+# The latch integrates its input over its two charging phases, so it decides on the mean.
+
+IN_PLACE_STEPS = 100  # over the charging phases
+LIFT_POINTS = 9  # load current and gm over the lift
+
+
+def reset_tail_vsg(look, dev, c_tail, reset_ns, vds):
+    """Source-gate voltage of the latch input when CLK falls. While CLK is high the pair bleeds
+    the tail's charge into the reset x nodes, and in weak inversion the current falls as 1/t,
+    so the tail stops where the pair passes C_tail n Ut / t_reset."""
+    density = LATCH_RESET_UA_UM
+    for _ in range(50):
+        vsg = look.table.vgs_at(dev.l, vds, density)
+        slope = 1 / look.table.value("gm_id_per_v", dev.l, vds, vsg)  # n Ut
+        new = c_tail * slope / reset_ns / (2 * dev.w)  # fF V / ns = uA
+        if abs(new - density) <= 1e-6 * density:
+            return look.table.vgs_at(dev.l, vds, new)
+        density = new
+    raise ModelError(f"no reset level of the latch tail found for {dev.name}")
+
+
+def source_charge(look, dev, vds, low, high):
+    """Charge (fC) that a gate takes from its node while its source rises from low to high
+    source-gate voltage, the drain held."""
+    gates = look.table.axes[2]
+    curve = look.table.curve("cgs_w_ff_um", dev.l, vds)
+    points = np.linspace(low, high, 41)
+    return dev.w * float(np.trapezoid(np.interp(points, gates, curve), points))
+
+
+def in_place_gain(settled, gm_in, gds, share, lift_v, window_ns, c_eval, load, steps=IN_PLACE_STEPS):
+    """(mean gain from the input to the latch inputs, mean share of a difference held at CLK falling)
+    over the window. `load(lift)` gives a diode load's current less its settled current (uA) and its
+    gm (uS) with its output lifted by lift (V); gds (uS) is the pair's and the load's together."""
+    if not (window_ns > 0 and c_eval > 0 and 0 < share <= 1 and lift_v >= 0):
+        raise ModelError(f"no in-place gain over {window_ns:g} ns with {c_eval:g} fF, a share of {share:g} "
+                         f"and a lift of {lift_v:g} V")
+    step = window_ns / steps
+    lift, gain, seen = lift_v, settled * share, share
+    gain_sum = seen_sum = 0.0
+    for _ in range(steps):
+        current, gm = load(lift)
+        conductance = gm + gds
+        if conductance <= 0:
+            raise ModelError(f"the preamplifier output has no conductance at a lift of {lift:g} V")
+        decay = math.exp(-conductance * step / c_eval)
+        held = c_eval / conductance * (1 - decay)  # ns, the step's integral of the decay
+        target = gm_in / conductance
+        gain_sum += target * step + (gain - target) * held
+        seen_sum += step + (seen - 1) * held
+        gain, seen = target + (gain - target) * decay, 1 + (seen - 1) * decay
+        lift = max(lift + current * step / c_eval, 0.0)
+    return gain_sum / window_ns, seen_sum / window_ns
 
 
 def _solve(function, low, high, steps=60):
@@ -297,7 +447,6 @@ def predict(sizes, corner, wiring=WIRING_FF, data=tables.DATA):
         p.sigma_mv(pcross, side) / first,
         n.sigma_mv(ncross, side) / (first * second),
     )
-    offset_mv = offset_sigma(pair_mv, load_mv, latch_mv, settled)
     terms.update(latch_tail_v=v_tail, latch_side_ua=side, latch_regenerating_ua=regenerating,
                  latch_first_gain=first, latch_second_gain=second)
 
@@ -326,6 +475,32 @@ def predict(sizes, corner, wiring=WIRING_FF, data=tables.DATA):
     terms.update(t_first_ns=t_first, t_second_ns=t_second, tau_latch_ns=tau_latch, t_regenerate_ns=t_regenerate,
                  t_logic_ns=t_logic)
 
+    # LATCH IN PLACE
+    # The x nodes sit at VSS while the tail rises, so the latch input is read in saturation
+    saturated = p.vds_range[1]
+    vsg_reset = reset_tail_vsg(p, latch_in, node("lat/tail"), BIT_NS / 2, saturated)
+    vsg_eval = v_tail - out_cm
+    gate_reset = latch_in.w * p.table.value("cgg_w_ff_um", latch_in.l, saturated, vsg_reset)
+    gate_eval = latch_in.w * p.table.value("cgg_w_ff_um", latch_in.l, saturated, vsg_eval)
+    c_reset = c_out - c_latch_in + gate_reset
+    c_eval = c_out - c_latch_in + gate_eval
+    lift = source_charge(p, latch_in, saturated, vsg_reset, vsg_eval) / c_eval
+    lifts = np.linspace(0.0, lift, LIFT_POINTS)
+    load_current = [p.current(load, vsg_load - v, vsg_load - v) for v in lifts]
+    load_gm = [p.table.value("gm_id_per_v", load.l, p._vds(vsg_load - v), vsg_load - v) * current
+               for v, current in zip(lifts, load_current)]
+
+    def lifted_load(v):
+        return float(np.interp(v, lifts, load_current)) - load_current[0], float(np.interp(v, lifts, load_gm))
+
+    mean_gain, mean_share = in_place_gain(settled, gm_in, gds_in + gds_load, c_reset / c_eval, lift,
+                                          t_first + t_second, c_eval, lifted_load)
+    gain_in_place = mean_gain / mean_share
+    offset_mv = offset_sigma(pair_mv, load_mv, latch_mv, settled, gain_in_place)
+    terms.update(latch_reset_tail_v=out_cm + vsg_reset, latch_gate_reset_ff=gate_reset, preamp_lift_mv=1e3 * lift,
+                 latch_share=c_reset / c_eval, in_place_gain=gain_in_place,
+                 latch_in_place_mv=latch_in_place_sigma(load_mv, latch_mv, settled, gain_in_place))
+
     # SUPPLY AT 6 MHz
     # Each cycle charges the latch's tail and inner nodes, one output of it, the clock
     # inverter and one side of the gates from VDD.
@@ -338,13 +513,24 @@ def predict(sizes, corner, wiring=WIRING_FF, data=tables.DATA):
     cgg_pair = n.at("cgg_w_ff_um", pair, half, vds_pair)
     cgd_pair = n.at("cgd_w_ff_um", pair, half, vds_pair)
     input_ff = pair.w * (cgg_pair + gain * cgd_pair) + wiring.get("INP", 0.0)
-    # When the latch decides, one x node rises to VDD ahead of the other. Its step reaches
-    # the preamplifier output through the latch input's gate-drain capacitance, and the
-    # input through the pair's.
-    cgd_latch = latch_in.w * p.table.value("cgd_w_ff_um", latch_in.l, p._vds(min(v_tail, p.vds_range[1])),
-                                           v_tail - out_cm)
-    step_out = vdd * cgd_latch / c_out
-    kickback = pair.w * cgd_pair * step_out  # fC
+    # At the decision the losing latch input ends in triode with its drain at the tail and
+    # the winning one in saturation. The difference of their gate charges and the latch's
+    # nets through the wiring split the preamplifier outputs, which reach the inputs through
+    # the pair's gate-drain capacitance and the wiring. The latch's and gates' nets also
+    # couple onto the inputs directly. The schematic has no couplings.
+    couplings = layout_coupling() if wiring else {}
+    v_gate = gate_threshold(n, p, dev["logic_n"], dev["logic_p"], vdd)
+    latch_charge = triode_gate_charge(p, latch_in, v_tail - out_cm, v_tail - v_gate)
+    bridge = comparator_coupling.coupling(couplings, "pap", "pan")
+    charges, splits = {}, {}
+    for sense, (up, down) in PREAMP_SIDES.items():
+        wired = coupled_charge(couplings, up, decision_steps(sense, vdd, v_gate), down)
+        splits[sense] = (latch_charge + wired) / (c_out + bridge)
+        charges[sense] = kickback_charge(couplings, sense, vdd, v_gate, splits[sense], pair.w * cgd_pair)
+    worst_sense, worst_charge = worst_kickback(charges)
+    kickback = abs(worst_charge)  # fC
+    terms.update(gate_threshold_v=v_gate, latch_gate_charge_fc=latch_charge, preamp_split_mv=1e3 * splits[worst_sense],
+                 kickback_direct_fc=coupled_charge(couplings, "INP", decision_steps(worst_sense, vdd, v_gate), "INN"))
 
     area = gate_area(sizes)
     return Prediction(

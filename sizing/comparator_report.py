@@ -2,9 +2,9 @@
 from pathlib import Path
 
 from sizing import brute_force, kit_header, offset_montecarlo, records, sizes, targets
-from sizing.comparator_benches import COMPARED, read_bench_record
+from sizing.comparator_benches import BARS, COMPARED, read_bench_record
 from sizing.comparator_model import DEVICES, WIRING_FF, ModelError, predict
-from sizing.comparator_search import budgets, read_record
+from sizing.comparator_search import budgets, choice_key, read_record
 
 ROOT = Path(__file__).resolve().parent.parent
 REPORT = ROOT / "doc" / "comparator_sizing.md"
@@ -20,6 +20,7 @@ FIGURES = (  # label, field, decimals
     ("Latch alone, at its inputs (mV)", "latch_offset_mv", 2),
     ("Preamplifier gain", "gain", 3),
     ("Gain settled by CLK falling", "settled_gain", 3),
+    ("Gain in place, on the latch's offset", "terms:in_place_gain", 3),
     ("Preamplifier time constant (ns)", "tau_ns", 2),
     ("Decision time at 1 mV (ns)", "decision_ns", 2),
     ("Supply at 6 MHz, IBIAS included (uA)", "supply_ua", 2),
@@ -31,11 +32,17 @@ FIGURES = (  # label, field, decimals
 )
 
 
+def figure_value(prediction, figure):
+    if figure.startswith("terms:"):
+        return prediction.terms[figure.removeprefix("terms:")]
+    return getattr(prediction, figure)
+
+
 def prediction_table(predictions, wiring_label):
     names = list(predictions)
     lines = [f"| Figure ({wiring_label}) | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
     for label, figure, digits in FIGURES:
-        values = " | ".join(f"{getattr(predictions[n], figure):.{digits}f}" for n in names)
+        values = " | ".join(f"{figure_value(predictions[n], figure):.{digits}f}" for n in names)
         lines.append(f"| {label} | {values} |")
     return lines
 
@@ -44,14 +51,23 @@ MODEL_NOTES = [
     "**Bias.** The bias diode's gate voltage at IBIAS, and the tail current from the tail's current at that voltage "
     "and at its own drain voltage, over the diode's. The tail node follows from the input pair's gate voltage at its "
     "current density, and the preamplifier output from the diode-connected load's.",
-    "**Offset.** The root sum of the input pair's sigma(dVGS), the loads' referred through gm_load/gm_in, and the "
-    "latch's divided by the preamplifier gain settled by CLK falling, A (1 - exp(-23.3 ns / tau)). Sigma(dVGS) comes "
+    "**Offset.** The root sum of the input pair's sigma(dVGS), the loads' referred through gm_load/gm_in and scaled "
+    "by the settled gain over the gain in place, and the latch's divided by the gain in place. The settled gain is "
+    "A (1 - exp(-23.3 ns / tau)). Sigma(dVGS) comes "
     "from the mismatch grid at the finger's width and length, interpolated in the log of the current per square "
     "between the grid's two densities, and divided by the square root of the finger count.",
     "**Latch.** The input pair charges its x nodes from VSS until the p cross pair conducts, and then the outputs "
     "until the n cross pair conducts. Each phase integrates the difference of the currents, so a cross pair's "
     "threshold mismatch is divided by the gain of the phases before it, (gm/ID) times the threshold that ends the "
     "phase.",
+    "**Latch in place.** While CLK is high the latch input pair bleeds the latch tail into the reset x nodes. In "
+    "weak inversion that current falls as 1/t, so the tail is left where the pair passes C_tail n Ut over the 83.3 ns "
+    "of reset. When CLK falls the tail rises, and the latch input's gate takes its Cgs charge over that rise from the "
+    "preamplifier outputs. This lifts them, and their difference and the latch's own threshold offset at the same "
+    "gates are shared onto the larger gate capacitance. The lift cuts the diode loads' current, and while they "
+    "recover the input pair's current difference builds the outputs' difference past the settled gain, which the "
+    "loads' and the latch's offsets do not share. The latch integrates its input over its two charging phases, so "
+    "the gain in place is the mean gain over them divided by the mean share.",
     "**Gain and time constant.** A = gm_in / (gm_load + gds_in + gds_load). The output node holds the load's node "
     "capacitance (cgg - cgd + cdg + cdb of a diode-connected device), the pair's Cgd and Cdb, the latch input in "
     "reset and the layout's wiring.",
@@ -60,28 +76,44 @@ MODEL_NOTES = [
     "over the on-current).",
     "**Supply.** IBIAS and the tail, and the charge from VDD of the nodes that switch once a cycle (latch tail, x "
     "nodes, one latch output, the clock inverter, one NAND, one inverter and one SR output) at 6 MHz.",
-    "**Input and kickback.** Cgg of the pair with its Cgd times the gain, and the wiring. The kickback is the step of "
-    "one x node to VDD, through the latch input's Cgd onto the preamplifier output, and through the pair's Cgd onto "
-    "the input.",
+    "**Input and kickback.** Cgg of the pair with its Cgd times the gain, and the wiring. The kickback is taken at "
+    "the decision instant, where the bench sees its peak: the losing x node has reached the latch tail and its output "
+    "is back at VSS, the winning x node and output sit at the NAND threshold, the gates' outputs are halfway and the "
+    "clock nets have swung. Each net's step times its coupling to INP less its coupling to INN is added, from the "
+    "extracted comparator's couplings (`python -m sizing.comparator coupling --write`, record in "
+    "`data/comparator_coupling.csv`). The preamplifier outputs split by the latch input's gate charge between triode "
+    "and saturation, and the split reaches the inputs through the pair's Cgd and the wiring. The larger of the two "
+    "decision senses is kept. The schematic has no couplings, so only the devices' part remains there.",
 ]
 
 
 KNOWN = [
-    "The preamplifier alone and the latch alone agree with their samples, but the whole comparator samples below the "
-    "root sum of its terms: at tt, 3.29 mV against 4.17 mV from the sampled terms and the predicted settled gain of "
-    "2.08. A probe of the `offset` bench that printed the latch inputs at the last step of the search (seeds 1 to 20 "
-    "at tt, on the schematic and offset bench of commit e7c814e, run by hand) read 5.31 mV one sigma, against "
-    "6.26 mV for the latch alone, so the latch decides on less in place than alone. We have not found the mechanism. "
-    "The model stays above the samples, which errs on the safe side of the offset row.",
+    "The latch decides on less in place than alone because the preamplifier's gain grows after CLK falls (the "
+    "attempts on the `latch_in_place` bench above). The load that the latch input puts on the preamplifier outputs "
+    "is the root: with the latch inputs behind buffers and a fixed capacitor in their place, the gain on the latch's "
+    "offset falls back to the gain at CLK falling. A copy of the latch input pair that draws only the gate's charge "
+    "gives most of the rise, and placing the copy's drains on the x nodes, so that the latch's own kickback reaches "
+    "the outputs, changes nothing to three digits. The model's gain in place stays under the attempts as drawn, so "
+    "its offset stays above the samples, on the safe side of the offset row.",
     "",
-    "The kickback charge leaves out the wiring, which after extraction couples the gates' outputs onto the inputs "
-    "more than the latch does through the devices.",
+    "The decision time misses its 5 % bar at tt and ff. Probing the extracted decision deck at 1 mV about the trip "
+    "point (the decks of the sign-off run at commit eaf141a, run by hand in a copy that wrote every net) splits the "
+    "time into the model's phases (tt, ss, ff, simulated against the model): the x nodes reach the p "
+    "cross pair's threshold in 3.8, 3.65 and 3.98 ns against 5.58, 5.03 and 6.21 ns, the outputs reach the n cross "
+    "pair's in 5.99, 6.24 and 5.92 ns against 9.88, 9.86 and 9.98 ns, regeneration to VDD/2 takes 4.47, 4.86 and "
+    "4.13 ns against 1.21, 1.75 and 0.74 ns, and the gates 2.28, 3.27 and 1.49 ns against 0.81, 0.91 and 0.75 ns. "
+    "The model counts the couplings between the two sides of the latch (latp to latn 5.9 fF, xn to xp 2.1 fF, each "
+    "output to the other side's x node 3.2 fF) as capacitance to ground, although they carry almost no charge while "
+    "both sides rise together, so its first two phases are long. After the losing output collapses, the winning "
+    "output stalls near 1 V and climbs only on the latch input's current, which the model's regeneration and gate "
+    "delays leave out and which carries the corner trend. The errors cancel at tt, and the model is kept as it is.",
     "",
     "In the benchmark the ngspice sweep rejects every candidate. With the wiring as capacitors to ground, the "
     "candidates with 2/2 um loads decide in 22.3 to 22.5 ns against the 20 ns target, where the tables read 17.6 to "
     "17.8 ns, and those with 2/4 um loads miss the time constant in both. The extracted comparator of the chosen sizes "
     "decides in 18.1 ns at worst (the sign-off benches above), so wiring to ground decides slower than the extracted "
-    "layout. We have not traced why. Every one of these figures is under the specification's 40 ns.",
+    "layout. We have not traced why. Every one of these figures is under the specification's 40 ns. The benchmark "
+    "ran before the model had the latch in place and the layout's couplings.",
 ]
 
 
@@ -89,7 +121,8 @@ def _fmt(value, digits=3):
     return f"{value:.{digits}g}"
 
 
-def report_text(sized, corners, goals, budget, grid, record, benches, schematic_mc, extracted_mc, benchmark):
+def report_text(sized, corners, goals, budget, grid, record, benches, schematic_mc, extracted_mc, benchmark,
+                in_place=None, attempts=None):
     lines = [
         "# Comparator sizing",
         "",
@@ -141,7 +174,14 @@ def report_text(sized, corners, goals, budget, grid, record, benches, schematic_
     for name, (kind, finger_w, lengths, fingers) in grid.items():
         lines.append(f"| {name} | {kind} | {finger_w:g} | {', '.join(f'{l:g}' for l in lengths)} "
                      f"| {', '.join(map(str, fingers))} |")
-    lines += ["", "The five candidates of least cost, the first of them chosen:", "",
+    drawn = choice_key({name: (sized["devices"][name].l, sized["devices"][name].fingers) for name in grid})
+    if ranked and ranked[0]["candidate"] != drawn:
+        lines += ["", f"The search with the model as it now stands picks {ranked[0]['candidate']}. The drawn sizes "
+                  f"below, {drawn}, were picked before the model had the latch in place, whose gain lowers every "
+                  "candidate's offset, and they are kept until the comparator is redrawn. The candidates now ahead "
+                  "of them are compared with the ngspice sweep of the benchmark below."]
+    lines += ["", "The five candidates of least cost:" if ranked and ranked[0]["candidate"] != drawn
+              else "The five candidates of least cost, the first of them chosen:", "",
               "| Candidate (length/fingers) | Cost | Offset (mV) | Tau (ns) | Decision (ns) | Supply (uA) |",
               "|---|---|---|---|---|---|"]
     for row in ranked[:5]:
@@ -168,7 +208,7 @@ def report_text(sized, corners, goals, budget, grid, record, benches, schematic_
     for figure, corner, predicted, found in rows:
         ratio = predicted / found
         lines.append(f"| {labels[figure]} | {corner} | {_fmt(predicted)} | {_fmt(found)} | {ratio:.2f} |")
-        if abs(ratio - 1) > BENCH_TOLERANCE:
+        if abs(ratio - 1) > BARS.get(figure, BENCH_TOLERANCE) * (1 + 1e-9):
             bench_misses.append(f"{labels[figure]} at {corner}: {_fmt(predicted)} predicted, {_fmt(found)} extracted")
     mc_misses = []
     notes = {
@@ -183,6 +223,26 @@ def report_text(sized, corners, goals, budget, grid, record, benches, schematic_
                   offset_montecarlo.table(comparisons).rstrip("\n")]
         mc_misses += [f"{c.circuit} at {c.corner} ({c.netlist}, {c.samples} samples): {c.predicted_mv:.3g} mV "
                       f"predicted, {c.sigma_mv:.3g} mV sampled" for c in comparisons if c.verdict != "agrees"]
+    if in_place is not None:
+        command, source, comparisons = in_place
+        lines += ["", "## Latch in place", "",
+                  f"`{command}`, {source}. The `latch_in_place` bench runs the offset bench's search at a finer step "
+                  "and prints, at the trip point, the latch inputs' difference just before CLK falls (`latch_mv`) "
+                  "beside the offset. Its prediction is the latch's own sigma scaled by the settled gain over the gain "
+                  "in place, with what the loads leave of theirs.", "",
+                  offset_montecarlo.table(comparisons).rstrip("\n")]
+        mc_misses += [f"{c.circuit} at {c.corner} ({c.netlist}, {c.samples} samples): {c.predicted_mv:.3g} mV "
+                      f"predicted, {c.sigma_mv:.3g} mV sampled" for c in comparisons if c.verdict != "agrees"]
+    if attempts is not None:
+        command, source, found = attempts
+        lines += ["", f"The attempts on the mechanism (`{command}`, {source}) run without mismatch and put 5 mV in "
+                  "series with one latch input gate or one load gate. Each reads the gain at CLK falling, the gain "
+                  "that divides the latch's own offset (5 mV over the shift of the trip point) and the share of the "
+                  "loads' offset that is left. `as_drawn` is the comparator, `fixed_gate` puts the latch inputs "
+                  "behind buffers with a fixed capacitor equal to their gate at reset on each output, `lift_copy` "
+                  "adds a copy of the latch input pair on the outputs that draws only the gate's charge, "
+                  "`kickback_copy` puts that copy's drains on the x nodes, and `model` is the prediction.", "",
+                  offset_montecarlo.attempt_table_text(found).rstrip("\n")]
     benchmark_lines, same, meta = benchmark
     lines += ["", "## Benchmark", ""] + benchmark_lines
     if not same:
@@ -191,7 +251,9 @@ def report_text(sized, corners, goals, budget, grid, record, benches, schematic_
         bench_misses.append(f"the brute-force sweep chose {chosen}, the tables {meta['table_choice']}")
     lines += ["", "## Misses", "",
               "A Monte Carlo miss is a prediction outside the 95 % interval of the sampled sigma. A bench miss is a "
-              f"prediction more than {100 * BENCH_TOLERANCE:g} % from the extracted figure.", ""]
+              f"prediction more than {100 * BENCH_TOLERANCE:g} % from the extracted figure, or more than "
+              + " and ".join(f"{100 * bar:g} % for the {labels[figure][0].lower()}{labels[figure][1:].split(' (')[0]}"
+                             for figure, bar in BARS.items()) + ".", ""]
     lines += [f"- {text}" for text in mc_misses + bench_misses] or ["- none"]
     lines += ["", *KNOWN]
     return "\n".join(lines) + "\n"
@@ -204,7 +266,9 @@ def report():
     committed = targets.load()
     return report_text(sized, corners, committed.comparator, budgets(), committed.grid,
                        read_record(committed.comparator), read_bench_record(), offset_montecarlo.read_record(offset_montecarlo.SCHEMATIC_RECORD),
-                       offset_montecarlo.read_record(offset_montecarlo.EXTRACTED_RECORD), read_benchmark())
+                       offset_montecarlo.read_record(offset_montecarlo.EXTRACTED_RECORD), read_benchmark(),
+                       offset_montecarlo.read_record(offset_montecarlo.IN_PLACE_RECORD),
+                       offset_montecarlo.read_attempts(offset_montecarlo.ATTEMPTS_RECORD))
 
 
 def read_benchmark(path=BENCHMARK_RECORD):

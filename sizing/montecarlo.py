@@ -11,8 +11,9 @@ from sizing.level_montecarlo import (
 )
 from sizing.montecarlo_runs import MIN_SAMPLES, RUNS, MonteCarloError, check_samples
 from sizing.offset_montecarlo import (
-    CIRCUITS, EXTRACTED_RECORD, SCHEMATIC_RECORD, check_circuits, compare_signoff, read_signoff, schematic_check,
-    table, write_record,
+    ATTEMPTS_RECORD, CIRCUITS, EXTRACTED_RECORD, IN_PLACE_RECORD, SCHEMATIC_RECORD, attempt_table_text,
+    check_circuits, compare_signoff, in_place_check, read_signoff, schematic_check, table, write_attempts,
+    write_record,
 )
 from sizing.signoff_run import SIGNOFF_RUN
 from sizing.sizes import SizesError
@@ -36,6 +37,43 @@ def levels_main(args):
             source = f"schematic DAC of design/sizes.toml at {records.describe_tree(MonteCarloError)}"
             write_levels_record(LEVELS_RECORD, command, source, comparisons)
     except (MonteCarloError, SizesError, capdac_model.CapdacError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def _corners(text, corners):
+    names = text.split(",")
+    unknown = [name for name in names if name not in corners]
+    if unknown:
+        raise MonteCarloError(f"unknown corner {unknown[0]!r}; the limits give {', '.join(corners)}")
+    return [corners[name] for name in names]
+
+
+def in_place_main(args):
+    try:
+        check_samples(args.samples)
+        if args.jobs is not None and args.jobs < 1:
+            raise MonteCarloError(f"--jobs {args.jobs}: one run at once or more")
+        chosen = _corners(args.corner, kit_header.corners())
+        sizes = sizes_module.load(ROOT / "design" / "sizes.toml", "comparator")
+        source = records.describe_tree(MonteCarloError)
+        comparisons, attempts = [], []
+        for corner in chosen:
+            found, tried, cpu = in_place_check(sizes, corner, _predict(sizes, corner, {}), args.samples,
+                                               args.runs, args.jobs)
+            comparisons += found
+            attempts += tried
+            print(f"{corner.name}: {len(cpu)} runs, {sum(cpu):.1f} s CPU, {max(cpu):.1f} s in the longest")
+        print(table(comparisons))
+        print(attempt_table_text(attempts), end="")
+        if args.write:
+            command = (f"python -m sizing.montecarlo latch-in-place --corner {args.corner} --samples {args.samples} "
+                       "--write")
+            described = f"schematic of design/sizes.toml at {source}"
+            write_record(IN_PLACE_RECORD, command, described, comparisons)
+            write_attempts(ATTEMPTS_RECORD, command, described, attempts)
+    except (MonteCarloError, SizesError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0
@@ -69,9 +107,20 @@ def main(argv=None):
     dac.add_argument("--runs", default=str(RUNS))
     dac.add_argument("--jobs", type=int, default=None, help="ngspice runs at once, the cores by default")
     dac.add_argument("--write", action="store_true", help=f"keep the comparisons in {LEVELS_RECORD.name}")
+    in_place = commands.add_parser("latch-in-place", help="the latch inputs at the trip point, schematic, "
+                                   "and the attempts on the latch in place")
+    in_place.add_argument("--corner", default="tt", help="a corner, or several with commas")
+    in_place.add_argument("--samples", type=int, default=MIN_SAMPLES)
+    in_place.add_argument("--runs", default=str(RUNS))
+    in_place.add_argument("--jobs", type=int, default=None, help="ngspice runs at once, the cores by default")
+    in_place.add_argument("--write", action="store_true",
+                          help=f"keep the comparisons in {IN_PLACE_RECORD.name} and the attempts in "
+                               f"{ATTEMPTS_RECORD.name}")
     args = parser.parse_args(argv)
     if args.command == "levels":
         return levels_main(args)
+    if args.command == "latch-in-place":
+        return in_place_main(args)
     try:
         corners = kit_header.corners()
         if args.write and Path(args.sizes).resolve() != (ROOT / "design" / "sizes.toml").resolve():

@@ -61,18 +61,18 @@ def _wrapper(sizes, name, ports, instances):
     return decks.plain(schematic.modules(sizes, [(name, ports, instances)]), name).rstrip("\n")
 
 
-def _head(title_text, corner, seed, wrapper):
-    return [f"* {title_text}", kit_header.header(corner, True, seed).rstrip("\n"), ".include cells.spice", wrapper,
-            "Vdd vdd 0 {vdd}", "Vss vss 0 0"]
+def _head(title_text, corner, seed, wrapper, mismatch=True):
+    return [f"* {title_text}", kit_header.header(corner, mismatch, seed).rstrip("\n"), ".include cells.spice",
+            wrapper, "Vdd vdd 0 {vdd}", "Vss vss 0 0"]
 
 
-def preamp_deck(sizes, corner, seed):
+def preamp_deck(sizes, corner, seed, mismatch=True):
     wrapper = _wrapper(sizes, "preamp_alone", "inp inn outp outn ibias en vdd vss", [
         ("mb", "bias_diode", "ibias ibias vss vss"),
         ("pre", "preamp", "inp inn outp outn ibias en vdd vss"),
     ])
     return "\n".join([
-        *_head(f"preamplifier offset at {corner.name}, seed {seed}", corner, seed, wrapper),
+        *_head(f"preamplifier offset at {corner.name}, seed {seed}", corner, seed, wrapper, mismatch),
         "Ven en 0 {vdd}",
         f"Ibias vdd ibias {sizes['ibias_ua']:g}u",
         *_inputs(f"{VCM:g}"),
@@ -354,3 +354,208 @@ def write_record(path, command, source, comparisons):
 def read_record(path):
     return read_comparisons(path, RECORD_COLUMNS, lambda row: Comparison(
         row[0], row[1], row[2], int(row[3]), *[float(f) for f in row[4:9]]))
+
+
+# LATCH IN PLACE
+
+LATCH_IN_PLACE_BENCH = ROOT / "benches" / "latch_in_place.sp"
+IN_PLACE_FIGURES = ("offset_mv", "latch_mv")
+IN_PLACE_RECORD = ROOT / "data" / "latch_in_place.csv"
+
+
+def in_place_jobs(corner, samples, cells, bench=LATCH_IN_PLACE_BENCH):
+    check_samples(samples)
+    return [Job(f"latch_in_place_{corner.name}_seed{seed}", comparator_deck(corner, seed, bench), cells,
+                IN_PLACE_FIGURES) for seed in range(1, samples + 1)]
+
+
+def read_in_place(runs, corner, samples):
+    """{figure: values of seeds 1 to samples} from the logs of the bench's runs at one corner."""
+    check_samples(samples)
+    read = [read_run_log(Path(runs) / f"latch_in_place_{corner}_seed{seed}" / "run.log", IN_PLACE_FIGURES,
+                         MonteCarloError) for seed in range(1, samples + 1)]
+    return {name: tuple(figures[name] for figures in read) for name in IN_PLACE_FIGURES}
+
+
+def in_place_comparisons(corner, values, prediction):
+    """The comparator's offset and the latch inputs' difference at its trip point, each against the model."""
+    # a prediction without the term is NaN, a miss
+    latch_mv = prediction.terms.get("latch_in_place_mv", math.nan)
+    return (compare("comparator", "schematic", corner, prediction.offset_mv, values["offset_mv"]),
+            compare("latch_in_place", "schematic", corner, latch_mv, values["latch_mv"]))
+
+
+# Attempts on the mechanism, without mismatch: a source in series with one gate, and the
+# latch input's connection to the preamplifier outputs changed. The latch's inputs are
+# driven through unity buffers in every attempt but the first, so that only what the
+# attempt puts on the outputs reaches them.
+PLANT_MV = 5.0
+PLANTS = {"none": None, "latch": ("latch", "mi1"), "load": ("preamp", "ml1")}  # (subcircuit, instance)
+ATTEMPTS = ("as_drawn", "fixed_gate", "lift_copy", "kickback_copy")
+BUFFERED_LATCH = "pap_latch pan_latch CLK latp latn VDD VSS tail_latch xn_latch xp_latch"
+ATTEMPT_COLUMNS = ("corner", "attempt", "fall_gain", "latch_gain", "load_share")
+ATTEMPTS_RECORD = ROOT / "data" / "latch_in_place_attempts.csv"
+
+
+def planted_table(table, plant):
+    """(table, lines by subcircuit) with a source of PLANT_MV in series with the gate of one device."""
+    if plant not in PLANTS:
+        raise MonteCarloError(f"unknown plant {plant!r}; there are {', '.join(PLANTS)}")
+    if PLANTS[plant] is None:
+        return table, {}
+    module, device = PLANTS[plant]
+    rows, line = [], None
+    for name, ports, instances in table:
+        if name == module:
+            changed = []
+            for instance, cell, nets in instances:
+                if instance == device:
+                    drain, gate, source, bulk = nets.split()
+                    nets = f"{drain} {gate}_planted {source} {bulk}"
+                    line = f"Vplant {gate}_planted {gate} {PLANT_MV:g}m"
+                changed.append((instance, cell, nets))
+            instances = changed
+        rows.append((name, ports, instances))
+    if line is None:
+        raise MonteCarloError(f"the table has no {module}/{device} to plant a source on")
+    return rows, {module: [line]}
+
+
+def attempt_table(table, attempt, gate_ff):
+    """(table, lines by subcircuit) of one attempt. fixed_gate loads each preamplifier output with a
+    capacitor of the latch input's gate at reset (gate_ff); lift_copy puts a copy of the latch input pair
+    on them, its source on a copy of the latch tail and its drains on the x nodes' mean; kickback_copy
+    puts the copy's drains on copies of each x node."""
+    if attempt not in ATTEMPTS:
+        raise MonteCarloError(f"unknown attempt {attempt!r}; there are {', '.join(ATTEMPTS)}")
+    if attempt == "as_drawn":
+        return table, {}
+    rows = []
+    for name, ports, instances in table:
+        if name == "latch":
+            ports = f"{ports} tail xn xp"
+        if name == "comparator":
+            instances = [(i, c, BUFFERED_LATCH if i == "lat" else n) for i, c, n in instances]
+            if attempt != "fixed_gate":
+                drains = ("x_mean", "x_mean") if attempt == "lift_copy" else ("xn_copy", "xp_copy")
+                instances += [("mc1", "latch_input", f"{drains[0]} pap tail_copy VDD"),
+                              ("mc2", "latch_input", f"{drains[1]} pan tail_copy VDD")]
+        rows.append((name, ports, instances))
+    lines = ["Epap pap_latch VSS pap VSS 1", "Epan pan_latch VSS pan VSS 1"]
+    if attempt == "fixed_gate":
+        if not math.isfinite(gate_ff) or gate_ff <= 0:
+            raise MonteCarloError(f"a fixed gate of {gate_ff!r} fF")
+        lines += [f"Cpap pap VSS {gate_ff:.6g}f", f"Cpan pan VSS {gate_ff:.6g}f"]
+    else:
+        lines.append("Etail tail_copy VSS tail_latch VSS 1")
+        if attempt == "lift_copy":
+            lines.append("Bx x_mean VSS v = (v(xn_latch) + v(xp_latch)) / 2")
+        else:
+            lines += ["Exn xn_copy VSS xn_latch VSS 1", "Exp xp_copy VSS xp_latch VSS 1"]
+    return rows, {"comparator": lines}
+
+
+def with_lines(netlist, lines):
+    """The plain writer's netlist with lines added at the end of named subcircuits."""
+    for module, added in lines.items():
+        start = netlist.find(f".SUBCKT {module}\n")
+        end = netlist.find(".ENDS", start)
+        if start < 0 or end < 0:
+            raise MonteCarloError(f"the netlist has no subcircuit {module}")
+        netlist = netlist[:end] + "\n".join(added) + "\n" + netlist[end:]
+    return netlist
+
+
+def attempt_cells(sizes, attempt, plant, gate_ff=math.nan):
+    table, lines = attempt_table(schematic.COMPARATOR, attempt, gate_ff)
+    table, planted = planted_table(table, plant)
+    for module, added in planted.items():
+        lines = {**lines, module: lines.get(module, []) + added}
+    return with_lines(decks.plain(schematic.modules(sizes, table), "comparator"), lines)
+
+
+def attempt_jobs(sizes, corner, gate_ff, bench=LATCH_IN_PLACE_BENCH):
+    """Every attempt with each plant, then the preamplifier alone with and without the load's plant."""
+    made = [Job(f"attempt_{corner.name}_{attempt}_{plant}", comparator_deck(corner, 1, bench, mismatch=False),
+                attempt_cells(sizes, attempt, plant, gate_ff), IN_PLACE_FIGURES)
+            for attempt in ATTEMPTS for plant in PLANTS]
+    made += [Job(f"attempt_{corner.name}_preamp_{plant}", preamp_deck(sizes, corner, 1, mismatch=False),
+                 attempt_cells(sizes, "as_drawn", plant), ("offset_mv", "cm_v")) for plant in ("none", "load")]
+    return made
+
+
+@dataclass(frozen=True)
+class Attempt:
+    corner: str
+    attempt: str
+    fall_gain: float  # latch inputs over the input at CLK falling
+    latch_gain: float  # divides the latch's own offset
+    load_share: float  # of the loads' offset referred to the input
+
+
+def attempt_figures(corner, figures):
+    """Attempts of one corner from {job name: figures} of attempt_jobs."""
+    def read(name, figure):
+        key = f"attempt_{corner}_{name}"
+        if key not in figures or figure not in figures[key]:
+            raise MonteCarloError(f"no {figure} of the run {key}")
+        return figures[key][figure]
+
+    alone = read("preamp_load", "offset_mv") - read("preamp_none", "offset_mv")
+    if alone == 0:
+        raise MonteCarloError(f"the preamplifier alone at {corner}: a plant that does not move its offset")
+    found = []
+    for attempt in ATTEMPTS:
+        base, latch, load = (read(f"{attempt}_{plant}", "offset_mv") for plant in PLANTS)
+        shift = latch - base
+        if shift == 0:
+            raise MonteCarloError(f"{attempt} at {corner}: a plant that does not move the trip point")
+        fall = (read(f"{attempt}_latch", "latch_mv") - read(f"{attempt}_none", "latch_mv")) / shift
+        found.append(Attempt(corner, attempt, fall, -PLANT_MV / shift, (load - base) / alone))
+    return found
+
+
+def model_attempt(prediction):
+    gain = prediction.terms["in_place_gain"]
+    return Attempt(prediction.corner, "model", prediction.settled_gain, gain, prediction.settled_gain / gain)
+
+
+def write_attempts(path, command, source, attempts):
+    rows = [[a.corner, a.attempt] + [f"{value:.6g}" for value in (a.fall_gain, a.latch_gain, a.load_share)]
+            for a in attempts]
+    records.write(path, command, {"source": source}, ATTEMPT_COLUMNS, rows)
+
+
+def read_attempts(path):
+    command, meta, rows = records.read(path, ATTEMPT_COLUMNS, ("source",), MonteCarloError)
+    found = []
+    for row in rows:
+        try:
+            values = [float(value) for value in row[2:]]
+        except ValueError:
+            raise MonteCarloError(f"{path}: cannot read {','.join(row)!r}") from None
+        if row[1] not in (*ATTEMPTS, "model") or not all(math.isfinite(value) for value in values):
+            raise MonteCarloError(f"{path}: cannot read {','.join(row)!r}")
+        found.append(Attempt(row[0], row[1], *values))
+    return command, meta["source"], tuple(found)
+
+
+def attempt_table_text(attempts):
+    lines = ["| Corner | Attempt | Gain at CLK falling | Gain on the latch's offset | Share of the loads' offset |",
+             "|---|---|---|---|---|"]
+    lines += [f"| {a.corner} | {a.attempt} | {a.fall_gain:.3g} | {a.latch_gain:.3g} | {a.load_share:.3g} |"
+              for a in attempts]
+    return "\n".join(lines) + "\n"
+
+
+def in_place_check(sizes, corner, prediction, samples=MIN_SAMPLES, runs=RUNS, jobs_at_once=None,
+                   timeout=TIMEOUT):
+    """(comparisons, attempts with the model's, CPU of each run) at one corner."""
+    cells = render(sizes, "plain", "comparator")
+    sampled = in_place_jobs(corner, samples, cells)
+    tried = attempt_jobs(sizes, corner, prediction.terms["latch_gate_reset_ff"])
+    results = run_all(sampled + tried, runs, jobs_at_once, timeout)
+    values = read_in_place(runs, corner.name, samples)
+    figures = {job.name: result.figures for job, result in zip(tried, results[len(sampled):])}
+    attempts = attempt_figures(corner.name, figures) + [model_attempt(prediction)]
+    return in_place_comparisons(corner.name, values, prediction), tuple(attempts), [r.cpu_s for r in results]

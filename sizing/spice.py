@@ -1,6 +1,7 @@
 """Reader of the flat subset of SPICE that the netlist writers produce."""
 import re
 from dataclasses import dataclass, field
+from pathlib import Path
 
 
 TOKEN = re.compile(r"""[^\s=]+='[^']*'|\S+""")
@@ -8,6 +9,21 @@ TOKEN = re.compile(r"""[^\s=]+='[^']*'|\S+""")
 
 class SpiceError(ValueError):
     pass
+
+
+# NUMBERS
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?(f)?", re.IGNORECASE)
+
+
+def number(text):
+    """A SPICE value such as 2.58807e-15, 2.5f or 2.5fF, in SI units."""
+    found = NUMBER.fullmatch(text)
+    if not found:
+        raise SpiceError(f"{text!r} is not a SPICE number")
+    value, scale, _ = found.groups()
+    return float(value) * SCALES.get((scale or "").lower(), 1.0)
 
 
 @dataclass
@@ -23,6 +39,20 @@ class Subckt:
     name: str
     ports: list
     instances: list = field(default_factory=list)
+
+
+def netlist_cards(path):
+    """(line number, text) of every card of an extracted netlist, with continuation lines joined and
+    comments dropped."""
+    try:
+        text = Path(path).read_text()
+    except OSError as failure:
+        raise SpiceError(f"{path}: cannot read the extracted netlist ({failure.strerror})") from None
+    text = "\n".join(re.split(r"\s\$|;", line, maxsplit=1)[0] for line in text.splitlines())
+    try:
+        return logical_lines(text)
+    except SpiceError as error:
+        raise SpiceError(f"{path}: {error}") from None
 
 
 def logical_lines(text):

@@ -374,7 +374,8 @@ def bench_text(bench):
 
 
 # Benches tested in files of their own, the decks and the conversion command
-OWN_TESTS = {"levels": "test_levels_bench.py", "codes": "test_codes_bench.py", "supply": "test_supply_bench.py"}
+OWN_TESTS = {"levels": "test_levels_bench.py", "codes": "test_codes_bench.py", "supply": "test_supply_bench.py",
+             "latch_in_place": "test_latch_in_place.py"}
 FRONTEND_DECKS = ("codes", "supply")
 
 

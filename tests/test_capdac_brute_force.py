@@ -54,10 +54,14 @@ def test_reset_deck_holds_the_top_plate_on_every_width():
     assert "at=56n" in deck
 
 
-def test_level_deck_carries_the_allowance_from_group_1_of_p_to_topp():
+def test_level_deck_carries_the_stray_model_on_every_group():
     deck = brute.level_deck(2.0, 7, 113.4)
     body = deck[:deck.index(".control")]
-    assert re.findall(r"(?m)^Cstray\S* .*$", body) == ["Cstray_p1_topp bp1 topp 0.2f"]
+    strays = capdac_model.strays_for(2.0, capdac_model.GROUPS)
+    found = re.findall(r"(?m)^Cstray_([pn])([1-4])_(top[pn]) b\1\2 \3 (\S+)f$", body)
+    assert {(side.upper(), int(group), top.upper()): float(value) for side, group, top, value in found} == \
+        pytest.approx(strays, abs=1e-5)
+    assert len(found) == len(strays)
     assert "Vp1 bp1 0 pwl(" in body and "Cp topp 0 113.4f" in body
     assert ".param MC_MM_SWITCH=1" in deck and ".option seed=7 " in deck
     assert deck.count("sky130_fd_pr__cap_mim_m3_1 w=2 l=2") == 2 * capdac_model.UNITS

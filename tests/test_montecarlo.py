@@ -335,3 +335,12 @@ def test_command_line_with_a_failed_prediction_fails(tmp_path, monkeypatch, caps
     monkeypatch.setattr(comparator_model, "predict", failed)
     assert montecarlo.main(["extracted", "--run", str(signoff_run(tmp_path)), "--corners", "tt"]) == 1
     assert "no prediction at tt: the tail leaves the tables" in capsys.readouterr().err
+
+
+# PREAMPLIFIER DECK WITHOUT MISMATCH
+
+@pytest.mark.parametrize("mismatch, switch", [(True, 1), (False, 0)])
+def test_preamp_deck_takes_the_mismatch_switch(mismatch, switch):
+    deck = offset_montecarlo.preamp_deck(SIZES, TT, 4, mismatch=mismatch)
+    assert kit_header.header(TT, mismatch, 4) in deck
+    assert f".param MC_MM_SWITCH={switch}\n" in deck

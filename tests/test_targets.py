@@ -194,12 +194,19 @@ def rewritten(tmp_path, section, text):
     return path.read_bytes()
 
 
-def test_committed_targets_give_the_committed_comparator_sizes_and_record(evaluated, tmp_path):
+@pytest.mark.xfail(strict=True, reason="listed miss: with the latch in place the search picks input_pair=1/4, "
+                   "and the drawn 1/6 is kept until the comparator is redrawn")
+def test_committed_targets_give_the_committed_comparator_sizes(evaluated, tmp_path):
     committed = targets.load()
     budget = comparator_search.budgets()
     choice, _ = comparator_search.pick(evaluated, committed.comparator, budget)
     chosen = comparator_search.build_sizes(choice, committed.grid)
     assert rewritten(tmp_path, "comparator", comparator_search.section_text(chosen)) == SIZES.read_bytes()
+
+
+def test_committed_targets_give_the_committed_comparator_record(evaluated, tmp_path):
+    committed = targets.load()
+    budget = comparator_search.budgets()
     comparator_search.write_record(evaluated, committed.comparator, budget, tmp_path / "record.csv")
     assert (tmp_path / "record.csv").read_bytes() == comparator_search.SEARCH_RECORD.read_bytes()
 
@@ -236,6 +243,7 @@ def test_no_candidate_meets_an_offset_target_below_every_one(evaluated, tmp_path
 
 def test_a_tighter_dac_target_picks_a_larger_unit(tmp_path):
     goals = targets.load().capdac
-    tight = {**goals, "worst_pct": dataclasses.replace(goals["worst_pct"], value=0.2)}
+    # under the 0.167 % that the 2 um unit reaches with the drawn cell's strays
+    tight = {**goals, "worst_pct": dataclasses.replace(goals["worst_pct"], value=0.14)}
     chosen, _ = capdac_search.search(CORNERS, tight)
     assert chosen.design.unit_um > capdac_model.read_design(SIZES).unit_um

@@ -22,6 +22,16 @@ On a fresh machine, from the project's root:
 
 With `--write` each writes its section of `design/sizes.toml` and its search record, whose first line then names the file.
 
+The predictions are compared with the drawn cells from a finished sign-off run in `build/signoff/phase_frontend`:
+
+    .venv/bin/python -m sizing.capdac fit-strays --write    # the DAC's stray model from the extracted cdac
+    .venv/bin/python -m sizing.capdac measured --write      # DAC levels, worst sample and area against the run
+    .venv/bin/python -m sizing.comparator coupling --write  # the extracted couplings onto the comparator's inputs
+    .venv/bin/python -m sizing.comparator measured --write  # comparator figures against the run's benches
+    .venv/bin/python -m sizing.montecarlo latch-in-place --corner tt,ss,ff --samples 20 --write
+
+The last runs the `latch_in_place` bench on the schematic (the latch inputs at the trip point) and the attempts that found why the latch decides on less in place than alone.
+
 The loop alone, for any levels (ratios of the 20 units) and offset:
 
     .venv/bin/python -m sizing.phase_loop --levels 0.2,0.4,0.7,1 --offset-mv 5
@@ -40,7 +50,7 @@ prints `enob`, `sndr_db`, `sfdr_db`, the same at a quarter of the amplitude, and
 | `data/` | generated device tables (gm/ID, mismatch, Pelgrom fit, MIM units, switches) and the records of the comparator and DAC searches, studies and benchmarks, committed |
 | `cells/` | generated schematic netlists (committed, never edited) |
 | `layout/` | Magic Tcl: a script a cell that writes its GDS (`comparator.tcl`, `cdac.tcl`, `phase_frontend.tcl`), and the shared parts they source: `rules.tcl` (units and design rules), `draw.tcl` (shapes, vias, rails, taps, labels, ports and the kit's transistors), `place.tcl` (placement and track packing, no Magic calls), `rows.tcl` (two placed device rows with their tracks, and plain rows planned in blocks), `mirrored_cell.tcl` (the plan and drawing of a mirrored two-row cell), `comparator_cell.tcl` and `cdac_cell.tcl` (each cell's drawing, which the front end draws again as its parts) and `write.tcl` (the build folder, Magic's DRC and the GDS); `sizes_tcl.py` writes each cell's sizes, and the cdac's placement map, for Magic |
-| `benches/` | ngspice testbenches that sign-off runs (`NAME.sp`, and `conversion.py`, the front end's command bench), and the parts they include: `supplies.inc`, `clock.inc` (the bit-cycle timing, clock and top reset), `bitcycle.inc` (the clock with the DAC capacitors that the comparator alone sees), `far_plate_step.inc` (the far plates and the measured cycle's times) `trip_search.inc` (the trip-point search of `offset`, `decision` and `wakeup`) and `timed_decisions.inc` (the decisions at 1 mV either side of the trip point, for `decision` and `wakeup`); `levels.sp` is the cdac's, and `level_steps.inc` reads the top-plate steps of its level cycles and of the front end's `conversion` bench; `codes.sp` and `supply.sp` are the front end's, with the select patterns that `python -m sizing.select_patterns` writes (`codes_stimulus.inc`, `codes_expected.inc`, `supply_stimulus.inc`, generated and committed) |
+| `benches/` | ngspice testbenches that sign-off runs (`NAME.sp`, and `conversion.py`, the front end's command bench), and the parts they include: `supplies.inc`, `clock.inc` (the bit-cycle timing, clock and top reset), `bitcycle.inc` (the clock with the DAC capacitors that the comparator alone sees), `far_plate_step.inc` (the far plates and the measured cycle's times) `trip_search.inc` (the trip-point search of `offset`, `decision` and `wakeup`) and `timed_decisions.inc` (the decisions at 1 mV either side of the trip point, for `decision` and `wakeup`); `levels.sp` is the cdac's, and `level_steps.inc` reads the top-plate steps of its level cycles and of the front end's `conversion` bench; `latch_in_place.sp` is the sizing tool's, which sign-off does not run; `codes.sp` and `supply.sp` are the front end's, with the select patterns that `python -m sizing.select_patterns` writes (`codes_stimulus.inc`, `codes_expected.inc`, `supply_stimulus.inc`, generated and committed) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, test cases and planted faults |
 | `doc/` | design notes, the design review table and the CI budget |

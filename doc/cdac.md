@@ -87,7 +87,7 @@ From the sign-off run on the tree of commit c03a6c7 (`signoff run signoff/phase_
 | `level_error_pct`, worst of 30 samples (%) | 0.137 | 0.142 | 0.137 |
 | `settle_pct` (%) | 0.0012 | 0.00019 | 0.00025 |
 
-The DAC search expected a worst sample of 0.357 % at its worst corner, with a stray allowance of 0.2 fF on group 1 alone. Without strays the same model gives 0.160 % as the expected worst of 30 samples (95th percentile 0.217 %, `capdac_model.worst_sample_pct`), against 0.137 to 0.142 % measured. The search's area estimate before layout was 1808 um2, and the cell as drawn is 4716 um2. The two arrays take 1378 um2 of it (6 x 7 sites of 4.0 x 4.1 um each). The rest is mostly the switch cells, whose slices are set by the pitch of the metal4 stubs rather than by the gates.
+The DAC model now takes its strays from a fit to this extracted cell (0.682 fF a unit, less 0.035 fF a unit on the rows beside the dummy ring and 0.073 fF a group, `python -m sizing.capdac fit-strays --write`, record in `data/cdac_stray_model.csv`) and its area from the layout script's parts. Against the sign-off run at commit eaf141a (`python -m sizing.capdac measured --write`, record in `data/capdac_measured.csv`) it predicts the levels without mismatch within 1.8e-5 of full scale, an expected worst sample of 30 of 0.167 % against 0.137 to 0.142 % measured (inside the 95 % interval that the measured samples give at every corner), and 4716 um2. Before the cell was drawn the search had assumed a 0.2 fF stray on group 1 alone and estimated 1808 um2. The two arrays take 1378 um2 of the cell (6 x 7 sites of 4.0 x 4.1 um each). The rest is mostly the switch cells, whose slices are set by the pitch of the metal4 stubs rather than by the gates.
 
 The planted fault `level_14_to_12` makes the groups 4, 4, 4 and 8. It remakes the netlists and the layout, reads a `level_error_pct` of 14.3 % at tt sample 1, and fails `spec:cdac_level` in the same run. Since the front end landed, the fault is aimed at the front end's `dac_level` row instead (the phase_frontend note).
 
