@@ -19,7 +19,7 @@ GDS := $(foreach cell,$(CELLS),build/layout/$(cell).gds)
 SCHEMATIC_INPUTS := design/sizes.toml sizing/cells.py sizing/schematic.py sizing/sizes.py sizing/decks.py sizing/placement.py
 LAYOUT_SHARED := $(filter-out $(foreach cell,$(CELLS),layout/$(cell).tcl),$(wildcard layout/*.tcl))
 
-.PHONY: all help venvs netlists layout test signoff tables sizing study benchmark report clean
+.PHONY: all help venvs netlists layout test signoff tables sizing study benchmark report crossings datasheet clean
 .DELETE_ON_ERROR:
 .SECONDARY: $(foreach cell,$(CELLS),build/layout/$(cell)_sizes.tcl)
 
@@ -96,6 +96,15 @@ test: venvs $(VENV)/.plot netlists
 
 signoff:
 	signoff run $(SIGNOFF_CONFIG)
+
+# Once, outside CI: the crossings of the operating range on the extracted netlists.
+crossings: venvs netlists layout
+	$(VENV)/bin/python -m sizing.crossings --write
+
+# The front end's datasheet and its figures from the sign-off run in build/signoff and the
+# GDS under build/layout; CI does not run it.
+datasheet: venvs $(VENV)/.plot
+	$(VENV)/bin/python -m sizing.datasheet
 
 clean:
 	rm -rf build

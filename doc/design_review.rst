@@ -185,8 +185,11 @@ project covers the case yet; the part that will is named in ``signoff/pending``.
        settle them at every corner and at the crossing. The cdac's
        ``levels`` bench reads 0.0012 % or less of residual at 83.3 ns after
        a full-scale step of group 4, at tt, ss and ff after extraction (own
-       row ``cdac_settle``). Not yet: the crossings study, which runs that
-       bench at ss, -40 C and 1.62 V.
+       row ``cdac_settle``). The corner study runs that bench at ss, -40 C
+       and 1.62 V and reads 0.00038 % (the Corner crossings note). There
+       the front end's ``dac_level`` reads 3.07 % in one sample of 30
+       (sample 29, the level of group 1 short), a miss that is not mended
+       and stands in ``signoff/pending``.
    * - 13
      - With +I and -I swapped in every group, LVS is clean and the levels,
        the in-place offset and the loop all pass.

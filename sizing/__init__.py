@@ -13,7 +13,7 @@ LAYERS = (
     ("models and searches", ("phase_loop", "comparator_coupling", "comparator_model", "capdac_model", "targets", "comparator_search",
                              "capdac_search", "select_patterns")),
     ("checks", ("table_checks", "montecarlo_runs", "offset_montecarlo", "level_montecarlo", "comparator_benches",
-                "brute_force", "capdac_brute_force", "cdac_strays", "conversion_bench", "flip_ratio")),
+                "brute_force", "capdac_brute_force", "cdac_strays", "conversion_bench", "flip_ratio", "crossings")),
     ("reports and command lines", ("plots", "comparator_report", "capdac_report", "comparator", "capdac",
-                                   "montecarlo", "characterise")),
+                                   "montecarlo", "characterise", "datasheet")),
 )

@@ -18,6 +18,8 @@ CI runs on two cores at least, and `.ci/run` stops with a failure after one hour
 | `make study` | the 60-sample Monte Carlo of the preamplifier, the latch and the comparator at tt, ss and ff, the predictions against the last sign-off, and 40 samples of the DAC levels at tt | 460 s and 3 s | seven runs at once at commit e7c814e; the levels six at once at commit a7561ab |
 | `make benchmark` | the comparator and DAC table searches against brute-force ngspice runs of the same candidates | 1430 s and 27 s | seven runs at once at commit ffb098c; the DAC six at once at commit a7561ab |
 | `make report` | `doc/comparator_sizing.md`, `doc/capdac_sizing.md` and `doc/phase_loop.md` with its spectrum figure | 1.8 s | on the tree of commit a83f87d |
+| `make crossings` | `python -m sizing.crossings --write`: 75 `signoff sim` runs of the comparator's, the cdac's and the front end's benches at the 11 crossings of the operating range, extracted, with `data/crossings.csv` and `doc/crossings.md`; not run by CI | 1548 s | seven runs at once on the tree of commit ed99370; 938 simulations, 10775 s of CPU |
+| `make datasheet` | `python -m sizing.datasheet`: `doc/datasheet.md` and its figures `doc/figures/datasheet_*.png` from the sign-off run in `build/signoff/phase_frontend`, `data/crossings.csv` where it exists, the sizing records and the front end's GDS; not run by CI | 4.2 s | on the sign-off run of commit eaf141a, before the corner study, on the tree of commit ed99370 |
 | `make clean` | removes `build/` | | |
 
 ## CPU of the sign-off

@@ -34,7 +34,7 @@ EN must be high from the start of the first comparison cycle (the comparator's `
 
 ## Layout
 
-`layout/phase_frontend.tcl` draws the comparator and the cdac in one Magic session, from the same builders that draw them alone (`layout/comparator_cell.tcl` and `layout/cdac_cell.tcl`), and places them as subcells of the top cell. The two parts keep the same shapes as when drawn alone, and as before the builders were split out (a KLayout XOR of the flattened layouts on every layer, run when the front end was added). The cell is 79.50 x 74.31 um, 5933 um2.
+`layout/phase_frontend.tcl` draws the comparator and the cdac in one Magic session, from the same builders that draw them alone (`layout/comparator_cell.tcl` and `layout/cdac_cell.tcl`), and places them as subcells of the top cell. The two parts keep the same shapes as when drawn alone, and as before the builders were split out (a KLayout XOR of the flattened layouts on every layer, run when the front end was added). The cell is 79.50 x 74.63 um, 5933 um2.
 
 - The comparator sits over the cdac on the cdac's centre line, 0.33 um above it. That gap is the cdac's n-well overhang plus the space from the comparator's ground tap to that n-well.
 - The comparator's INP and INN are a crossed pair of metal3 tracks that reach both of its edges. At the left edge INP takes the lower row of the pair, and at the right edge INN does. Each top plate runs on metal4 from the cdac's top-plate jog outward at the jog's height, turns up 0.7 um outside the comparator's edge, and lands by a via3 on a 0.9 um metal3 extension of that lower row. The two wires are 37.3 um each and exact mirror images about the centre line, and the script refuses to write a layout in which they are not.
