@@ -89,6 +89,11 @@ def deck_text(header, netlist, title="conversion bench of phase_frontend", bench
 Bclk clk_dut 0 v = {{levels}} > 0.5 ? {{vdd}} : v(clk)
 Ven en 0 {{(1-levels)*vdd}}
 
+* The SR latch starts set. From a balanced operating point it can take 60 ns to
+* tip (ss, -40 C, 1.62 V), and its outputs' swing then reaches the floating top
+* plates inside the first level cycle's read.
+.ic v(outp)={{vdd}} v(outn)=0
+
 * INPUTS
 * I steps the levels and rests on VCM in the offset run. Q is full scale in the
 * first cycle and the step under test in the second, and changes while the
