@@ -186,10 +186,12 @@ project covers the case yet; the part that will is named in ``signoff/pending``.
        ``levels`` bench reads 0.0012 % or less of residual at 83.3 ns after
        a full-scale step of group 4, at tt, ss and ff after extraction (own
        row ``cdac_settle``). The corner study runs that bench at ss, -40 C
-       and 1.62 V and reads 0.00038 % (the Corner crossings note). There
-       the front end's ``dac_level`` reads 3.07 % in one sample of 30
-       (sample 29, the level of group 1 short), a miss that is not mended
-       and stands in ``signoff/pending``.
+       and 1.62 V and reads 0.00038 % (the Corner crossings note). Its
+       first pass there read the front end's ``dac_level`` at 3.07 % in one
+       sample of 30: the conversion bench's SR latch started balanced and
+       tipped inside the first level cycle's read, kicking the floating top
+       plates. The bench now starts the latch set, and the own row
+       ``dac_level_cold_low`` holds that crossing in every sign-off.
    * - 13
      - With +I and -I swapped in every group, LVS is clean and the levels,
        the in-place offset and the loop all pass.

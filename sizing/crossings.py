@@ -555,7 +555,8 @@ def study_text(meta, lines, cells):
         f"runs, on the tree of {meta['source']}.",
         "",
         "The crossings are named corners of the crossings configuration, which includes the sign-off "
-        "configuration and adds one corner a crossing. `signoff sim --at` can set the supply and the "
+        "configuration and adds the other crossings as corners (ss_cold_low is the sign-off configuration's "
+        "own, since a row of it stays there). `signoff sim --at` can set the supply and the "
         "temperature, but not the MIM's corner, so named corners serve every crossing alike. At commit "
         "ed99370, `signoff sim signoff/phase_frontend.toml decision --corner ss --at vdd=1.62 --at temp=-40` "
         "and the crossing ss_cold_low gave the same decision time, 31.4044 ns.",
@@ -563,12 +564,18 @@ def study_text(meta, lines, cells):
         "Each row is judged at each crossing by its worst value against its bound: the greatest sample of a "
         "row with a maximum, the least of a row with a minimum, and for a row with both the value nearest to "
         "or furthest past either bound. The offset row is the sigma of its 30 samples, as in sign-off. The "
-        "project's own rows name only tt, ss and ff in the configuration, and are judged here at every "
-        "crossing against the same bounds. `signoff sim` exits 1 when a row is missed, so an exit of 1 "
+        "project's own rows name tt, ss and ff in the configuration (`dac_level_cold_low` names ss_cold_low), and "
+        "are judged here at every crossing against the same bounds. `signoff sim` exits 1 when a row is missed, so an exit of 1 "
         "counts as a miss only where the values table shows one. Any other exit, a run stopped by its "
         "hang guard, or a row without every value it owes is a failure of that row.",
         "",
         "In the tables, (sN) names the worst mismatch sample and a bold value is a miss.",
+        "",
+        "A first pass of the study, at commit b7db3eb, read `dac_level` at 3.07 % at ss_cold_low in sample 29. "
+        "The conversion bench's SR latch had started from a balanced operating point and tipped about 60 ns "
+        "into the level run, inside the first level cycle's read, and its outputs' swing reached the floating "
+        "top plates. The bench now starts the latch set, and the row `dac_level_cold_low` keeps that crossing "
+        "in every sign-off. The tables below are of the second pass.",
     ]
     for block, title in BLOCKS:
         block_lines = [line for line in lines if cells[line["bench"]] == block]

@@ -2,7 +2,7 @@
 
 This project holds the front end of a single-comparator, IQ-assisted binary-search phase ADC on SKY130 (`sky130A`), and the Python sizing tool `sizing` that sizes its comparator and DAC from tables measured on the kit's transistor and MIM models. Every cell is drawn in Magic, checked in DRC and LVS, and signed off on its extracted netlist over the tt, ss and ff corners and over mismatch.
 
-The comparator is built: a static preamplifier with a PMOS-input StrongARM latch, AND gates and a NOR SR latch. Its sizes come from the sizing tool's comparator model and search (the Comparator sizing note), which stand on the device tables (the Device tables note), and every offset prediction is checked against ngspice Monte Carlo runs. The DAC's unit capacitor and switches are sized by the tool's DAC model and search (the DAC unit capacitor sizing note), from MIM and switch tables, and its level predictions are checked against ngspice Monte Carlo runs of the schematic levels. The behavioural loop of the five comparisons gives the phase ENOB from given DAC levels and offset (the Behavioural phase loop note). The DAC cell (the cdac note) is built and signed off on its own, with its `levels` bench and two rows of the project's own. The front end (the phase_frontend note) places the comparator on the DAC's top plates and is signed off whole against the supply, level, ENOB and area rows, with full conversions decoded in every octant, a planted level fault and a planted sign fault. The corner study runs the blocks' benches at the crossings of the operating range outside CI (`make crossings`, the Corner crossings note), and `make datasheet` writes the front end's datasheet (the phase_frontend datasheet) with its figures. The corner study's one miss and the later release's parts are listed in `signoff/pending`.
+The comparator is built: a static preamplifier with a PMOS-input StrongARM latch, AND gates and a NOR SR latch. Its sizes come from the sizing tool's comparator model and search (the Comparator sizing note), which stand on the device tables (the Device tables note), and every offset prediction is checked against ngspice Monte Carlo runs. The DAC's unit capacitor and switches are sized by the tool's DAC model and search (the DAC unit capacitor sizing note), from MIM and switch tables, and its level predictions are checked against ngspice Monte Carlo runs of the schematic levels. The behavioural loop of the five comparisons gives the phase ENOB from given DAC levels and offset (the Behavioural phase loop note). The DAC cell (the cdac note) is built and signed off on its own, with its `levels` bench and two rows of the project's own. The front end (the phase_frontend note) places the comparator on the DAC's top plates and is signed off whole against the supply, level, ENOB and area rows, with full conversions decoded in every octant, a planted level fault and a planted sign fault. The corner study runs the blocks' benches at the crossings of the operating range outside CI (`make crossings`, the Corner crossings note), and `make datasheet` writes the front end's datasheet (the phase_frontend datasheet) with its figures. The later release's parts are listed in `signoff/pending`.
 
 ## Set-up and use
 

@@ -37,11 +37,12 @@ Each figure is the CPU (user and system) of one `ngspice -b` run on a deck that 
 | fault `input_pair_minimum`, offset row | 10 transients of 333 ns | 4.00 | 90 | 360 |
 | `levels` (cdac) | one transient of 833 ns | 3.2 | 93 | 298 |
 | `conversion` (front end) | one transient of 585 ns, 9 of 333 ns | 20.9 | 93 | 1944 |
+| `conversion` at ss, -40 C, 1.62 V, own row `dac_level_cold_low` | as `conversion` | 20.9 | 30 | 627 |
 | `codes` (front end) | one transient of 8.33 us | 30.1 | 3 | 90 |
 | `supply` (front end) | one transient of 2 us | 12.9 | 3 | 39 |
 | fault `level_14_to_12`, front end's level row | as `conversion` | 20.9 | 90 | 1881 |
 | fault `i_sign_swapped`, codes row | as `codes` | 30.1 | 3 | 90 |
-| Sum | | | 480 | 5188 |
+| Sum | | | 510 | 5815 |
 
 The `conversion` bench runs 30 samples at each corner for the `dac_level` and `enob` rows, and the nominal run at each corner for the project's `offset_in_place` row, which also gives the flip-ratio check its nominal levels. The level fault moved from the cdac's own row (90 `levels` runs, 315 s) to `dac_level`, which costs it 90 conversion runs. The 93 `conversion` runs of the sign-off run at commit f075c9d printed 19.9 to 26.4 s of ngspice CPU each, 2005 s in all, with eight runs at once.
 
@@ -49,6 +50,6 @@ At commit f075c9d the whole `signoff run` took 24 min 39 s on this machine's 8 c
 
 ## Whole CI run
 
-`.ci/run` on a clean clone at commit 3142674, with an empty HOME, took 1841 s on this 8-core machine: both venvs from PyPI, the netlists and the layout of the three cells, `make test` (1105 tests and 14 listed misses in 202 s), the specification (459 s), the three faults (1082 s), the check of the cdac's levels against its strays and the flip-ratio check of the front end's 4-unit level. By the CPU that the sign-off (5750 s of user CPU at commit f075c9d) and `make test` (523 s) took here, the same run would need about 53 minutes on two cores, inside the one-hour time-out but over the 40 minutes that the plan aimed at; it was not run on two cores. The level fault's 90 conversion runs are the largest single item.
+`.ci/run` on a clean clone at commit 3142674, with an empty HOME, took 1841 s on this 8-core machine: both venvs from PyPI, the netlists and the layout of the three cells, `make test` (1105 tests and 14 listed misses in 202 s), the specification (459 s), the three faults (1082 s), the check of the cdac's levels against its strays and the flip-ratio check of the front end's 4-unit level. By the CPU that the sign-off (5750 s of user CPU at commit f075c9d) and `make test` (523 s) took here, the same run would need about 53 minutes on two cores, inside the one-hour time-out but over the 40 minutes that the plan aimed at; it was not run on two cores. The level fault's 90 conversion runs are the largest single item. The own row `dac_level_cold_low`, added with the corner study at commit 3a9a8fe, adds 30 conversion runs (about 630 s of CPU at the one-run figure), which brings the two-core estimate to about 58 minutes, still inside the time-out with little to spare. It was not run on two cores.
 
 The same run at commit a60d7df, before the front end, took 373 s: both venvs from PyPI, the netlists, the layout of both cells, `make test` (934 tests and 14 listed misses in 117 s), the specification (102 s), the two faults (107 s) and the check of the cdac's levels against its strays. The same run at commit a83f87d, before the cdac, took 270 s. The comparator search that `tests/test_targets.py` runs once takes 42 s of CPU in one process (`python -m sizing.comparator search --jobs 1`, 1296 candidates, on the tree of commit a83f87d).

@@ -22,13 +22,15 @@ We run each block's shortest benches once at every crossing below, on the extrac
 
 ## Method
 
-`make crossings` runs `python -m sizing.crossings --write`, which starts one `signoff sim signoff/crossings.toml BENCH --corner CROSSING --out build/crossings/CROSSING/BENCH -j 1 --samples N` for each crossing and bench, with N = 30 for `offset`, `levels`, `conversion` and 0 for the others. Each run uses sign-off's default seeds and one ngspice thread, and 7 runs go at once, the longest first. The 75 runs took 1548 s of wall time and 10775 s of CPU summed over the runs, on the tree of commit ed99370 with uncommitted changes.
+`make crossings` runs `python -m sizing.crossings --write`, which starts one `signoff sim signoff/crossings.toml BENCH --corner CROSSING --out build/crossings/CROSSING/BENCH -j 1 --samples N` for each crossing and bench, with N = 30 for `offset`, `levels`, `conversion` and 0 for the others. Each run uses sign-off's default seeds and one ngspice thread, and 5 runs go at once, the longest first. The 75 runs took 2174 s of wall time and 10808 s of CPU summed over the runs, on the tree of commit 3a9a8fe.
 
-The crossings are named corners of the crossings configuration, which includes the sign-off configuration and adds one corner a crossing. `signoff sim --at` can set the supply and the temperature, but not the MIM's corner, so named corners serve every crossing alike. At commit ed99370, `signoff sim signoff/phase_frontend.toml decision --corner ss --at vdd=1.62 --at temp=-40` and the crossing ss_cold_low gave the same decision time, 31.4044 ns.
+The crossings are named corners of the crossings configuration, which includes the sign-off configuration and adds the other crossings as corners (ss_cold_low is the sign-off configuration's own, since a row of it stays there). `signoff sim --at` can set the supply and the temperature, but not the MIM's corner, so named corners serve every crossing alike. At commit ed99370, `signoff sim signoff/phase_frontend.toml decision --corner ss --at vdd=1.62 --at temp=-40` and the crossing ss_cold_low gave the same decision time, 31.4044 ns.
 
-Each row is judged at each crossing by its worst value against its bound: the greatest sample of a row with a maximum, the least of a row with a minimum, and for a row with both the value nearest to or furthest past either bound. The offset row is the sigma of its 30 samples, as in sign-off. The project's own rows name only tt, ss and ff in the configuration, and are judged here at every crossing against the same bounds. `signoff sim` exits 1 when a row is missed, so an exit of 1 counts as a miss only where the values table shows one. Any other exit, a run stopped by its hang guard, or a row without every value it owes is a failure of that row.
+Each row is judged at each crossing by its worst value against its bound: the greatest sample of a row with a maximum, the least of a row with a minimum, and for a row with both the value nearest to or furthest past either bound. The offset row is the sigma of its 30 samples, as in sign-off. The project's own rows name tt, ss and ff in the configuration (`dac_level_cold_low` names ss_cold_low), and are judged here at every crossing against the same bounds. `signoff sim` exits 1 when a row is missed, so an exit of 1 counts as a miss only where the values table shows one. Any other exit, a run stopped by its hang guard, or a row without every value it owes is a failure of that row.
 
 In the tables, (sN) names the worst mismatch sample and a bold value is a miss.
+
+A first pass of the study, at commit b7db3eb, read `dac_level` at 3.07 % at ss_cold_low in sample 29. The conversion bench's SR latch had started from a balanced operating point and tipped about 60 ns into the level run, inside the first level cycle's read, and its outputs' swing reached the floating top plates. The bench now starts the latch set, and the row `dac_level_cold_low` keeps that crossing in every sign-off. The tables below are of the second pass.
 
 ## Comparator
 
@@ -62,24 +64,24 @@ In the tables, (sN) names the worst mismatch sample and a bold value is a miss.
 
 ## Front end
 
-| Crossing | `supply_current` (uA) | `dac_level` (%) | `enob` (bit) | `wrong_decisions` | `offset_in_place` (mV) |
-|---|---|---|---|---|---|
-| Limit | at most 8 (specification) | at most 1 (specification) | at least 4.6 (specification) | at most 0 (own row) | at least -1 and at most 1 (own row) |
-| ss_cold | 4.433 | 0.1345 (s19) | 4.88 (s11) | 0 | 0.1875 |
-| ss_cold_low | 4.175 | **3.07 (s29) miss** | 4.866 (s11) | 0 | 0.3125 |
-| ss_hot_low | 4.418 | 0.1425 (s19) | 4.88 (s11) | 0 | 0.3125 |
-| ff_hot_low | 4.671 | 0.154 (s13) | 4.88 (s11) | 0 | 0.3125 |
-| ff_cold_high | 4.921 | 0.1405 (s19) | 4.883 (s11) | 0 | 0.1875 |
-| tt_low | 4.384 | 0.1395 (s13) | 4.88 (s11) | 0 | 0.1875 |
-| tt_high | 4.864 | 0.15 (s19) | 4.886 (s11) | 0 | 0.1875 |
-| ss_cap_high |  | 0.1235 (s11) | 4.886 (s11) | 0 | 0.1875 |
-| ss_cap_low |  | 0.1345 (s7) | 4.88 (s11) | 0 | 0.3125 |
-| ff_cap_high |  | 0.155 (s19) | 4.886 (s11) | 0 | 0.1875 |
-| ff_cap_low |  | 0.1835 (s19) | 4.874 (s11) | 0 | 0.1875 |
+| Crossing | `supply_current` (uA) | `dac_level` (%) | `enob` (bit) | `wrong_decisions` | `dac_level_cold_low` (%) | `offset_in_place` (mV) |
+|---|---|---|---|---|---|---|
+| Limit | at most 8 (specification) | at most 1 (specification) | at least 4.6 (specification) | at most 0 (own row) | at most 1 (own row) | at least -1 and at most 1 (own row) |
+| ss_cold | 4.433 | 0.1345 (s19) | 4.88 (s11) | 0 | 0.1345 (s19) | 0.1875 |
+| ss_cold_low | 4.175 | 0.2405 (s19) | 4.866 (s11) | 0 | 0.2405 (s19) | 0.3125 |
+| ss_hot_low | 4.418 | 0.141 (s19) | 4.88 (s11) | 0 | 0.141 (s19) | 0.3125 |
+| ff_hot_low | 4.671 | 0.154 (s13) | 4.88 (s11) | 0 | 0.154 (s13) | 0.3125 |
+| ff_cold_high | 4.921 | 0.1405 (s19) | 4.883 (s11) | 0 | 0.1405 (s19) | 0.1875 |
+| tt_low | 4.384 | 0.135 (s13) | 4.88 (s11) | 0 | 0.135 (s13) | 0.1875 |
+| tt_high | 4.864 | 0.15 (s19) | 4.886 (s11) | 0 | 0.15 (s19) | 0.1875 |
+| ss_cap_high |  | 0.1235 (s11) | 4.886 (s11) | 0 | 0.1235 (s11) | 0.1875 |
+| ss_cap_low |  | 0.1345 (s7) | 4.88 (s11) | 0 | 0.1345 (s7) | 0.3125 |
+| ff_cap_high |  | 0.155 (s19) | 4.886 (s11) | 0 | 0.155 (s19) | 0.1875 |
+| ff_cap_low |  | 0.1835 (s19) | 4.874 (s11) | 0 | 0.1835 (s19) | 0.1875 |
 
 ## Misses and failures
 
-- `dac_level` (specification) is missed at ss_cold_low (sample 29): 3.07 % against at most 1 %.
+Every row was met at every crossing, and every run finished.
 
 ## Not run
 

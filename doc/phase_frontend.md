@@ -57,7 +57,7 @@ After extraction (`signoff extract signoff/phase_frontend.toml phase_frontend` o
 
 One ngspice process a corner and sample (`sizing/conversion_bench.py`) does two things.
 
-- Levels. EN is low and CLK is held high, so the latch stays in reset, nothing in the comparator switches, and its input capacitance is the same at every read. In cycle k, groups 1 to k go from VCM to +I with IP and IN 9 mV either side of VCM, which gives about 13.5 mV of differential step at the top plates for all 20 units. The plates are read at 59 and 83.3 ns. Each level is its step over the step of all 20 units, against 4, 8, 14 and 20 of 20, which are written in the bench. The run fails if the 20-unit step exceeds 20 mV or a side carries less than a quarter of it.
+- Levels. EN is low and CLK is held high, so the latch stays in reset, nothing in the comparator switches, and its input capacitance is the same at every read. In cycle k, groups 1 to k go from VCM to +I with IP and IN 9 mV either side of VCM, which gives about 13.5 mV of differential step at the top plates for all 20 units. The plates are read at 59 and 83.3 ns. Each level is its step over the step of all 20 units, against 4, 8, 14 and 20 of 20, which are written in the bench. The run fails if the 20-unit step exceeds 20 mV or a side carries less than a quarter of it. The SR latch starts set (`.ic`), because from a balanced operating point it can take 60 ns to tip, as in sample 29 at ss, -40 C, 1.62 V, and its outputs' swing then reaches the floating top plates inside the first level cycle's read (the Corner crossings note).
 - Offset in place. EN is high and CLK runs. A differential Q is sampled on all 20 units and compared against VCM, which is cycle 1 of the conversion. The cycle before takes a full-scale Q of the other sign. Q is searched over +-32 mV in nine halvings (0.125 mV), and `offset_mv` is the bottom-plate step at the trip point, in the sense of the comparator's own `offset_mv` but at the signal. It therefore holds the top reset's charge injection and the attenuation in place.
 
 The loop (`sizing.phase_loop`) then converts the default record at 0.8 V with the differential levels and that offset, without noise, and prints `enob`. `enob_quarter` is the same at 0.2 V.
@@ -80,7 +80,7 @@ Two conversions at 330 degrees, each a track cycle and five comparison cycles, w
 
 ## Results
 
-From the sign-off run on the tree of commit f075c9d (`signoff run signoff/phase_frontend.toml`, extracted netlists, 30 mismatch samples a corner where the row asks for them). The worst sample is named where a row has samples.
+From the sign-off run on the tree of commit 3a9a8fe (`signoff run signoff/phase_frontend.toml`, extracted netlists, 30 mismatch samples a corner where the row asks for them), whose figures at tt, ss and ff are those of the run at commit f075c9d. The worst sample is named where a row has samples.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -90,6 +90,8 @@ From the sign-off run on the tree of commit f075c9d (`signoff run signoff/phase_
 | `area` (um2) | 10000 or less | 5933.1 | | |
 | own `offset_in_place` (mV) | -1 to 1 | 0.19 | 0.31 | 0.19 |
 | own `wrong_decisions` | 0 | 0 | 0 | 0 |
+
+The own row `dac_level_cold_low` holds the same level bound at ss, -40 C and 1.62 V, where the corner study first found the miss of the conversion bench's start state (the Corner crossings note). It reads 0.2405 % at worst, in sample 19 of 30.
 
 Without mismatch the levels read 0.19995, 0.39986 and 0.70013 at tt (0.034 % worst), 0.03 to 0.04 % off at every corner, and the ENOB reads 4.935 at tt and ff and 4.933 at ss. The offset in place over 30 samples has a sigma of 4.96 mV at tt, 5.01 mV at ss and 5.16 mV at ff, at the signal, from -10.3 to +9.7 mV. Sample 11 has the most negative offset at every corner (-9.9 to -10.3 mV) and gives the worst ENOB there. At a quarter of the amplitude that sample reads 4.61 to 4.62 bit, against 4.93 without mismatch.
 
@@ -106,4 +108,4 @@ With +I and -I swapped, cycle 2 is wrong in every conversion, and cycles 3 to 5 
 
 ## Not run
 
-The crossings of the operating range wait for the corner study, and sign-off simulated typical capacitors at every corner. The loop in the `conversion` bench takes no comparator noise or kT/C.
+Sign-off simulates typical capacitors at every corner. The crossings of the operating range, the MIM's corners among them, are run by the corner study outside CI (the Corner crossings note), and sign-off keeps one of them, ss at -40 C and 1.62 V, as the own row `dac_level_cold_low`. The loop in the `conversion` bench takes no comparator noise or kT/C.
