@@ -198,9 +198,7 @@ def run_folder(netlist, run_log):
     return netlist.parents[1] if netlist.parents[1] == run_log.parents[3] else None
 
 
-def shown(path):
-    path = Path(path).resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+shown = records.shown
 
 
 def write_record(result, command, path=STRAYS_RECORD):

@@ -95,9 +95,7 @@ def read_netlist(path=NETLIST):
 
 # RECORD
 
-def shown(path):
-    path = Path(path).resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+shown = records.shown
 
 
 def write_record(couplings, netlist, source, path=COUPLING_RECORD):

@@ -55,9 +55,7 @@ def fmt(value, digits=4):
     return np.format_float_positional(value, precision=digits, unique=False, fractional=False, trim="-")
 
 
-def shown(path):
-    path = Path(path).resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+shown = records.shown
 
 
 def _toml(path):

@@ -199,9 +199,7 @@ def table(check, bench_offset_mv=None):
     return lines
 
 
-def shown(path):
-    path = Path(path).resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+shown = records.shown
 
 
 def source(run_log):

@@ -61,3 +61,9 @@ def describe_tree(error=RecordError):
     except (OSError, subprocess.CalledProcessError):
         raise error("cannot read the commit of the working tree") from None
     return f"commit {commit}" + (" with uncommitted changes" if dirty else "")
+
+
+def shown(path):
+    """A path relative to the project's root where it lies inside it."""
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
