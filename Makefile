@@ -19,7 +19,7 @@ GDS := $(foreach cell,$(CELLS),build/layout/$(cell).gds)
 SCHEMATIC_INPUTS := design/sizes.toml sizing/cells.py sizing/schematic.py sizing/sizes.py sizing/decks.py sizing/placement.py
 LAYOUT_SHARED := $(filter-out $(foreach cell,$(CELLS),layout/$(cell).tcl),$(wildcard layout/*.tcl))
 
-.PHONY: all help venvs netlists layout test signoff tables sizing study benchmark report crossings datasheet clean
+.PHONY: all help venvs netlists layout test signoff tables sizing study benchmark report crossings datasheet trackhold clean
 .DELETE_ON_ERROR:
 .SECONDARY: $(foreach cell,$(CELLS),build/layout/$(cell)_sizes.tcl)
 
@@ -105,6 +105,16 @@ crossings: venvs netlists layout
 # GDS under build/layout; CI does not run it.
 datasheet: venvs $(VENV)/.plot
 	$(VENV)/bin/python -m sizing.datasheet
+
+# Once, outside CI: the track-and-hold's follower tables, search at every corner and crossing,
+# hold capacitor, gain match and benchmark, then its note.
+trackhold: venvs
+	$(VENV)/bin/python -m sizing.trackhold_tables --write
+	$(VENV)/bin/python -m sizing.trackhold search --write
+	$(VENV)/bin/python -m sizing.trackhold_hold --write
+	$(VENV)/bin/python -m sizing.trackhold_match --write
+	$(VENV)/bin/python -m sizing.trackhold benchmark --write
+	$(VENV)/bin/python -m sizing.trackhold report
 
 clean:
 	rm -rf build

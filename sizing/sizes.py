@@ -83,12 +83,13 @@ def check_kit(kit):
 
 
 SIZES_HEADER = (
-    "# Generated from the device tables by `python -m sizing.comparator search --write` ([comparator])\n"
-    "# and `python -m sizing.capdac search --write` ([cdac]); do not edit.\n"
+    "# Generated from the device tables by `python -m sizing.comparator search --write` ([comparator]),\n"
+    "# `python -m sizing.capdac search --write` ([cdac]) and `python -m sizing.trackhold search --write`\n"
+    "# ([track_hold], with the hold capacitor from `python -m sizing.trackhold_hold --write`); do not edit.\n"
     "# Device sizes of the phase ADC front end, in um. w is the total width of a device; the\n"
     "# layout and the netlist split it into `fingers` equal devices of w / fingers.\n"
 )
-SECTION_ORDER = ("comparator", "cdac")
+SECTION_ORDER = ("comparator", "cdac", "track_hold")
 SECTION = re.compile(r"^\[(\w+)(?:\.[\w.]+)?\]\s*(?:#.*)?$")
 
 

@@ -20,6 +20,7 @@ CI runs on two cores at least, and `.ci/run` stops with a failure after one hour
 | `make report` | `doc/comparator_sizing.md`, `doc/capdac_sizing.md` and `doc/phase_loop.md` with its spectrum figure | 1.8 s | on the tree of commit a83f87d |
 | `make crossings` | `python -m sizing.crossings --write`: 75 `signoff sim` runs of the comparator's, the cdac's and the front end's benches at the 11 crossings of the operating range, extracted, with `data/crossings.csv` and `doc/crossings.md`; not run by CI | 1548 s | seven runs at once on the tree of commit ed99370; 938 simulations, 10775 s of CPU |
 | `make datasheet` | `python -m sizing.datasheet`: `doc/datasheet.md` and its figures `doc/figures/datasheet_*.png` from the sign-off run in `build/signoff/phase_frontend`, `data/crossings.csv` where it exists, the sizing records and the front end's GDS; not run by CI | 4.2 s | on the sign-off run of commit eaf141a, before the corner study, on the tree of commit ed99370 |
+| `make trackhold` | the track-and-hold sizing: the follower tables, the search of 12 candidates at five corners, the hold MIM, the 30-channel gain match at tt, ss and ff, the benchmark and `doc/trackhold_sizing.md`; not run by CI | about 9.5 min | on the tree of commit 0e8d3c7 with the track-and-hold changes, eight runs at once (two for the hold and the match): tables 2.2 s of CPU, search 187 s (1405 s of CPU), hold 3.5 s, match 100 s, benchmark 276 s (1871 s of CPU) |
 | `make clean` | removes `build/` | | |
 
 ## CPU of the sign-off
@@ -51,5 +52,7 @@ At commit f075c9d the whole `signoff run` took 24 min 39 s on this machine's 8 c
 ## Whole CI run
 
 `.ci/run` on a clean clone at commit 3142674, with an empty HOME, took 1841 s on this 8-core machine: both venvs from PyPI, the netlists and the layout of the three cells, `make test` (1105 tests and 14 listed misses in 202 s), the specification (459 s), the three faults (1082 s), the check of the cdac's levels against its strays and the flip-ratio check of the front end's 4-unit level. By the CPU that the sign-off (5750 s of user CPU at commit f075c9d) and `make test` (523 s) took here, the same run would need about 53 minutes on two cores, inside the one-hour time-out but over the 40 minutes that the plan aimed at; it was not run on two cores. The level fault's 90 conversion runs are the largest single item. The own row `dac_level_cold_low`, added with the corner study at commit 3a9a8fe, adds 30 conversion runs (about 630 s of CPU at the one-run figure), which brings the two-core estimate to about 58 minutes, still inside the time-out with little to spare. It was not run on two cores.
+
+The track-and-hold sizing adds to CI its unit tests (36 s of CPU for the four test files, most of it three transients of the follower deck with stand-ins) and the search's short form, `python -m sizing.trackhold search --kinds push_pull --corners tt`: 12 runs of the follower deck, 133 s of CPU and 24 s on eight cores, measured on the tree of commit 0e8d3c7 with the track-and-hold changes. That is about 3 minutes of CPU more, which takes the two-core estimate above to about 60 minutes, at the time-out; it was not run on two cores.
 
 The same run at commit a60d7df, before the front end, took 373 s: both venvs from PyPI, the netlists, the layout of both cells, `make test` (934 tests and 14 listed misses in 117 s), the specification (102 s), the two faults (107 s) and the check of the cdac's levels against its strays. The same run at commit a83f87d, before the cdac, took 270 s. The comparator search that `tests/test_targets.py` runs once takes 42 s of CPU in one process (`python -m sizing.comparator search --jobs 1`, 1296 candidates, on the tree of commit a83f87d).
