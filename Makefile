@@ -107,13 +107,15 @@ datasheet: venvs $(VENV)/.plot
 	$(VENV)/bin/python -m sizing.datasheet
 
 # Once, outside CI: the track-and-hold's follower tables, search at every corner and crossing,
-# hold capacitor, gain match and benchmark, then its note.
+# hold capacitor, gain match and benchmark, the choice on the extracted cdac of the sign-off
+# run in build/signoff, then its note.
 trackhold: venvs
 	$(VENV)/bin/python -m sizing.trackhold_tables --write
 	$(VENV)/bin/python -m sizing.trackhold search --write
 	$(VENV)/bin/python -m sizing.trackhold_hold --write
 	$(VENV)/bin/python -m sizing.trackhold_match --write
 	$(VENV)/bin/python -m sizing.trackhold benchmark --write
+	$(VENV)/bin/python -m sizing.trackhold extracted --write
 	$(VENV)/bin/python -m sizing.trackhold report
 
 clean:

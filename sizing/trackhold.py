@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from sizing import decks, records, runner, sizes, trackhold_hold, trackhold_report, trackhold_search, trackhold_tables
+from sizing import decks, records, runner, signoff_run, sizes, trackhold_hold, trackhold_report, trackhold_search, trackhold_tables
 from sizing.sizes import SizesError
 from sizing.trackhold_circuits import SIZES, KINDS, CircuitError, Follower, Switch, check_kind, read_sizes, section_text
 from sizing.trackhold_search import INPUT_HIGH_V, INPUT_LOW_V, SETTLE_LIMIT_MV, SearchError
@@ -33,6 +33,13 @@ BENCHMARK_REPLICA_P = (0.84, 1.68, 3.36)  # um, pfet_01v8_lvt
 BENCHMARK_REPLICA_N = (0.42, 0.84)  # um, nfet_01v8_lvt
 BENCHMARK_COLUMNS = ("candidate", "follower_ua", "replica_p_um", "replica_n_um", "corner", "settle_mv",
                      "mean_ua", "headroom_mv", "gain", "cpu_s")
+
+EXTRACTED_RECORD = ROOT / "data" / "trackhold_extracted.csv"
+EXTRACTED_COLUMNS = ("candidate", "corner", "settle_schematic_mv", "settle_extracted_mv", "worst_cycle",
+                     "mean_schematic_ua", "mean_extracted_ua", "headroom_mv", "cpu_s")
+# Push-pull currents tried on the extracted cdac at the committed follower's worst corner there
+EXTRACTED_CURRENTS = (1.35, 1.8, 2.25, 2.7, 3.15)
+EXTRACTED_RATIO = 8
 
 SEARCH_COLUMNS = ("candidate", "kind", "follower_ua", "corner", "settle_mv", "error_1_mv", "error_2_mv",
                   "error_3_mv", "error_4_mv", "error_5_mv", "quiescent_ua", "mean_ua", "headroom_mv", "gain",
@@ -165,6 +172,56 @@ def benchmark_command(args):
     return 0
 
 
+def extracted_command(args):
+    """The committed follower on the extracted cdac of a sign-off run at every corner of the search, and
+    larger push-pull currents at the worst of them."""
+    follower, switch, (low_v, high_v) = read_sizes(args.sizes)
+    netlist = Path(args.run) / "netlists" / "cdac.spice"
+    if not netlist.is_file():
+        raise TrackholdError(f"{records.shown(netlist)}: no extracted cdac; run the sign-off first")
+    _, meta, rows = records.read(SEARCH_RECORD, SEARCH_COLUMNS, ("chosen", "phase_deg"))
+    schematic = {(row[0], row[3]): dict(zip(SEARCH_COLUMNS, row)) for row in rows}
+    corners = trackhold_search.all_corners()
+    missing = [corner.name for corner in corners if (meta["chosen"], corner.name) not in schematic]
+    if missing:
+        raise TrackholdError(f"{records.shown(SEARCH_RECORD)} has no run of {meta['chosen']} at {', '.join(missing)}")
+    phase = float(meta["phase_deg"])
+    started = time.time()
+    committed = trackhold_search.Candidate(meta["chosen"], follower, 0.0)
+    results = trackhold_search.run_all([committed], corners, switch, phase, runs=trackhold_search.RUNS / "extracted",
+                                       jobs_at_once=args.jobs, cdac=netlist)
+    worst = trackhold_search.worst(results)
+    tables = trackhold_tables.load()
+    larger = [trackhold_search.Candidate(candidate_name("push_pull", ua, EXTRACTED_RATIO),
+                                         trackhold_tables.seed("push_pull", ua, tables, ratio=EXTRACTED_RATIO,
+                                                               iref_ua=IREF_UA["push_pull"]), ua)
+              for ua in EXTRACTED_CURRENTS]
+    results += trackhold_search.run_all(larger, [corner_named(worst.corner)], switch, phase,
+                                        runs=trackhold_search.RUNS / "extracted", jobs_at_once=args.jobs, cdac=netlist)
+    wall = time.time() - started
+    found = []
+    for result in results:
+        run = result.run
+        before = schematic.get((result.candidate.name, result.corner))
+        cycle = max(range(5), key=lambda index: abs(run.cycle_errors_mv[index])) + 1
+        found.append([result.candidate.name, result.corner, before["settle_mv"] if before else "",
+                      f"{run.settle_mv:.4g}", str(cycle), before["mean_ua"] if before else "", f"{run.mean_ua:.4g}",
+                      f"{run.headroom_mv:.4g}", f"{run.cpu_s:.1f}"])
+        on_schematic = f"{float(before['settle_mv']):.3g} mV on the schematic, " if before else ""
+        print(f"{result.candidate.name} at {result.corner}: settle {on_schematic}{run.settle_mv:.3g} mV extracted "
+              f"(cycle {cycle}), mean {run.mean_ua:.3g} uA for four followers")
+    cpu = sum(result.run.cpu_s for result in results)
+    print(f"{2 * len(results)} runs, {cpu:.0f} s of CPU, {wall:.0f} s; limit {SETTLE_LIMIT_MV:g} mV")
+    if args.write:
+        info = {"tree": records.describe_tree(), "cdac": records.shown(netlist),
+                "signoff_run": signoff_run.describe_signoff_run(args.run), "chosen": meta["chosen"],
+                "worst_corner": worst.corner, "phase_deg": f"{phase:g}", "cpu_s": f"{cpu:.0f}",
+                "wall_s": f"{wall:.0f}"}
+        records.write(EXTRACTED_RECORD, f"{COMMAND} extracted --write", info, EXTRACTED_COLUMNS, found)
+        print(f"wrote {records.shown(EXTRACTED_RECORD)}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -180,6 +237,11 @@ def main(argv=None):
     bench.add_argument("--jobs", type=int, default=None)
     bench.add_argument("--write", action="store_true", help=f"write {BENCHMARK_RECORD.name}")
     commands.add_parser("report", help=f"write {records.shown(trackhold_report.REPORT)} from the records")
+    against = commands.add_parser("extracted", help="the committed follower on a sign-off run's extracted cdac")
+    against.add_argument("--run", default=str(signoff_run.SIGNOFF_RUN), help="the sign-off run's folder")
+    against.add_argument("--sizes", default=str(SIZES))
+    against.add_argument("--jobs", type=int, default=None)
+    against.add_argument("--write", action="store_true", help=f"write {EXTRACTED_RECORD.name}")
     short = commands.add_parser("short", help=f"the committed follower at {SHORT_CORNER} against the limit")
     short.add_argument("--sizes", default=str(SIZES))
     short.add_argument("--corner", default=SHORT_CORNER)
@@ -189,13 +251,17 @@ def main(argv=None):
             return search_command(args)
         if args.command == "benchmark":
             return benchmark_command(args)
+        if args.command == "extracted":
+            return extracted_command(args)
         if args.command == "report":
-            path = trackhold_report.write(SEARCH_COLUMNS, SEARCH_RECORD, BENCHMARK_COLUMNS, BENCHMARK_RECORD)
+            path = trackhold_report.write(SEARCH_COLUMNS, SEARCH_RECORD, BENCHMARK_COLUMNS, BENCHMARK_RECORD,
+                                          EXTRACTED_COLUMNS, EXTRACTED_RECORD)
             print(f"wrote {records.shown(path)}")
             return 0
         return short_command(args)
     except (TrackholdError, SearchError, SizesError, CircuitError, records.RecordError,
-            trackhold_tables.TableError, trackhold_tables.SeedError, trackhold_report.ReportError) as error:
+            trackhold_tables.TableError, trackhold_tables.SeedError, trackhold_report.ReportError,
+            signoff_run.SignoffRunError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

@@ -86,7 +86,18 @@ def seeding_rows(follower, low_v, high_v, chosen):
     return found
 
 
-def write(search_columns, search_record, benchmark_columns, benchmark_record, path=REPORT):
+def extracted_part(columns, record):
+    command, meta, rows = records.read(record, columns, ("chosen", "cdac", "signoff_run", "worst_corner"))
+    found = rows_by(columns, rows)
+    committed = [row for row in found if row["candidate"] == meta["chosen"]]
+    larger = [row for row in found if row["candidate"] != meta["chosen"]]
+    if not committed or not larger:
+        raise ReportError(f"{records.shown(record)}: no runs of the chosen follower or of the larger currents")
+    return command, meta, committed, larger
+
+
+def write(search_columns, search_record, benchmark_columns, benchmark_record, extracted_columns, extracted_record,
+          path=REPORT):
     follower, switch, (low_v, high_v) = read_sizes()
     search_command, search_meta, summary, chosen = search_part(search_columns, search_record)
     hold_command, hold_meta, limited, leakage, refused = hold_part()
@@ -95,6 +106,9 @@ def write(search_columns, search_record, benchmark_columns, benchmark_record, pa
                                                 ("cpu_ratio", "sweep_chosen", "sweep_mean_ua", "seeded_chosen",
                                                  "sweep_cpu_s",
                                                  "seeded_cpu_s", "tables_cpu_s"))
+    extracted_command, extracted_meta, committed, larger = extracted_part(extracted_columns, extracted_record)
+    enough = [row for row in larger if float(row["settle_extracted_mv"]) <= trackhold_search.SETTLE_LIMIT_MV]
+    factors = [float(row["settle_extracted_mv"]) / float(row["settle_schematic_mv"]) for row in committed]
     if (low_v, high_v) != (INPUT_LOW_V, INPUT_HIGH_V):
         raise ReportError("the [track_hold] input range differs from the tool's")
     seeding = seeding_rows(follower, low_v, high_v, chosen)
@@ -209,6 +223,29 @@ def write(search_columns, search_record, benchmark_columns, benchmark_record, pa
         f"its source, and at ss, -40 C they put its VSG {cold_gap_mv:.0f} mV above the run's, so they saw no "
         "headroom at the top of the range where the run has some. That comparison is a listed miss of the tests.",
         "",
+        "## On the extracted cdac",
+        "",
+        f"`{extracted_command}` runs the chosen follower on the extracted cdac of {extracted_meta['signoff_run']} "
+        f"(`{extracted_meta['cdac']}`), in the same deck and against the same ideal-source reference, and larger "
+        f"push-pull currents at the worst corner there ({extracted_meta['worst_corner']}).",
+        "",
+        *table(["Candidate", "Corner", "Schematic (mV)", "Extracted (mV)", "Worst cycle", "Mean, four followers (uA)"],
+               [[row["candidate"], row["corner"], number(row["settle_schematic_mv"]) if row["settle_schematic_mv"]
+                 else "-", number(row["settle_extracted_mv"]), row["worst_cycle"], number(row["mean_extracted_ua"])]
+                for row in committed + larger]),
+        "",
+        f"The chosen follower misses by a factor of {min(factors):.0f} to {max(factors):.0f} on the extracted "
+        "cdac. In cycle 3's compare part "
+        "the bottom plates that were on abs(Q) connect to the followers of abs(I), and the charge they bring kicks "
+        "each output by about 0.1 V. On the schematic the output recovers with a 5.5 ns time constant, extracted "
+        "with 16 ns (probes of the ss runs' waveforms, not kept). The extracted netlist holds the reason: the "
+        "bottom-plate nets couple to each other and to VSS (about 72 fF a group-3 net, 12.6 fF of it to the other "
+        "side's group 3, which moves the other way) and each input line carries about 57 fF. The schematic load "
+        "leaves all of that out. "
+        + (f"On the extracted cdac, {enough[0]['candidate']} is the least current tried that settles at "
+           f"{extracted_meta['worst_corner']}, {float(enough[0]['mean_extracted_ua']) / 2:.3g} uA a channel."
+           if enough else "None of the currents tried settles there."),
+        "",
         "## Hold capacitor",
         "",
         f"The hold MIM is the smallest side on a 1 um grid that meets every limit below (`{hold_command}`, "
@@ -259,6 +296,11 @@ def write(search_columns, search_record, benchmark_columns, benchmark_record, pa
         "",
         "## Open items",
         "",
+        "- The search sizes against the cdac's schematic, as asked, and its choice misses the settling limit on "
+        "the extracted cdac at every corner (above). Sizing on the extracted load would take about "
+        + (f"{float(enough[0]['mean_extracted_ua']) / 2:.2g} uA a channel" if enough else "more current than tried")
+        + ", more than the whole tile's 8 uA goal leaves for the followers. The cell's settling row will not be met "
+        "by this follower as sized; the load, the timing of the compare part or the follower has to change first.",
         f"- The mean current is {per_channel:.3g} uA a channel against the 1 uA stretch that the cell's supply row "
         "will set. The 525 nA candidate settles to about 1 mV at ss.",
         "- The followers' offset is large: the differential output offset of a channel has a sigma of "
@@ -277,7 +319,8 @@ def write(search_columns, search_record, benchmark_columns, benchmark_record, pa
         f"{max(float(r['output_cm_v']) for r in chosen):.2g} V in the search) sits below VCM ({VCM:g} V), and the "
         "top plates step in common mode each cycle by more than the 0.1 V that the plan assumed. The comparator's "
         "decisions under that step are left to the cell's and the tile's benches.",
-        "- Not run: the followers on the extracted cdac, any layout, and a Monte Carlo of the settling.",
+        "- Not run: any layout of the cell, the search itself on the extracted load, and a Monte Carlo of the "
+        "settling.",
     ]
     Path(path).write_text("\n".join(lines) + "\n")
     return path

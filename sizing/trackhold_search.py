@@ -295,15 +295,15 @@ class Result:
     run: Run
 
 
-def job(item, switch, phase_deg, runs):
+def job(item, switch, phase_deg, runs, cdac=CDAC):
     candidate, corner = item
     folder = Path(runs) / candidate.name / corner.name
-    return Result(candidate, corner.name, simulate(candidate.follower, switch, corner, phase_deg, folder))
+    return Result(candidate, corner.name, simulate(candidate.follower, switch, corner, phase_deg, folder, cdac=cdac))
 
 
-def run_all(candidates, corners, switch, phase_deg, runs=RUNS, jobs_at_once=None):
+def run_all(candidates, corners, switch, phase_deg, runs=RUNS, jobs_at_once=None, cdac=CDAC):
     plan = [(candidate, corner) for candidate in candidates for corner in corners]
-    return runner.map_runs(functools.partial(job, switch=switch, phase_deg=phase_deg, runs=runs), plan,
+    return runner.map_runs(functools.partial(job, switch=switch, phase_deg=phase_deg, runs=runs, cdac=cdac), plan,
                            jobs_at_once, SearchError)
 
 

@@ -274,7 +274,8 @@ def test_benchmark_cpu_ratio_against_its_run_counts():
 
 def test_report_writes_from_the_records(tmp_path):
     path = trackhold_report.write(trackhold.SEARCH_COLUMNS, trackhold.SEARCH_RECORD, trackhold.BENCHMARK_COLUMNS,
-                                  trackhold.BENCHMARK_RECORD, tmp_path / "note.md")
+                                  trackhold.BENCHMARK_RECORD, trackhold.EXTRACTED_COLUMNS,
+                                  trackhold.EXTRACTED_RECORD, tmp_path / "note.md")
     text = path.read_text()
     assert "`push_pull_675na_x8`" in text and "## Hold capacitor" in text and "| ss_cold_low |" in text
 
@@ -286,7 +287,8 @@ def test_report_refuses_a_search_record_without_a_corner(tmp_path):
     record.write_text("\n".join(kept) + "\n")
     with pytest.raises(trackhold_report.ReportError, match="lacks a corner"):
         trackhold_report.write(trackhold.SEARCH_COLUMNS, record, trackhold.BENCHMARK_COLUMNS,
-                               trackhold.BENCHMARK_RECORD, tmp_path / "note.md")
+                               trackhold.BENCHMARK_RECORD, trackhold.EXTRACTED_COLUMNS, trackhold.EXTRACTED_RECORD,
+                               tmp_path / "note.md")
 
 
 def test_report_refuses_a_garbled_benchmark_record(tmp_path):
@@ -294,4 +296,21 @@ def test_report_refuses_a_garbled_benchmark_record(tmp_path):
     record.write_text(trackhold.BENCHMARK_RECORD.read_text().replace("# cpu_ratio:", "# cpu ratio:"))
     with pytest.raises(records.RecordError, match="cpu_ratio"):
         trackhold_report.write(trackhold.SEARCH_COLUMNS, trackhold.SEARCH_RECORD, trackhold.BENCHMARK_COLUMNS,
-                               record, tmp_path / "note.md")
+                               record, trackhold.EXTRACTED_COLUMNS, trackhold.EXTRACTED_RECORD, tmp_path / "note.md")
+
+
+@pytest.mark.xfail(strict=True, reason="the search sizes on the cdac's schematic; on the extracted cdac the chosen "
+                   "follower settles to 9.8 to 17 mV, since the extracted bottom-plate and input-line strays "
+                   "about triple the compare part's load")
+def test_the_chosen_follower_settles_on_the_extracted_cdac():
+    _, meta, rows = records.read(trackhold.EXTRACTED_RECORD, trackhold.EXTRACTED_COLUMNS, ("chosen",))
+    settles = [float(row[3]) for row in rows if row[0] == meta["chosen"]]
+    assert len(settles) == len(trackhold_search.all_corners())
+    assert max(settles) <= trackhold_search.SETTLE_LIMIT_MV
+
+
+def test_the_extracted_check_needs_a_sign_off_run(tmp_path, capsys):
+    before = trackhold.EXTRACTED_RECORD.read_text()
+    assert trackhold.main(["extracted", "--run", str(tmp_path), "--write"]) == 1
+    assert "no extracted cdac" in capsys.readouterr().err
+    assert trackhold.EXTRACTED_RECORD.read_text() == before

@@ -39,6 +39,7 @@ The track-and-hold sizing runs its steps in this order, each writing its record 
     .venv/bin/python -m sizing.trackhold_hold --write        # the hold MIM, pedestal, droop and switch leakage
     .venv/bin/python -m sizing.trackhold_match --write       # static transfer and gain match, 30 channels a corner
     .venv/bin/python -m sizing.trackhold benchmark --write   # the table seeding against a sweep by transients alone
+    .venv/bin/python -m sizing.trackhold extracted --write   # the chosen follower on a sign-off run's extracted cdac
     .venv/bin/python -m sizing.trackhold report              # doc/trackhold_sizing.md from the records
 
 CI runs the short form, the push-pull candidates at tt (`search --kinds push_pull --corners tt`), which also fails when the committed follower is not among them or misses at tt. `short` runs the committed follower alone at one corner.

@@ -20,7 +20,7 @@ CI runs on two cores at least, and `.ci/run` stops with a failure after one hour
 | `make report` | `doc/comparator_sizing.md`, `doc/capdac_sizing.md` and `doc/phase_loop.md` with its spectrum figure | 1.8 s | on the tree of commit a83f87d |
 | `make crossings` | `python -m sizing.crossings --write`: 75 `signoff sim` runs of the comparator's, the cdac's and the front end's benches at the 11 crossings of the operating range, extracted, with `data/crossings.csv` and `doc/crossings.md`; not run by CI | 1548 s | seven runs at once on the tree of commit ed99370; 938 simulations, 10775 s of CPU |
 | `make datasheet` | `python -m sizing.datasheet`: `doc/datasheet.md` and its figures `doc/figures/datasheet_*.png` from the sign-off run in `build/signoff/phase_frontend`, `data/crossings.csv` where it exists, the sizing records and the front end's GDS; not run by CI | 4.2 s | on the sign-off run of commit eaf141a, before the corner study, on the tree of commit ed99370 |
-| `make trackhold` | the track-and-hold sizing: the follower tables, the search of 12 candidates at five corners, the hold MIM, the 30-channel gain match at tt, ss and ff, the benchmark and `doc/trackhold_sizing.md`; not run by CI | about 9.5 min | on the tree of commit 0e8d3c7 with the track-and-hold changes, eight runs at once (two for the hold and the match): tables 2.2 s of CPU, search 187 s (1405 s of CPU), hold 3.5 s, match 100 s, benchmark 276 s (1871 s of CPU) |
+| `make trackhold` | the track-and-hold sizing: the follower tables, the search of 12 candidates at five corners, the hold MIM, the 30-channel gain match at tt, ss and ff, the benchmark, the chosen follower on the extracted cdac of the sign-off run in `build/signoff/phase_frontend` and `doc/trackhold_sizing.md`; not run by CI | about 11.5 min | on the tree of commit 0e8d3c7 with the track-and-hold changes, eight runs at once (two for the hold and the match): tables 2.2 s of CPU, search 187 s (1405 s of CPU), hold 3.5 s, match 100 s, benchmark 276 s (1871 s of CPU), extracted 128 s (355 s of CPU, five runs at once beside a CI run) |
 | `make clean` | removes `build/` | | |
 
 ## CPU of the sign-off

@@ -93,6 +93,25 @@ The seeding's predictions from the tables against the search's runs of the chose
 
 The tables are read at a drain voltage of 0.45 V, where the pull-down's drain sits 0.1 to 0.9 V below its source, and at ss, -40 C they put its VSG 46 mV above the run's, so they saw no headroom at the top of the range where the run has some. That comparison is a listed miss of the tests.
 
+## On the extracted cdac
+
+`python -m sizing.trackhold extracted --write` runs the chosen follower on the extracted cdac of a sign-off run on the benches, netlists and fault patches of commit 48ed2d0 (`build/signoff/phase_frontend/netlists/cdac.spice`), in the same deck and against the same ideal-source reference, and larger push-pull currents at the worst corner there (ss).
+
+| Candidate | Corner | Schematic (mV) | Extracted (mV) | Worst cycle | Mean, four followers (uA) |
+|---|---|---|---|---|---|
+| push_pull_675na_x8 | tt | 0.109 | 13.9 | 3 | 2.95 |
+| push_pull_675na_x8 | ss | 0.228 | 17 | 3 | 3.04 |
+| push_pull_675na_x8 | ff | 0.0443 | 9.79 | 3 | 2.96 |
+| push_pull_675na_x8 | ss_cold_low | 0.211 | 14.2 | 3 | 2.84 |
+| push_pull_675na_x8 | ff_hot_low | 0.145 | 14.6 | 3 | 2.93 |
+| push_pull_1350na_x8 | ss | - | 3.29 | 3 | 6.06 |
+| push_pull_1800na_x8 | ss | - | 1.28 | 3 | 8.04 |
+| push_pull_2250na_x8 | ss | - | 0.536 | 3 | 10 |
+| push_pull_2700na_x8 | ss | - | 0.274 | 3 | 12 |
+| push_pull_3150na_x8 | ss | - | 0.181 | 3 | 14 |
+
+The chosen follower misses by a factor of 67 to 221 on the extracted cdac. In cycle 3's compare part the bottom plates that were on abs(Q) connect to the followers of abs(I), and the charge they bring kicks each output by about 0.1 V. On the schematic the output recovers with a 5.5 ns time constant, extracted with 16 ns (probes of the ss runs' waveforms, not kept). The extracted netlist holds the reason: the bottom-plate nets couple to each other and to VSS (about 72 fF a group-3 net, 12.6 fF of it to the other side's group 3, which moves the other way) and each input line carries about 57 fF. The schematic load leaves all of that out. On the extracted cdac, push_pull_2700na_x8 is the least current tried that settles at ss, 6.01 uA a channel.
+
 ## Hold capacitor
 
 The hold MIM is the smallest side on a 1 um grid that meets every limit below (`python -m sizing.trackhold_hold --write`, commit 0e8d3c7 with uncommitted changes). Each limit is judged on the simulated figure where there is one.
@@ -135,7 +154,8 @@ The worst pair stays under the 0.5 % that the cell's gain-match row will ask. Wh
 
 ## Open items
 
+- The search sizes against the cdac's schematic, as asked, and its choice misses the settling limit on the extracted cdac at every corner (above). Sizing on the extracted load would take about 6 uA a channel, more than the whole tile's 8 uA goal leaves for the followers. The cell's settling row will not be met by this follower as sized; the load, the timing of the compare part or the follower has to change first.
 - The mean current is 1.54 uA a channel against the 1 uA stretch that the cell's supply row will set. The 525 nA candidate settles to about 1 mV at ss.
 - The followers' offset is large: the differential output offset of a channel has a sigma of 14.5 to 18.8 mV. The replicas are the smallest devices (0.42/0.35 and 1.27/0.35 um) and one copy each, so they are the likely source; the offset's breakdown by device was not run. It adds to the signal like a comparator offset on I or Q alone and will weigh on the tile's ENOB. Larger replicas and pull devices settled several times worse at the same current (prototype runs at ss, not kept: replicas of 2/0.5 um settled to 0.83 mV and of 4/1 um to 2.9 mV, against 0.41 mV for 1.68/0.35 um), so it was not sized away here.
 - The follower shifts its input up by a VSG that runs from about 0.4 V at ss, -40 C to about zero at ff, 85 C, so the outputs' common mode (0.25 to 0.7 V in the search) sits below VCM (0.9 V), and the top plates step in common mode each cycle by more than the 0.1 V that the plan assumed. The comparator's decisions under that step are left to the cell's and the tile's benches.
-- Not run: the followers on the extracted cdac, any layout, and a Monte Carlo of the settling.
+- Not run: any layout of the cell, the search itself on the extracted load, and a Monte Carlo of the settling.
