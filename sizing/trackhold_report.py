@@ -1,7 +1,9 @@
 """The Track-and-hold sizing note, written from the records of the search, the hold, the match and the benchmark."""
 from pathlib import Path
 
-from sizing import records, trackhold_hold, trackhold_match, trackhold_search, trackhold_tables
+import numpy as np
+
+from sizing import phase_loop, records, trackhold_hold, trackhold_match, trackhold_search, trackhold_tables
 from sizing.trackhold_circuits import INPUT_HIGH_V, INPUT_LOW_V, VCM, read_sizes
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -96,6 +98,19 @@ def extracted_part(columns, record):
     return command, meta, committed, larger
 
 
+def offset_enob(offset_mv, gain, low_v, high_v):
+    """The loop's ENOB at the range's full amplitude through the followers' gain, with the I and Q
+    channels off by the given offsets (mV at the followers' outputs, differential), the comparator ideal."""
+    amplitude = gain * (high_v - low_v)
+    phase = phase_loop.input_phase()
+    found = []
+    for offset_i, offset_q in offset_mv:
+        values = phase_loop.codes(amplitude * np.cos(phase) + 1e-3 * offset_i,
+                                  amplitude * np.sin(phase) + 1e-3 * offset_q, phase_loop.NOMINAL)
+        found.append(phase_loop.spectrum(np.unwrap(phase_loop.reconstruct(values)), phase_loop.CYCLES).enob)
+    return found
+
+
 def write(search_columns, search_record, benchmark_columns, benchmark_record, extracted_columns, extracted_record,
           path=REPORT):
     follower, switch, (low_v, high_v) = read_sizes()
@@ -116,6 +131,10 @@ def write(search_columns, search_record, benchmark_columns, benchmark_record, ex
     cold_gap_mv = 1000 * (float(cold[1]) - float(cold[2]))
     per_channel = max(float(row["mean_ua"]) for row in chosen) / 2
     seeded_mean = 2 * per_channel
+    sigma_mv = max(float(row["offset_sigma_mv"]) for row in matches)
+    gain = min(float(row["gain_mean"]) for row in matches)
+    offsets = [(0.0, 0.0), (sigma_mv, 0.0), (sigma_mv, -sigma_mv), (3 * sigma_mv, -3 * sigma_mv)]
+    enobs = offset_enob(offsets, gain, low_v, high_v)
     devices = [[name, mos.type, f"{mos.w:g}", f"{mos.l:g}", follower.copies(name)]
                for name, mos in follower.devices.items()]
     devices += [["switch", "nfet_01v8", f"{switch.w:g}", f"{switch.l:g}", 1],
@@ -310,7 +329,11 @@ def write(search_columns, search_record, benchmark_columns, benchmark_record, ex
         f"{follower.devices['replica_p'].w:g}/{follower.devices['replica_p'].l:g} um) and one copy each, so they "
         "are the likely source; the offset's breakdown by "
         "device was not run. "
-        "It adds to the signal like a comparator offset on I or Q alone and will weigh on the tile's ENOB. Larger "
+        "It adds to I or Q alone and shifts the phase, which the comparator's offset, common to every "
+        "comparison, does not. The behavioural loop at the range's full amplitude through the followers' gain "
+        f"({gain:.3g}), with an ideal comparator and the channels off by (I, Q) = "
+        + ", ".join(f"({i:.3g}, {q:.3g}) mV" for i, q in offsets) + " gives ENOB "
+        + ", ".join(f"{enob:.2f}" for enob in enobs) + ", against the tile's 4.6 at every sample. Larger "
         "replicas and pull devices settled several times worse at the same current (prototype runs at ss, not "
         "kept: replicas of 2/0.5 um settled to 0.83 mV and of 4/1 um to 2.9 mV, against 0.41 mV for 1.68/0.35 "
         "um), so it was not sized away here.",

@@ -3,7 +3,7 @@ import shutil
 
 import pytest
 
-from sizing import decks, records, trackhold, trackhold_match, trackhold_report, trackhold_search, trackhold_tables
+from sizing import decks, phase_loop, records, trackhold, trackhold_match, trackhold_report, trackhold_search, trackhold_tables
 from sizing.sizes import SizesError
 from sizing.trackhold_circuits import CircuitError, Follower, Switch, follower_module
 from sizing.trackhold_search import Candidate, Result, Run, SearchError
@@ -314,3 +314,9 @@ def test_the_extracted_check_needs_a_sign_off_run(tmp_path, capsys):
     assert trackhold.main(["extracted", "--run", str(tmp_path), "--write"]) == 1
     assert "no extracted cdac" in capsys.readouterr().err
     assert trackhold.EXTRACTED_RECORD.read_text() == before
+
+
+def test_offset_enob_against_the_loop():
+    found = trackhold_report.offset_enob([(0.0, 0.0), (20.0, -20.0), (-20.0, 20.0)], 0.9, 0.1, 0.45)
+    assert found[0] == pytest.approx(phase_loop.convert(phase_loop.NOMINAL, amplitude_v=0.9 * 0.35).spectrum.enob)
+    assert found[1] < found[0] - 0.2 and found[2] < found[0] - 0.2

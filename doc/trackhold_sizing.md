@@ -156,6 +156,6 @@ The worst pair stays under the 0.5 % that the cell's gain-match row will ask. Wh
 
 - The search sizes against the cdac's schematic, as asked, and its choice misses the settling limit on the extracted cdac at every corner (above). Sizing on the extracted load would take about 6 uA a channel, more than the whole tile's 8 uA goal leaves for the followers. The cell's settling row will not be met by this follower as sized; the load, the timing of the compare part or the follower has to change first.
 - The mean current is 1.54 uA a channel against the 1 uA stretch that the cell's supply row will set. The 525 nA candidate settles to about 1 mV at ss.
-- The followers' offset is large: the differential output offset of a channel has a sigma of 14.5 to 18.8 mV. The replicas are the smallest devices (0.42/0.35 and 1.27/0.35 um) and one copy each, so they are the likely source; the offset's breakdown by device was not run. It adds to the signal like a comparator offset on I or Q alone and will weigh on the tile's ENOB. Larger replicas and pull devices settled several times worse at the same current (prototype runs at ss, not kept: replicas of 2/0.5 um settled to 0.83 mV and of 4/1 um to 2.9 mV, against 0.41 mV for 1.68/0.35 um), so it was not sized away here.
+- The followers' offset is large: the differential output offset of a channel has a sigma of 14.5 to 18.8 mV. The replicas are the smallest devices (0.42/0.35 and 1.27/0.35 um) and one copy each, so they are the likely source; the offset's breakdown by device was not run. It adds to I or Q alone and shifts the phase, which the comparator's offset, common to every comparison, does not. The behavioural loop at the range's full amplitude through the followers' gain (0.916), with an ideal comparator and the channels off by (I, Q) = (0, 0) mV, (18.8, 0) mV, (18.8, -18.8) mV, (56.3, -56.3) mV gives ENOB 4.94, 4.89, 4.51, 3.35, against the tile's 4.6 at every sample. Larger replicas and pull devices settled several times worse at the same current (prototype runs at ss, not kept: replicas of 2/0.5 um settled to 0.83 mV and of 4/1 um to 2.9 mV, against 0.41 mV for 1.68/0.35 um), so it was not sized away here.
 - The follower shifts its input up by a VSG that runs from about 0.4 V at ss, -40 C to about zero at ff, 85 C, so the outputs' common mode (0.25 to 0.7 V in the search) sits below VCM (0.9 V), and the top plates step in common mode each cycle by more than the 0.1 V that the plan assumed. The comparator's decisions under that step are left to the cell's and the tile's benches.
 - Not run: any layout of the cell, the search itself on the extracted load, and a Monte Carlo of the settling.
