@@ -9,11 +9,28 @@ from sizing import cells, placement, schematic  # noqa: E402
 from sizing import sizes as sizes_module  # noqa: E402
 
 
+RAILS = ("VDD", "VSS")
+
+
 def flat_devices(cell, sizes):
-    """Transistors of the schematic as (name, size key, drain, gate, source), dotted hierarchy.
-    MIM units are drawn from the placement map instead."""
+    """Transistors of the schematic as (name, size key, drain, gate, source), dotted hierarchy."""
     found = schematic.flat_devices(cell, separator=".", sizes=sizes)
-    return [(name, key, *nets[:3]) for name, (key, nets) in found.items() if key != schematic.UNIT]
+    return [(name, key, *nets[:3]) for name, (key, nets) in found.items() if key not in schematic.MIMS]
+
+
+def flat_mims(cell, sizes):
+    """MIMs drawn one by one, as (name, size key, top, bottom). The cdac's units are drawn from
+    its placement map instead."""
+    found = schematic.flat_devices(cell, separator=".", sizes=sizes)
+    return [(name, key, *nets) for name, (key, nets) in found.items()
+            if key in schematic.MIMS and key != schematic.UNIT]
+
+
+def flat_wells(cell, sizes):
+    """Transistors whose body is no rail, each with its body net, which the layout draws as a well of its own."""
+    found = schematic.flat_devices(cell, separator=".", sizes=sizes)
+    return [(name, nets[3]) for name, (key, nets) in found.items()
+            if key not in schematic.MIMS and nets[3] not in RAILS]
 
 
 def render(sizes, cell):
@@ -37,6 +54,21 @@ def render(sizes, cell):
     for name, key, drain, gate, source in devices:
         lines.append(f"    {name} {{{key} {{{drain} {gate} {source}}}}}")
     lines.append("}")
+    mims = flat_mims(cell, sizes)
+    if mims:
+        lines.append("set mim_sizes {")
+        for key in dict.fromkeys(key for _, key, *_ in mims):
+            mim = schematic.device_of(sizes, key)
+            lines.append(f"    {key} {{w {mim.w:.3f} l {mim.l:.3f}}}")
+        lines += ["}", "set mim_table {"]
+        for name, key, top, bottom in mims:
+            lines.append(f"    {name} {{{key} {{{top} {bottom}}}}}")
+        lines.append("}")
+    wells = flat_wells(cell, sizes)
+    if wells:
+        lines.append("set device_wells {")
+        lines += [f"    {name} {body}" for name, body in wells]
+        lines.append("}")
     if "groups" in sizes:
         units = placement.placement(sizes["groups"])
         lines += [f"set unit_um {sizes['unit_um']:.3f}", f"set unit_map {{{placement.tcl_list(units)}}}"]

@@ -15,7 +15,7 @@ LAYERS = (
                              "capdac_search", "select_patterns", "trackhold_search")),
     ("checks", ("table_checks", "montecarlo_runs", "offset_montecarlo", "level_montecarlo", "comparator_benches",
                 "brute_force", "capdac_brute_force", "cdac_strays", "conversion_bench", "flip_ratio", "crossings",
-                "trackhold_hold", "trackhold_match")),
+                "trackhold_hold", "trackhold_match", "track_bench")),
     ("reports and command lines", ("plots", "comparator_report", "capdac_report", "comparator", "capdac",
                                    "montecarlo", "characterise", "datasheet",
                                    "trackhold_report", "trackhold")),

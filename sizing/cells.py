@@ -57,6 +57,13 @@ CELLS = {cell.name: cell for cell in (
         (),
         ("comparator", "cdac"),
     ),
+    Cell(
+        "track_hold",
+        ("INP", "INN", "TRACK", "EN", "IBIAS", "OUTP", "OUTN", "VDD", "VSS"),
+        ("bias", "source", "replica_n", "replica_p", "pull_up", "pull_down", "switch", "dummy", "en_bias", "en_pull",
+         "logic_n", "logic_p"),
+        ("input_low_v", "input_high_v", "iref_ua", "hold_um", "bypass_um"),
+    ),
 )}
 
 

@@ -68,6 +68,7 @@ SELECTED = {"VCM": ("VCM", "VCM"), "IPOS": ("IP", "IN"), "INEG": ("IN", "IP"), "
             "QNEG": ("QN", "QP")}
 SIDES = (("p", "TOPP"), ("n", "TOPN"))
 UNIT = "unit"  # the MIM unit of [cdac], unit_um square
+MIMS = {UNIT: "unit_um", "hold": "hold_um", "bypass": "bypass_um"}  # square MIMs, by the side that sizes them
 SCALED = re.compile(r"^(\w+)_x(\d+)$")  # a device of [cdac] at that many times its width
 
 
@@ -117,8 +118,36 @@ def frontend_table():
     return [("phase_frontend", " ".join(cells.CELLS["phase_frontend"].ports), instances)]
 
 
+# TRACK AND HOLD
+
+# One side: the sampling switch and its half-size dummy on the hold node, the hold MIM, and the
+# push-pull follower with its replica. EN low pulls the bias diode's gate to VDD and node A to
+# VSS, which turns every follower current off; node A then recharges through the mirror.
+TRACK_HOLD = GATES[:1] + [
+    ("track_hold_side", "in out h pb track trackb enb vdd vss", [
+        ("msw", "switch", "in track h vss"),
+        ("mdum", "dummy", "h trackb h vss"),
+        ("chold", "hold", "h vss"),
+        ("msrc", "source", "a pb vdd vdd"),
+        ("mrn", "replica_n", "a a x vss"),
+        ("mrp", "replica_p", "vss h x x"),
+        ("mpu", "pull_up", "vdd a out vss"),
+        ("mpd", "pull_down", "vss h out out"),
+        ("cbyp", "bypass", "a vss"),
+        ("moff", "en_pull", "a enb vss vss"),
+    ]),
+    ("track_hold", " ".join(cells.CELLS["track_hold"].ports), [
+        ("mb", "bias", "IBIAS IBIAS VDD VDD"),
+        ("mboff", "en_bias", "IBIAS EN VDD VDD"),
+        ("en_inv", "inv", "EN enb VDD VSS"),
+        ("track_inv", "inv", "TRACK trackb VDD VSS"),
+        ("sp", "track_hold_side", "INP OUTP hp IBIAS TRACK trackb enb VDD VSS"),
+        ("sn", "track_hold_side", "INN OUTN hn IBIAS TRACK trackb enb VDD VSS"),
+    ]),
+]
+
 TABLES = {"comparator": lambda sizes: COMPARATOR, "cdac": lambda sizes: cdac_table(cdac_groups(sizes)),
-          "phase_frontend": lambda sizes: frontend_table()}
+          "phase_frontend": lambda sizes: frontend_table(), "track_hold": lambda sizes: TRACK_HOLD}
 
 
 def cdac_groups(sizes):
@@ -145,10 +174,11 @@ def size_key(key):
 def device_of(sizes, key):
     """The size of a key of a table: a device of the sizes, one of them scaled, or the MIM unit."""
     devices = sizes["devices"]
-    if key == UNIT:
-        if "unit_um" not in sizes:
-            raise SizesError(f"the sizes hold no unit_um for the {UNIT}")
-        return decks.Mim(sizes["unit_um"], sizes["unit_um"])
+    if key in MIMS:
+        side = MIMS[key]
+        if side not in sizes:
+            raise SizesError(f"the sizes hold no {side} for the {key} MIM")
+        return decks.Mim(sizes[side], sizes[side])
     scaled = SCALED.match(key)
     name, times = (scaled.group(1), int(scaled.group(2))) if scaled else (key, 1)
     if name not in devices:

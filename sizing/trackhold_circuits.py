@@ -39,6 +39,14 @@ TYPES = {
     "replica_p": "pfet_01v8_lvt", "pull_down": "pfet_01v8_lvt", "shunt": "pfet_01v8_lvt",
 }
 SWITCH_TYPE = "nfet_01v8"
+# Devices of the cell that the follower search does not size: EN's off switches and the
+# inverters that give ENB and the dummy's antiphase gate
+CELL_DEVICES = {
+    "en_bias": decks.Mos("pfet_01v8", 0.42, 0.15),
+    "en_pull": decks.Mos("nfet_01v8", 0.42, 0.15),
+    "logic_n": decks.Mos("nfet_01v8", 0.42, 0.15),
+    "logic_p": decks.Mos("pfet_01v8", 0.84, 0.15),
+}
 # A mirrored device is drawn as repeated copies of its reference, since sky130's narrow-width
 # effect leaves a 2 um device at about the current of a 1 um one at the same gate voltage.
 REFERENCES = {"source": "bias", "sink_source": "bias", "sink": "sink_bias", "pull_up": "replica_n",
@@ -177,7 +185,7 @@ def sampler_module(switch, name="sampler"):
 
 def kind_of(devices):
     for kind in KINDS:
-        if set(devices) - {"switch", "dummy"} == set(DEVICES[kind]):
+        if set(devices) - {"switch", "dummy", *CELL_DEVICES} == set(DEVICES[kind]):
             return kind
     raise SizesError(f"the [track_hold] devices {sorted(devices)} are no follower type the tool knows")
 
@@ -209,6 +217,7 @@ def section_text(follower, switch, low_v, high_v, note):
     tables = [(name, mos, follower.copies(name)) for name, mos in follower.devices.items()]
     tables += [("switch", decks.Mos("nfet_01v8", switch.w, switch.l), 1),
                ("dummy", decks.Mos("nfet_01v8", switch.w / 2, switch.l), 1)]
+    tables += [(name, mos, 1) for name, mos in CELL_DEVICES.items()]
     for name, mos, copies in tables:
         lines += ["", f"[track_hold.{name}]", f'type = "{mos.type}"', f"w = {mos.w:g}", f"l = {mos.l:g}",
                   f"fingers = {copies}"]

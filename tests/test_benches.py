@@ -375,7 +375,7 @@ def bench_text(bench):
 
 # Benches tested in files of their own, the decks and the conversion command
 OWN_TESTS = {"levels": "test_levels_bench.py", "codes": "test_codes_bench.py", "supply": "test_supply_bench.py",
-             "latch_in_place": "test_latch_in_place.py"}
+             "latch_in_place": "test_latch_in_place.py", "track": "test_track_bench.py"}
 FRONTEND_DECKS = ("codes", "supply")
 
 
@@ -384,8 +384,9 @@ def test_every_bench_is_checked():
     assert sorted(path.stem for path in BENCHES.glob("*.sp")) == sorted(BENCH_NAMES + tuple(OWN_TESTS))
     for name in OWN_TESTS.values():
         assert (ROOT / "tests" / name).is_file(), name
-    assert sorted(path.stem for path in BENCHES.glob("*.py")) == ["conversion"]
+    assert sorted(path.stem for path in BENCHES.glob("*.py")) == ["conversion", "track_match"]
     assert (ROOT / "tests" / "test_conversion_bench.py").is_file()
+    assert (ROOT / "tests" / "test_track_bench.py").is_file()
 
 
 @pytest.mark.parametrize("bench", FRONTEND_DECKS)

@@ -19,7 +19,7 @@ CELLS = list(cells.CELLS)
 def test_schematic_uses_exactly_the_devices_of_the_table(name):
     cell = cells.CELLS[name]
     table = schematic.table_of(name, sizes.load(SIZES, name))
-    keys = {schematic.size_key(key) for key in schematic.device_keys(table)} - {schematic.UNIT}
+    keys = {schematic.size_key(key) for key in schematic.device_keys(table)} - set(schematic.MIMS)
     assert sorted(keys) == sorted(cell.devices + cell.parts)
 
 

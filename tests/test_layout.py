@@ -281,6 +281,77 @@ def test_plain_port_track_reaches_the_left_edge(tmp_path):
     assert plain["tail"][0] > 400 and plain["tail"][1] == ports["tail"][1]
 
 
+# TRACK AND HOLD PLAN
+
+HOLD_PRELUDE = """
+foreach file {layout/rules.tcl layout/place.tcl layout/track_hold_cell.tcl} {
+    source [file join {%s} $file]
+}
+set power_rail VDD
+set ground_rail VSS
+set device_wells {m1 w1}
+set well_margin 40
+set well_space 254
+proc pfet {name x} {
+    return [dict create name $name type pfet_01v8 x $x extent_left -100 extent_right 100]
+}
+proc show_wells {prow} {
+    dict for {net span} [pfet_wells $prow] {puts "$net [join $span]"}
+}
+"""
+
+
+def hold_tcl(tmp_path, body):
+    tclsh = shutil.which("tclsh")
+    if tclsh is None:
+        pytest.fail("tclsh is not on PATH")
+    script = tmp_path / "hold.tcl"
+    script.write_text(HOLD_PRELUDE % ROOT + body)
+    return subprocess.run([tclsh, str(script)], capture_output=True, text=True, timeout=60)
+
+
+@pytest.mark.parametrize("offset, kept", [(534, True), (533, False)])
+@pytest.mark.parametrize("side", [1, -1])
+def test_wells_of_two_nets_keep_the_spacing(tmp_path, offset, kept, side):
+    done = hold_tcl(tmp_path, f"show_wells [list [pfet m1 0] [pfet m2 {side * offset}]]")
+    if kept:
+        assert done.returncode == 0, done.stderr
+        x = side * offset
+        assert done.stdout.splitlines() == ["w1 -140 140", f"VDD {x - 140} {x + 140}"]
+    else:
+        assert done.returncode != 0
+        assert "closer than the well spacing" in done.stderr
+
+
+def test_fingers_of_one_well_share_it(tmp_path):
+    done = hold_tcl(tmp_path, "show_wells [list [pfet m2 0] [pfet m3 210]]")
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.splitlines() == ["VDD -140 350"]
+
+
+def test_rails_follow_the_device_and_come_back(tmp_path):
+    done = hold_tcl(tmp_path, """
+        puts [finger_rails [dict create name m0 type nfet_01v8_lvt]]
+        puts [finger_rails [dict create name m1 type pfet_01v8_lvt]]
+        puts [finger_rails [dict create name m2 type pfet_01v8]]
+        catch {with_rails {w1 {}} {error inside}}
+        puts "$power_rail $ground_rail"
+    """)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.splitlines() == ["{} VSS", "w1 {}", "VDD {}", "VDD VSS"]
+
+
+@pytest.mark.parametrize("twisted", [0, 1])
+def test_edge_port_stays_on_its_own_side(tmp_path, twisted):
+    unit = "{INP {{{INP 100 200} {INN 800 900}}} %d}" % twisted
+    done = hold_tcl(tmp_path, f"puts [reach_edges [list {unit}] INP 1000]")
+    if twisted:
+        assert done.returncode != 0 and "port INP does not stay on its own side" in done.stderr
+    else:
+        assert done.returncode == 0, done.stderr
+        assert done.stdout.strip() == "{INP {{{INP 0 200} {INN 800 1000}}} 0}"
+
+
 # DRAWN CELLS
 
 MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
@@ -330,15 +401,27 @@ for name, layer, port, x, y in labels:
     if name in ("TOPP", "TOPN") and layer == METAL4:
         plate = metal4.interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1)))
         wires[name] = (plate, metal3.interacting(cuts.interacting(plate)))
+box = top.bbox()
+image = db.Trans(db.Trans.M90, db.Vector(box.left + box.right + 2 * shift, 0))
 mirrored = None
 if len(wires) == 2:
-    box = top.bbox()
-    image = db.Trans(db.Trans.M90, db.Vector(box.left + box.right + 2 * shift, 0))
     mirrored = {}
     for kind, index in (("metal4", 0), ("metal3", 1)):
         p, n = wires["TOPP"][index], wires["TOPN"][index]
         mirrored[kind] = [p.count(), n.count(), (p.transformed(image) ^ n).is_empty()]
-print(json.dumps({"labels": labels, "mirrored": mirrored}))
+
+# A track-and-hold's hold tracks, as reached from their labels, and its MIMs.
+holds = {}
+for name, layer, port, x, y in labels:
+    if name in ("hp", "hn") and layer == METAL3:
+        holds[name] = metal3.interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1)))
+hold = None
+if len(holds) == 2:
+    capm = region(CAPM, CUT)
+    hold = {"track": [holds["hp"].count(), holds["hn"].count(),
+                      (holds["hp"].transformed(image) ^ holds["hn"]).is_empty()],
+            "capm": [capm.count(), (capm.transformed(image) ^ capm).is_empty()]}
+print(json.dumps({"labels": labels, "mirrored": mirrored, "hold": hold}))
 """
 
 
@@ -409,6 +492,25 @@ def test_mirror_about_an_axis_one_grid_off_is_refused(built):
     root, _ = built
     mirrored = gds_contents(root / cells.CELLS["phase_frontend"].gds, shift=5)["mirrored"]
     assert mirrored["metal4"][2] is False and mirrored["metal3"][2] is False
+
+
+def test_hold_nodes_are_labelled_in_the_track_hold_but_not_ports(built):
+    root, _ = built
+    labels = gds_contents(root / cells.CELLS["track_hold"].gds)["labels"]
+    plain = sorted((name, layer) for name, layer, port, x, y in labels if not port)
+    assert plain == [("hn", 70), ("hp", 70)]
+
+
+def test_hold_tracks_and_mims_are_mirror_images(built):
+    root, _ = built
+    hold = gds_contents(root / cells.CELLS["track_hold"].gds)["hold"]
+    assert hold == {"track": [1, 1, True], "capm": [4, True]}
+
+
+def test_hold_mirror_one_grid_off_is_refused(built):
+    root, _ = built
+    hold = gds_contents(root / cells.CELLS["track_hold"].gds, shift=5)["hold"]
+    assert hold["track"][2] is False and hold["capm"][1] is False
 
 
 @pytest.mark.parametrize("text", [None, "not a layout\n"])

@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 import sys
@@ -174,4 +175,51 @@ def test_front_end_without_a_part_section_fails(tmp_path):
     path.write_text(text[:text.index("\n[cdac]\n")])
     done, out = write(tmp_path, path, "phase_frontend")
     assert done.returncode == 1 and "no [cdac] table" in done.stderr
+    assert not out.exists()
+
+
+# Prints the MIMs and wells that a track-and-hold's sizes set, an entry a line.
+MIM_READER = """
+source [lindex $argv 0]
+dict for {key size} $mim_sizes {puts "size $key [dict get $size w] [dict get $size l]"}
+dict for {name entry} $mim_table {
+    lassign $entry key nets
+    puts "mim $name $key [join $nets { }]"
+}
+dict for {name body} $device_wells {puts "well $name $body"}
+"""
+
+
+def test_track_hold_mims_and_wells_reach_tcl(tmp_path):
+    done, out = write(tmp_path, ROOT / "design/sizes.toml", "track_hold")
+    assert done.returncode == 0, done.stderr
+    lines = [line.split() for line in tcl_lines(tmp_path, MIM_READER, out)]
+    sized = sizes.load(ROOT / "design/sizes.toml", "track_hold")
+    assert [line for line in lines if line[0] == "size"] == [
+        ["size", "hold", f"{sized['hold_um']:.3f}", f"{sized['hold_um']:.3f}"],
+        ["size", "bypass", f"{sized['bypass_um']:.3f}", f"{sized['bypass_um']:.3f}"]]
+    mims = {line[1]: line[2:] for line in lines if line[0] == "mim"}
+    assert mims == {"sp.chold": ["hold", "hp", "VSS"], "sp.cbyp": ["bypass", "sp.a", "VSS"],
+                    "sn.chold": ["hold", "hn", "VSS"], "sn.cbyp": ["bypass", "sn.a", "VSS"]}
+    wells = {line[1]: line[2] for line in lines if line[0] == "well"}
+    assert wells == {"sp.mrp": "sp.x", "sp.mpd": "OUTP", "sn.mrp": "sn.x", "sn.mpd": "OUTN"}
+    keys = {line[2] for line in read_in_tcl(tmp_path, out) if line[0] == "device"}
+    assert not keys & set(schematic.MIMS)
+
+
+@pytest.mark.parametrize("cell", ["comparator", "cdac"])
+def test_cells_without_own_mims_or_wells_set_neither(tmp_path, cell):
+    done, out = write(tmp_path, ROOT / "design/sizes.toml", cell)
+    assert done.returncode == 0, done.stderr
+    text = out.read_text()
+    assert "mim_table" not in text and "device_wells" not in text
+
+
+def test_track_hold_without_its_hold_size_fails(tmp_path):
+    text = (ROOT / "design/sizes.toml").read_text()
+    path = tmp_path / "sizes.toml"
+    path.write_text(re.sub(r"\nhold_um = [^\n]*\n", "\n", text))
+    assert path.read_text() != text
+    done, out = write(tmp_path, path, "track_hold")
+    assert done.returncode == 1 and "has no hold_um" in done.stderr
     assert not out.exists()

@@ -144,7 +144,7 @@ def test_a_section_without_a_known_follower_fails(tmp_path):
     text = trackhold.section_text(PUSH_PULL, SWITCH, 0.1, 0.5, "test").replace("[track_hold.pull_up]",
                                                                                "[track_hold.pull_upper]")
     path.write_text('kit = "sky130A"\n\n' + text)
-    with pytest.raises(SizesError, match="no follower type"):
+    with pytest.raises(SizesError, match="pull_up"):
         trackhold.read_sizes(path)
 
 
