@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Each finding of the plan's design review and of the second reading of the plan
+Each finding of the plan's design review and of the second and third readings of the plan
 is listed with how the project answers it. "Not yet" means that no part of the
 project covers the case yet; the part that will is named in ``signoff/pending``.
 
@@ -215,6 +215,61 @@ project covers the case yet; the part that will is named in ``signoff/pending``.
        row; ``codes`` takes 30.1 s and ``supply`` 12.9 s, three runs each
        and three more of ``codes`` for the sign fault. The whole CI run at
        commit 3142674 took 1841 s on eight cores.
+   * - 15
+     - The followers were sized on a small step with the top reset left out.
+       In cycle 2 at ss, -40 C and 1.62 V the pull-down current flows on
+       through the top reset, and a class-A NMOS follower at 1.2 uA leaves
+       the top plate 16.6 mV off VCM.
+     - high
+     - Push-pull or flipped-voltage followers with a replica-biased
+       quiescent current, sized by transients with the switches, the
+       cdac's load and the top reset at the worst crossing.
+     - ``python -m sizing.trackhold search`` runs every candidate with the
+       sampling switches, the cdac and its top reset in the tile's timing
+       at tt, ss, ff and both 1.62 V crossings. Class A needs 2 uA a
+       follower, the PMOS-input flipped-voltage follower cannot follow the
+       range, and a push-pull follower at 675 nA settles to 0.23 mV on the
+       schematic (the Track-and-hold sizing note). On the extracted cdac
+       the same follower settles to 9.8 to 19 mV, so ``th_settle`` stands
+       in ``signoff/pending`` (the track_hold note).
+   * - 16
+     - A settling error freezes into the top plates when the top reset
+       opens, and the top plate then settles fully to the wrong value, so a
+       row against the same run's final value reads zero.
+     - medium
+     - ``th_settle`` compares with the same run driven by ideal sources at
+       the followers' settled outputs.
+     - The sizing deck and the ``track`` bench both run the ideal-source
+       reference. A stand-in that drives its output only after the top
+       reset opens reads 235 mV of error while sitting within 0.002 mV of
+       its final value (``tests/test_trackhold.py``), and the bench's own
+       slow stand-in fails the row the same way.
+   * - 17
+     - An input above VDD at 1.62 V turns the hold switch's PMOS on, and
+       the hold node droops by tens of millivolts over a conversion.
+     - high
+     - Bootstrapped NMOS switches, or an input range a PMOS threshold below
+       1.62 V with a follower to suit.
+     - The range is 0.1 to 0.45 V a side with a PMOS-input follower, so the
+       sampling switch is a plain NMOS and no PMOS touches the hold node.
+       The off switch leaks 0.9 to 2.7 pA at ss and ff, 85 C, 1.62 V
+       (``python -m sizing.trackhold_hold``), and ``th_droop`` is met at
+       both of those corners on the extracted cell.
+   * - 18
+     - Sub-cycle edges from a fast counter cost more current than the tile
+       can spend.
+     - high
+     - A 12 MHz clock with both edges and one fixed standard-cell delay.
+     - Not yet: the control logic.
+   * - 19
+     - The front end's benches already take CI near its time-out on two
+       cores, and 90 transient gain-match runs would add more.
+     - medium
+     - The followers' gain match runs as one DC deck of 30 channels a
+       corner.
+     - ``track_match`` is one deck of 30 extracted channels, two decks a
+       corner since sign-off takes no fewer than two samples; its CPU is in
+       ``doc/budget.md``.
 
 A first reading that a 2 x 2 um MIM unit fails the level row took the older
 library's 2.8 % um term for the kit's mismatch. Sign-off simulates the
