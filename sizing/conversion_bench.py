@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from sizing import decks, phase_loop
+from sizing import decks, phase_loop, signoff_run
 from sizing.runner import read_figures, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -284,19 +284,9 @@ def measure(header, netlist, folder, title="conversion bench of phase_frontend")
 def main(environ=None):
     environ = os.environ if environ is None else environ
     try:
-        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not environ.get(name)]
-        if missing:
-            raise BenchError(f"{', '.join(missing)} not set; the bench runs under signoff")
-        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-            if not Path(environ[name]).is_file():
-                raise BenchError(f"{name} names no file: {environ[name]}")
-        folder = Path(environ["SIGNOFF_DIR"])
-        if not folder.is_dir():
-            raise BenchError(f"SIGNOFF_DIR names no folder: {folder}")
-        where = ", ".join(f"{name.lower()} {environ[f'SIGNOFF_{name}']}" for name in ("CORNER", "SEED")
-                          if environ.get(f"SIGNOFF_{name}"))
+        header, netlist, folder, where = signoff_run.command_inputs(environ, BenchError)
         title = "conversion bench of phase_frontend" + (f", {where}" if where else "")
-        result, cpu = measure(environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"], folder, title)
+        result, cpu = measure(header, netlist, folder, title)
     except (BenchError, OSError, ValueError) as error:
         print(f"error: {error}")
         return 1

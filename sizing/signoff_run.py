@@ -64,3 +64,20 @@ def describe_signoff_run(run=SIGNOFF_RUN, error=SignoffRunError):
     if differ:
         return f"a sign-off run whose {', '.join(differ)} differ from commit {commit}"
     return f"a sign-off run on the benches, netlists and fault patches of commit {commit}"
+
+
+def command_inputs(environ, error=SignoffRunError):
+    """(header, netlist, run folder, where) of a command bench that sign-off started; where names its
+    corner and seed for the deck's title."""
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not environ.get(name)]
+    if missing:
+        raise error(f"{', '.join(missing)} not set; the bench runs under signoff")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(environ[name]).is_file():
+            raise error(f"{name} names no file: {environ[name]}")
+    folder = Path(environ["SIGNOFF_DIR"])
+    if not folder.is_dir():
+        raise error(f"SIGNOFF_DIR names no folder: {folder}")
+    where = ", ".join(f"{name.lower()} {environ[f'SIGNOFF_{name}']}" for name in ("CORNER", "SEED")
+                      if environ.get(f"SIGNOFF_{name}"))
+    return environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"], folder, where

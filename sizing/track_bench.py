@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sizing import decks, kit_header, records, runner, select_patterns, trackhold_match, trackhold_search
+from sizing import decks, kit_header, records, runner, select_patterns, signoff_run, trackhold_match, trackhold_search
 from sizing.characterisation import chunks
 from sizing.sizes import SizesError
 from sizing.trackhold_circuits import SIZES, read_sizes
@@ -182,25 +182,10 @@ def measure_match(header, netlist, folder, channels=trackhold_match.CHANNELS, ti
     return match_figures(transfer), transfer, cpu
 
 
-def signoff_inputs(environ):
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not environ.get(name)]
-    if missing:
-        raise BenchError(f"{', '.join(missing)} not set; the bench runs under signoff")
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(environ[name]).is_file():
-            raise BenchError(f"{name} names no file: {environ[name]}")
-    folder = Path(environ["SIGNOFF_DIR"])
-    if not folder.is_dir():
-        raise BenchError(f"SIGNOFF_DIR names no folder: {folder}")
-    return environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"], folder
-
-
 def match_main(environ=None):
     environ = os.environ if environ is None else environ
     try:
-        header, netlist, folder = signoff_inputs(environ)
-        where = ", ".join(f"{name.lower()} {environ[f'SIGNOFF_{name}']}" for name in ("CORNER", "SEED")
-                          if environ.get(f"SIGNOFF_{name}"))
+        header, netlist, folder, where = signoff_run.command_inputs(environ, BenchError)
         title = "track_match bench of track_hold" + (f", {where}" if where else "")
         found, transfer, cpu = measure_match(header, netlist, folder, title=title)
         (folder / TRANSFER).write_text("\n".join(transfer_lines(transfer)) + "\n")

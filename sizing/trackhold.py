@@ -175,7 +175,7 @@ def benchmark_command(args):
 def extracted_command(args):
     """The committed follower on the extracted cdac of a sign-off run at every corner of the search, and
     larger push-pull currents at the worst of them."""
-    follower, switch, (low_v, high_v) = read_sizes(args.sizes)
+    follower, switch, _ = read_sizes(args.sizes)
     netlist = Path(args.run) / "netlists" / "cdac.spice"
     if not netlist.is_file():
         raise TrackholdError(f"{records.shown(netlist)}: no extracted cdac; run the sign-off first")

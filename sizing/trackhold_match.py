@@ -12,7 +12,7 @@ import numpy as np
 from sizing import characterisation, decks, kit_header, mismatch_tables, records, runner, stats, tables
 from sizing.characterisation import chunks, probe
 from sizing.sizes import KITS, SizesError
-from sizing.trackhold_circuits import SIZES, CircuitError, Follower, bias_module, follower_module, read_sizes
+from sizing.trackhold_circuits import SIZES, CircuitError, bias_module, follower_module, read_sizes
 from sizing.trackhold_search import INPUT_HIGH_V, INPUT_LOW_V
 
 ROOT = Path(__file__).resolve().parent.parent

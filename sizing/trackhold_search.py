@@ -2,12 +2,11 @@
 import dataclasses
 import functools
 import math
-import re
 from pathlib import Path
 
 from sizing import characterisation, decks, kit_header, records, runner, select_patterns
-from sizing.trackhold_circuits import CROSSINGS, INPUT_HIGH_V, INPUT_LOW_V, VCM, CircuitError, Follower, Switch, bias_module, follower_module, \
-    instance, sampler_module
+from sizing.trackhold_circuits import CROSSINGS, INPUT_HIGH_V, INPUT_LOW_V, VCM, Follower, bias_module, \
+    follower_module, instance, sampler_module
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "trackhold"
