@@ -254,7 +254,7 @@ project covers the case yet; the part that will is named in ``signoff/pending``.
        sampling switch is a plain NMOS and no PMOS touches the hold node.
        The off switch leaks 0.9 to 2.7 pA at ss and ff, 85 C, 1.62 V
        (``python -m sizing.trackhold_hold``), and ``th_droop`` is met at
-       both of those corners on the extracted cell.
+       both of those corners on the extracted cell in a first conversion.
    * - 18
      - Sub-cycle edges from a fast counter cost more current than the tile
        can spend.
@@ -270,6 +270,13 @@ project covers the case yet; the part that will is named in ``signoff/pending``.
      - ``track_match`` is one deck of 30 extracted channels, two decks a
        corner since sign-off takes no fewer than two samples; its CPU is in
        ``doc/budget.md``.
+   * - 20
+     - The documents stated EN's rule, the inputs' sources, ``th_droop``,
+       the track-and-hold's outputs and the ENOB's amplitude more widely
+       than they hold.
+     - low
+     - Each note and the datasheet name the condition.
+     - None: a change to the documents alone.
 
 A first reading that a 2 x 2 um MIM unit fails the level row took the older
 library's 2.8 % um term for the kit's mismatch. Sign-off simulates the

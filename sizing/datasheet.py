@@ -42,6 +42,9 @@ LEVEL_ROWS = ("dac_level", "cdac_level")  # the front end's, then the cdac's alo
 ENOB_ROW = "enob"
 DECISION_ROW = "decision_time"
 
+# What a row's words in the limits file leave out
+CONDITIONS = {ENOB_ROW: f"I and Q at {phase_loop.AMPLITUDE_V:g} V differential peak"}
+
 PICTURE_WIDTH = 640  # pixels of KLayout's render, placed one to one in the figure
 DPI = 100
 
@@ -609,6 +612,11 @@ def conversion_stats(samples, enob_row):
     return found
 
 
+def least_quarter(samples):
+    """The sample with the least ENOB at a quarter of the amplitude."""
+    return min(samples, key=lambda sample: sample.figures["enob_quarter"])
+
+
 # FIGURES
 
 STAMP_POINTS = 6.5
@@ -842,7 +850,8 @@ def row_lines(rows, worst, corners):
         if row.samples:
             samples = f", {row.statistic} over {row.samples} samples" if row.statistic else \
                 f", worst of {row.samples} samples"
-        lines.append(f"| `{row.name}` | {row.about}{samples} | {row.limit_text()} | {row.unit} | "
+        about = ", ".join((row.about, CONDITIONS[row.name])) if row.name in CONDITIONS else row.about
+        lines.append(f"| `{row.name}` | {about}{samples} | {row.limit_text()} | {row.unit} | "
                      + " | ".join(shown_cells) + f" | {status} |")
     return lines, misses
 
@@ -972,6 +981,9 @@ def compose(run=RUN, crossings_path=CROSSINGS, config=CONFIG, record_paths=Recor
         "",
         *port_lines(clock, comparator["ibias_ua"], configuration.supply_text()),
         "",
+        "Every figure is for ideal sources on IP, IN, QP, QN and VCM. Through 20 kohm on each, decisions within "
+        "0.5 degree of the 8/20 and 14/20 boundaries fail.",
+        "",
         "TOPP and TOPN are not ports. They are labelled on metal4 in the top cell, so that a testbench can probe "
         "them.",
         "",
@@ -979,7 +991,9 @@ def compose(run=RUN, crossings_path=CROSSINGS, config=CONFIG, record_paths=Recor
         "",
         f"The bit clock runs at {bit_clock:.1f} MHz, a cycle of {cycle_ns:.1f} ns, and a conversion takes a track "
         f"cycle and five comparison cycles ({6 * cycle_ns / 1e3:.1f} us). EN must be high from the start of the "
-        "first comparison cycle. Every testbench of the front end runs in this timing (`benches/clock.inc`).",
+        "first comparison cycle. While EN is low, every group stays on VCM with RST high, as in the track cycle. "
+        "After a long power-down in which the DAC kept switching, the first decision fails at ss, 85 C. Every "
+        "testbench of the front end runs in this timing (`benches/clock.inc`).",
         "",
         *timing_lines(clock, decision),
         "",
@@ -1023,7 +1037,12 @@ def compose(run=RUN, crossings_path=CROSSINGS, config=CONFIG, record_paths=Recor
     for corner, (mean, sigma, low, high, sample) in statistics.items():
         lines.append(f"| {corner} | {mean:.2f} | {sigma:.2f} | {low:.2f} to {high:.2f} | "
                      f"{sample.figures['enob']:.4f} (sample {sample.sample}) | {sample.figures['enob_quarter']:.4f} |")
+    quarter = least_quarter(conversion)
     lines += [
+        "",
+        f"At {phase_loop.QUARTER * phase_loop.AMPLITUDE_V:g} V, the least ENOB of any sample is "
+        f"{quarter.figures['enob_quarter']:.4f} bit ({quarter.corner} sample {quarter.sample}); the `{enob_row.name}` "
+        f"row judges {phase_loop.AMPLITUDE_V:g} V alone.",
         "",
         "## Crossings of the operating range",
         "",

@@ -149,6 +149,25 @@ def test_datasheet_names_the_worst_sample_of_each_corner(run, gds):
     assert "The corner study has not been run yet" in text
 
 
+def test_the_enob_row_names_its_amplitude(run, gds):
+    text = compose(run, gds).text
+    assert "| Phase ENOB, I and Q at 0.8 V differential peak, worst of 3 samples |" in table_line(text, "| `enob` |")
+    assert "differential peak" not in table_line(text, "| `dac_level` |")
+
+
+def test_least_enob_at_a_quarter_by_the_loop(run, gds):
+    # the loop at 0.2 V on the levels and offsets of SAMPLES: tt 4.939, 4.9132, 4.8153; ss 4.9188, 4.711, 4.8695
+    text = compose(run, gds).text
+    assert "At 0.2 V, the least ENOB of any sample is 4.7110 bit (ss sample 2); the `enob` row judges 0.8 V alone." \
+        in text
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_quarter_in_either_order(order):
+    samples = [datasheet.Sample("tt", 1, {"enob_quarter": 4.62}), datasheet.Sample("ff", 7, {"enob_quarter": 4.59})]
+    assert datasheet.least_quarter(samples[::order]).sample == 7
+
+
 def test_worst_sample_does_not_hang_on_the_order_of_the_table(tmp_path, gds):
     lines = VALUES.read_text().splitlines()
     reversed_values = tmp_path / "values.csv"

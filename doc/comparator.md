@@ -20,7 +20,7 @@ The comparator of the phase ADC front end decides the sign of the charge on the 
 
 ## Timing
 
-The comparator works in the bit cycle of 166.7 ns. The top plates are reset to VCM until 55 ns, the DAC steps at 60 ns, and CLK falls at 83.3 ns, which leaves the preamplifier 23.3 ns to settle. EN must rise no later than the start of the first comparison cycle, that is 83.3 ns before the first CLK fall. The `wakeup` bench checks the first decision at exactly that limit.
+The comparator works in the bit cycle of 166.7 ns. The top plates are reset to VCM until 55 ns, the DAC steps at 60 ns, and CLK falls at 83.3 ns, which leaves the preamplifier 23.3 ns to settle. EN must rise no later than the start of the first comparison cycle, that is 83.3 ns before the first CLK fall. The `wakeup` bench checks the first decision at exactly that limit. While EN is low, every group stays on VCM with RST high, as in the track cycle. After a long power-down in which the DAC kept switching, the first decision fails at ss, 85 C.
 
 ## Sizes
 

@@ -18,11 +18,13 @@ The front end of the phase ADC is the comparator with its inputs on the top plat
 | OUTP, OUTN | out | SR latch outputs; OUTP high when TOPP > TOPN |
 | VDD, VSS | supply | 1.8 V, ground |
 
+Every figure is for ideal sources on IP, IN, QP, QN and VCM. Through 20 kohm on each, decisions within 0.5 degree of the 8/20 and 14/20 boundaries fail.
+
 TOPP and TOPN are not ports. They are labelled on metal4 in the top cell, so that a testbench can probe them.
 
 ## Timing
 
-The bit clock runs at 6.0 MHz, a cycle of 166.7 ns, and a conversion takes a track cycle and five comparison cycles (1.0 us). EN must be high from the start of the first comparison cycle. Every testbench of the front end runs in this timing (`benches/clock.inc`).
+The bit clock runs at 6.0 MHz, a cycle of 166.7 ns, and a conversion takes a track cycle and five comparison cycles (1.0 us). EN must be high from the start of the first comparison cycle. While EN is low, every group stays on VCM with RST high, as in the track cycle. After a long power-down in which the DAC kept switching, the first decision fails at ss, 85 C. Every testbench of the front end runs in this timing (`benches/clock.inc`).
 
 | Time in the cycle (ns) | Event |
 |---|---|
@@ -52,7 +54,7 @@ Every figure of this section is from a sign-off run on the benches, netlists and
 | `supply_current` | Mean supply current at a 6 MHz bit clock | 8 or less | uA | 4.583 | 4.615 | 4.573 |  | met |
 | `decision_time` | Decision time at 1 mV overdrive | 40 or less | ns | 16.56 | 18.13 | 15.7 |  | met |
 | `dac_level` | Worst DAC level error against 4, 8, 14 and 20 of 20, worst of 30 samples | 1 or less | % | 0.1365 (sample 20) | 0.1255 (sample 11) | 0.1715 (sample 19) |  | met |
-| `enob` | 5-bit phase ENOB, behavioural loop, coherent FFT of a pi cos(wt) phase tone, worst of 30 samples | 4.6 or more | bit | 4.886 (sample 11) | 4.886 (sample 11) | 4.883 (sample 11) |  | met |
+| `enob` | 5-bit phase ENOB, behavioural loop, coherent FFT of a pi cos(wt) phase tone, I and Q at 0.8 V differential peak, worst of 30 samples | 4.6 or more | bit | 4.886 (sample 11) | 4.886 (sample 11) | 4.883 (sample 11) |  | met |
 | `area` | Area of the front end | 10000 or less | um2 | 5933 (the bounding box of phase_frontend) |  |  |  | met |
 | `kickback` | Kickback at the comparator inputs | 1 or less | mV | 0.4776 | 0.5055 | 0.4571 |  | met (stretch) |
 
@@ -81,6 +83,8 @@ The `conversion` bench measures the offset in place, at the signal, in every sam
 | tt | -0.23 | 4.97 | -9.94 to 9.06 | 4.8865 (sample 11) | 4.6184 |
 | ss | -0.21 | 5.01 | -10.06 to 9.06 | 4.8860 (sample 11) | 4.6158 |
 | ff | -0.23 | 5.15 | -10.31 to 9.69 | 4.8827 (sample 11) | 4.6140 |
+
+At 0.2 V, the least ENOB of any sample is 4.6140 bit (ff sample 11); the `enob` row judges 0.8 V alone.
 
 ## Crossings of the operating range
 

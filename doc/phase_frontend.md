@@ -16,6 +16,8 @@ The front end is the comparator (the comparator note) with its inputs on the cda
 | OUTP, OUTN | out | SR latch outputs; OUTP high when TOPP > TOPN |
 | VDD, VSS | supply | 1.8 V, ground |
 
+Every figure is for ideal sources on IP, IN, QP, QN and VCM. Through 20 kohm on each, decisions within 0.5 degree of the 8/20 and 14/20 boundaries fail.
+
 TOPP and TOPN are not ports. They are labelled on metal4 in the top cell, so a bench can probe them as `v(xdut.topp)` on the schematic and on the extracted netlist alike.
 
 ## Timing
@@ -30,7 +32,7 @@ Every bench of the front end runs in the bit-cycle timing of `benches/clock.inc`
 | 83.3 | CLK falls and the latch evaluates |
 | 163.4 | the decision is read |
 
-EN must be high from the start of the first comparison cycle (the comparator's `wakeup` row). A conversion is a track cycle and five comparison cycles.
+EN must be high from the start of the first comparison cycle (the comparator's `wakeup` row). While EN is low, every group stays on VCM with RST high, as in the track cycle. After a long power-down in which the DAC kept switching, the first decision fails at ss, 85 C. A conversion is a track cycle and five comparison cycles.
 
 ## Layout
 

@@ -32,7 +32,7 @@ The hold nodes `hp` and `hn` are labelled in the top cell, not ports, so that be
 
 ## Input range
 
-Each side takes 0.1 to 0.45 V, a common mode of 0.275 V and a differential peak of 0.35 V. The follower shifts its input up by a PMOS VSG, which runs from about 0.43 V at ss, -40 C to about zero at ff, 85 C, so the outputs sit between 0.1 and 0.9 V. The range is what the push-pull can hold at 1.62 V (the Track-and-hold sizing note gives the headroom at both ends), and it stays far below the supply, so no PMOS sits on the hold node and an input cannot turn an off switch on.
+Each side takes 0.1 to 0.45 V, a common mode of 0.275 V and a differential peak of 0.35 V. The follower shifts its input up by a PMOS VSG, which runs from about 0.43 V at ss, -40 C to about zero at ff, 85 C, so the outputs sit between 0.1 and 0.9 V. These outputs lie partly below the front end's input range (0.5 to 1.3 V a side), where its rows are not claimed. The range is what the push-pull can hold at 1.62 V (the Track-and-hold sizing note gives the headroom at both ends), and it stays far below the supply, so no PMOS sits on the hold node and an input cannot turn an off switch on.
 
 ## Layout
 
@@ -56,7 +56,7 @@ From the sign-off run on the tree of commit e63ea4e (`signoff run signoff/phase_
 | `th_gain_match` (%), two decks of 30 | 0.5 | 0.329, 0.410 | 0.346, 0.437 | 0.317, 0.380 | | |
 
 - `th_settle` is not met at any corner and stands in `signoff/pending` with its best figure. The sizing tool sized the followers on the cdac's schematic, where the same runs settle to 0.04 to 0.23 mV; on the extracted cdac the compare part of cycle 3 kicks each output by about 0.1 V and the output recovers about three times slower, because of the bottom-plate and input-line strays. The Track-and-hold sizing note runs the sizing deck on the extracted cdac too (9.8 to 17 mV for this follower) and finds that about 2.7 uA a follower settles there, 6 uA a channel.
-- `th_droop` is met. On the schematic the hold nodes move by 0.005 mV, so the extracted figure is coupling from the unsettled outputs rather than leakage.
+- `th_droop` is met only in a first conversion from an operating point at its own input. With a new input in every conversion it is not met at tt. On the schematic the hold nodes move by 0.005 mV, so the extracted figure is coupling from the unsettled outputs rather than leakage.
 - `th_supply` misses its 1 uA stretch at 1.56 to 1.60 uA a channel, against the 1.54 uA that the sizing search predicted.
 - `th_gain_match` is met with room. At ff, 85 C, 1.62 V, which the row does not name, two decks read 2.07 and 2.61 % and the mean gain falls to 0.866 (runs of the bench at that corner outside the sign-off, not kept).
 
